@@ -1,0 +1,115 @@
+Design review
+=============
+
+This table records the review of the plan in the architecture. Each row gives a failing case that the review found, its severity, the change made to the plan, and the test or run that covers it. Section numbers refer to the architecture. The status column says whether that test or run exists in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - 1
+     - A latch pair built from two plain latches leaves PASS of bit 0 or bit 16 transparent at every instant when the taps have 50 % duty, so the 33-bit word is never stable. BIT also changed at the falling edge instead of half a cycle later.
+     - high
+     - PASS comes from a falling-edge flip-flop and BIT from a latch open while CLK is high. The clk rises a quarter period after tap 0 falls (sections 1.3, 1.4 and 4).
+     - A block RTL bench that sweeps the hit time over a whole period and checks every code of Table 2 in *A Time Digitizer CMOS Gate-Array with a 250 ps Time Resolution*, and STA of the routed block.
+     - Not written yet. It comes with the block.
+   * - 2
+     - A Liberty file that declares a ``latch`` group before the ``ff`` group naming it, or names a later stage before it is declared, makes OpenSTA print Warning 1130. The liberty check fails on any warning.
+     - high
+     - Groups are written in stage order. The latch pair is an ``ff`` group followed by a ``latch`` group with data_in "IQ" (section 3.2).
+     - ``signoff run --only liberty`` on each cell.
+     - Not written yet. It comes with the characteriser.
+   * - 3
+     - With 7 x 7 and 4 x 4 tables and one process a run, a cell and corner needed about 1,200 runs, or 2.5 to 4 hours on 2 cores against 20 minutes. The tau sweep had no budget and ran twice.
+     - high
+     - The delay grid is 5 x 5 and the constraint grid 2 x 2, and each search runs inside one ngspice process. The fast corner stays out of CI until the measured budget has room. The tau bench runs once in ``signoff run`` and the datasheets read its figures. Every budget is a count of runs (sections 3.1, 3.2, 3.4 and 7).
+     - A characterisation benchmark that prints runs and core-seconds a cell and corner, and the total time of CI.
+     - Not written yet. It comes with the characteriser.
+   * - 4
+     - CI added up to 59 to 97 minutes on 2 cores, with ``signoff run`` taken as the remainder and two block flows.
+     - high
+     - CI routes only the block with the new cells, and the other build runs with ``make study``. The budget has a measured row for ``signoff run`` (sections 4 and 7).
+     - The time of each stage, printed by CI.
+     - Partly in place. ``signoff run`` runs in CI with the time of each stage printed. The characterisation and block stages are not written yet and come with the characteriser and the block.
+   * - 5
+     - On the late side of fit 1, s1 hovers near 0.56 V (tt) and falls back without crossing VDD/2, so half the sweep gives no value. At the fast corner the hover is within a few mV of VDD/2.
+     - high
+     - The resolution time ends when m1 and m1b differ by 0.4 VDD, which happens on both sides. Each side is fitted separately (section 3.4).
+     - Unit tests of the tau bench on a recorded sweep of each side, and the bench at every CI corner.
+     - Not written yet. It comes with the tau bench.
+   * - 6
+     - Fitting over offsets from 1 fs to 100 ps gave a tau of 50.9 ps against 58.5 ps (13 % low), and from 100 fs it was 28 % low. That alone breaks the 10 % agreement with fit 2.
+     - medium
+     - Offsets end at 10 ps. The straight part is the set of points whose local slope is within 5 % of its median, and the solver tolerances are stated (section 3.4).
+     - A unit test with a curved synthetic sweep, and the fit agreement row.
+     - Not written yet. It comes with the tau bench.
+   * - 7
+     - ``signoff`` does not simulate again the setup, hold, recovery or removal of a multi-stage cell, because one CLK edge moves only the first stage.
+     - medium
+     - The project's constraint bench applies each event at the Liberty value and 30 % short of it, and reads s1 and Q (section 3.3).
+     - The spec rows of the constraint bench.
+     - Not written yet. It comes with the constraint bench.
+   * - 8
+     - Without a narrow build, the s1 fault either lets lvs judge the unpatched GDS or makes a full ``make`` characterise every cell again. A crash in extraction does not count as a catch.
+     - medium
+     - The fault builds only ``make build/gds/ks_sync2r_1.gds`` and names fails = "lvs" (sections 2 and 5).
+     - The [[fault]] entry that cuts s1 in a copy of the layout of ks_sync2r_1, run by ``signoff run``.
+     - In place.
+   * - 9
+     - Each parameter was checked alone, so three stages with a latch pair, or a set with a reset synchroniser, were accepted. No parameter could select rstsync or latchpair.
+     - medium
+     - A function parameter selects the family, and a table gives the combinations each function allows (section 1.2).
+     - Unit tests of the generator's parameters, with both cases and a value just past each range.
+     - In place.
+   * - 10
+     - The SDC had tap k rising at kT/32, which left T/32 for bits 15 and 31. That crossing set the worst slack of both builds, so the study could show no gain. No clock period was stated.
+     - medium
+     - The clock is 80 MHz, and the phases of finding 1 give about a quarter period of margin each way (section 4).
+     - The slack table of the study.
+     - Not written yet. It comes with the study.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan found the four cases below by reading the plan and its specification. None of them has been simulated. Each concerns a part that is not built yet, so the fix column gives the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - 1
+     - Both fits watch the master latch with CLK high, but after CLK falls the first stage's slave holds any undecided value and resolves with its own tau. At 500 MHz with a master tau of 100 ps and a slave tau of 200 ps, the datasheet's exponent is 20 where the true one is 15, so the MTBF is overstated about 150 times while every tau row passes.
+     - high
+     - The tau bench must also measure the tau of the first stage's slave and hold it to that of the kit cell's slave. The MTBF must divide each half period by the tau of the latch that holds the value during it.
+     - A slave tau row of the tau bench at every corner, and the MTBF figures of the datasheets.
+     - Not built yet, listed in signoff/pending.
+   * - 2
+     - A pulse-width search that watches Q sees only the last stage. In ks_rstsync2_1 with CLK low and s1 and Q high, a RESET_B pulse that just clears the last slave keeps Q low, but s1 can return high. Q then rises on the first CLK edge after release instead of the second.
+     - medium
+     - A reset or set pulse width must be accepted only when every stage is cleared or set. The search checks s1, s2 and Q after release, with CLK held low and held high, and through the following clock edges.
+     - The pulse-width search of the characteriser and its unit tests.
+     - Not built yet, listed in signoff/pending.
+   * - 3
+     - Among the multi-stage cells, only ks_sync2r_1 has constraint rows, and only it and the latch pair have tau rows. A ks_sync2s_1 written with half its true setup time, or a three-stage cell with 1.3 times the kit's tau, would pass sign-off once drawn.
+     - medium
+     - Every multi-stage cell must have rows for tau ratio, fit agreement, constraint points and constraint misses. Each row stays in signoff/pending until its cell is built.
+     - The spec rows of the second-release cells in ``signoff run``.
+     - Not built yet, listed in signoff/pending.
+   * - 4
+     - The SDC puts no constraint on the hit line, so the flow can buffer its 32 loads unevenly. Adjacent taps are 390 ps apart at 12.5 ns. If hit reaches bit 7 450 ps after bits 6 and 8, the samplers read 1, 0, 1 and give a false falling edge, while slack, area, DRC and LVS still pass.
+     - high
+     - The block's SDC must constrain the hit-to-D and tap-to-CLK delays. A row must limit the spread of their difference over the 32 samplers, from routed parasitics, to half a tap step at every corner.
+     - The spread row on the routed block at every corner.
+     - Not built yet, listed in signoff/pending.

@@ -1,0 +1,190 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from kiln_sync import family
+from kiln_sync.circuits import Circuit
+
+SUPPLIES = ("VDD", "VSS")
+
+
+def _sync_reset(stages):
+    regs = range(1, stages + 1)
+    lines = [f"  reg s{k};" for k in regs]
+    lines += ["", "  always @(posedge CLK or negedge RESET_B)", "    if (!RESET_B) begin"]
+    lines += [f"      s{k} <= 1'b0;" for k in regs]
+    lines += ["    end else begin", "      s1 <= D;"]
+    lines += [f"      s{k} <= s{k - 1};" for k in regs[1:]]
+    lines += ["    end", "", f"  assign Q = s{stages};"]
+    return lines
+
+
+# inputs, outputs and body of each behavioural model
+MODELS = {
+    ("sync", "reset"): ({"CLK", "D", "RESET_B"}, {"Q"}, _sync_reset),
+}
+
+
+def _model(circ: Circuit):
+    cell = family.by_name(circ.name)
+    key = (cell.function, cell.clear)
+    if key not in MODELS:
+        raise ValueError(
+            f"{circ.name}: no Verilog model for function {cell.function!r} with clear {cell.clear!r} yet"
+        )
+    inputs, outputs, body = MODELS[key]
+
+    pins = tuple(port for port in circ.ports if port not in SUPPLIES)
+    if (
+        len(set(pins)) != len(pins)
+        or set(circ.inputs) != inputs
+        or set(circ.outputs) != outputs
+        or set(pins) != inputs | outputs
+    ):
+        wanted = " ".join(sorted(outputs) + sorted(inputs) + list(SUPPLIES))
+        raise ValueError(f"{circ.name}: ports {' '.join(circ.ports)} do not match the model's pins {wanted}")
+    return cell, pins, body
+
+
+def verilog(circ: Circuit) -> str:
+    cell, pins, body = _model(circ)
+    lines = [
+        f"// {circ.name}: written by kiln_sync.views from the circuit description",
+        "`timescale 1ns / 1ps",
+        "",
+        f"module {circ.name} ({', '.join(pins)});",
+    ]
+    for pin in pins:
+        direction = "output" if pin in circ.outputs else "input"
+        lines.append(f"  {direction} {pin};")
+    lines.append("")
+    lines += body(cell.stages)
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def write_verilog(circ: Circuit, path: Path) -> Path:
+    text = verilog(circ)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def _um(value):
+    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+    return text if text != "-0" else "0"
+
+
+def _rects(region):
+    boxes = []
+    for poly in region.merged().decompose_trapezoids_to_region().each():
+        box = poly.bbox()
+        if poly.area() != box.area():
+            raise ValueError(f"shape at {box} is not rectangular; the cell must be drawn on a Manhattan grid")
+        boxes.append(box)
+    return sorted(boxes, key=lambda b: (b.bottom, b.left))
+
+
+def _connected(start, metal1, via1, metal2):
+    found_m1 = metal1.interacting(start)
+    found_m2 = db.Region()
+    while True:
+        m2 = metal2.interacting(via1.interacting(found_m1))
+        m1 = metal1.interacting(via1.interacting(m2)) + found_m1
+        m1.merge()
+        if m1.count() == found_m1.count() and m2.count() == found_m2.count():
+            return found_m1
+        found_m1, found_m2 = m1, m2
+
+
+def lef(cell_name, gds_path, directions, site_name="CoreSite"):
+    from kiln_sync.row import layers
+
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise FileNotFoundError(f"layout not found: {gds_path}")
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.cell(cell_name)
+    if top is None:
+        raise ValueError(f"{gds_path}: no cell {cell_name}")
+
+    def region(name):
+        index = layout.find_layer(*layers()[name])
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    boundary = region("prBoundary").bbox()
+    if boundary.empty():
+        raise ValueError(f"{gds_path}: {cell_name} has no prBoundary")
+    metal1, via1, metal2 = region("Metal1"), region("Via1"), region("Metal2")
+    labels = {}
+    text_index = layout.find_layer(*layers()["Metal1.text"])
+    if text_index is not None:
+        for shape in top.shapes(text_index).each():
+            if shape.is_text():
+                labels.setdefault(shape.text_string, []).append(shape.text.trans.disp)
+    missing = [pin for pin in directions if pin not in labels]
+    if missing:
+        raise ValueError(f"{gds_path}: no Metal1 label for {', '.join(missing)}")
+
+    lines = [
+        f"# {cell_name}: written by kiln_sync.views from the layout",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell_name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell_name} 0 0 ;",
+        f"  SIZE {_um(boundary.width())} BY {_um(boundary.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {site_name} ;",
+    ]
+    pinned = db.Region()
+    for pin, direction in directions.items():
+        points = db.Region()
+        for point in labels[pin]:
+            points.insert(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        shapes = _connected(points, metal1, via1, metal2)
+        if shapes.is_empty():
+            raise ValueError(f"{gds_path}: label {pin} is not on Metal1")
+        pinned += shapes
+        use = {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in _rects(shapes)]
+        lines += ["    END", f"  END {pin}"]
+
+    lines.append("  OBS")
+    for name, shapes in (("Metal1", metal1 - pinned), ("Metal2", metal2)):
+        boxes = _rects(shapes)
+        if boxes:
+            lines.append(f"    LAYER {name} ;")
+            lines += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in boxes]
+    lines += ["  END", f"END {cell_name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def write_lef(cell, gds_path, path):
+    from kiln_sync import circuits
+
+    circ = circuits.circuit(cell)
+    directions = {}
+    for port in circ.ports:
+        if port in circ.inputs:
+            directions[port] = "INPUT"
+        elif port in circ.outputs:
+            directions[port] = "OUTPUT"
+        else:
+            directions[port] = "INOUT"
+    text = lef(cell.name, gds_path, directions)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

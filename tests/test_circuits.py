@@ -1,0 +1,58 @@
+import pytest
+
+from kiln_sync import circuits, family
+
+
+def parse_cdl(text):
+    ports, devices = None, {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or line.startswith("*") or fields[0] == ".ENDS":
+            continue
+        if fields[0] == ".SUBCKT":
+            ports = fields[2:]
+            continue
+        name, drain, gate, source, bulk, model, *sizes = fields
+        sizes = dict(size.split("=") for size in sizes)
+        devices[name] = dict(drain=drain, gate=gate, source=source, bulk=bulk, model=model, **sizes)
+    return ports, devices
+
+
+@pytest.fixture
+def sync2r():
+    return parse_cdl(circuits.cdl(circuits.circuit(family.by_name("ks_sync2r_1"))))
+
+
+def test_sync2r_netlist(sync2r):
+    ports, devices = sync2r
+    nets = {device[pin] for device in devices.values() for pin in ("drain", "gate", "source")}
+    assert ports == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    assert {"m1", "m1b", "s1"} <= nets
+    assert len(devices) == 46
+    assert {device["model"] for device in devices.values()} == {"sg13_lv_nmos", "sg13_lv_pmos"}
+    assert {device["l"] for device in devices.values()} == {"0.13u"}
+
+
+def test_every_gate_driven(sync2r):
+    ports, devices = sync2r
+    drains = {device["drain"] for device in devices.values()}
+    inputs = {"CLK", "D", "RESET_B"}
+    undriven = {device["gate"] for device in devices.values()} - drains - inputs
+    assert undriven == set()
+
+
+@pytest.mark.parametrize("role", ["MA", "MB", "FA", "FB"])
+@pytest.mark.parametrize("kind", ["MN", "MP"])
+def test_first_master_wider(sync2r, kind, role):
+    ports, devices = sync2r
+    first = float(devices[f"{kind}1{role}"]["w"].rstrip("u"))
+    second = float(devices[f"{kind}2{role}"]["w"].rstrip("u"))
+    assert first > second
+
+
+def test_cli_unknown_cell_writes_nothing(run_cli, tmp_path):
+    result = run_cli("cdl", "nokit_cell", "OUT")
+    assert result.returncode == 2
+    assert "cell name 'nokit_cell' is not one of the family's names" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert list(tmp_path.iterdir()) == []

@@ -1,0 +1,64 @@
+# kiln-sync
+
+kiln-sync is a library of synchroniser cells for IHP SG13G2. The cells are row cells that sit beside the kit's sg13g2_stdcell cells, and they cover the crossing from one clock domain into another, for which the kit has no cell. A Python package, `kiln_sync`, generates every cell from four parameters (function, stages, clear and drive) on the PDKMaster technology of c4m-pdk-ihpsg13g2, and every view that a digital flow needs is built from that one source. Layout is drawn with c4m-flexcell where it gives DRC-clean cells that abut the kit's, and with klayout.db elsewhere. The families, pins and circuits are given in "kiln-sync architecture", sections 1 and 2.
+
+## Usage
+
+On a fresh machine these two commands do all the set-up:
+
+    make         # builds the library
+    make test    # runs the tests
+
+The first call creates a virtual environment in .venv and installs the dependencies listed in pyproject.toml. The package `kiln_sync` itself is never installed, not even in editable mode. It is run as `python -m kiln_sync` from the root of the working tree, because sign-off builds in a copy of the tree and an installed package would import the original sources there.
+
+| target | does |
+|---|---|
+| `make` | builds build/gds/NAME.gds and the committed views cells/NAME/NAME.cdl, .lef and .v of every cell in CELLS |
+| `make build/gds/NAME.gds` | builds the layout of one cell and nothing else |
+| `make test` | runs the unit tests with pytest |
+| `make signoff` | builds the library and runs `signoff run signoff/kiln_sync.toml` |
+| `make clean` | removes build/ |
+
+| variable | default |
+|---|---|
+| CELLS | ks_sync2r_1 |
+| VENV | .venv |
+| PYTHON | $(VENV)/bin/python |
+| PDK_ROOT | /opt/pdk |
+
+The Makefile sets PDK to ihp-sg13g2 for every command that it runs. The committed views are generated files. They are written below build/cells first and then copied into cells/, so a build from a clean tree always renews them.
+
+The generator can also be called directly:
+
+    python -m kiln_sync cdl|gds|verilog CELL OUT
+    python -m kiln_sync lef CELL GDS OUT
+
+CI runs `bash .ci/run`. It installs what is missing, runs the tests, rebuilds the library from a clean tree, runs `signoff run signoff/kiln_sync.toml` whole and prints signoff/pending. It fails when any of these fails, or when a committed view differs from the one just built.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off command |
+| ngspice, KLayout, Magic and Netgen | simulation, DRC, extraction and LVS inside `signoff` |
+| Icarus Verilog | the tests of the Verilog views |
+| Python 3.11 | the generator |
+| GNU Make | the build |
+| IHP SG13G2 kit | found under PDK_ROOT |
+
+Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every check that failed is listed in signoff/pending, with its reason.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| kiln_sync/ | the generator and characteriser |
+| cells/NAME/ | committed views of each cell: NAME.cdl, NAME.lef, NAME.v |
+| lib/ | committed Liberty, one file a corner |
+| block/ | the read-out block's RTL, SDC and flow configuration |
+| benches/ | ngspice benches of the specification |
+| doc/ | datasheets, generator notes, study reports, design_review.rst |
+| signoff/ | sign-off configuration and the pending list |
+| tests/ | unit tests, with cases/ for inputs that the project writes, fixtures/ for files from elsewhere and faults/ for fault patches |
+
+GDS, extracted netlists, waveforms and routed results are built below build/ and are never committed.
