@@ -12,9 +12,13 @@ COMMITTED := $(foreach cell,$(CELLS),$(foreach view,cdl lef v,cells/$(cell)/$(ce
 
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
-.PHONY: all test signoff clean
+.PHONY: all views test signoff clean
 
-all: $(STAMP) $(BUILT) $(COMMITTED)
+all: $(STAMP) $(BUILT)
+
+# the committed views are these generated files, copied in after a change;
+# sign-off's rebuilt check compares the two
+views: $(COMMITTED)
 
 # kiln_sync itself is never installed, because sign-off builds in a copy of
 # the tree and an installed package would import the original sources there.
@@ -43,19 +47,19 @@ build/cells/%.v: $(SOURCES) $(wildcard lib/*.lib) | $(STAMP)
 	$(PYTHON) -m kiln_sync verilog $(notdir $*) $@
 
 # committed views
-# They are copied from build/ rather than written in place, so that a clean
-# build always renews them whatever the checkout's file times are.
-cells/%.cdl: build/cells/%.cdl
+cells/%.cdl: build/cells/%.cdl FORCE
 	@mkdir -p $(@D)
 	cp $< $@
 
-cells/%.lef: build/cells/%.lef
+cells/%.lef: build/cells/%.lef FORCE
 	@mkdir -p $(@D)
 	cp $< $@
 
-cells/%.v: build/cells/%.v
+cells/%.v: build/cells/%.v FORCE
 	@mkdir -p $(@D)
 	cp $< $@
+
+FORCE:
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

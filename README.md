@@ -1,6 +1,6 @@
 # kiln-sync
 
-kiln-sync is a library of synchroniser cells for IHP SG13G2. The cells are row cells that sit beside the kit's sg13g2_stdcell cells, and they cover the crossing from one clock domain into another, for which the kit has no cell. A Python package, `kiln_sync`, generates every cell from four parameters (function, stages, clear and drive) on the PDKMaster technology of c4m-pdk-ihpsg13g2, and every view that a digital flow needs is built from that one source. Layout is drawn with c4m-flexcell where it gives DRC-clean cells that abut the kit's, and with klayout.db elsewhere. The families, pins and circuits are given in "kiln-sync architecture", sections 1 and 2.
+kiln-sync is a library of synchroniser cells for IHP SG13G2. The cells are row cells that sit beside the kit's sg13g2_stdcell cells, and they cover the crossing from one clock domain into another, for which the kit has no cell. A Python package, `kiln_sync`, generates every cell from four parameters (function, stages, clear and drive) on the PDKMaster technology of c4m-pdk-ihpsg13g2, and every view that a digital flow needs is built from that one source. Layout is drawn with klayout.db on rule values from PDKMaster, as the generator notes explain. The families, pins and circuits are given in "kiln-sync architecture", sections 1 and 2.
 
 ## Usage
 
@@ -13,7 +13,8 @@ The first call creates a virtual environment in .venv and installs the dependenc
 
 | target | does |
 |---|---|
-| `make` | builds build/gds/NAME.gds and the committed views cells/NAME/NAME.cdl, .lef and .v of every cell in CELLS |
+| `make` | builds build/gds/NAME.gds and the views build/cells/NAME/NAME.cdl, .lef and .v of every cell in CELLS |
+| `make views` | copies the views just built into cells/, to be committed after a change of the generator |
 | `make build/gds/NAME.gds` | builds the layout of one cell and nothing else |
 | `make test` | runs the unit tests with pytest |
 | `make signoff` | builds the library and runs `signoff run signoff/kiln_sync.toml` |
@@ -26,14 +27,14 @@ The first call creates a virtual environment in .venv and installs the dependenc
 | PYTHON | $(VENV)/bin/python |
 | PDK_ROOT | /opt/pdk |
 
-The Makefile sets PDK to ihp-sg13g2 for every command that it runs. The committed views are generated files. They are written below build/cells first and then copied into cells/, so a build from a clean tree always renews them.
+The Makefile sets PDK to ihp-sg13g2 for every command that it runs. The committed views in cells/ are generated files. `make` writes them below build/cells, and sign-off's rebuilt check fails when a committed view differs from the one just built.
 
 The generator can also be called directly:
 
     python -m kiln_sync cdl|gds|verilog CELL OUT
     python -m kiln_sync lef CELL GDS OUT
 
-CI runs `bash .ci/run`. It installs what is missing, runs the tests, rebuilds the library from a clean tree, runs `signoff run signoff/kiln_sync.toml` whole and prints signoff/pending. It fails when any of these fails, or when a committed view differs from the one just built.
+CI runs `bash .ci/run`. It installs what is missing, runs the tests, rebuilds the library from a clean tree, runs `signoff run signoff/kiln_sync.toml` whole and prints signoff/pending. It fails when any of these fails.
 
 ## Tools
 
