@@ -269,33 +269,108 @@ def _node_pad(r):
     return half_x, half_y
 
 
-def build(cell: Cell):
+@dataclass
+class Shape:
+    layer: str
+    column: int
+    dx0: int
+    y0: int
+    dx1: int
+    y1: int
+    kind: str
+    net: str = None
+    run: tuple = None
+
+
+# spacing between shapes of two columns, by kind; the pitch of two columns is the
+# largest of these over every pair of their shapes that overlap in y within the space
+def _spacings(r):
+    return {
+        ("activ", "activ"): r.activ_space,
+        ("poly", "poly"): r.poly_space,
+        ("field", "activ"): r.poly_activ_space,
+        ("dcont", "poly"): r.cont_gate_space,
+        ("pcont", "activ"): r.polycont_activ_space,
+        ("dcont", "dcont"): r.cont_space,
+        ("dcont", "pcont"): r.cont_space,
+        ("pcont", "pcont"): r.cont_space,
+        ("m1", "m1"): r.m1_space,
+        ("via1", "via1"): r.via1_space,
+        ("m2", "m2"): r.m2_space,
+    }
+
+
+# clearance of each kind from the cell's side, half the spacing to a neighbour's
+EDGE = {"activ": 120, "poly": 90, "field": 90, "dcont": 90, "pcont": 90, "m1": 90, "via1": 110, "m2": 105}
+
+
+def _needed(a, b, spacings):
+    need = 0
+    for sa in a:
+        for sb in b:
+            space = spacings.get((sa.kind, sb.kind)) or spacings.get((sb.kind, sa.kind))
+            if space is None:
+                continue
+            if sa.kind == sb.kind == "activ" and sa.run == sb.run:
+                continue
+            if sa.kind == sb.kind == "m2" and sa.net == sb.net:
+                continue
+            if max(sa.y0, sb.y0) - min(sa.y1, sb.y1) >= space:
+                continue
+            need = max(need, sa.dx1 - sb.dx0 + space)
+    return need
+
+
+def compact(columns, shapes, pins, r, site_width, reach=5):
+    by_column = {c: [] for c in columns}
+    for shape in shapes:
+        by_column[shape.column].append(shape)
+    spacings = _spacings(r)
+    xs = {}
+    order = sorted(columns)
+    for index, c in enumerate(order):
+        left = max([EDGE[s.kind] - s.dx0 for s in by_column[c]] + [0])
+        x = left
+        for before in order[max(0, index - reach):index]:
+            x = max(x, xs[before] + max(_needed(by_column[before], by_column[c], spacings), 5))
+        if c in pins:
+            x = -(-x // site_width) * site_width
+        xs[c] = -(-x // 5) * 5
+    right = max(xs[c] + max([s.dx1 + EDGE[s.kind] for s in by_column[c]] + [0]) for c in order)
+    width = -(-right // site_width) * site_width
+    return xs, width
+
+
+def _pad(r, vertical):
+    long = r.via1 // 2 + r.via1_m1_end
+    short = r.via1 // 2 + r.via1_m1_side
+    return (short, long) if vertical else (long, short)
+
+
+def build(cell: Cell, compacted=True):
     r = rules()
     site = read_site()
     circ = circuits.circuit(cell)
     placement = place(cell, circ)
-    width = placement.columns * PITCH
-    if width % site.width:
-        raise ValueError(f"{cell.name}: width {width} is not whole sites")
-    canvas = Canvas(cell.name)
-    draw_band(canvas, width, site)
-
     pad_x, pad_y = _node_pad(r)
 
-    # diffusion and contacts
+    # runs of diffusion
+    runs = {}
+    for row, items in placement.rows.items():
+        run = None
+        for c in range(0, placement.columns + 1):
+            if c in items:
+                if run is None:
+                    run = (row, c)
+                runs[(row, c)] = run
+            else:
+                run = None
+
+    # diffusion contacts and their straps
     straps = {}
     for row, items in placement.rows.items():
-        columns = sorted(items)
-        for c in columns:
-            item = items[c]
-            x = c * PITCH
-            lo, hi = band(row, item.height)
-            left = x - PITCH // 2 if (c - 1) in items else x - r.cont // 2 - r.cont_activ_enc
-            right = x + PITCH // 2 if (c + 1) in items else x + r.cont // 2 + r.cont_activ_enc
-            canvas.box("Activ", left, lo, right, hi)
+        for c, item in items.items():
             if item.kind == "contact":
-                for y in _contacts(row, item.height, r):
-                    canvas.box("Cont", x - r.cont // 2, y, x + r.cont // 2, y + r.cont)
                 a, b = _strap(row, item, r, placement)
                 if item.net == SUPPLY[row]:
                     a, b = (0, b) if row == "n" else (a, site.height)
@@ -306,36 +381,27 @@ def build(cell: Cell):
     terminals = {}
     blocked = set()
     for (row, c), (net, a, b) in straps.items():
-        for t, y in enumerate(TRACKS):
-            gap = max(a - (y + pad_y), (y - pad_y) - b)
-            if gap < space:
-                if net in ("VDD", "VSS"):
-                    blocked.add((c, t))
-                else:
-                    terminals.setdefault(net, []).append(
-                        ("strap", (row, c), frozenset((route.M1, c, t2) for t2, y2 in enumerate(TRACKS)
-                                                      if max(a - (y2 + pad_y), (y2 - pad_y) - b) < space))
-                    )
-                    break
+        near = [t for t, y in enumerate(TRACKS) if max(a - (y + pad_y), (y - pad_y) - b) < space]
+        if not near:
+            continue
+        if net in ("VDD", "VSS"):
+            blocked |= {(c, t) for t in near}
+        else:
+            terminals.setdefault(net, []).append(("strap", frozenset((route.M1, c, t) for t in near)))
 
     gate_choices = {}
     gate_columns = sorted({c for items in placement.rows.values() for c, it in items.items() if it.kind == "gate"})
     for c in gate_columns:
         for (rows, net), tracks in _gate_candidates(placement, c, r).items():
             gate_choices[(rows, c, net)] = tracks
-            terminals.setdefault(net, []).append(
-                ("gate", (rows, c), frozenset((route.M1, c, t) for t in tracks))
-            )
+            terminals.setdefault(net, []).append(("gate", frozenset((route.M1, c, t) for t in tracks)))
 
     nets = []
     for net, terms in sorted(terminals.items()):
-        seen = set()
         unique = []
-        for kind, key, nodes in terms:
-            if nodes in seen:
-                continue
-            seen.add(nodes)
-            unique.append(route.Terminal(nodes, kind == "strap"))
+        for kind, nodes in terms:
+            if all(nodes != u.nodes for u in unique):
+                unique.append(route.Terminal(nodes, kind == "strap"))
         if len(unique) < 2 and net not in circ.ports:
             continue
         nets.append(route.Net(net, unique))
@@ -343,93 +409,210 @@ def build(cell: Cell):
     grid = route.Grid(range(1, placement.columns), len(TRACKS), blocked_m1=blocked)
     routes = route.route_all(nets, grid)
 
+    m1_nodes = {}
+    for net, rt in routes.items():
+        for node in rt.nodes:
+            if node[0] == route.M1:
+                m1_nodes[(node[1], node[2])] = net
+
+    shapes = []
+    spans = []
+
+    # diffusion
+    gate_half = r.poly_width // 2 + r.cont_gate_space // 2 + 5
+    cont_half = r.cont // 2 + r.cont_activ_enc
+    for row, items in placement.rows.items():
+        for c, item in items.items():
+            lo, hi = band(row, item.height)
+            run = runs[(row, c)]
+            if item.kind == "contact":
+                shapes.append(Shape("Activ", c, -cont_half, lo, cont_half, hi, "activ", run=run))
+                for y in _contacts(row, item.height, r):
+                    shapes.append(Shape("Cont", c, -r.cont // 2, y, r.cont // 2, y + r.cont, "dcont"))
+            elif item.kind == "gate":
+                shapes.append(Shape("Activ", c, -gate_half, lo, gate_half, hi, "activ", run=run))
+            if (c + 1) in items:
+                low = min(item.height, items[c + 1].height)
+                spans.append(("Activ",) + (c, c + 1) + band(row, low))
+
     # gate poly and contacts
-    m1_by_net = {}
     chosen = {}
     for net, rt in routes.items():
         for node in rt.chosen:
             chosen[(node[1], net)] = node[2]
-    for c in gate_columns:
-        x = c * PITCH
-        half = r.poly_width // 2
-        for (rows, col, net), tracks in gate_choices.items():
-            if col != c:
-                continue
-            t = chosen.get((c, net))
-            if t is None:
-                t = tracks[0]
-            y = TRACKS[t]
-            n_item = placement.rows["n"].get(c)
-            p_item = placement.rows["p"].get(c)
-            padh = r.cont // 2 + r.cont_poly_enc
-            if rows == "np":
-                y0 = band("n", n_item.height)[0] - r.poly_endcap
-                y1 = band("p", p_item.height)[1] + r.poly_endcap
-            elif rows == "n":
-                y0 = band("n", n_item.height)[0] - r.poly_endcap
-                y1 = y + padh
-            else:
-                y0 = y - padh
-                y1 = band("p", p_item.height)[1] + r.poly_endcap
-            canvas.box("GatPoly", x - half, y0, x + half, y1)
-            canvas.box("GatPoly", x - padh, y - padh, x + padh, y + padh)
-            canvas.box("Cont", x - r.cont // 2, y - r.cont // 2, x + r.cont // 2, y + r.cont // 2)
-            m1_by_net.setdefault(net, []).append((x - pad_x, y - pad_y, x + pad_x, y + pad_y))
-            if t not in [n[2] for n in routes.get(net, route.Route()).nodes if n[1] == c and n[0] == route.M1]:
-                raise ValueError(f"{cell.name}: gate contact of {net} at column {c} is not on its route")
+    half = r.poly_width // 2
+    padh = r.cont // 2 + r.cont_poly_enc
+    contacts_at = {}
+    for (rows, c, net), tracks in gate_choices.items():
+        t = chosen.get((c, net), tracks[0])
+        if m1_nodes.get((c, t)) != net:
+            raise ValueError(f"{cell.name}: gate contact of {net} at column {c} is not on its route")
+        y = TRACKS[t]
+        n_item = placement.rows["n"].get(c)
+        p_item = placement.rows["p"].get(c)
+        n_band = band("n", n_item.height) if n_item and n_item.kind == "gate" and "n" in rows else None
+        p_band = band("p", p_item.height) if p_item and p_item.kind == "gate" and "p" in rows else None
+        y0 = n_band[0] - r.poly_endcap if n_band else y - padh
+        y1 = p_band[1] + r.poly_endcap if p_band else y + padh
+        shapes.append(Shape("GatPoly", c, -half, y0, half, y1, "poly"))
+        shapes.append(Shape("GatPoly", c, -padh, y - padh, padh, y + padh, "poly"))
+        # poly off the gate's own diffusion, which must clear other diffusion; used for spacing only
+        field_lo = n_band[1] if n_band else y - padh
+        field_hi = p_band[0] if p_band else y + padh
+        shapes.append(Shape(None, c, -half, field_lo, half, field_hi, "field"))
+        shapes.append(Shape(None, c, -padh, y - padh, padh, y + padh, "field"))
+        if n_band:
+            shapes.append(Shape(None, c, -half, y0, half, n_band[0], "field"))
+        if p_band:
+            shapes.append(Shape(None, c, -half, p_band[1], half, y1, "field"))
+        shapes.append(Shape("Cont", c, -r.cont // 2, y - r.cont // 2, r.cont // 2, y + r.cont // 2, "pcont"))
+        contacts_at[(c, t)] = net
 
-    # diffusion straps, extended to the nodes their net uses
+    # Metal1: straps, wires, pads
+    m1 = []
     for (row, c), (net, a, b) in straps.items():
-        used = [TRACKS[n[2]] for n in routes.get(net, route.Route()).nodes if n[0] == route.M1 and n[1] == c]
+        used = [TRACKS[t] for (cc, t), n in m1_nodes.items() if cc == c and n == net]
         lo = min([a] + [y for y in used if y < a])
         hi = max([b] + [y for y in used if y > b])
-        m1_by_net.setdefault(net, []).append((c * PITCH - r.m1_width // 2, lo, c * PITCH + r.m1_width // 2, hi))
-
-    # routed wires
+        m1.append((net, c, -r.m1_width // 2, lo, r.m1_width // 2, hi))
+    vias = set()
     for net, rt in routes.items():
-        vias = {(n[1], n[2]) for n in rt.nodes if n[0] == route.M1 and (route.M2, n[1], n[2]) in rt.nodes
-                and tuple(sorted(((route.M1, n[1], n[2]), (route.M2, n[1], n[2])))) in rt.edges}
         for a, b in rt.edges:
             if a[0] == b[0] == route.M1:
-                x = a[1] * PITCH
                 y0, y1 = sorted((TRACKS[a[2]], TRACKS[b[2]]))
-                m1_by_net.setdefault(net, []).append((x - r.m1_width // 2, y0 - r.m1_width // 2,
-                                                      x + r.m1_width // 2, y1 + r.m1_width // 2))
+                m1.append((net, a[1], -r.m1_width // 2, y0 - r.m1_width // 2, r.m1_width // 2, y1 + r.m1_width // 2))
             elif a[0] == b[0] == route.M2:
                 y = TRACKS[a[2]]
-                x0, x1 = sorted((a[1] * PITCH, b[1] * PITCH))
-                canvas.box("Metal2", x0, y - r.m2_width // 2, x1, y + r.m2_width // 2)
-        for c, t in vias:
-            x, y = c * PITCH, TRACKS[t]
-            canvas.box("Via1", x - r.via1 // 2, y - r.via1 // 2, x + r.via1 // 2, y + r.via1 // 2)
-            m1_by_net.setdefault(net, []).append((x - pad_x, y - pad_y, x + pad_x, y + pad_y))
-            m2x = r.via1 // 2 + r.via1_m2_end
-            m2y = r.via1 // 2 + r.via1_m2_side
-            canvas.box("Metal2", x - m2x, y - m2y, x + m2x, y + m2y)
+                spans.append(("Metal2", min(a[1], b[1]), max(a[1], b[1]), y - r.m2_width // 2, y + r.m2_width // 2))
+            else:
+                vias.add((net, a[1], a[2]))
+    for (c, t), net in contacts_at.items():
+        y = TRACKS[t]
+        end = r.cont // 2 + r.m1_cont_end
+        m1.append((net, c, -r.cont // 2, y - end, r.cont // 2, y + end))
+    for net, c, t in vias:
+        y = TRACKS[t]
+        long = r.via1 // 2 + r.via1_m1_end
+        # a narrow pad only where nothing shares its column within a track, because
+        # two pads a track apart leave a notch under Metal1's spacing
+        crowded = any((c, t + d) in m1_nodes for d in (-1, 1))
+        crowded = crowded or any(
+            other != net and cc == c and a - space < y + long and b + space > y - long
+            for (row, cc), (other, a, b) in straps.items()
+        )
+        px, py = _pad(r, vertical=not crowded)
+        m1.append((net, c, -px, y - py, px, y + py))
+        shapes.append(Shape("Via1", c, -r.via1 // 2, y - r.via1 // 2, r.via1 // 2, y + r.via1 // 2, "via1"))
+        m2x = r.via1 // 2 + r.via1_m2_end
+        m2y = r.via1 // 2 + r.via1_m2_side
+        shapes.append(Shape("Metal2", c, -m2x, y - m2y, m2x, y + m2y, "m2", net=net))
+    for net, c, dx0, y0, dx1, y1 in m1:
+        shapes.append(Shape("Metal1", c, dx0, y0, dx1, y1, "m1", net=net))
 
-    for net, boxes in m1_by_net.items():
-        for box in boxes:
-            canvas.box("Metal1", *box)
+    # placement along x
+    columns = range(1, placement.columns)
+    pins = {}
+    for port in circ.ports:
+        if port in ("VDD", "VSS"):
+            continue
+        extent = {}
+        for net, c, dx0, y0, dx1, y1 in m1:
+            if net == port:
+                extent[c] = extent.get(c, 0) + (y1 - y0)
+        if not extent:
+            raise ValueError(f"{cell.name}: port {port} has no Metal1")
+        pins[port] = max(sorted(extent), key=lambda c: extent[c])
+    snapped = set()
+    while True:
+        if compacted:
+            xs, width = compact(columns, shapes, snapped, r, site.width)
+        else:
+            xs = {c: c * PITCH for c in columns}
+            width = placement.columns * PITCH
+        try:
+            return _draw(cell, circ, site, r, shapes, spans, m1, xs, width, pins)
+        except _NoTab as missing:
+            column = pins[missing.port]
+            if column in snapped or not compacted:
+                raise ValueError(f"{cell.name}: pin {missing.port} reaches no line of the site grid") from None
+            snapped.add(column)
+
+
+class _NoTab(Exception):
+    def __init__(self, port):
+        super().__init__(port)
+        self.port = port
+
+
+def _draw(cell, circ, site, r, shapes, spans, m1, xs, width, pins):
+    canvas = Canvas(cell.name)
+    draw_band(canvas, width, site)
+    for shape in shapes:
+        if shape.layer is None:
+            continue
+        x = xs[shape.column]
+        canvas.box(shape.layer, x + shape.dx0, shape.y0, x + shape.dx1, shape.y1)
+    for layer, a, b, y0, y1 in spans:
+        canvas.box(layer, xs[a], y0, xs[b], y1)
 
     _fix_min_area(canvas, cell, r)
 
     pin_shapes = {}
-    for net in circ.ports:
-        if net in ("VDD", "VSS"):
+    for port in circ.ports:
+        if port in ("VDD", "VSS"):
             continue
-        if net not in m1_by_net:
-            raise ValueError(f"{cell.name}: port {net} has no Metal1")
         seed = db.Region()
-        for box in m1_by_net[net]:
-            seed.insert(db.Box(*box))
+        for net, c, dx0, y0, dx1, y1 in m1:
+            if net == port:
+                seed.insert(db.Box(xs[c] + dx0, y0, xs[c] + dx1, y1))
+        anchor = _grid_tab(canvas, cell, port, seed, width, r, site.width)
         metal1 = db.Region(canvas.cell.shapes(canvas.layer("Metal1"))).merged()
         region = metal1.interacting(seed)
-        pin_shapes[net] = region
+        pin_shapes[port] = region
         for poly in region.each():
             canvas.cell.shapes(canvas.layer("Metal1.pin")).insert(poly)
-        anchor = _label_point(routes, net, straps)
-        canvas.text("Metal1.text", net, *anchor)
+        canvas.text("Metal1.text", port, *anchor)
     return Drawing(canvas, width, site.height, circ.ports, pin_shapes)
+
+
+def _grid_tab(canvas, cell, port, seed, width, r, pitch):
+    # every signal pin reaches a vertical line of the 0.48 um site grid; a pin that
+    # does not gets a short horizontal tab of Metal1 out to the nearest one
+    index = canvas.layer("Metal1")
+    metal1 = db.Region(canvas.cell.shapes(index)).merged()
+    pin = metal1.interacting(seed)
+    others = metal1 - pin
+    half = r.m1_width // 2
+    tall = r.via1 + 2 * r.via1_m1_side
+    box = pin.bbox()
+    for k in range(box.left // pitch, box.right // pitch + 2):
+        x = k * pitch
+        for y in range(box.bottom, box.top - tall + 1, 5):
+            probe = db.Region(db.Box(x - half, y, x + half, y + tall))
+            if (probe - pin).is_empty():
+                return x, y + tall // 2
+    notches = pin.space_check(r.m1_space).count()
+    candidates = []
+    for poly in pin.each():
+        b = poly.bbox()
+        for x in {(b.center().x // pitch) * pitch, (b.center().x // pitch + 1) * pitch}:
+            if x - half < 0 or x + half > width:
+                continue
+            for y in range(b.bottom, b.top - r.m1_width + 1, 5):
+                tab = db.Box(min(x, b.center().x) - half, y, max(x, b.center().x) + half, y + r.m1_width)
+                candidates.append((abs(x - b.center().x), abs(y - b.center().y), tab, x, y))
+    for _, _, tab, x, y in sorted(candidates, key=lambda item: (item[0], item[1])):
+        grown = (pin + db.Region(tab)).merged()
+        if not (grown & others).is_empty():
+            continue
+        if not grown.separation_check(others, r.m1_space).is_empty():
+            continue
+        if grown.space_check(r.m1_space).count() > notches:
+            continue
+        if not (grown - pin).is_empty() and (db.Region(db.Box(x - half, y, x + half, y + r.m1_width)) - grown).is_empty():
+            canvas.cell.shapes(index).insert(tab)
+            return x, y + r.m1_width // 2
+    raise _NoTab(port)
 
 
 def _label_point(routes, net, straps):
