@@ -476,6 +476,7 @@ def build(cell: Cell, compacted=True):
         hi = max([b] + [y for y in used if y > b])
         m1.append((net, c, -r.m1_width // 2, lo, r.m1_width // 2, hi))
     vias = set()
+    pads = {}
     for net, rt in routes.items():
         for a, b in rt.edges:
             if a[0] == b[0] == route.M1:
@@ -493,19 +494,25 @@ def build(cell: Cell, compacted=True):
     for net, c, t in vias:
         y = TRACKS[t]
         long = r.via1 // 2 + r.via1_m1_end
-        # a narrow pad only where nothing shares its column within a track, because
-        # two pads a track apart leave a notch under Metal1's spacing
-        crowded = any((c, t + d) in m1_nodes for d in (-1, 1))
+        # a narrow pad unless another net's Metal1 shares its column within a track
+        crowded = any(m1_nodes.get((c, t + d)) not in (None, net) for d in (-1, 1))
         crowded = crowded or any(
             other != net and cc == c and a - space < y + long and b + space > y - long
             for (row, cc), (other, a, b) in straps.items()
         )
         px, py = _pad(r, vertical=not crowded)
         m1.append((net, c, -px, y - py, px, y + py))
+        pads[(net, c, t)] = px
         shapes.append(Shape("Via1", c, -r.via1 // 2, y - r.via1 // 2, r.via1 // 2, y + r.via1 // 2, "via1"))
         m2x = r.via1 // 2 + r.via1_m2_end
         m2y = r.via1 // 2 + r.via1_m2_side
         shapes.append(Shape("Metal2", c, -m2x, y - m2y, m2x, y + m2y, "m2", net=net))
+    # two pads of one net a track apart would leave a notch between them
+    for (net, c, t), px in pads.items():
+        above = pads.get((net, c, t + 1))
+        if above is not None and m1_nodes.get((c, t + 1)) == net:
+            fill = min(px, above)
+            m1.append((net, c, -fill, TRACKS[t], fill, TRACKS[t + 1]))
     for net, c, dx0, y0, dx1, y1 in m1:
         shapes.append(Shape("Metal1", c, dx0, y0, dx1, y1, "m1", net=net))
 
