@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -188,3 +189,13 @@ def write_lef(cell, gds_path, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def lef_area(text, cell_name):
+    macro = re.search(rf"^MACRO\s+{re.escape(cell_name)}\s*$(.*?)^END\s+{re.escape(cell_name)}\s*$", text, re.S | re.M)
+    if not macro:
+        raise ValueError(f"no MACRO {cell_name} in the LEF")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise ValueError(f"MACRO {cell_name} has no SIZE")
+    return float(size.group(1)) * float(size.group(2))
