@@ -43,7 +43,7 @@ def main(argv=None):
         elif args.view == "verilog":
             from kiln_sync import views
             views.write_verilog(circuits.circuit(cell), args.out)
-    except (family.Refused, ValueError, FileNotFoundError) as error:
+    except (family.Refused, ValueError, RuntimeError, OSError) as error:
         print(f"kiln_sync: {error}", file=sys.stderr)
         return 2
     return 0

@@ -80,7 +80,8 @@ def _stage(devices, k, data, clear, first):
     devices.append(Device(f"MN{tag}MA", "n", mb, m, f"x{k}", wn))
     devices.append(Device(f"MN{tag}MB", "n", f"x{k}", clear, "VSS", wn))
     devices.append(Device(f"MP{tag}MA", "p", mb, m, "VDD", wp))
-    devices.append(Device(f"MP{tag}MB", "p", mb, clear, "VDD", wp))
+    # the clear pull-up only loads m1b, so it stays at the latch size
+    devices.append(Device(f"MP{tag}MB", "p", mb, clear, "VDD", SIZES["latch"][1]))
 
     # clocked feedback of the master
     devices.append(Device(f"MN{tag}FA", "n", m, "ck", f"y{k}", wn))

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 M1, M2 = 1, 2
 
 # base costs a step: Metal2 costs more so that Metal1 carries what it can
-COST = {"m1": 1.0, "m2": 1.6, "via": 2.5}
+COST = {"m1": 1.0, "m2": 1.6, "via": 4.0}
 
 
 class RoutingError(RuntimeError):
@@ -148,6 +148,14 @@ def _overused(routes, grid):
     return bad, occupancy
 
 
+def _occupy(occupancy, route, name, sign):
+    for node in route.nodes:
+        holders = occupancy.setdefault(node, {})
+        holders[name] = holders.get(name, 0) + sign
+        if holders[name] <= 0:
+            del holders[name]
+
+
 def route_all(nets, grid, iterations=80):
     owner = {}
     for net in nets:
@@ -161,15 +169,15 @@ def route_all(nets, grid, iterations=80):
     pressure = 0.5
     routes = {}
     order = sorted(nets, key=lambda net: -len(net.terminals))
+    bad = set()
     for _ in range(iterations):
-        routes = {}
+        # rip up and reroute one net at a time against the others' latest routes
         for net in order:
+            if net.name in routes:
+                _occupy(occupancy, routes[net.name], net.name, -1)
             routes[net.name] = _route_net(net, grid, owner, occupancy, history, pressure)
-            occupancy = {}
-            for name, route in routes.items():
-                for node in route.nodes:
-                    occupancy.setdefault(node, set()).add(name)
-        bad, occupancy = _overused(routes, grid)
+            _occupy(occupancy, routes[net.name], net.name, +1)
+        bad, _ = _overused(routes, grid)
         if not bad:
             return routes
         for node in bad:

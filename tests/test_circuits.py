@@ -41,13 +41,18 @@ def test_every_gate_driven(sync2r):
     assert undriven == set()
 
 
-@pytest.mark.parametrize("role", ["MA", "MB", "FA", "FB"])
-@pytest.mark.parametrize("kind", ["MN", "MP"])
-def test_first_master_wider(sync2r, kind, role):
+@pytest.mark.parametrize("device", ["MN1MA", "MN1MB", "MN1FA", "MN1FB", "MP1MA", "MP1FA", "MP1FB"])
+def test_first_master_wider(sync2r, device):
+    kind, role = device[:2], device[3:]
     ports, devices = sync2r
     first = float(devices[f"{kind}1{role}"]["w"].rstrip("u"))
     second = float(devices[f"{kind}2{role}"]["w"].rstrip("u"))
     assert first > second
+
+
+def test_clear_pull_up_of_first_master_not_widened(sync2r):
+    ports, devices = sync2r
+    assert devices["MP1MB"]["w"] == devices["MP2MB"]["w"]
 
 
 def test_cli_unknown_cell_writes_nothing(run_cli, tmp_path):

@@ -10,7 +10,7 @@ MP1TM m1 ck D VDD sg13_lv_pmos w=0.42u l=0.13u
 MN1MA m1b m1 x1 VSS sg13_lv_nmos w=0.54u l=0.13u
 MN1MB x1 RESET_B VSS VSS sg13_lv_nmos w=0.54u l=0.13u
 MP1MA m1b m1 VDD VDD sg13_lv_pmos w=0.84u l=0.13u
-MP1MB m1b RESET_B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+MP1MB m1b RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MN1FA m1 ck y1 VSS sg13_lv_nmos w=0.54u l=0.13u
 MN1FB y1 m1b VSS VSS sg13_lv_nmos w=0.54u l=0.13u
 MP1FA m1 ckb z1 VDD sg13_lv_pmos w=0.84u l=0.13u

@@ -15,9 +15,9 @@ MACRO ks_sync2r_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 19.79 0.57 19.95 1.99 ;
-        RECT 19.6 1.99 19.95 2.15 ;
-        RECT 19.79 2.15 19.95 3.21 ;
+        RECT 19.8 0.57 19.96 1.21 ;
+        RECT 19.6 1.21 19.96 1.37 ;
+        RECT 19.8 1.37 19.96 3.21 ;
     END
   END Q
   PIN CLK
@@ -43,14 +43,14 @@ MACRO ks_sync2r_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.64 1.535 4.85 1.825 ;
-        RECT 8.86 1.535 9.07 1.825 ;
-        RECT 12.845 1.535 13.055 1.825 ;
-        RECT 16.975 1.535 17.185 1.825 ;
-        RECT 4.665 1.825 4.825 2.02 ;
-        RECT 8.885 1.825 9.045 2.02 ;
-        RECT 12.87 1.825 13.03 2.02 ;
-        RECT 17 1.825 17.16 2.02 ;
+        RECT 4.67 1.115 4.88 1.405 ;
+        RECT 8.965 1.115 9.175 1.405 ;
+        RECT 12.965 1.115 13.175 1.405 ;
+        RECT 17.04 1.115 17.25 1.405 ;
+        RECT 4.695 1.405 4.855 1.6 ;
+        RECT 8.99 1.405 9.15 1.6 ;
+        RECT 12.99 1.405 13.15 1.6 ;
+        RECT 17.065 1.405 17.225 1.6 ;
     END
   END RESET_B
   PIN VDD
@@ -59,15 +59,15 @@ MACRO ks_sync2r_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 18.915 2.27 19.075 3.56 ;
-        RECT 4.38 2.58 4.54 3.56 ;
-        RECT 5.705 2.58 5.865 3.56 ;
+        RECT 19.005 2.27 19.165 3.56 ;
+        RECT 4.41 2.58 4.57 3.56 ;
+        RECT 5.735 2.58 5.895 3.56 ;
         RECT 1.165 2.68 1.325 3.56 ;
-        RECT 8.6 2.96 8.76 3.56 ;
-        RECT 9.785 2.96 9.945 3.56 ;
-        RECT 12.585 2.96 12.745 3.56 ;
-        RECT 13.665 2.96 13.825 3.56 ;
-        RECT 16.715 2.96 16.875 3.56 ;
+        RECT 8.705 2.96 8.865 3.56 ;
+        RECT 9.89 2.96 10.05 3.56 ;
+        RECT 12.705 2.96 12.865 3.56 ;
+        RECT 13.785 2.96 13.945 3.56 ;
+        RECT 16.78 2.96 16.94 3.56 ;
         RECT 0 3.56 20.16 4 ;
     END
   END VDD
@@ -79,144 +79,148 @@ MACRO ks_sync2r_1
       LAYER Metal1 ;
         RECT 0 -0.22 20.16 0.22 ;
         RECT 1.165 0.22 1.325 0.84 ;
-        RECT 4.38 0.22 4.54 0.9 ;
-        RECT 9.28 0.22 9.44 0.84 ;
-        RECT 12.585 0.22 12.745 0.84 ;
-        RECT 17.395 0.22 17.555 0.84 ;
-        RECT 19.06 0.22 19.22 1.17 ;
+        RECT 4.41 0.22 4.57 0.9 ;
+        RECT 9.385 0.22 9.545 0.84 ;
+        RECT 12.705 0.22 12.865 0.84 ;
+        RECT 17.355 0.22 17.515 0.84 ;
+        RECT 19.15 0.22 19.31 1.17 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.19 0.58 0.35 1.115 ;
-      RECT 1.84 0.58 2 0.695 ;
-      RECT 7.09 0.58 7.25 2.795 ;
-      RECT 10.54 0.58 10.7 0.695 ;
-      RECT 11.35 0.58 11.51 0.695 ;
-      RECT 14.42 0.58 14.58 2.795 ;
-      RECT 15.175 0.58 15.335 0.695 ;
-      RECT 18.55 0.58 18.71 2.795 ;
-      RECT 3.105 0.64 3.265 1.115 ;
-      RECT 6.355 0.64 6.515 2.795 ;
-      RECT 1.815 0.695 2.025 0.985 ;
-      RECT 3.51 0.695 3.72 0.985 ;
-      RECT 5.315 0.695 5.525 0.985 ;
-      RECT 6.7 0.695 6.91 0.985 ;
-      RECT 8.29 0.695 8.5 0.985 ;
-      RECT 10.515 0.695 10.725 0.985 ;
-      RECT 11.325 0.695 11.535 0.985 ;
-      RECT 14.03 0.695 14.24 0.985 ;
-      RECT 15.15 0.695 15.36 0.985 ;
-      RECT 18.16 0.695 18.37 0.985 ;
-      RECT 19.4 0.695 19.61 0.985 ;
-      RECT 1.84 0.985 2 2.375 ;
-      RECT 3.535 0.985 3.695 1.39 ;
-      RECT 5.34 0.985 5.5 2.375 ;
-      RECT 6.725 0.985 6.885 1.39 ;
-      RECT 8.315 0.985 8.475 1.39 ;
-      RECT 10.54 0.985 10.7 3.22 ;
-      RECT 11.35 0.985 11.51 3.22 ;
-      RECT 14.055 0.985 14.215 1.39 ;
-      RECT 15.175 0.985 15.335 3.22 ;
-      RECT 18.185 0.985 18.345 1.39 ;
-      RECT 19.425 0.985 19.585 1.81 ;
+      RECT 1.84 0.58 2 1.535 ;
+      RECT 7.195 0.58 7.355 2.795 ;
+      RECT 10.645 0.58 10.805 0.695 ;
+      RECT 11.455 0.58 11.615 0.695 ;
+      RECT 14.435 0.58 14.595 2.795 ;
+      RECT 15.27 0.58 15.43 2.375 ;
+      RECT 18.64 0.58 18.8 2.795 ;
+      RECT 3.16 0.64 3.32 0.695 ;
+      RECT 6.385 0.64 6.545 2.795 ;
+      RECT 3.135 0.695 3.345 0.985 ;
+      RECT 5.995 0.695 6.205 0.985 ;
+      RECT 8.395 0.695 8.605 0.985 ;
+      RECT 10.62 0.695 10.83 0.985 ;
+      RECT 11.43 0.695 11.64 0.985 ;
+      RECT 14.045 0.695 14.255 0.985 ;
+      RECT 15.65 0.695 15.86 0.985 ;
+      RECT 16.08 0.695 16.29 0.985 ;
+      RECT 3.16 0.985 3.32 3.18 ;
+      RECT 6.02 0.985 6.18 1.39 ;
+      RECT 8.42 0.985 8.58 1.39 ;
+      RECT 10.645 0.985 10.805 3.22 ;
+      RECT 11.455 0.985 11.615 3.22 ;
+      RECT 14.07 0.985 14.23 1.39 ;
+      RECT 15.675 0.985 15.835 1.39 ;
+      RECT 16.105 0.985 16.265 1.955 ;
       RECT 0.165 1.115 0.375 1.405 ;
-      RECT 1.425 1.115 1.635 1.825 ;
-      RECT 3.08 1.115 3.29 1.405 ;
-      RECT 5.965 1.115 6.175 1.405 ;
-      RECT 7.9 1.115 8.11 1.405 ;
-      RECT 9.25 1.115 9.46 1.405 ;
-      RECT 9.76 1.115 9.97 1.405 ;
-      RECT 11.715 1.115 11.925 1.405 ;
-      RECT 13.64 1.115 13.85 1.405 ;
-      RECT 14.76 1.115 14.97 1.405 ;
-      RECT 15.96 1.115 16.17 1.405 ;
-      RECT 17.365 1.115 17.575 1.405 ;
-      RECT 2.715 1.13 2.875 1.535 ;
-      RECT 7.52 1.13 7.68 1.995 ;
-      RECT 10.945 1.13 11.105 1.995 ;
-      RECT 15.58 1.13 15.74 1.995 ;
+      RECT 1.425 1.115 1.635 1.405 ;
+      RECT 2.73 1.115 2.94 1.405 ;
+      RECT 3.565 1.13 3.725 1.575 ;
+      RECT 6.79 1.13 6.95 1.575 ;
+      RECT 7.625 1.13 7.785 1.995 ;
+      RECT 11.05 1.13 11.21 1.995 ;
+      RECT 11.86 1.13 12.02 1.575 ;
+      RECT 14.84 1.13 15 1.575 ;
       RECT 0.19 1.405 0.35 3.28 ;
-      RECT 3.105 1.405 3.265 3.18 ;
-      RECT 5.99 1.405 6.15 1.6 ;
-      RECT 7.925 1.405 8.085 3.22 ;
-      RECT 9.275 1.405 9.435 3.22 ;
-      RECT 9.785 1.405 9.945 2.375 ;
-      RECT 11.74 1.405 11.9 1.6 ;
-      RECT 13.665 1.405 13.825 2.375 ;
-      RECT 14.785 1.405 14.945 1.6 ;
-      RECT 15.985 1.405 16.145 3.22 ;
-      RECT 17.39 1.405 17.55 3.22 ;
-      RECT 2.69 1.535 2.9 1.825 ;
-      RECT 3.47 1.575 3.76 1.785 ;
-      RECT 3.51 1.785 3.72 2.245 ;
-      RECT 6.7 1.955 6.91 2.245 ;
-      RECT 11.715 1.955 11.925 2.245 ;
-      RECT 14.76 1.955 14.97 2.245 ;
-      RECT 4.015 1.97 4.175 2.795 ;
-      RECT 7.455 1.995 7.745 2.205 ;
-      RECT 10.88 1.995 11.17 2.205 ;
-      RECT 15.515 1.995 15.805 2.205 ;
-      RECT 6.725 2.245 6.885 2.65 ;
-      RECT 11.74 2.245 11.9 2.65 ;
-      RECT 14.785 2.245 14.945 2.65 ;
+      RECT 1.45 1.405 1.61 1.6 ;
+      RECT 2.755 1.405 2.915 1.995 ;
+      RECT 1.815 1.535 2.025 1.825 ;
+      RECT 5.345 1.535 5.555 1.825 ;
+      RECT 8.03 1.535 8.24 1.825 ;
+      RECT 9.355 1.535 9.565 1.825 ;
+      RECT 9.865 1.535 10.075 1.825 ;
+      RECT 16.47 1.535 16.68 1.825 ;
+      RECT 17.835 1.535 18.045 1.825 ;
+      RECT 19.435 1.55 19.595 2.375 ;
+      RECT 3.5 1.575 3.79 1.785 ;
+      RECT 6.725 1.575 7.015 1.785 ;
+      RECT 11.795 1.575 12.085 1.785 ;
+      RECT 14.775 1.575 15.065 1.785 ;
+      RECT 15.61 1.575 15.9 1.785 ;
+      RECT 15.675 1.785 15.835 2.65 ;
+      RECT 1.84 1.825 2 2.375 ;
+      RECT 5.37 1.825 5.53 2.375 ;
+      RECT 8.055 1.825 8.215 3.22 ;
+      RECT 9.38 1.825 9.54 3.22 ;
+      RECT 9.89 1.825 10.05 2.375 ;
+      RECT 16.495 1.825 16.655 2.02 ;
+      RECT 17.86 1.825 18.02 2.795 ;
+      RECT 16.08 1.955 16.29 2.245 ;
+      RECT 3.565 1.97 3.725 1.995 ;
+      RECT 4.045 1.97 4.205 2.795 ;
+      RECT 2.69 1.995 2.98 2.205 ;
+      RECT 3.5 1.995 3.79 2.205 ;
+      RECT 6.725 1.995 7.015 2.205 ;
+      RECT 7.56 1.995 7.85 2.205 ;
+      RECT 10.985 1.995 11.275 2.205 ;
+      RECT 11.795 1.995 12.085 2.205 ;
+      RECT 14.775 1.995 15.065 2.205 ;
+      RECT 3.565 2.205 3.725 2.375 ;
+      RECT 6.79 2.205 6.95 2.65 ;
+      RECT 11.86 2.205 12.02 2.65 ;
+      RECT 14.84 2.205 15 2.65 ;
       RECT 1.815 2.375 2.025 2.665 ;
-      RECT 2.69 2.375 2.9 2.665 ;
-      RECT 5.315 2.375 5.525 2.665 ;
-      RECT 9.76 2.375 9.97 2.665 ;
-      RECT 13.64 2.375 13.85 2.665 ;
-      RECT 7.52 2.39 7.68 2.415 ;
-      RECT 10.175 2.39 10.335 2.795 ;
-      RECT 10.945 2.39 11.105 2.415 ;
-      RECT 12.22 2.39 12.38 2.795 ;
-      RECT 15.58 2.39 15.74 2.415 ;
-      RECT 16.35 2.39 16.51 2.795 ;
-      RECT 7.455 2.415 7.745 2.625 ;
-      RECT 10.88 2.415 11.17 2.625 ;
-      RECT 15.515 2.415 15.805 2.625 ;
-      RECT 4.95 2.52 5.11 2.795 ;
-      RECT 7.52 2.625 7.68 2.795 ;
-      RECT 10.945 2.625 11.105 2.795 ;
-      RECT 15.58 2.625 15.74 2.795 ;
+      RECT 5.345 2.375 5.555 2.665 ;
+      RECT 9.865 2.375 10.075 2.665 ;
+      RECT 15.245 2.375 15.455 2.665 ;
+      RECT 18.225 2.375 18.435 2.665 ;
+      RECT 19.41 2.375 19.62 2.665 ;
+      RECT 2.755 2.39 2.915 2.415 ;
+      RECT 7.625 2.39 7.785 2.415 ;
+      RECT 10.28 2.39 10.44 2.795 ;
+      RECT 11.05 2.39 11.21 2.415 ;
+      RECT 12.34 2.39 12.5 2.795 ;
+      RECT 2.69 2.415 2.98 2.625 ;
+      RECT 7.56 2.415 7.85 2.625 ;
+      RECT 10.985 2.415 11.275 2.625 ;
+      RECT 2.755 2.625 2.915 2.795 ;
+      RECT 7.625 2.625 7.785 2.795 ;
+      RECT 11.05 2.625 11.21 2.795 ;
       RECT 1.84 2.665 2 3.28 ;
-      RECT 2.715 2.665 2.875 2.86 ;
-      RECT 3.99 2.795 4.2 3.085 ;
-      RECT 4.925 2.795 5.135 3.085 ;
-      RECT 6.33 2.795 6.54 3.085 ;
-      RECT 7.065 2.795 7.275 3.085 ;
-      RECT 10.15 2.795 10.36 3.085 ;
-      RECT 12.195 2.795 12.405 3.085 ;
-      RECT 13.13 2.795 13.34 3.085 ;
-      RECT 14.395 2.795 14.605 3.085 ;
-      RECT 16.325 2.795 16.535 3.085 ;
-      RECT 17.875 2.795 18.085 3.085 ;
-      RECT 18.525 2.795 18.735 3.085 ;
-      RECT 4.95 3.085 5.11 3.18 ;
-      RECT 6.355 3.085 6.515 3.18 ;
-      RECT 7.09 3.085 7.25 3.22 ;
-      RECT 13.155 3.085 13.315 3.28 ;
-      RECT 14.42 3.085 14.58 3.22 ;
-      RECT 17.9 3.085 18.06 3.28 ;
+      RECT 15.27 2.665 15.43 3.22 ;
+      RECT 18.25 2.665 18.41 2.86 ;
+      RECT 4.02 2.795 4.23 3.085 ;
+      RECT 4.955 2.795 5.165 3.085 ;
+      RECT 6.36 2.795 6.57 3.085 ;
+      RECT 7.17 2.795 7.38 3.085 ;
+      RECT 10.255 2.795 10.465 3.085 ;
+      RECT 12.315 2.795 12.525 3.085 ;
+      RECT 13.25 2.795 13.46 3.085 ;
+      RECT 14.41 2.795 14.62 3.085 ;
+      RECT 16.08 2.795 16.29 3.085 ;
+      RECT 17.325 2.795 17.535 3.085 ;
+      RECT 17.835 2.795 18.045 3.085 ;
+      RECT 18.615 2.795 18.825 3.085 ;
+      RECT 4.98 3.085 5.14 3.28 ;
+      RECT 6.385 3.085 6.545 3.18 ;
+      RECT 7.195 3.085 7.355 3.22 ;
+      RECT 13.275 3.085 13.435 3.28 ;
+      RECT 14.435 3.085 14.595 3.22 ;
+      RECT 16.105 3.085 16.265 3.28 ;
+      RECT 17.35 3.085 17.51 3.28 ;
+      RECT 17.86 3.085 18.02 3.22 ;
     LAYER Metal2 ;
-      RECT 1.775 0.74 6.95 0.94 ;
-      RECT 8.25 0.74 10.765 0.94 ;
-      RECT 11.285 0.74 14.28 0.94 ;
-      RECT 15.11 0.74 19.65 0.94 ;
-      RECT 0.125 1.16 1.675 1.36 ;
-      RECT 3.04 1.16 6.215 1.36 ;
-      RECT 7.86 1.16 9.5 1.36 ;
-      RECT 9.72 1.16 15.01 1.36 ;
-      RECT 15.92 1.16 17.615 1.36 ;
-      RECT 1.385 1.58 3.76 1.78 ;
-      RECT 4.6 1.58 17.225 1.78 ;
-      RECT 3.47 2 15.805 2.2 ;
-      RECT 1.775 2.42 2.94 2.62 ;
-      RECT 5.275 2.42 11.17 2.62 ;
-      RECT 13.6 2.42 15.805 2.62 ;
-      RECT 3.95 2.84 6.58 3.04 ;
-      RECT 7.025 2.84 10.4 3.04 ;
-      RECT 12.155 2.84 14.645 3.04 ;
-      RECT 16.285 2.84 18.775 3.04 ;
+      RECT 3.095 0.74 6.245 0.94 ;
+      RECT 8.355 0.74 10.87 0.94 ;
+      RECT 11.39 0.74 14.295 0.94 ;
+      RECT 15.61 0.74 16.33 0.94 ;
+      RECT 0.125 1.16 2.98 1.36 ;
+      RECT 4.63 1.16 17.29 1.36 ;
+      RECT 1.775 1.58 7.015 1.78 ;
+      RECT 7.99 1.58 9.605 1.78 ;
+      RECT 9.825 1.58 15.9 1.78 ;
+      RECT 16.43 1.58 18.085 1.78 ;
+      RECT 2.69 2 16.33 2.2 ;
+      RECT 1.775 2.42 2.98 2.62 ;
+      RECT 5.305 2.42 11.275 2.62 ;
+      RECT 15.205 2.42 19.66 2.62 ;
+      RECT 3.98 2.84 6.61 3.04 ;
+      RECT 7.13 2.84 10.505 3.04 ;
+      RECT 12.275 2.84 14.66 3.04 ;
+      RECT 16.04 2.84 17.575 3.04 ;
+      RECT 17.795 2.84 18.865 3.04 ;
   END
 END ks_sync2r_1
 
