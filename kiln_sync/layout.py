@@ -583,31 +583,34 @@ def _draw(cell, circ, site, r, shapes, spans, m1, xs, width, pins):
 
 
 def _grid_tab(canvas, cell, port, seed, width, r, pitch):
-    # every signal pin reaches a vertical line of the 0.48 um site grid; a pin that
-    # does not gets a short horizontal tab of Metal1 out to the nearest one
+    # every signal pin holds a Via1 landing centred on a vertical line of the 0.48 um
+    # site grid; a pin that does not gets a short horizontal tab of Metal1 out to one
     index = canvas.layer("Metal1")
     metal1 = db.Region(canvas.cell.shapes(index)).merged()
     pin = metal1.interacting(seed)
     others = metal1 - pin
-    half = r.m1_width // 2
-    tall = r.via1 + 2 * r.via1_m1_side
+    wide, narrow = _pad(r, vertical=False)
+    landings = ((narrow, wide), (wide, narrow))
     box = pin.bbox()
     for k in range(box.left // pitch, box.right // pitch + 2):
         x = k * pitch
-        for y in range(box.bottom, box.top - tall + 1, 5):
-            probe = db.Region(db.Box(x - half, y, x + half, y + tall))
-            if (probe - pin).is_empty():
-                return x, y + tall // 2
+        for half_x, half_y in landings:
+            for y in range(box.bottom + half_y, box.top - half_y + 1, 5):
+                landing = db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y))
+                if (landing - pin).is_empty():
+                    return x, y
     notches = pin.space_check(r.m1_space).count()
     candidates = []
     for poly in pin.each():
         b = poly.bbox()
-        for x in {(b.center().x // pitch) * pitch, (b.center().x // pitch + 1) * pitch}:
-            if x - half < 0 or x + half > width:
+        centre = b.center().x
+        for x in {(centre // pitch) * pitch, (centre // pitch + 1) * pitch}:
+            if x - wide < 0 or x + wide > width:
                 continue
-            for y in range(b.bottom, b.top - r.m1_width + 1, 5):
-                tab = db.Box(min(x, b.center().x) - half, y, max(x, b.center().x) + half, y + r.m1_width)
-                candidates.append((abs(x - b.center().x), abs(y - b.center().y), tab, x, y))
+            for y in range(b.bottom + narrow, b.top - narrow + 1, 5):
+                tab = db.Box(min(x - wide, centre - r.m1_width // 2), y - narrow,
+                             max(x + wide, centre + r.m1_width // 2), y + narrow)
+                candidates.append((abs(x - centre), abs(y - b.center().y), tab, x, y))
     for _, _, tab, x, y in sorted(candidates, key=lambda item: (item[0], item[1])):
         grown = (pin + db.Region(tab)).merged()
         if not (grown & others).is_empty():
@@ -616,9 +619,8 @@ def _grid_tab(canvas, cell, port, seed, width, r, pitch):
             continue
         if grown.space_check(r.m1_space).count() > notches:
             continue
-        if not (grown - pin).is_empty() and (db.Region(db.Box(x - half, y, x + half, y + r.m1_width)) - grown).is_empty():
-            canvas.cell.shapes(index).insert(tab)
-            return x, y + r.m1_width // 2
+        canvas.cell.shapes(index).insert(tab)
+        return x, y
     raise _NoTab(port)
 
 

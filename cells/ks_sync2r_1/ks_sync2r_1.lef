@@ -15,8 +15,8 @@ MACRO ks_sync2r_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 19.8 0.57 19.96 1.21 ;
-        RECT 19.6 1.21 19.96 1.37 ;
+        RECT 19.8 0.57 19.96 1.16 ;
+        RECT 19.535 1.16 19.96 1.37 ;
         RECT 19.8 1.37 19.96 3.21 ;
     END
   END Q
@@ -25,7 +25,9 @@ MACRO ks_sync2r_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 1.13 1.04 1.705 ;
+        RECT 0.88 1.13 1.04 1.31 ;
+        RECT 0.815 1.31 1.105 1.52 ;
+        RECT 0.88 1.52 1.04 1.705 ;
     END
   END CLK
   PIN D
@@ -33,9 +35,9 @@ MACRO ks_sync2r_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.35 0.58 2.51 1.9 ;
-        RECT 2.32 1.9 2.51 2.06 ;
-        RECT 2.35 2.06 2.51 3.22 ;
+        RECT 2.35 0.58 2.51 1.675 ;
+        RECT 2.255 1.675 2.545 1.885 ;
+        RECT 2.35 1.885 2.51 3.22 ;
     END
   END D
   PIN RESET_B
@@ -43,14 +45,15 @@ MACRO ks_sync2r_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.67 1.115 4.88 1.405 ;
+        RECT 4.67 1.115 4.88 1.25 ;
         RECT 8.965 1.115 9.175 1.405 ;
         RECT 12.965 1.115 13.175 1.405 ;
         RECT 17.04 1.115 17.25 1.405 ;
-        RECT 4.695 1.405 4.855 1.6 ;
+        RECT 4.655 1.25 4.945 1.46 ;
         RECT 8.99 1.405 9.15 1.6 ;
         RECT 12.99 1.405 13.15 1.6 ;
         RECT 17.065 1.405 17.225 1.6 ;
+        RECT 4.695 1.46 4.855 1.6 ;
     END
   END RESET_B
   PIN VDD
