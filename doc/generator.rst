@@ -86,11 +86,11 @@ The generator works from the transistor netlist of kiln_sync.circuits, so the la
    * - compaction
      - Routing is done with every column 0.48 um apart. The columns are then pushed together from left to right. Each column keeps the rule spacing from every shape of the five columns before it that overlaps it in y within that spacing, and the cell's width is rounded up to whole sites.
    * - clean-up
-     - A Metal1 island under 0.09 um2 grows into free space (M1.d). Every signal pin ends with a Via1 landing, 0.21 by 0.29 um of Metal1, centred on a multiple of 0.48 um from the cell's left side. A pin that has no such landing gets a short horizontal tab out to the nearest one.
+     - A Metal1 island under the 0.09 um2 minimum area grows into free space. Every signal pin ends with a Via1 landing, 0.21 by 0.29 um of Metal1, centred on a multiple of 0.48 um from the cell's left side. A pin that has no such landing gets a short horizontal tab out to the nearest one.
 
-The two outer Metal2 tracks of the block's router, 0.42 um above each rail, are never used by a cell.
+The block router's Metal2 tracks at y = 0.42 and 3.36 um, next to the rails, are never used by a cell.
 
-Metal2 is used inside the cells, and the LEF lists every Metal2 shape under OBS. Wiring a flip-flop pair of 46 devices in Metal1 alone, with one poly crossing for each net, would need a channel router that the generator does not have. ks_sync2r_1 has 19 Metal2 shapes, 75.7 um long in all, on the six tracks above, and 56 vias. The router's vertical Metal2 above the cell is blocked along those lengths, so a routed block reaches the cell's pins from Metal3 through stacked vias where a Metal2 track is taken. This is the cost of the cell's area and is one reason for the block of the architecture, section 4.
+Metal2 is used inside the cells, and the LEF lists every Metal2 shape under OBS. Wiring a flip-flop pair of 46 devices in Metal1 alone, with one poly crossing for each net, would need a channel router that the generator does not have. ks_sync2r_1 has 19 Metal2 shapes, 75.7 um long in all, on the six tracks above, and 56 vias. The router's vertical Metal2 above the cell is blocked along those lengths, so a routed block must reach a pin from Metal3 through stacked vias where its Metal2 track is taken. Whether the router does so is not known until the block of the architecture, section 4, is routed.
 
 .. list-table::
    :header-rows: 1
