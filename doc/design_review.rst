@@ -93,8 +93,8 @@ A second review of the plan found the four cases below by reading the plan and i
      - Both fits watch the master latch with CLK high, but after CLK falls the first stage's slave holds any undecided value and resolves with its own tau. At 500 MHz with a master tau of 100 ps and a slave tau of 200 ps, the datasheet's exponent is 20 where the true one is 15, so the MTBF is overstated about 150 times while every tau row passes.
      - high
      - The tau bench must also measure the tau of the first stage's slave and hold it to that of the kit cell's slave. The MTBF must divide each half period by the tau of the latch that holds the value during it.
-     - A slave tau row of the tau bench at every corner, and the MTBF figures of the datasheets.
-     - Not built yet, listed in signoff/pending.
+     - The spec row sync2r_slave_tau_ratio of the tau bench at every corner, and the MTBF figures of the datasheets.
+     - The row is written in the project's sign-off configuration. The bench is not built yet, so the row is listed in signoff/pending.
    * - 2
      - A pulse-width search that watches Q sees only the last stage. In ks_rstsync2_1 with CLK low and s1 and Q high, a RESET_B pulse that just clears the last slave keeps Q low, but s1 can return high. Q then rises on the first CLK edge after release instead of the second.
      - medium
@@ -105,8 +105,8 @@ A second review of the plan found the four cases below by reading the plan and i
      - Among the multi-stage cells, only ks_sync2r_1 has constraint rows, and only it and the latch pair have tau rows. A ks_sync2s_1 written with half its true setup time, or a three-stage cell with 1.3 times the kit's tau, would pass sign-off once drawn.
      - medium
      - Every multi-stage cell must have rows for tau ratio, fit agreement, constraint points and constraint misses. Each row stays in signoff/pending until its cell is built.
-     - The spec rows of the second-release cells in ``signoff run``.
-     - Not built yet, listed in signoff/pending.
+     - The spec rows of every multi-stage cell in ``signoff run``.
+     - The 28 rows of the seven other multi-stage cells are written in the project's sign-off configuration. The cells and benches are not built yet, so the rows are listed in signoff/pending.
    * - 4
      - The SDC puts no constraint on the hit line, so the flow can buffer its 32 loads unevenly. Adjacent taps are 390 ps apart at 12.5 ns. If hit reaches bit 7 450 ps after bits 6 and 8, the samplers read 1, 0, 1 and give a false falling edge, while slack, area, DRC and LVS still pass.
      - high
