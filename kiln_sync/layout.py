@@ -112,7 +112,10 @@ def place(cell: Cell, circ=None):
     if sorted(named) != sorted(devices):
         missing = sorted(set(devices) - set(named))
         extra = sorted(set(named) - set(devices))
-        raise ValueError(f"{cell.name}: column list and circuit disagree (unplaced {missing}, unknown {extra})")
+        twice = sorted({name for name in named if named.count(name) > 1})
+        raise ValueError(
+            f"{cell.name}: column list and circuit disagree (unplaced {missing}, unknown {extra}, twice {twice})"
+        )
     diffusion, gates = _terminal_counts(circ)
 
     ends = {}
@@ -324,6 +327,8 @@ def _needed(a, b, spacings):
 def compact(columns, shapes, pins, r, site_width, reach=5):
     by_column = {c: [] for c in columns}
     for shape in shapes:
+        if shape.column not in by_column:
+            raise ValueError(f"a {shape.kind} shape sits in column {shape.column}, which is not placed")
         by_column[shape.column].append(shape)
     spacings = _spacings(r)
     xs = {}
