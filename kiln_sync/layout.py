@@ -212,13 +212,6 @@ def _contacts(row, height, r):
     return [(y + i * (r.cont + r.cont_space)) for i in range(count)]
 
 
-@dataclass
-class Pad:
-    net: str
-    column: int
-    track: int
-
-
 def _gate_candidates(placement, column, r):
     items = {row: placement.rows[row].get(column) for row in "np"}
     half = r.cont // 2 + r.polycont_activ_space
@@ -238,14 +231,11 @@ def _gate_candidates(placement, column, r):
     pad = r.cont + 2 * r.cont_poly_enc
     apart = pad + r.poly_space
     if gate_n and gate_p and gate_n != gate_p:
-        for tn in ok:
-            for tp in sorted(ok, reverse=True):
-                if TRACKS[tp] - TRACKS[tn] >= apart:
-                    # split gate: the nmos contact goes low, the pmos one high
-                    low = [t for t in ok if t <= tn]
-                    high = [t for t in ok if t >= tp]
-                    return {("n", gate_n): [tn], ("p", gate_p): high if tn == low[-1] else [tp]}
-        raise ValueError(f"column {column}: no room for two gate contacts")
+        # split gate: the nmos contact takes the lowest track and the pmos one the highest;
+        # every candidate track is kept for its net, so one each leaves the most room
+        if not ok or TRACKS[ok[-1]] - TRACKS[ok[0]] < apart:
+            raise ValueError(f"column {column}: no room for two gate contacts")
+        return {("n", gate_n): ok[:1], ("p", gate_p): ok[-1:]}
     net = gate_n or gate_p
     if not ok:
         raise ValueError(f"column {column}: no room for a gate contact")
@@ -261,15 +251,9 @@ class Drawing:
     pin_shapes: dict
 
 
-def _strap(row, item, r, placement):
+def _strap(row, item, r):
     ys = _contacts(row, item.height, r)
     return ys[0] - r.m1_cont_end, ys[-1] + r.cont + r.m1_cont_end
-
-
-def _node_pad(r):
-    half_x = r.via1 // 2 + r.via1_m1_end
-    half_y = r.via1 // 2 + r.via1_m1_side
-    return half_x, half_y
 
 
 @dataclass
@@ -357,7 +341,7 @@ def build(cell: Cell, compacted=True):
     site = read_site()
     circ = circuits.circuit(cell)
     placement = place(cell, circ)
-    pad_x, pad_y = _node_pad(r)
+    pad_y = _pad(r, vertical=False)[1]
 
     # runs of diffusion
     runs = {}
@@ -376,7 +360,7 @@ def build(cell: Cell, compacted=True):
     for row, items in placement.rows.items():
         for c, item in items.items():
             if item.kind == "contact":
-                a, b = _strap(row, item, r, placement)
+                a, b = _strap(row, item, r)
                 if item.net == SUPPLY[row]:
                     a, b = (0, b) if row == "n" else (a, site.height)
                 straps[(row, c)] = (item.net, a, b)
@@ -627,18 +611,6 @@ def _grid_tab(canvas, cell, port, seed, width, r, pitch):
         canvas.cell.shapes(index).insert(tab)
         return x, y
     raise _NoTab(port)
-
-
-def _label_point(routes, net, straps):
-    rt = routes.get(net)
-    if rt:
-        m1 = sorted(n for n in rt.nodes if n[0] == route.M1)
-        if m1:
-            return m1[0][1] * PITCH, TRACKS[m1[0][2]]
-    for (row, c), (name, a, b) in straps.items():
-        if name == net:
-            return c * PITCH, (a + b) // 2
-    raise ValueError(f"port {net} has nowhere to put its label")
 
 
 def _up(value, step):
