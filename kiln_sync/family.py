@@ -51,8 +51,9 @@ def cell(function, stages=None, clear=None, drive=1):
     for parameter in ("stages", "clear", "drive"):
         value = given[parameter]
         if isinstance(value, bool) or value not in allowed[parameter]:
+            shown = "none" if value is None else repr(value)
             raise Refused(
-                f"{parameter} {value!r} is not allowed for function {function}; "
+                f"{parameter} {shown} is not allowed for function {function}; "
                 f"allowed: {_shown(allowed[parameter])}"
             )
     return Cell(function, given["stages"], given["clear"], given["drive"])
