@@ -21,7 +21,6 @@ class Terminal:
 class Net:
     name: str
     terminals: list
-    reserved: set = field(default_factory=set)
 
 
 @dataclass
@@ -138,13 +137,12 @@ def _overused(routes, grid):
         for node in route.nodes:
             occupancy.setdefault(node, set()).add(name)
     bad = set()
-    for node, names in occupancy.items():
+    for node in occupancy:
         near = set()
         for other in grid.conflicts(node):
             near |= occupancy.get(other, set())
-        if len(near) > 1 and (len(names) > 1 or node[0] == M2):
-            if len(near) > 1:
-                bad.add(node)
+        if len(near) > 1:
+            bad.add(node)
     return bad, occupancy
 
 
@@ -159,8 +157,6 @@ def _occupy(occupancy, route, name, sign):
 def route_all(nets, grid, iterations=80):
     owner = {}
     for net in nets:
-        for node in net.reserved:
-            owner[node] = net.name
         for term in net.terminals:
             for node in term.nodes:
                 owner[node] = net.name
