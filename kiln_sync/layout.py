@@ -308,19 +308,24 @@ def _needed(a, b, spacings):
     return need
 
 
-def compact(columns, shapes, pins, r, site_width, reach=5):
+def compact(columns, shapes, pins, r, site_width):
     by_column = {c: [] for c in columns}
     for shape in shapes:
         if shape.column not in by_column:
             raise ValueError(f"a {shape.kind} shape sits in column {shape.column}, which is not placed")
         by_column[shape.column].append(shape)
     spacings = _spacings(r)
+    widest = max([s.dx1 for s in shapes] + [0])
+    space = max(spacings.values())
     xs = {}
     order = sorted(columns)
     for index, c in enumerate(order):
-        left = max([EDGE[s.kind] - s.dx0 for s in by_column[c]] + [0])
-        x = left
-        for before in order[max(0, index - reach):index]:
+        reach = widest + space + max([-s.dx0 for s in by_column[c]] + [0])
+        x = max([EDGE[s.kind] - s.dx0 for s in by_column[c]] + [0])
+        # every earlier column that could still be within a spacing of this one
+        for before in reversed(order[:index]):
+            if xs[before] + reach <= x:
+                break
             x = max(x, xs[before] + max(_needed(by_column[before], by_column[c], spacings), 5))
         if c in pins:
             x = -(-x // site_width) * site_width
@@ -336,7 +341,7 @@ def _pad(r, vertical):
     return (short, long) if vertical else (long, short)
 
 
-def build(cell: Cell, compacted=True):
+def build(cell: Cell):
     r = rules()
     site = read_site()
     circ = circuits.circuit(cell)
@@ -520,16 +525,12 @@ def build(cell: Cell, compacted=True):
         pins[port] = max(sorted(extent), key=lambda c: extent[c])
     snapped = set()
     while True:
-        if compacted:
-            xs, width = compact(columns, shapes, snapped, r, site.width)
-        else:
-            xs = {c: c * PITCH for c in columns}
-            width = placement.columns * PITCH
+        xs, width = compact(columns, shapes, snapped, r, site.width)
         try:
             return _draw(cell, circ, site, r, shapes, spans, m1, xs, width, pins)
         except _NoTab as missing:
             column = pins[missing.port]
-            if column in snapped or not compacted:
+            if column in snapped:
                 raise ValueError(f"{cell.name}: pin {missing.port} reaches no line of the site grid") from None
             snapped.add(column)
 

@@ -160,6 +160,16 @@ def test_compact_m1_spacing(widths, gap, spaced):
     assert width % PITCH == 0 and width >= xs[2] + widths[1] // 2
 
 
+# empty columns in between must not hide a shape further back
+@pytest.mark.parametrize("empty", [0, 6, 12])
+def test_compact_sees_past_empty_columns(empty):
+    r = row.rules()
+    last = empty + 2
+    shapes = [metal1(1, 600, 0, 1000), metal1(last, 160, 0, 1000)]
+    xs, _ = layout.compact(list(range(1, last + 1)), shapes, set(), r, PITCH)
+    assert xs[last] - xs[1] >= 300 + 80 + r.m1_space
+
+
 def test_compact_unknown_column():
     with pytest.raises(ValueError, match="column 3"):
         layout.compact([1, 2], [metal1(3, 160, 0, 1000)], set(), row.rules(), PITCH)
