@@ -90,7 +90,7 @@ The generator works from the transistor netlist of kiln_sync.circuits, so the la
 
 The block router's Metal2 tracks at y = 0.42 and 3.36 um, next to the rails, are never used by a cell.
 
-Metal2 is used inside the cells, and the LEF lists every Metal2 shape under OBS. Wiring a flip-flop pair of 46 devices in Metal1 alone, with one poly crossing for each net, would need a channel router that the generator does not have. ks_sync2r_1 has 19 Metal2 shapes, 75.7 um long in all, on the six tracks above, and 56 vias. The router's vertical Metal2 above the cell is blocked along those lengths, so a routed block must reach a pin from Metal3 through stacked vias where its Metal2 track is taken. Whether the router does so is not known until the block of the architecture, section 4, is routed.
+Metal2 is used inside the cells, and the LEF lists every Metal2 shape under OBS. Wiring a flip-flop pair of 46 devices in Metal1 alone, with one poly crossing for each net, would need a channel router that the generator does not have. ks_sync2r_1 has 19 Metal2 shapes, 75.7 um long in all, on the six tracks above, and 56 vias, counted with klayout.db in the GDS of ``make build/gds/ks_sync2r_1.gds`` on 2026-12-19. The router's vertical Metal2 above the cell is blocked along those lengths, so a routed block must reach a pin from Metal3 through stacked vias where its Metal2 track is taken. Whether the router does so is not known until the block of the architecture, section 4, is routed.
 
 .. list-table::
    :header-rows: 1
