@@ -36,15 +36,22 @@ class Circuit:
     devices: tuple
 
 
-# widths in um; the first stage's master latch is wider than the other
-# latches to shorten its resolution time constant, though the output
-# inverter still has the widest devices of the cell
+# widths in um; the first stage's master is wider than the other latches to
+# shorten its resolution time constant, the input gates are narrow to delay D,
+# and the last stage's forward gate, slave transfer gate and the output
+# inverter are sized for CLK to Q. No nmos is wider than 0.9 um, which keeps
+# it 0.31 um from the row's NWell (NW.d).
 SIZES = {
-    "clock": (0.42, 0.64),
+    "clock": (0.9, 1.12),
+    "clock_buffer": (0.54, 0.84),
+    "input": (0.3, 0.3),
+    "input_buffer": (0.9, 0.3),
     "transfer": (0.42, 0.42),
     "latch": (0.42, 0.42),
     "regen": (0.54, 0.84),
-    "output": {1: (0.74, 1.12), 2: (1.48, 2.24)},
+    "forward": (0.9, 1.0),
+    "slave": (0.54, 1.0),
+    "output": {1: (0.9, 1.12), 2: (1.8, 2.24)},
 }
 
 
@@ -60,30 +67,37 @@ def _transfer(devices, tag, a, y, on_n, on_p, widths):
     devices.append(Device(f"MP{tag}", "p", y, on_p, a, wp))
 
 
-def _stage(devices, k, data, clear, first):
+def _stage(devices, k, data, clear, first, last):
     # master is open while CLK is low, slave while CLK is high
     m, mb = f"m{k}", f"m{k}b"
     t, s = f"t{k}", f"s{k}"
-    regen = SIZES["regen"] if first else SIZES["latch"]
-    wn, wp = regen
     tag = f"{k}"
+    forward = SIZES["regen"] if first else SIZES["forward"] if last else SIZES["latch"]
+    feedback = SIZES["regen"] if first else SIZES["latch"]
 
-    _transfer(devices, f"{tag}TM", data, m, "ckb", "ck", SIZES["transfer"])
+    _transfer(devices, f"{tag}TM", data, m, "ckb", "ck", SIZES["input"] if first else SIZES["transfer"])
 
     # forward gate of the master: nand with the clear input
+    wn, wp = forward
     devices.append(Device(f"MN{tag}MA", "n", mb, m, f"x{k}", wn))
     devices.append(Device(f"MN{tag}MB", "n", f"x{k}", clear, "VSS", wn))
     devices.append(Device(f"MP{tag}MA", "p", mb, m, "VDD", wp))
-    # the clear pull-up only loads m1b, so it stays at the latch size
+    # the clear pull-up only loads mb, so it stays at the latch size
     devices.append(Device(f"MP{tag}MB", "p", mb, clear, "VDD", SIZES["latch"][1]))
 
     # clocked feedback of the master
+    wn, wp = feedback
     devices.append(Device(f"MN{tag}FA", "n", m, "ck", f"y{k}", wn))
     devices.append(Device(f"MN{tag}FB", "n", f"y{k}", mb, "VSS", wn))
     devices.append(Device(f"MP{tag}FA", "p", m, "ckb", f"z{k}", wp))
     devices.append(Device(f"MP{tag}FB", "p", f"z{k}", mb, "VDD", wp))
 
-    _transfer(devices, f"{tag}TS", mb, t, "ck", "ckb", SIZES["transfer"])
+    # the last slave opens on CLK rising, not on ck, so that Q does not wait
+    # for the second clock inverter. Its master is still open for a moment,
+    # which is harmless because its input, s of the stage before, changes
+    # only after ck has risen.
+    opens = "CLK" if last else "ck"
+    _transfer(devices, f"{tag}TS", mb, t, opens, "ckb", SIZES["slave"] if last else SIZES["transfer"])
     _inverter(devices, f"{tag}SI", t, s, SIZES["latch"])
 
     # clocked feedback of the slave: nand with the clear input
@@ -91,7 +105,7 @@ def _stage(devices, k, data, clear, first):
     devices.append(Device(f"MN{tag}SA", "n", t, "ckb", f"u{k}", wn))
     devices.append(Device(f"MN{tag}SB", "n", f"u{k}", s, f"v{k}", wn))
     devices.append(Device(f"MN{tag}SC", "n", f"v{k}", clear, "VSS", wn))
-    devices.append(Device(f"MP{tag}SA", "p", t, "ck", f"w{k}", wp))
+    devices.append(Device(f"MP{tag}SA", "p", t, opens, f"w{k}", wp))
     devices.append(Device(f"MP{tag}SB", "p", f"w{k}", s, "VDD", wp))
     devices.append(Device(f"MP{tag}SC", "p", f"w{k}", clear, "VDD", wp))
     return s, t
@@ -101,13 +115,19 @@ def sync_circuit(cell: Cell) -> Circuit:
     if cell.function != "sync" or cell.clear != "reset":
         raise ValueError(f"{cell.name}: no circuit for function {cell.function!r} with clear {cell.clear!r} yet")
     devices = []
-    _inverter(devices, "CKB", "CLK", "ckb", SIZES["clock"])
-    _inverter(devices, "CK", "ckb", "ck", SIZES["clock"])
 
-    data = "D"
+    # two narrow inverters delay D into the first master, so that the cell
+    # holds D no longer after CLK than sg13g2_dfrbpq_1 does; the second one's
+    # wide nmos loads di, which slows a rising D most
+    _inverter(devices, "DI", "D", "di", SIZES["input"])
+    _inverter(devices, "DD", "di", "dd", SIZES["input_buffer"])
+    _inverter(devices, "CKB", "CLK", "ckb", SIZES["clock"])
+    _inverter(devices, "CK", "ckb", "ck", SIZES["clock_buffer"])
+
+    data = "dd"
     last_t = None
     for k in range(1, cell.stages + 1):
-        data, last_t = _stage(devices, k, data, "RESET_B", first=(k == 1))
+        data, last_t = _stage(devices, k, data, "RESET_B", first=(k == 1), last=(k == cell.stages))
 
     # the last stage's forward inverter only closes its feedback loop;
     # Q has an inverter of its own on the slave's stored node

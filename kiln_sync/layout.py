@@ -20,28 +20,37 @@ PIN_COLUMNS = 4
 PIN_TRACKS = (3, 2, 4, 1, 5)
 BAR = "(pin bar)"
 BAR_HEIGHT = 290
-BAR_CHOICES = 4
+BAR_CHOICES = 8
 SUPPLY = {"n": "VSS", "p": "VDD"}
 BREAK, CONTACT, SHARED = 3, 1, 0
 
 
 # gate columns of each cell, in order; a pair is (nmos, pmos) sharing one x
 def _sync_columns(cell: Cell):
-    columns = [("MNCKB", "MPCKB"), ("MNCK", "MPCK")]
+    # the second clock inverter sits before the last stage and the first one inside
+    # it, beside the slave that CLK opens, so that CLK stays short; the D inverter
+    # comes second, so that di needs no Metal2 under the pin bar of D
+    columns = [("MNDD", "MPDD"), ("MNDI", "MPDI")]
     for k in range(1, cell.stages + 1):
         s = str(k)
-        columns += [
+        master = [
             (f"MN{s}TM", f"MP{s}TM"),
             (f"MN{s}FA", f"MP{s}FA"),
             (f"MN{s}FB", f"MP{s}FB"),
             (f"MN{s}MB", f"MP{s}MB"),
             (f"MN{s}MA", f"MP{s}MA"),
+        ]
+        slave = [
             (f"MN{s}TS", f"MP{s}TS"),
             (f"MN{s}SA", f"MP{s}SA"),
             (f"MN{s}SB", f"MP{s}SB"),
             (f"MN{s}SC", f"MP{s}SC"),
             (f"MN{s}SI", f"MP{s}SI"),
         ]
+        if k == cell.stages:
+            columns += [("MNCK", "MPCK")] + master + [("MNCKB", "MPCKB")] + slave
+        else:
+            columns += master + slave
     columns.append(("MNQ", "MPQ"))
     return columns
 
@@ -368,7 +377,7 @@ def _grid_nodes(placement, geometry):
     return columns, poly, contacts
 
 
-def _gate_terminals(placement, poly):
+def _gate_terminals(placement, poly, contacts, ports):
     terminals = []
     ends = {}
     for c in sorted({c for items in placement.rows.values() for c, it in items.items() if it.kind == "gate"}):
@@ -380,13 +389,19 @@ def _gate_terminals(placement, poly):
             terminals.append((nets["n"], frozenset((route.PO, c, t) for t in valid)))
             ends[(c, "np")] = (nets["n"], valid[0], valid[-1])
             continue
+        # a pin's half gate takes its contact where it ends, since a pin runs in no poly
+        low, high = valid[0], valid[-1]
+        if nets.get("n") in ports:
+            low = next((t for t in valid if (c, t) in contacts), low)
+        if nets.get("p") in ports:
+            high = next((t for t in reversed(valid) if (c, t) in contacts), high)
         if "n" in nets:
-            terminals.append((nets["n"], frozenset({(route.PO, c, valid[0])})))
-            ends[(c, "n")] = (nets["n"], valid[0], valid[0])
+            terminals.append((nets["n"], frozenset({(route.PO, c, low)})))
+            ends[(c, "n")] = (nets["n"], low, low)
         if "p" in nets:
-            terminals.append((nets["p"], frozenset({(route.PO, c, valid[-1])})))
-            ends[(c, "p")] = (nets["p"], valid[-1], valid[-1])
-        if len(nets) == 2 and valid[0] >= valid[-1]:
+            terminals.append((nets["p"], frozenset({(route.PO, c, high)})))
+            ends[(c, "p")] = (nets["p"], high, high)
+        if len(nets) == 2 and low >= high:
             raise ValueError(f"column {c}: no room for two gate ends")
     return terminals, ends
 
@@ -434,7 +449,7 @@ def _route(circ, placement, straps, near_nodes, blocked, crowded, columns, poly,
         terminals.setdefault(net, []).append(route.Terminal(frozenset(nodes), True))
 
     # a pin's gates are each reached from its Metal1, never through one another
-    gate_terms, gate_ends = _gate_terminals(placement, poly)
+    gate_terms, gate_ends = _gate_terminals(placement, poly, contacts, circ.ports)
     for net, nodes in gate_terms:
         terminals.setdefault(net, []).append(route.Terminal(nodes, net not in circ.ports))
     for port, (t, window) in bars.items():

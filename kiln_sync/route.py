@@ -212,11 +212,15 @@ def _occupy(occupancy, route, name, sign):
 
 def _repair(routes, bad, order, grid, owner, history):
     # a few shared nodes left: the nets on them are routed again one by one, each
-    # kept wholly off the others, in either order
+    # kept wholly off the others, in either order; failing that, the nets that pass
+    # within two columns of a shared node are routed again with them
     _, occupancy = _overused(routes, grid)
     involved = sorted({name for node in bad for near in grid.conflicts(node) for name in occupancy.get(near, ())})
+    columns = {node[1] for node in bad}
+    nearby = sorted({name for node, names in occupancy.items() if any(abs(node[1] - c) <= 2 for c in columns)
+                     for name in names} - set(involved))
     nets = {net.name: net for net in order}
-    for names in (involved, involved[::-1]):
+    for names in (involved, involved[::-1], involved + nearby, involved[::-1] + nearby, nearby + involved):
         trial = dict(routes)
         held = {}
         for name, rt in trial.items():
@@ -262,5 +266,5 @@ def route_all(nets, grid, iterations=80):
                 return repaired
         for node in bad:
             history[node] = history.get(node, 0.0) + 1.0
-        pressure *= 1.2
+        pressure *= 1.3
     raise RoutingError(f"routing did not converge in {iterations} passes; {len(bad)} nodes still shared")

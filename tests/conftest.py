@@ -18,3 +18,11 @@ def run_cli(tmp_path):
         )
 
     return run
+
+
+# one build of the cell serves every module, since routing it takes minutes
+@pytest.fixture(scope="session")
+def sync2r_drawing():
+    from kiln_sync import family, layout
+
+    return layout.build(family.by_name("ks_sync2r_1"))

@@ -28,7 +28,7 @@ def test_sync2r_netlist(sync2r):
     nets = {device[pin] for device in devices.values() for pin in ("drain", "gate", "source")}
     assert ports == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
     assert {"m1", "m1b", "s1"} <= nets
-    assert len(devices) == 46
+    assert len(devices) == 50
     assert {device["model"] for device in devices.values()} == {"sg13_lv_nmos", "sg13_lv_pmos"}
     assert {device["l"] for device in devices.values()} == {"0.13u"}
 
@@ -41,13 +41,22 @@ def test_every_gate_driven(sync2r):
     assert undriven == set()
 
 
-@pytest.mark.parametrize("device", ["MN1MA", "MN1MB", "MN1FA", "MN1FB", "MP1MA", "MP1FA", "MP1FB"])
-def test_first_master_wider(sync2r, device):
+# the last master's forward gate is sized for CLK to Q, so only the feedback
+# is compared with the second stage, and the forward gate with the latch size
+@pytest.mark.parametrize("device", ["MN1FA", "MN1FB", "MP1FA", "MP1FB"])
+def test_first_master_feedback_wider(sync2r, device):
     kind, role = device[:2], device[3:]
     ports, devices = sync2r
     first = float(devices[f"{kind}1{role}"]["w"].rstrip("u"))
     second = float(devices[f"{kind}2{role}"]["w"].rstrip("u"))
     assert first > second
+
+
+@pytest.mark.parametrize("device", ["MN1MA", "MN1MB", "MP1MA"])
+def test_first_master_forward_wider_than_a_latch(sync2r, device):
+    ports, devices = sync2r
+    latch = circuits.SIZES["latch"][0 if device.startswith("MN") else 1]
+    assert float(devices[device]["w"].rstrip("u")) > latch
 
 
 def test_clear_pull_up_of_first_master_not_widened(sync2r):

@@ -245,8 +245,8 @@ def test_snapped(box, snapped):
 # built cell
 
 @pytest.fixture(scope="module")
-def drawing():
-    return layout.build(SYNC2R)
+def drawing(sync2r_drawing):
+    return sync2r_drawing
 
 
 def region(drawing, name):
@@ -370,3 +370,28 @@ def test_shortest_metal2_piece():
 )
 def test_bars_apart(bars, apart, order):
     assert layout._apart(dict(list(bars.items())[::order])) == apart
+
+
+# ck and ckb switch against each other, so their coupling counts twice
+CLOCKS_SIDE_BY_SIDE = 8
+
+
+def side_by_side(routes, first, second):
+    def metal1(net):
+        return {(c, t) for layer, c, t in routes[net].nodes if layer == route.M1}
+
+    other = metal1(second)
+    return sorted({c for c, t in metal1(first) if (c, t - 1) in other or (c, t + 1) in other})
+
+
+@pytest.mark.parametrize("order", [("ck", "ckb"), ("ckb", "ck")])
+def test_side_by_side_counts_columns(order):
+    routes = {
+        order[0]: route.Route({(route.M1, c, 2) for c in range(5)} | {(route.M2, 7, 3)}),
+        order[1]: route.Route({(route.M1, c, 3) for c in range(2, 9)} | {(route.M1, 7, 4)}),
+    }
+    assert side_by_side(routes, "ck", "ckb") == [2, 3, 4]
+
+
+def test_clocks_not_side_by_side(drawing):
+    assert len(side_by_side(drawing.routes, "ck", "ckb")) <= CLOCKS_SIDE_BY_SIDE

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kiln_sync import circuits, family, layout, views
+from kiln_sync import circuits, family, views
 from kiln_sync.circuits import Circuit, Device
 from kiln_sync.row import layers
 
@@ -22,9 +22,9 @@ PINS = {
 
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory):
+def gds(tmp_path_factory, sync2r_drawing):
     path = tmp_path_factory.mktemp("gds") / "ks_sync2r_1.gds"
-    layout.write_gds(SYNC2R, path)
+    sync2r_drawing.canvas.layout.write(str(path))
     return path
 
 
@@ -111,7 +111,7 @@ RESET_B_GATES = {
     "MP1MB": (0.42, 0.13),
     "MN1SC": (0.42, 0.13),
     "MP1SC": (0.42, 0.13),
-    "MN2MB": (0.42, 0.13),
+    "MN2MB": (0.9, 0.13),
     "MP2MB": (0.42, 0.13),
     "MN2SC": (0.42, 0.13),
     "MP2SC": (0.42, 0.13),
@@ -130,8 +130,8 @@ def test_reset_b_gate_area(text):
             sizes = dict(size.split("=") for size in fields[6:])
             listed[fields[0]] = (float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u")))
     assert listed == RESET_B_GATES
-    assert sum(w * l for w, l in RESET_B_GATES.values()) == pytest.approx(0.4524)
-    assert antenna(pins(text)["RESET_B"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": "0.4524"}
+    assert sum(w * l for w, l in RESET_B_GATES.values()) == pytest.approx(0.5148)
+    assert antenna(pins(text)["RESET_B"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": "0.5148"}
 
 
 def test_antenna_before_port(text):
@@ -148,11 +148,9 @@ def test_antenna_before_port(text):
             assert figures.get("ANTENNAGATEAREA") or figures.get("ANTENNADIFFAREA"), pin
 
 
-def test_transfer_gate_input_has_diffusion_only(text):
-    # D of the first master only reaches the transfer gate's source
-    figures = antenna(pins(text)["D"])
-    assert set(figures) == {"ANTENNADIFFAREA"}
-    assert float(figures["ANTENNADIFFAREA"]) > 0
+def test_d_reaches_only_the_input_inverter(text):
+    # two gates of 0.3 x 0.13 um
+    assert antenna(pins(text)["D"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": "0.078"}
 
 
 def tiny_gds(path):
@@ -194,9 +192,8 @@ def without(circ, test):
     return dataclasses.replace(circ, devices=tuple(device for device in circ.devices if not test(device)))
 
 
-def gated_d(circ):
-    moved = [dataclasses.replace(device, source="n0") if device.source == "D" else device for device in circ.devices]
-    return dataclasses.replace(circ, devices=(*moved, Device("MN0", "n", "n0", "D", "VSS", 0.42)))
+def diffused_d(circ):
+    return dataclasses.replace(circ, devices=(*circ.devices, Device("MN0", "n", "n0", "VSS", "D", 0.42)))
 
 
 @pytest.mark.parametrize(
@@ -204,9 +201,9 @@ def gated_d(circ):
     [
         (lambda circ: without(circ, lambda device: device.gate == "RESET_B"), "RESET_B drives no gate and is on no source or drain"),
         (lambda circ: without(circ, lambda device: device.drain == "Q"), "output Q is on no source or drain"),
-        (gated_d, "D contacts diffusion, though the circuit puts it on no source or drain"),
+        (diffused_d, "D contacts no diffusion, though the circuit puts it on a source or drain"),
     ],
-    ids=["input without gate", "output without drain", "input off diffusion"],
+    ids=["input without gate", "output without drain", "input on diffusion"],
 )
 def test_garbled_circuit(gds, change, message):
     circ = change(circuits.circuit(SYNC2R))

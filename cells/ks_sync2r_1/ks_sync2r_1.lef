@@ -7,67 +7,75 @@ MACRO ks_sync2r_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ks_sync2r_1 0 0 ;
-  SIZE 20.64 BY 3.78 ;
+  SIZE 24 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6882 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.7474 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 20.05 0.5 20.21 0.96 ;
-        RECT 18.97 0.96 20.21 1.25 ;
-        RECT 18.97 1.25 19.13 2.66 ;
-        RECT 18.97 2.66 19.64 2.82 ;
-        RECT 19.48 2.82 19.64 3.07 ;
-        RECT 20.05 3.02 20.21 3.07 ;
-        RECT 19.48 3.07 20.21 3.23 ;
-        RECT 20.05 3.23 20.21 3.28 ;
+        RECT 23.65 0.5 23.81 0.96 ;
+        RECT 22.515 0.96 23.81 1.25 ;
+        RECT 22.515 1.25 22.675 1.64 ;
+        RECT 22.515 1.64 23.525 1.8 ;
+        RECT 23.365 1.8 23.525 3.02 ;
+        RECT 23.365 3.02 23.81 3.23 ;
+        RECT 23.65 3.23 23.81 3.28 ;
     END
   END Q
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3874 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.19 1.3 1.205 1.59 ;
+        RECT 19.22 0.96 20.34 1.12 ;
+        RECT 19.22 1.12 19.38 1.3 ;
+        RECT 20.18 1.12 20.34 1.3 ;
+        RECT 18.38 1.3 19.38 1.46 ;
+        RECT 20.18 1.3 21.07 1.46 ;
+        RECT 20.91 1.46 21.07 1.64 ;
+        RECT 16.895 1.64 17.155 1.8 ;
+        RECT 20.91 1.64 22.335 1.8 ;
+        RECT 16.945 1.8 17.105 1.98 ;
+        RECT 20.91 1.8 21.07 1.98 ;
+        RECT 22.175 1.8 22.335 1.98 ;
+        RECT 16.945 1.98 18.305 2.14 ;
+        RECT 19.505 1.98 21.07 2.14 ;
+        RECT 22.175 1.98 23.185 2.27 ;
+        RECT 18.145 2.14 18.305 2.32 ;
+        RECT 19.505 2.14 19.665 2.32 ;
+        RECT 18.145 2.32 19.665 2.48 ;
     END
   END CLK
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.399 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.078 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 0.5 2.415 2.32 ;
-        RECT 1.915 2.32 3.595 2.48 ;
-        RECT 1.915 2.48 2.075 3.07 ;
-        RECT 2.255 2.48 3.595 2.61 ;
-        RECT 2.255 3.02 2.415 3.07 ;
-        RECT 1.915 3.07 2.415 3.23 ;
-        RECT 2.255 3.23 2.415 3.28 ;
+        RECT 0.97 1.64 1.76 1.93 ;
     END
   END D
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4524 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.5148 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.525 1.98 7.405 2.14 ;
-        RECT 12.45 1.98 13.48 2.14 ;
-        RECT 16.145 1.98 17.655 2.14 ;
-        RECT 7.245 2.14 7.405 2.32 ;
-        RECT 12.45 2.14 12.61 2.32 ;
-        RECT 13.32 2.14 13.48 2.32 ;
-        RECT 16.145 2.14 16.305 2.32 ;
-        RECT 16.535 2.14 17.605 2.27 ;
-        RECT 7.245 2.32 12.61 2.48 ;
-        RECT 13.27 2.32 16.305 2.48 ;
+        RECT 16.555 1.3 17.495 1.46 ;
+        RECT 16.555 1.46 16.715 1.64 ;
+        RECT 17.335 1.46 17.495 1.64 ;
+        RECT 11.055 1.64 16.715 1.8 ;
+        RECT 17.335 1.64 20.73 1.8 ;
+        RECT 11.055 1.8 11.215 1.98 ;
+        RECT 15.59 1.8 16.715 1.93 ;
+        RECT 4.44 1.98 11.215 2.14 ;
     END
   END RESET_B
   PIN VDD
@@ -76,16 +84,16 @@ MACRO ks_sync2r_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.76 3.02 0.92 3.56 ;
-        RECT 4.17 3.02 4.33 3.56 ;
-        RECT 5.72 3.02 5.88 3.56 ;
-        RECT 8.8 3.02 8.96 3.56 ;
-        RECT 10.22 3.02 10.38 3.56 ;
-        RECT 12.84 3.02 13 3.56 ;
-        RECT 14.34 3.02 14.5 3.56 ;
-        RECT 17.105 3.02 17.265 3.56 ;
-        RECT 18.975 3.02 19.135 3.56 ;
-        RECT 0 3.56 20.64 4 ;
+        RECT 0.97 3.02 1.13 3.56 ;
+        RECT 4.1 3.02 4.26 3.56 ;
+        RECT 5.285 3.02 5.445 3.56 ;
+        RECT 8.2 3.02 8.36 3.56 ;
+        RECT 10.55 3.02 10.71 3.56 ;
+        RECT 14.315 3.02 14.475 3.56 ;
+        RECT 16.215 3.02 16.375 3.56 ;
+        RECT 20.18 3.02 20.34 3.56 ;
+        RECT 22.52 3.02 22.68 3.56 ;
+        RECT 0 3.56 24 4 ;
     END
   END VDD
   PIN VSS
@@ -94,168 +102,222 @@ MACRO ks_sync2r_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 20.64 0.22 ;
-        RECT 0.76 0.22 0.92 0.76 ;
-        RECT 4.17 0.22 4.33 0.76 ;
-        RECT 9.85 0.22 10.01 0.76 ;
-        RECT 12.84 0.22 13 0.76 ;
-        RECT 17.735 0.22 17.895 0.76 ;
-        RECT 19.48 0.22 19.64 0.76 ;
+        RECT 0 -0.22 24 0.22 ;
+        RECT 0.97 0.22 1.13 0.76 ;
+        RECT 4.1 0.22 4.26 0.76 ;
+        RECT 9.41 0.22 9.57 0.76 ;
+        RECT 11.055 0.22 11.215 0.76 ;
+        RECT 14.315 0.22 14.475 0.76 ;
+        RECT 16.555 0.22 16.715 0.76 ;
+        RECT 21.3 0.22 21.46 0.76 ;
+        RECT 23.025 0.22 23.185 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.19 0.5 0.35 0.96 ;
-      RECT 1.525 0.5 1.685 0.55 ;
-      RECT 3.04 0.5 3.2 0.55 ;
-      RECT 6.455 0.5 6.615 0.525 ;
-      RECT 7.245 0.5 7.405 0.525 ;
-      RECT 10.955 0.5 11.115 0.525 ;
-      RECT 11.66 0.5 11.82 0.525 ;
-      RECT 15.075 0.5 15.235 0.525 ;
-      RECT 15.86 0.5 16.02 0.525 ;
-      RECT 18.97 0.5 19.13 0.55 ;
-      RECT 4.51 0.525 4.8 0.735 ;
-      RECT 6.39 0.525 6.68 0.735 ;
-      RECT 7.18 0.525 7.47 0.55 ;
-      RECT 10.89 0.525 11.18 0.735 ;
-      RECT 11.595 0.525 11.885 0.55 ;
-      RECT 15.01 0.525 15.3 0.735 ;
-      RECT 15.795 0.525 16.085 0.55 ;
-      RECT 1.525 0.55 2.075 0.71 ;
-      RECT 3.04 0.55 3.99 0.71 ;
-      RECT 7.18 0.55 8.96 0.71 ;
-      RECT 11.595 0.55 12.215 0.735 ;
-      RECT 15.795 0.55 16.305 0.735 ;
-      RECT 18.63 0.55 19.13 0.71 ;
-      RECT 1.525 0.71 1.685 0.76 ;
-      RECT 1.915 0.71 2.075 1.64 ;
-      RECT 3.04 0.71 3.2 0.76 ;
-      RECT 3.83 0.71 3.99 0.96 ;
-      RECT 7.18 0.71 7.47 0.735 ;
-      RECT 8.8 0.71 8.96 0.96 ;
-      RECT 18.63 0.71 18.79 1.64 ;
-      RECT 18.97 0.71 19.13 0.76 ;
-      RECT 4.575 0.735 4.735 0.96 ;
-      RECT 6.455 0.735 6.615 0.905 ;
-      RECT 7.245 0.735 7.405 0.76 ;
-      RECT 10.955 0.735 11.115 0.905 ;
-      RECT 11.66 0.735 11.82 0.76 ;
-      RECT 12.055 0.735 12.215 0.96 ;
-      RECT 15.075 0.735 15.235 0.905 ;
-      RECT 15.86 0.735 16.305 0.76 ;
-      RECT 16.145 0.76 16.305 0.96 ;
-      RECT 0.19 0.96 1.685 1.12 ;
-      RECT 3.83 0.96 5.88 1.12 ;
-      RECT 8.8 0.96 10.72 1.12 ;
-      RECT 12.055 0.96 14.5 1.12 ;
-      RECT 16.145 0.96 16.695 1.12 ;
-      RECT 1.525 1.12 1.685 1.3 ;
-      RECT 5.72 1.12 5.88 1.3 ;
-      RECT 10.56 1.12 10.72 1.3 ;
-      RECT 14.34 1.12 14.5 1.3 ;
-      RECT 16.535 1.12 16.695 1.3 ;
-      RECT 1.475 1.3 1.735 1.46 ;
-      RECT 3.385 1.3 3.645 1.46 ;
-      RECT 4.12 1.3 5.19 1.46 ;
-      RECT 5.67 1.3 5.93 1.46 ;
-      RECT 6.405 1.3 8.33 1.46 ;
-      RECT 8.75 1.3 10.06 1.46 ;
-      RECT 10.51 1.3 10.77 1.46 ;
-      RECT 10.955 1.3 11.82 1.46 ;
-      RECT 12.005 1.3 14.16 1.46 ;
-      RECT 14.34 1.3 14.89 1.46 ;
-      RECT 15.075 1.3 15.68 1.46 ;
-      RECT 15.86 1.3 16.355 1.46 ;
-      RECT 16.535 1.3 18.45 1.46 ;
-      RECT 3.435 1.46 3.595 1.64 ;
-      RECT 6.455 1.46 6.615 1.64 ;
-      RECT 10.955 1.46 11.115 1.64 ;
-      RECT 11.66 1.46 11.82 1.64 ;
-      RECT 14 1.46 14.16 1.64 ;
-      RECT 15.075 1.46 15.235 1.64 ;
-      RECT 15.86 1.46 16.02 1.64 ;
-      RECT 1.525 1.64 2.075 1.8 ;
-      RECT 2.645 1.64 6.615 1.8 ;
-      RECT 7.195 1.64 11.115 1.8 ;
-      RECT 11.66 1.64 13.82 1.8 ;
-      RECT 14 1.64 15.235 1.8 ;
-      RECT 15.47 1.64 16.02 1.8 ;
-      RECT 16.77 1.64 18.79 1.8 ;
-      RECT 1.525 1.8 1.685 2.32 ;
-      RECT 2.645 1.8 2.805 1.98 ;
-      RECT 13.66 1.8 13.82 1.98 ;
-      RECT 15.47 1.8 15.63 1.98 ;
-      RECT 18.24 1.8 18.4 3.28 ;
-      RECT 2.595 1.98 2.855 2.14 ;
-      RECT 3.385 1.98 3.99 2.14 ;
-      RECT 7.675 1.98 12.265 2.14 ;
-      RECT 13.66 1.98 15.63 2.14 ;
-      RECT 3.83 2.14 3.99 2.32 ;
-      RECT 0.19 2.32 1.255 2.48 ;
-      RECT 1.475 2.32 1.735 2.48 ;
-      RECT 3.83 2.32 7.06 2.48 ;
-      RECT 12.79 2.32 13.05 2.48 ;
-      RECT 0.19 2.48 0.35 3.28 ;
-      RECT 1.525 2.48 1.685 3.28 ;
-      RECT 12.84 2.48 13 2.66 ;
-      RECT 3.83 2.66 4.735 2.82 ;
-      RECT 5.3 2.66 6.22 2.82 ;
-      RECT 8.12 2.66 9.355 2.82 ;
-      RECT 9.8 2.66 10.72 2.82 ;
-      RECT 12.84 2.66 14.84 2.82 ;
-      RECT 16.535 2.66 17.605 2.82 ;
-      RECT 3.83 2.82 3.99 3.07 ;
-      RECT 4.575 2.82 4.735 3.045 ;
-      RECT 5.35 2.82 5.51 3.07 ;
-      RECT 6.06 2.82 6.22 3.045 ;
-      RECT 8.12 2.82 8.28 3.28 ;
-      RECT 9.195 2.82 9.355 3.02 ;
-      RECT 10.56 2.82 10.72 3.045 ;
-      RECT 13.66 2.82 13.82 3.28 ;
-      RECT 14.68 2.82 14.84 3.045 ;
-      RECT 16.535 2.82 16.695 3.28 ;
-      RECT 17.445 2.82 17.605 3.02 ;
-      RECT 7.245 2.875 7.405 3.045 ;
-      RECT 11.66 2.875 11.82 3.045 ;
-      RECT 15.86 2.875 16.02 3.045 ;
-      RECT 3.04 3.02 3.2 3.07 ;
-      RECT 4.98 3.02 5.14 3.07 ;
-      RECT 6.455 3.02 6.615 3.045 ;
-      RECT 9.195 3.02 9.64 3.23 ;
-      RECT 10.955 3.02 11.115 3.045 ;
-      RECT 15.075 3.02 15.235 3.045 ;
-      RECT 17.445 3.02 17.89 3.23 ;
-      RECT 4.51 3.045 4.8 3.255 ;
-      RECT 6.06 3.045 6.68 3.23 ;
-      RECT 7.18 3.045 7.47 3.255 ;
-      RECT 10.56 3.045 11.18 3.23 ;
-      RECT 11.595 3.045 11.885 3.255 ;
-      RECT 14.68 3.045 15.3 3.23 ;
-      RECT 15.795 3.045 16.085 3.255 ;
-      RECT 3.04 3.07 3.99 3.23 ;
-      RECT 4.98 3.07 5.51 3.23 ;
-      RECT 3.04 3.23 3.2 3.28 ;
-      RECT 4.98 3.23 5.14 3.28 ;
-      RECT 6.39 3.23 6.68 3.255 ;
-      RECT 9.48 3.23 9.64 3.28 ;
-      RECT 10.89 3.23 11.18 3.255 ;
-      RECT 15.01 3.23 15.3 3.255 ;
-      RECT 17.73 3.23 17.89 3.28 ;
-      RECT 6.455 3.255 6.615 3.28 ;
-      RECT 7.245 3.255 7.405 3.28 ;
-      RECT 10.955 3.255 11.115 3.28 ;
-      RECT 11.66 3.255 11.82 3.28 ;
-      RECT 15.075 3.255 15.235 3.28 ;
-      RECT 15.86 3.255 16.02 3.28 ;
+      RECT 0.19 0.5 0.35 0.525 ;
+      RECT 1.595 0.5 1.755 1.3 ;
+      RECT 2.105 0.5 2.265 2.32 ;
+      RECT 2.89 0.5 3.05 0.525 ;
+      RECT 6.015 0.5 6.175 0.525 ;
+      RECT 6.865 0.5 7.025 0.525 ;
+      RECT 10.545 0.5 10.705 0.55 ;
+      RECT 11.595 0.5 11.955 0.76 ;
+      RECT 12.54 0.5 12.7 0.525 ;
+      RECT 13.33 0.5 13.49 0.525 ;
+      RECT 15.875 0.5 16.035 0.55 ;
+      RECT 17.335 0.5 17.495 0.525 ;
+      RECT 18.145 0.5 18.305 0.525 ;
+      RECT 18.825 0.5 18.985 0.525 ;
+      RECT 22.515 0.5 22.675 0.55 ;
+      RECT 0.125 0.525 0.415 0.735 ;
+      RECT 2.825 0.525 3.115 0.735 ;
+      RECT 5.95 0.525 6.24 0.735 ;
+      RECT 6.8 0.525 7.09 0.55 ;
+      RECT 10 0.525 10.29 0.55 ;
+      RECT 12.475 0.525 12.765 0.55 ;
+      RECT 13.265 0.525 13.555 0.735 ;
+      RECT 14.655 0.525 14.945 0.55 ;
+      RECT 17.27 0.525 17.56 0.55 ;
+      RECT 18.08 0.525 18.37 0.735 ;
+      RECT 18.76 0.525 19.05 0.55 ;
+      RECT 6.8 0.55 8.7 0.71 ;
+      RECT 10 0.55 10.705 0.71 ;
+      RECT 12.135 0.55 12.765 0.71 ;
+      RECT 14.655 0.55 16.035 0.71 ;
+      RECT 16.945 0.55 17.9 0.71 ;
+      RECT 18.76 0.55 20.68 0.71 ;
+      RECT 21.78 0.55 22.675 0.71 ;
+      RECT 6.8 0.71 7.09 0.735 ;
+      RECT 8.54 0.71 8.7 0.96 ;
+      RECT 10 0.71 10.29 0.735 ;
+      RECT 10.545 0.71 10.705 0.96 ;
+      RECT 12.135 0.71 12.295 1.3 ;
+      RECT 12.475 0.71 12.765 0.735 ;
+      RECT 14.655 0.71 14.945 0.735 ;
+      RECT 15.875 0.71 16.035 0.76 ;
+      RECT 16.945 0.71 17.56 0.735 ;
+      RECT 17.74 0.71 17.9 0.96 ;
+      RECT 18.76 0.71 19.05 0.735 ;
+      RECT 20.52 0.71 20.68 0.96 ;
+      RECT 21.78 0.71 21.94 1.3 ;
+      RECT 22.515 0.71 22.675 0.76 ;
+      RECT 0.19 0.735 0.35 0.905 ;
+      RECT 2.89 0.735 3.05 0.96 ;
+      RECT 6.015 0.735 6.175 0.905 ;
+      RECT 6.865 0.735 7.025 0.76 ;
+      RECT 12.54 0.735 12.7 0.76 ;
+      RECT 13.33 0.735 13.49 0.905 ;
+      RECT 16.945 0.735 17.105 0.96 ;
+      RECT 17.335 0.735 17.495 0.76 ;
+      RECT 18.145 0.735 18.305 0.905 ;
+      RECT 18.825 0.735 18.985 0.76 ;
+      RECT 2.89 0.96 5.445 1.12 ;
+      RECT 8.54 0.96 9.94 1.12 ;
+      RECT 10.545 0.96 11.605 1.12 ;
+      RECT 16.215 0.96 17.105 1.12 ;
+      RECT 17.69 0.96 17.95 1.12 ;
+      RECT 20.52 0.96 21.46 1.12 ;
+      RECT 5.285 1.12 5.445 1.3 ;
+      RECT 9.78 1.12 9.94 1.3 ;
+      RECT 11.445 1.12 11.605 1.3 ;
+      RECT 16.215 1.12 16.375 1.3 ;
+      RECT 21.3 1.12 21.46 1.3 ;
+      RECT 0.58 1.3 1.755 1.46 ;
+      RECT 2.84 1.3 4.94 1.46 ;
+      RECT 5.285 1.3 5.835 1.46 ;
+      RECT 6.015 1.3 6.595 1.46 ;
+      RECT 6.815 1.3 9.57 1.46 ;
+      RECT 9.78 1.3 10.275 1.46 ;
+      RECT 11.445 1.3 12.295 1.46 ;
+      RECT 12.49 1.3 16.375 1.46 ;
+      RECT 21.25 1.3 21.51 1.46 ;
+      RECT 21.73 1.3 21.99 1.46 ;
+      RECT 0.58 1.46 0.74 1.64 ;
+      RECT 2.89 1.46 3.05 1.64 ;
+      RECT 4.78 1.46 4.94 1.64 ;
+      RECT 6.015 1.46 6.175 1.64 ;
+      RECT 9.41 1.46 9.57 1.64 ;
+      RECT 0.53 1.64 0.79 1.8 ;
+      RECT 2.495 1.64 3.05 1.8 ;
+      RECT 3.23 1.64 4.26 1.8 ;
+      RECT 4.78 1.64 7.555 1.8 ;
+      RECT 7.865 1.64 9.23 1.8 ;
+      RECT 9.41 1.64 10.755 1.8 ;
+      RECT 2.495 1.8 2.655 2.66 ;
+      RECT 3.23 1.8 3.39 1.98 ;
+      RECT 4.1 1.8 4.26 2.32 ;
+      RECT 3.18 1.98 3.44 2.14 ;
+      RECT 3.66 1.98 3.92 2.14 ;
+      RECT 11.395 1.98 11.655 2.14 ;
+      RECT 13.72 1.98 15.41 2.14 ;
+      RECT 21.73 1.98 21.99 2.14 ;
+      RECT 3.71 2.14 3.87 2.66 ;
+      RECT 11.445 2.14 11.605 2.32 ;
+      RECT 13.72 2.14 13.88 2.66 ;
+      RECT 21.78 2.14 21.94 2.32 ;
+      RECT 0.19 2.32 2.265 2.48 ;
+      RECT 4.1 2.32 6.595 2.48 ;
+      RECT 7.295 2.32 10.71 2.48 ;
+      RECT 11.445 2.32 13.54 2.48 ;
+      RECT 14.265 2.32 14.525 2.48 ;
+      RECT 16.945 2.32 17.9 2.48 ;
+      RECT 19.845 2.32 21.94 2.48 ;
+      RECT 0.19 2.48 0.35 3.045 ;
+      RECT 2.105 2.48 2.265 3.28 ;
+      RECT 10.55 2.48 10.71 2.66 ;
+      RECT 14.315 2.48 14.475 2.66 ;
+      RECT 16.945 2.48 17.105 2.66 ;
+      RECT 17.74 2.48 17.9 3.07 ;
+      RECT 21.78 2.48 21.94 3.28 ;
+      RECT 14.655 2.635 14.945 2.66 ;
+      RECT 0.53 2.66 1.47 2.82 ;
+      RECT 2.445 2.66 2.705 2.82 ;
+      RECT 3.71 2.66 5.785 2.82 ;
+      RECT 7.63 2.66 8.7 2.82 ;
+      RECT 9.36 2.66 9.62 2.82 ;
+      RECT 10.55 2.66 11.215 2.82 ;
+      RECT 12.085 2.66 12.345 2.82 ;
+      RECT 13.33 2.66 13.88 2.82 ;
+      RECT 14.315 2.66 14.945 2.82 ;
+      RECT 15.875 2.66 17.105 2.82 ;
+      RECT 19.505 2.66 20.68 2.82 ;
+      RECT 1.31 2.82 1.47 3.02 ;
+      RECT 4.775 2.82 4.935 3.28 ;
+      RECT 5.625 2.82 5.785 3.045 ;
+      RECT 7.63 2.82 7.79 3.28 ;
+      RECT 8.54 2.82 8.7 3.07 ;
+      RECT 9.41 2.82 9.57 3.07 ;
+      RECT 11.055 2.82 11.215 3.07 ;
+      RECT 12.135 2.82 12.295 3.07 ;
+      RECT 13.33 2.82 13.49 3.045 ;
+      RECT 14.655 2.82 14.945 2.845 ;
+      RECT 15.875 2.82 16.035 3.07 ;
+      RECT 19.505 2.82 19.665 3.28 ;
+      RECT 20.52 2.82 20.68 3.07 ;
+      RECT 14.72 2.845 14.88 3.07 ;
+      RECT 2.89 2.875 3.05 3.045 ;
+      RECT 6.865 2.875 7.025 3.045 ;
+      RECT 12.54 2.875 12.7 3.045 ;
+      RECT 17.335 2.875 17.495 3.045 ;
+      RECT 18.825 2.875 18.985 3.045 ;
+      RECT 1.31 3.02 1.755 3.23 ;
+      RECT 6.015 3.02 6.175 3.045 ;
+      RECT 9.02 3.02 9.18 3.07 ;
+      RECT 9.78 3.02 9.94 3.045 ;
+      RECT 11.73 3.02 11.89 3.045 ;
+      RECT 15.2 3.02 15.36 3.07 ;
+      RECT 18.145 3.02 18.305 3.045 ;
+      RECT 20.91 3.02 21.07 3.07 ;
+      RECT 0.125 3.045 0.415 3.255 ;
+      RECT 2.825 3.045 3.115 3.255 ;
+      RECT 5.625 3.045 6.24 3.23 ;
+      RECT 6.8 3.045 7.09 3.255 ;
+      RECT 9.78 3.045 10.29 3.07 ;
+      RECT 11.665 3.045 11.955 3.07 ;
+      RECT 12.475 3.045 12.765 3.255 ;
+      RECT 13.265 3.045 13.555 3.255 ;
+      RECT 17.27 3.045 17.56 3.255 ;
+      RECT 18.08 3.045 18.37 3.07 ;
+      RECT 18.76 3.045 19.05 3.255 ;
+      RECT 8.54 3.07 9.18 3.23 ;
+      RECT 9.41 3.07 10.29 3.23 ;
+      RECT 11.055 3.07 12.295 3.23 ;
+      RECT 14.72 3.07 16.035 3.23 ;
+      RECT 17.74 3.07 18.37 3.23 ;
+      RECT 20.52 3.07 21.07 3.23 ;
+      RECT 1.595 3.23 1.755 3.28 ;
+      RECT 5.95 3.23 6.24 3.255 ;
+      RECT 9.02 3.23 9.18 3.28 ;
+      RECT 9.78 3.23 10.29 3.255 ;
+      RECT 11.665 3.23 11.955 3.255 ;
+      RECT 15.2 3.23 15.36 3.28 ;
+      RECT 18.08 3.23 18.37 3.255 ;
+      RECT 20.91 3.23 21.07 3.28 ;
+      RECT 0.19 3.255 0.35 3.28 ;
+      RECT 2.89 3.255 3.05 3.28 ;
+      RECT 6.015 3.255 6.175 3.28 ;
+      RECT 6.865 3.255 7.025 3.28 ;
+      RECT 9.78 3.255 9.94 3.28 ;
+      RECT 11.73 3.255 11.89 3.28 ;
+      RECT 12.54 3.255 12.7 3.28 ;
+      RECT 13.33 3.255 13.49 3.28 ;
+      RECT 17.335 3.255 17.495 3.28 ;
+      RECT 18.145 3.255 18.305 3.28 ;
+      RECT 18.825 3.255 18.985 3.28 ;
     LAYER Metal2 ;
-      RECT 4.555 0.435 4.755 3.345 ;
-      RECT 6.435 0.435 6.635 3.345 ;
-      RECT 7.225 0.435 7.425 3.345 ;
-      RECT 10.935 0.435 11.135 3.345 ;
-      RECT 11.64 0.435 11.84 3.345 ;
-      RECT 15.055 0.435 15.255 3.345 ;
-      RECT 15.84 0.435 16.04 3.345 ;
+      RECT 0.17 0.435 0.37 3.345 ;
+      RECT 2.87 0.435 3.07 3.345 ;
+      RECT 5.995 0.435 6.195 3.345 ;
+      RECT 6.845 0.435 7.045 3.345 ;
+      RECT 10.045 0.435 10.245 3.345 ;
+      RECT 11.71 0.435 11.91 3.345 ;
+      RECT 12.52 0.435 12.72 3.345 ;
+      RECT 13.31 0.435 13.51 3.345 ;
+      RECT 14.7 0.435 14.9 2.935 ;
+      RECT 17.315 0.435 17.515 3.345 ;
+      RECT 18.125 0.435 18.325 3.345 ;
+      RECT 18.805 0.435 19.005 3.345 ;
   END
 END ks_sync2r_1
 
