@@ -36,6 +36,8 @@ The generator can also be called directly:
     python -m kiln_sync.access LEF [LEF ...]    # OpenROAD pin access at every track offset and flip
     python -m kiln_sync.tracks LEF CELL         # Metal2 tracks of the block router that a cell blocks
 
+`signoff run` runs `python -m kiln_sync.clk_to_q` once a corner as the bench clk_to_q. It simulates ks_sync2r_1 and sg13g2_dfrbpq_1 on their extracted netlists and prints CLK to Q and hold against the kit flop.
+
 CI runs `bash .ci/run`. It installs what is missing, runs the tests, rebuilds the library from a clean tree, runs `signoff run signoff/kiln_sync.toml` whole and prints signoff/pending. It fails when any of these fails.
 
 ## Tools
