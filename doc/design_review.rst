@@ -139,23 +139,47 @@ The first layout of ks_sync2r_1 passed every drawn check and was then placed and
      - 19 horizontal Metal2 wires (75.7 um) left at most one of the 48 vertical Metal2 tracks that cross the cell free, and none at six of the seven offsets.
      - high
      - Inner wiring is Metal1 and GatPoly. Metal2 is used only for vertical pieces that join an inner net's two diffusions across the middle, and the generator notes give the tracks that they block.
-     - tests/test_layout.py holds every Metal2 shape vertical and none on a pin; ``python -m kiln_sync.tracks`` counts the blocked tracks (14 of 49 at the worst offset); the ORFS probe.
+     - tests/test_layout.py holds every Metal2 shape vertical and none on a pin; ``python -m kiln_sync.tracks`` counts the blocked tracks (24 of 57 at the worst offset since the cell was resized for speed); the ORFS probe.
      - In place.
    * - 13
      - Extracted ks_sync2r_1 was 2.3 times slower than sg13g2_dfrbpq_1 from CLK to Q, took D 113 ps after CLK and spent 57 fJ a cycle against 43 fJ for two kit flops.
      - high
-     - Clock inverters sized for their load, ck and ckb not side by side, sizes on the path to Q (architecture, section 1.4).
-     - The clk_to_q bench and its locked row.
-     - Not built yet. It comes with the issue on the cell's speed.
+     - Clock inverters sized for their load, ck and ckb not side by side, sizes on the path to Q (architecture, section 1.4). The last slave opens on CLK itself, and D passes two narrow inverters before the first master (generator notes, Circuit).
+     - The clk_to_q bench, its locked row sync2r_clk_to_q_ratio and the row sync2r_hold_excess in ``signoff run``, at both corners. tests/test_layout.py limits the columns where ck and ckb run on neighbouring tracks.
+     - In place. The ratio is 0.944 (typical) and 0.904 (slow), the hold excess -19.9 and -31.6 ps, and a cycle costs 76.9 fJ against 86.8 fJ for two kit flops (typical).
    * - 14
      - The LEF had no antenna figures. RESET_B drives 0.45 um2 of gate, and a long reset net into it is never repaired by the block flow.
      - medium
-     - The LEF gives ANTENNAGATEAREA of every input from the gate area that it drives in the circuit, and ANTENNADIFFAREA of Q and of D, which lands on the transfer gate's diffusion.
-     - tests/test_lef.py compares RESET_B's figure with a hand sum of W x L over its eight gates in the CDL, and the diffusion figure with a drawn case of known area.
+     - The LEF gives ANTENNAGATEAREA of every input from the gate area that it drives in the circuit, and ANTENNADIFFAREA of every pin on a source or drain (Q, and D while it landed on the transfer gate's diffusion).
+     - tests/test_lef.py compares RESET_B's figure with a hand sum of W x L over its eight gates in the CDL, D's with its two input gates, and the diffusion figure with a drawn case of known area.
      - In place.
    * - 15
      - A pin rule of three Via1 positions, two on a track at every offset, needs 14 on-track hits from three positions, which is impossible, and sg13g2_dfrbpq_1 itself fails it, while OpenROAD reaches all 56 of its pins.
      - high
      - The router judges: pin_access at seven offsets in both flips, every pin reached, with as many access points as the fewest of the kit flop's pins at the same placement.
      - tests/test_pin_access.py, with failing cases of the first layout's LEF, a LEF reached in R0 only and a LEF reached at six offsets only.
+     - In place.
+   * - 16
+     - "Slower of rise and fall, ours over the kit's" read as the larger delay over the larger delay passes a cell at 300/328 ps against the kit's 329/307 ps, whose fall is 7 % slower.
+     - medium
+     - The ratio is taken edge by edge, the larger of rise over rise and fall over fall, at each corner.
+     - tests/test_clk_to_q.py with unequal edges in both orders, including that case.
+     - In place.
+   * - 17
+     - A CLK ramp given from 0 to 100 % instead of 20 to 80 % moves both cells by about 8 % and leaves the ratio unchanged, so a wrong bench passes unseen.
+     - medium
+     - The bench's kit figures are compared with the kit's Liberty at the same point (328.6/306.8 ps typical, 490.1/466.9 ps slow, at 0.174 ns and 0.039 pF) within a stated tolerance.
+     - tests/test_clk_to_q.py runs the bench's timing deck on the extracted sg13g2_dfrbpq_1 at both corners and holds it within 10 % of the Liberty. The extracted cell is 8.2 % faster than the Liberty on rise, and a ramp of 0.174 ns from 0 to 100 % makes it 12 to 15 % faster.
+     - In place.
+   * - 18
+     - The hold limit of section 1.4 had no test. The first cell took a rising D 113 ps after CLK against a kit hold of -59 to -5 ps, and met every other criterion.
+     - medium
+     - The clk_to_q bench measures the capture point of D rising and falling for both cells, and a row holds ours at most to the kit's.
+     - The row sync2r_hold_excess in ``signoff run``; tests/test_clk_to_q.py with a search that does not bracket and with unequal directions in both orders.
+     - In place.
+   * - 19
+     - The work item asked for CLK to Q at most the kit's, while its done-when accepted the row as pending at any value, and the schematic alone was 1.28 to 1.38 times the kit.
+     - medium
+     - The done-when requires the ratio at most 1.0 at both corners.
+     - The row sync2r_clk_to_q_ratio in ``signoff run``, not listed in signoff/pending.
      - In place.

@@ -1,6 +1,94 @@
 Generator notes
 ===============
 
+Circuit
+-------
+
+Each stage is a master-slave flip-flop with transmission-gate inputs and clocked feedback, as the architecture, section 1.4, gives it. The clear input sits in the master's forward nand and in the slave's feedback. One inverter makes ckb from CLK and a second makes ck from ckb. Every latch is clocked by ck and ckb except the last stage's slave. Its transfer gate's NMOS and its feedback's PMOS take CLK itself, so the slave opens as CLK rises and Q does not wait for ck. Its master is still open for a moment then, which does no harm, because the master's input, s1, changes only after ck has risen.
+
+D reaches the first master through two narrow inverters. They delay D by about as much as the kit flop's input nand, so the cell takes D no later after CLK than sg13g2_dfrbpq_1 does.
+
+.. list-table:: Device widths
+   :header-rows: 1
+
+   * - devices
+     - NMOS (um)
+     - PMOS (um)
+     - sized for
+   * - D inverter (DI), first master's transfer gate (1TM)
+     - 0.3
+     - 0.3
+     - a late D at the master
+   * - D buffer (DD)
+     - 0.9
+     - 0.3
+     - its wide NMOS loads di, which delays a rising D most
+   * - clock inverter (CKB)
+     - 0.9
+     - 1.12
+     - ckb, its longest net
+   * - clock buffer (CK)
+     - 0.54
+     - 0.84
+     - ck
+   * - first master's forward nand and feedback (1MA, 1MB, 1FA, 1FB)
+     - 0.54
+     - 0.84
+     - the resolution time constant
+   * - last master's forward nand (2MA, 2MB)
+     - 0.9
+     - 1.0
+     - driving t2 through the slave's transfer gate
+   * - last slave's transfer gate (2TS)
+     - 0.54
+     - 1.0
+     - CLK to Q
+   * - output inverter (Q)
+     - 0.9
+     - 1.12
+     - 39 fF at Q
+   * - all others
+     - 0.42
+     - 0.42
+     -
+
+No NMOS is wider than 0.9 um. At 1.0 um its diffusion comes within 0.31 um of the row's NWell and its gate within 0.3 um of the pSD, which breaks NW.d and pSD.j. The last slave's transfer gate has a narrower NMOS than PMOS, so that its two half gates, on CLK and ckb, each find a contact position between the diffusions.
+
+The clk_to_q bench measures the cell beside sg13g2_dfrbpq_1 on the netlists that ``signoff extract`` writes, at 0.174 ns input transition (20 % to 80 %) and 0.039 pF. CLK to Q is the delay from CLK rising to Q, both at half VDD. The hold time is the capture point of the first stage, the offset of a single D edge from the CLK edge at which the first stage stops taking the new value, found by bisection to 0.4 ps. The kit flop is measured the same way, and its pair stands in for the two stages.
+
+.. list-table:: ks_sync2r_1 against sg13g2_dfrbpq_1
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - CLK to Q rise (ps)
+     - 271.5 against 301.8
+     - 398.8 against 449.7
+   * - CLK to Q fall (ps)
+     - 277.4 against 293.8
+     - 405.2 against 448.3
+   * - sync2r_ratio
+     - 0.944
+     - 0.904
+   * - hold, D rising (ps)
+     - -168.4 against -138.7
+     - -285.5 against -209.0
+   * - hold, D falling (ps)
+     - -145.7 against -125.8
+     - -220.3 against -188.7
+   * - sync2r_hold_excess_ps
+     - -19.9
+     - -31.6
+   * - ck after CLK (ps), against the kit's clkpos
+     - 166.1 against 119.3
+     - 228.5 against 161.1
+   * - energy a cycle (fJ), against two kit flops
+     - 76.9 against 86.8
+     - 62.2 against 69.8
+
+The figures come from ``signoff sim signoff/kiln_sync.toml clk_to_q`` after ``make`` and ``make views`` on 2026-12-19.
+
 Layout
 ------
 
@@ -80,13 +168,13 @@ The generator works from the transistor netlist of kiln_sync.circuits, so the la
    * - step
      - what it does
    * - placement
-     - Each cell has an ordered list of gate columns, a pair of NMOS and PMOS devices that share an x position (kiln_sync.layout). Each row is oriented by a small dynamic programme that shares a source or drain with the next device wherever it can. A shared node that has two diffusion terminals and no other connection needs no contact. Any other node gets a contact column, and two devices that share nothing get a diffusion break.
+     - Each cell has an ordered list of gate columns, a pair of NMOS and PMOS devices that share an x position (kiln_sync.layout). In ks_sync2r_1 the D buffer and D inverter come first, then the first stage, the clock buffer, the last master, the clock inverter and the last slave, so that CLK runs over five columns only. Each row is oriented by a small dynamic programme that shares a source or drain with the next device wherever it can. A shared node that has two diffusion terminals and no other connection needs no contact. Any other node gets a contact column, and two devices that share nothing get a diffusion break.
    * - routing
-     - Nets are routed on a grid of columns and eight tracks (table below) by a negotiated router (kiln_sync.route). Metal1 runs along tracks and columns. GatPoly runs where it clears the diffusion, so a net can pass under another net's Metal1. Metal2 runs along a column only. A gate contact and a via are nodes of their own, because their pads do not fit between two neighbouring tracks. The router rips up and reroutes one net at a time against the others' routes. When four or fewer nodes are still shared, the nets on them are routed again one by one, each kept wholly off the others. It stops with an error after 80 passes.
+     - Nets are routed on a grid of columns and eight tracks (table below) by a negotiated router (kiln_sync.route). Metal1 runs along tracks and columns. GatPoly runs where it clears the diffusion, so a net can pass under another net's Metal1. Metal2 runs along a column only. A gate contact and a via are nodes of their own, because their pads do not fit between two neighbouring tracks. The router rips up and reroutes one net at a time against the others' routes, and the cost of a shared node grows by 1.3 a pass. When four or fewer nodes are still shared, the nets on them are routed again one by one, each kept wholly off the others, and if that fails, together with the nets that pass within two columns of them. It stops with an error after 80 passes.
    * - inner nets
      - An inner net that has diffusion in both rows of one column is joined across the middle by a Metal2 piece in that column before routing, which leaves the six middle tracks free for the nets that run along the cell (clocks, reset and the latches' feedback).
    * - pins
-     - A pin net stays in Metal1 and never leaves a gate through its poly, so the pin is one piece of Metal1. Each pin holds a bar four columns long and 0.29 um high, on a middle track and reaching up towards the next one, which is kept empty over the bar. A via fits anywhere along the bar with its pad inside it, and no Metal2 is drawn over the bar or in the column beside either end. The cell is routed once with no bars, and each pin's bar is put where that route leaves the window emptiest, nearest the pin's own wiring. The cell is then routed again with the bars, trying the next best windows when a choice does not route.
+     - A pin net stays in Metal1 and never leaves a gate through its poly, so the pin is one piece of Metal1. Where a pin drives one half of a split gate column, its contact goes to the nearest position on that half where the diffusion leaves room for it. Each pin holds a bar four columns long and 0.29 um high, on a middle track and reaching up towards the next one, which is kept empty over the bar. A via fits anywhere along the bar with its pad inside it, and no Metal2 is drawn over the bar or in the column beside either end. The cell is routed once with no bars, and each pin's bar is put where that route leaves the window emptiest, nearest the pin's own wiring. The cell is then routed again with the bars, trying the next best windows, up to eight a pin, when a choice does not route.
    * - compaction
      - Routing is done with every column 0.48 um apart. The columns are then pushed together from left to right. Each column keeps the rule spacing from every shape of the earlier columns within reach that overlaps it in y within that spacing. Metal1, GatPoly and Metal2 shapes of one net may come closer. The cell's width is rounded up to whole sites.
    * - clean-up
@@ -113,7 +201,7 @@ The NMOS diffusion starts 0.48 um above the cell's bottom edge, the lowest that 
 Metal2 and the block router
 ---------------------------
 
-The block router's Metal2 runs vertically on tracks at x = n x 0.42 um (make_tracks.tcl of the ORFS ihp-sg13g2 platform), and a cell on the 0.48 um site grid meets them at seven offsets. The pieces that join an inner net across the middle run from track 0 to track 7, 0.2 um wide and 2.91 um long, and the router may add shorter vertical pieces where Metal1 and poly cannot close a net. The LEF writes every piece as OBS, and ks_sync2r_1 has only the first kind. A track is blocked where its 0.2 um wire would come within 0.21 um of a piece. ``python -m kiln_sync.tracks LEF CELL`` counts the blocked tracks at each offset in both flips.
+The block router's Metal2 runs vertically on tracks at x = n x 0.42 um (make_tracks.tcl of the ORFS ihp-sg13g2 platform), and a cell on the 0.48 um site grid meets them at seven offsets. The pieces that join an inner net across the middle run from track 0 to track 7, 0.2 um wide and 2.91 um long, and the router may add shorter vertical pieces where Metal1 and poly cannot close a net. The LEF writes every piece as OBS. ks_sync2r_1 has eleven pieces of the first kind and one of 2.5 um that the router added. A track is blocked where its 0.2 um wire would come within 0.21 um of a piece. ``python -m kiln_sync.tracks LEF CELL`` counts the blocked tracks at each offset in both flips.
 
 .. list-table::
    :header-rows: 1
@@ -123,16 +211,16 @@ The block router's Metal2 runs vertically on tracks at x = n x 0.42 um (make_tra
      - tracks across the cell
      - tracks blocked, worst offset and flip
    * - ks_sync2r_1
-     - 7
-     - 49
-     - 14
+     - 12
+     - 57
+     - 24
 
-The figures come from ``python -m kiln_sync.tracks build/cells/ks_sync2r_1/ks_sync2r_1.lef ks_sync2r_1`` after ``make`` on 2026-12-19. The first layout, with 19 horizontal Metal2 wires, blocked 48 tracks at its worst offset by the same count.
+The figures come from ``python -m kiln_sync.tracks build/cells/ks_sync2r_1/ks_sync2r_1.lef ks_sync2r_1`` after ``make`` on 2026-12-19. The layout before the cell was resized for speed had 7 pieces and blocked 14 of 49 tracks. The first layout, with 19 horizontal Metal2 wires, blocked 48 tracks at its worst offset by the same count.
 
 Pin access
 ----------
 
-Whether a pin can be reached is judged by OpenROAD's pin_access, with the platform's technology LEF and tracks, by ``python -m kiln_sync.access LEF``, which ``make test`` runs on every cell of the library. Each cell and sg13g2_dfrbpq_1 are placed at the seven offsets in both flips. Every signal pin of ours must have at least as many access points as the fewest that a pin of sg13g2_dfrbpq_1 gets at the same offset and flip, which is 3 at every offset and flip in ``python -m kiln_sync.access build/cells/ks_sync2r_1/ks_sync2r_1.lef`` after ``make`` on 2026-12-19. In that run the pins of ks_sync2r_1 got 3 to 11 access points (CLK 3 to 11, D 3 to 7, Q 3 to 9, RESET_B 3 to 11).
+Whether a pin can be reached is judged by OpenROAD's pin_access, with the platform's technology LEF and tracks, by ``python -m kiln_sync.access LEF``, which ``make test`` runs on every cell of the library. Each cell and sg13g2_dfrbpq_1 are placed at the seven offsets in both flips. Every signal pin of ours must have at least as many access points as the fewest that a pin of sg13g2_dfrbpq_1 gets at the same offset and flip, which is 3 at every offset and flip in ``python -m kiln_sync.access build/cells/ks_sync2r_1/ks_sync2r_1.lef`` after ``make`` on 2026-12-19. In that run the pins of ks_sync2r_1 got 3 to 8 access points (CLK 5 to 6, D 4 to 6, Q 4 to 8, RESET_B 3 to 4). RESET_B sits at the kit's minimum in 10 of the 14 placements.
 
 Cell sizes
 ----------
@@ -146,9 +234,11 @@ Cell sizes
      - area
      - limit
    * - ks_sync2r_1
-     - 20.64 um
-     - 43
-     - 78.02 um2
+     - 24.00 um
+     - 50
+     - 90.72 um2
      - 78.4 um2
 
-The figures come from ``make build/gds/ks_sync2r_1.gds`` and ``signoff run signoff/kiln_sync.toml --only lvs`` (figure ks_sync2r_1.area_um2) on 2026-12-19. The area is that of the cell boundary, 3.78 um high. Two sg13g2_dfrbpq_1 take 97.98 um2.
+The figures come from ``make build/gds/ks_sync2r_1.gds`` and ``signoff run signoff/kiln_sync.toml --only lvs`` (figure ks_sync2r_1.area_um2) on 2026-12-19. The area is that of the cell boundary, 3.78 um high. Two sg13g2_dfrbpq_1 take 97.98 um2. ks_sync2r_1 is past its limit. It was 20.64 um wide before it was resized for speed, and the input inverters, the wider clock, output and last-stage devices and the routing around them took 3.36 um more. Where speed and area pull apart, speed comes first, so the area row stays open in signoff/pending.
+
+Building the layout takes about 2.5 minutes. The routing with bars fails for many windows before one routes (21 in the last build), and each failure runs the 80 passes.
