@@ -1,3 +1,5 @@
+import multiprocessing
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -558,6 +560,31 @@ def _apart(bars):
     return True
 
 
+# the choices are routed side by side, one process a core, and the first in order
+# that routes is taken, so the result does not depend on the count of cores
+_SETUP = None
+
+
+def _try_bars(bars):
+    try:
+        return _route(*_SETUP, bars)
+    except route.RoutingError as error:
+        return error
+
+
+def _first_that_routes(setup, tries):
+    global _SETUP
+    _SETUP = setup
+    failure = None
+    workers = min(len(os.sched_getaffinity(0)), len(tries))
+    with multiprocessing.get_context("fork").Pool(max(workers, 1)) as pool:
+        for bars, found in zip(tries, pool.imap(_try_bars, tries)):
+            if not isinstance(found, route.RoutingError):
+                return bars, found
+            failure = found
+    return None, failure
+
+
 def build(cell: Cell):
     r = rules()
     site = read_site()
@@ -595,15 +622,10 @@ def build(cell: Cell):
     # that route is thinnest and route again around the bars
     routes, _, gate_ends = _route(*setup, {})
     tries = _bar_choices(circ, placement, straps, near_nodes, columns, routes)
-    failure = None
-    for bars in tries:
-        try:
-            routes, walls, gate_ends = _route(*setup, bars)
-            break
-        except route.RoutingError as error:
-            failure = error
-    else:
-        raise route.RoutingError(f"{cell.name}: no choice of pin bars routes; last: {failure}")
+    bars, found = _first_that_routes(setup, tries)
+    if bars is None:
+        raise route.RoutingError(f"{cell.name}: no choice of pin bars routes; last: {found}")
+    routes, walls, gate_ends = found
 
     shapes, spans = _shapes(placement, runs, straps, near_nodes, gate_ends, routes, geometry)
     half = geometry.m1_half
