@@ -174,7 +174,7 @@ The generator works from the transistor netlist of kiln_sync.circuits, so the la
    * - inner nets
      - An inner net that has diffusion in both rows of one column is joined across the middle by a Metal2 piece in that column before routing, which leaves the six middle tracks free for the nets that run along the cell (clocks, reset and the latches' feedback).
    * - pins
-     - A pin net stays in Metal1 and never leaves a gate through its poly, so the pin is one piece of Metal1. Where a pin drives one half of a split gate column, its contact goes to the nearest position on that half where the diffusion leaves room for it. Each pin holds a bar four columns long and 0.29 um high, on a middle track and reaching up towards the next one, which is kept empty over the bar. A via fits anywhere along the bar with its pad inside it, and no Metal2 is drawn over the bar or in the column beside either end. The cell is routed once with no bars, and each pin's bar is put where that route leaves the window emptiest, nearest the pin's own wiring. The cell is then routed again with the bars, trying the next best windows, up to eight a pin, when a choice does not route.
+     - A pin net stays in Metal1 and never leaves a gate through its poly, so the pin is one piece of Metal1. Where a pin drives one half of a split gate column, its contact goes to the nearest position on that half where the diffusion leaves room for it. Each pin holds a bar four columns long and 0.29 um high, on a middle track and reaching up towards the next one, which is kept empty over the bar. A via fits anywhere along the bar with its pad inside it, and no Metal2 is drawn over the bar or in the column beside either end. The cell is routed once with no bars, and each pin's bar is put where that route leaves the window emptiest, nearest the pin's own wiring. The cell is then routed again with the bars, trying the next best windows, up to eight a pin, when a choice does not route (see the cell sizes below for the time this takes).
    * - compaction
      - Routing is done with every column 0.48 um apart. The columns are then pushed together from left to right. Each column keeps the rule spacing from every shape of the earlier columns within reach that overlaps it in y within that spacing. Metal1, GatPoly and Metal2 shapes of one net may come closer. The cell's width is rounded up to whole sites.
    * - clean-up
@@ -241,4 +241,4 @@ Cell sizes
 
 The figures come from ``make build/gds/ks_sync2r_1.gds`` and ``signoff run signoff/kiln_sync.toml --only lvs`` (figure ks_sync2r_1.area_um2) on 2026-12-19. The area is that of the cell boundary, 3.78 um high. Two sg13g2_dfrbpq_1 take 97.98 um2. ks_sync2r_1 is past its limit. It was 20.64 um wide before it was resized for speed, and the input inverters, the wider clock, output and last-stage devices and the routing around them took 3.36 um more. Where speed and area pull apart, speed comes first, so the area row stays open in signoff/pending.
 
-Building the layout takes about 2.5 minutes. The routing with bars fails for many windows before one routes (21 in the last build), and each failure runs the 80 passes.
+Routing with bars fails for many choices of windows before one routes (21 of 22 in the last build of ks_sync2r_1), and each failure runs the 80 passes. The choices are therefore routed side by side, one process a core, and the first in order that routes is taken, so the layout is the same on any count of cores. A build of ks_sync2r_1 (``python -m kiln_sync gds``) took 145 s with the choices routed one after another and 77 s with them side by side on two cores (``taskset -c 2-3``).
