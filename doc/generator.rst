@@ -4,7 +4,7 @@ Generator notes
 Circuit
 -------
 
-Each stage is a master-slave flip-flop with transmission-gate inputs and clocked feedback, as the architecture, section 1.4, gives it. The clear input sits in the master's forward nand and in the slave's feedback. One inverter makes ckb from CLK and a second makes ck from ckb. Every latch is clocked by ck and ckb except the last stage's slave. Its transfer gate's NMOS and its feedback's PMOS take CLK itself, so the slave opens as CLK rises and Q does not wait for ck. Its master is still open for a moment then, which does no harm, because the master's input, s1, changes only after ck has risen.
+Each stage is a master-slave flip-flop with transmission-gate inputs and clocked feedback, as the architecture, section 1.4, gives it. The clear input sits in the master's forward nand and in the slave's feedback. One inverter makes ckb from CLK and a second makes ck from ckb. Every latch is clocked by ck and ckb except the last stage's slave. Its transfer gate's NMOS and its feedback's PMOS take CLK itself, so the slave opens as CLK rises and Q does not wait for ck. Its master is still open for a moment then, which does no harm, because s1 can move only once the first stage's slave opens, on the ckb edge that also turns the last master's NMOS off. The clk_to_q bench checks at both corners that Q follows D on the second edge.
 
 D reaches the first master through two narrow inverters. They delay D by about as much as the kit flop's input nand, so the cell takes D no later after CLK than sg13g2_dfrbpq_1 does.
 
@@ -170,7 +170,7 @@ The generator works from the transistor netlist of kiln_sync.circuits, so the la
    * - placement
      - Each cell has an ordered list of gate columns, a pair of NMOS and PMOS devices that share an x position (kiln_sync.layout). In ks_sync2r_1 the D buffer and D inverter come first, then the first stage, the clock buffer, the last master, the clock inverter and the last slave, so that CLK runs over five columns only. Each row is oriented by a small dynamic programme that shares a source or drain with the next device wherever it can. A shared node that has two diffusion terminals and no other connection needs no contact. Any other node gets a contact column, and two devices that share nothing get a diffusion break.
    * - routing
-     - Nets are routed on a grid of columns and eight tracks (table below) by a negotiated router (kiln_sync.route). Metal1 runs along tracks and columns. GatPoly runs where it clears the diffusion, so a net can pass under another net's Metal1. Metal2 runs along a column only. A gate contact and a via are nodes of their own, because their pads do not fit between two neighbouring tracks. The router rips up and reroutes one net at a time against the others' routes, and the cost of a shared node grows by 1.3 a pass. When four or fewer nodes are still shared, the nets on them are routed again one by one, each kept wholly off the others, and if that fails, together with the nets that pass within two columns of them. It stops with an error after 80 passes.
+     - Nets are routed on a grid of columns and eight tracks (table below) by a negotiated router (kiln_sync.route). Metal1 runs along tracks and columns. GatPoly runs where it clears the diffusion, so a net can pass under another net's Metal1. Metal2 runs along a column only. A gate contact and a via are nodes of their own, because their pads do not fit between two neighbouring tracks. The router rips up and reroutes one net at a time against the others' routes, and the cost of a shared node grows by 1.3 a pass. When four or fewer nodes are still shared, the nets on them are routed again one by one, each kept wholly off the others. It stops with an error after 80 passes.
    * - inner nets
      - An inner net that has diffusion in both rows of one column is joined across the middle by a Metal2 piece in that column before routing, which leaves the six middle tracks free for the nets that run along the cell (clocks, reset and the latches' feedback).
    * - pins

@@ -94,8 +94,8 @@ def _stage(devices, k, data, clear, first, last):
 
     # the last slave opens on CLK rising, not on ck, so that Q does not wait
     # for the second clock inverter. Its master is still open for a moment,
-    # which is harmless because its input, s of the stage before, changes
-    # only after ck has risen.
+    # which is harmless: s of the stage before can move only once its own
+    # slave opens, on the ckb edge that also turns this master's nmos off.
     opens = "CLK" if last else "ck"
     _transfer(devices, f"{tag}TS", mb, t, opens, "ckb", SIZES["slave"] if last else SIZES["transfer"])
     _inverter(devices, f"{tag}SI", t, s, SIZES["latch"])

@@ -30,8 +30,9 @@ BREAK, CONTACT, SHARED = 3, 1, 0
 # gate columns of each cell, in order; a pair is (nmos, pmos) sharing one x
 def _sync_columns(cell: Cell):
     # the second clock inverter sits before the last stage and the first one inside
-    # it, beside the slave that CLK opens, so that CLK stays short; the D inverter
-    # comes second, so that di needs no Metal2 under the pin bar of D
+    # it, beside the slave that CLK opens, so that CLK stays short; with the D
+    # inverter at the left end instead of the D buffer, di found no path for any
+    # choice of pin bars
     columns = [("MNDD", "MPDD"), ("MNDI", "MPDI")]
     for k in range(1, cell.stages + 1):
         s = str(k)

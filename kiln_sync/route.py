@@ -212,15 +212,11 @@ def _occupy(occupancy, route, name, sign):
 
 def _repair(routes, bad, order, grid, owner, history):
     # a few shared nodes left: the nets on them are routed again one by one, each
-    # kept wholly off the others, in either order; failing that, the nets that pass
-    # within two columns of a shared node are routed again with them
+    # kept wholly off the others, in either order
     _, occupancy = _overused(routes, grid)
     involved = sorted({name for node in bad for near in grid.conflicts(node) for name in occupancy.get(near, ())})
-    columns = {node[1] for node in bad}
-    nearby = sorted({name for node, names in occupancy.items() if any(abs(node[1] - c) <= 2 for c in columns)
-                     for name in names} - set(involved))
     nets = {net.name: net for net in order}
-    for names in (involved, involved[::-1], involved + nearby, involved[::-1] + nearby, nearby + involved):
+    for names in (involved, involved[::-1]):
         trial = dict(routes)
         held = {}
         for name, rt in trial.items():
