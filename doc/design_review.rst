@@ -146,7 +146,7 @@ The first layout of ks_sync2r_1 passed every drawn check and was then placed and
      - high
      - Clock inverters sized for their load, ck and ckb not side by side, sizes on the path to Q (architecture, section 1.4). The last slave opens on CLK itself, and D passes two narrow inverters before the first master (generator notes, Circuit).
      - The clk_to_q bench, its locked row sync2r_clk_to_q_ratio and the row sync2r_hold_excess in ``signoff run``, at both corners. tests/test_layout.py limits the columns where ck and ckb run on neighbouring tracks.
-     - In place. The ratio is 0.944 (typical) and 0.904 (slow), the hold excess -19.9 and -31.6 ps, and a cycle costs 76.9 fJ against 86.8 fJ for two kit flops (typical).
+     - In place. In ``signoff sim signoff/kiln_sync.toml clk_to_q`` on 2026-12-19 the ratio is 0.944 (typical) and 0.904 (slow), the hold excess -19.9 and -31.6 ps, and a cycle costs 76.9 fJ against 86.8 fJ for two kit flops (typical).
    * - 14
      - The LEF had no antenna figures. RESET_B drives 0.45 um2 of gate, and a long reset net into it is never repaired by the block flow.
      - medium

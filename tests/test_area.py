@@ -22,7 +22,7 @@ def lef_text(width, height=3.78, name="ks_sync2r_1"):
 
 
 @pytest.mark.parametrize("cell", [
-    pytest.param(cell, marks=pytest.mark.xfail(reason=f"listed miss: {MISSES[cell]}", strict=True)) if cell in MISSES else cell
+    pytest.param(cell, marks=pytest.mark.xfail(reason=f"listed miss: {MISSES[cell]}", raises=ValueError, strict=True)) if cell in MISSES else cell
     for cell in CONFIG["library"]["cells"]
 ])
 def test_built_boundary_within_limit(cell):
