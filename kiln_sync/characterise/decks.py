@@ -1,0 +1,532 @@
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SLEWS = (0.0186, 0.174, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.039, 0.108, 0.18, 0.3)
+CONSTRAINT_SLEWS = (0.0186, 1.263)
+SEARCH_LOAD = 0.001
+
+# the kit's Liberty gives slews from 20 to 80 %, so an input of slew s is a straight ramp of s / 0.6 from 0 to 100 %
+SHARE = 0.6
+
+# ns before the first ramp, after the operating point
+LEAD = 0.1
+
+# settling after a ramp, ns: an edge of Q takes longer with the load, an edge that moves no output only waits for
+# inner nodes. Every window checks its levels at its end, so one too short is an error, never a value.
+SETTLE = 0.4
+SETTLE_PER_PF = 10.0
+QUIET = 0.4
+SLOWER = {"tt": 1.0, "ss": 1.7, "ff": 0.8}
+
+# With these device models ngspice takes its longest step straight through an edge unless the truncation error
+# is held tightly, so every run has gear integration with a small trtol and a long largest step, which gives edge
+# times within 1 ps of a run at a 0.5 ps step.
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.3"
+LONGEST_STEP = 0.2
+
+# A search only has to place s1 against a threshold, which ngspice's own integration with a 20 ps largest step
+# does within 2 ps of the settings above, at half the cost.
+SEARCH_OPTIONS = "reltol=1e-3"
+SEARCH_STEP = 0.02
+
+# ngspice drops an alter line longer than about 4,000 characters without a word
+ALTER_LIMIT = 3000
+
+# searches: steps of the false-position search, and the bracket that ends it (ns)
+STEPS = 14
+CLOSE = 0.001
+FLAT = 1.5
+
+# a passing end whose margin is this small (V) lies within a small part of a ps of the limit, since s1 crosses
+# half the supply at tens of mV a ps, and ends the search as a bracket of CLOSE does
+ROOT = 0.002
+LINEAR = 0.25
+
+# ns that D is given to settle into the first master before the edge that captures it, at the typical corner
+SETUP = 0.5
+
+# push-out that sets setup, hold, recovery and pulse widths, and the rise of s1 that sets removal
+PUSH_OUT = 1.10
+DISTURBANCE = 0.10
+
+# s1 either stays low or is taken, so removal's limit is where the first master decides, and a release there
+# lands on either side in decks with other steps; the table gives it this much later (ns)
+REMOVAL_GUARD = 0.002
+
+PINS = ("CLK", "D", "RESET_B")
+SOURCE = {"CLK": "vclk", "D": "vd", "RESET_B": "vrb"}
+NODE = {"CLK": "clk", "D": "d", "RESET_B": "rb"}
+PROBE = {"s1": "xdut.s1", "Q": "q"}
+
+SECTIONS = {
+    "cornerMOSlv.lib": "mos_{}",
+    "cornerMOShv.lib": "mos_{}",
+    "cornerRES.lib": "res_typ",
+    "cornerCAP.lib": "cap_typ",
+    "cornerDIO.lib": "dio_{}",
+}
+
+
+class DeckError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def slower(self):
+        return SLOWER[self.process]
+
+
+def ramp(slew):
+    return slew / SHARE
+
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def header(corner):
+    models = kit_root() / "libs.tech/ngspice/models"
+    lines = [f"* {corner.name}"]
+    lines += [f".lib {models / name} {section.format(corner.process)}" for name, section in SECTIONS.items()]
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    osdi = sorted((kit_root() / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]) + "\n"
+
+
+def _pwl(points):
+    return " ".join(f"{time:.6f}n {level:g}" for time, level in points)
+
+
+def _deck(title, cell, corner, header_path, netlist, load, sources, initial, control, options=OPTIONS):
+    lines = [title, f'.include "{Path(header_path).resolve()}"', f'.include "{Path(netlist).resolve()}"', "",
+             f"vvdd vdd 0 {corner.vdd:g}"]
+    lines += [f"{SOURCE[pin]} {NODE[pin]} 0 pwl({_pwl(points)})" for pin, points in sources.items()]
+    lines += [f"xdut q clk d rb vdd 0 {cell}", f"cq q 0 {load:g}p", f".options {options}"]
+    lines += [f".ic v(xdut.{node})={level * corner.vdd:g}" for node, level in initial.items()]
+    lines += ["", ".control", "set num_threads=1", *control, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _alter(pin, text):
+    line = f"alter @{SOURCE[pin]}[pwl] = [ {text} ]"
+    if len(line) > ALTER_LIMIT:
+        raise DeckError(f"an alter line of {len(line)} characters, which ngspice would drop")
+    return line
+
+
+def _echo(names):
+    return [f'echo "result {name} $&{name}"' for name in names]
+
+
+# grid runs
+
+
+@dataclass
+class Event:
+    pin: str
+    level: int
+    time: float
+    start: float
+    end: float
+    before: dict = field(default_factory=dict)
+    after: dict = field(default_factory=dict)
+
+    @property
+    def moves(self):
+        return self.before["Q"] != self.after["Q"]
+
+
+def logic(state, pin, level):
+    """Pins and stages after one edge of a two-stage synchroniser with reset."""
+    state = dict(state, **{pin: level})
+    if not state["RESET_B"]:
+        state.update(s1=0, Q=0)
+    elif pin == "CLK" and level:
+        state.update(Q=state["s1"], s1=state["D"])
+    return state
+
+
+# every grid run starts with s1 = 1 and Q = 0, CLK low and RESET_B high; the first step only sets D
+START = {"s1": 1, "Q": 0}
+
+# slave 1 holds s1 and slave 2 holds Q while CLK is low; both masters follow their inputs
+GRID_IC = {"t1": 0, "s1": 1, "t2": 1, "s2": 0}
+
+# at the lightest load: each edge of Q from CLK with D equal to s1 and with D moving s1, RESET_B to Q with CLK
+# high and with CLK low, then a quiet CLK cycle and a RESET_B edge that changes nothing
+FULL_RUN = (("D", 0), ("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0),
+            ("RESET_B", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("RESET_B", 0),
+            ("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("D", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0),
+            ("CLK", 1), ("CLK", 0), ("RESET_B", 0))
+
+# at the other loads: both edges of Q with D moving s1, a rise with D equal to s1, and RESET_B to Q with CLK high,
+# the slower side; the run at the lightest load holds every side state to these
+SHORT_RUN = (("D", 0), ("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0))
+
+
+def settle(corner, load):
+    return (SETTLE + SETTLE_PER_PF * load) * corner.slower
+
+
+def sequence(steps, corner, slew, load):
+    """The events of a run, each in a window of its own, the PWL points of each pin (levels 0 and 1) and the end."""
+    r = ramp(slew)
+    levels = {"CLK": 0, "D": steps[0][1], "RESET_B": 1}
+    state = dict(levels, **START)
+    points = {pin: [(0.0, level)] for pin, level in levels.items()}
+    events, start = [], LEAD
+    for pin, level in steps[1:]:
+        if state[pin] == level:
+            raise DeckError(f"step {pin} to {level} moves nothing")
+        before, state = state, logic(state, pin, level)
+        slot = r + (settle(corner, load) if before["Q"] != state["Q"] else QUIET * corner.slower)
+        events.append(Event(pin, level, start + r / 2, start, start + slot, before, state))
+        points[pin] += [(start, 1 - level), (start + r, level)]
+        start += slot
+    for pin in points:
+        points[pin].append((start + 0.1, state[pin]))
+    return events, points, start
+
+
+def reading(event):
+    """Where a window's settled levels are read, just short of its end."""
+    return event.end - 0.01 * (event.end - event.start)
+
+
+def _event_measures(tag, events, vdd):
+    lines, names = [], []
+    for k, event in enumerate(events):
+        name = f"{tag}e{k}"
+        lines += [
+            f"meas tran {name}_charge integ i(vvdd) from={event.start:.6f}n to={event.end:.6f}n",
+            f"meas tran {name}_input integ i({SOURCE[event.pin]}) from={event.start:.6f}n to={event.end:.6f}n",
+            f"meas tran {name}_q find v(q) at={reading(event):.6f}n",
+            f"meas tran {name}_s1 find v(xdut.s1) at={reading(event):.6f}n",
+        ]
+        names += [f"{name}_{what}" for what in ("charge", "input", "q", "s1")]
+        if event.moves:
+            edge = "rise" if event.after["Q"] else "fall"
+            for what, share in (("low", 0.2), ("half", 0.5), ("high", 0.8)):
+                lines.append(f"meas tran {name}_{what} when v(q)={share * vdd:g} {edge}=1 td={event.start:.6f}n")
+                names.append(f"{name}_{what}")
+    return lines, names
+
+
+def grid_deck(cell, corner, header_path, netlist, slew):
+    """One slew row of the delay grid, a run a load, in one ngspice process; returns the deck and each run's events."""
+    control, plan = [], {}
+    for j, load in enumerate(LOADS):
+        events, points, stop = sequence(FULL_RUN if j == 0 else SHORT_RUN, corner, slew, load)
+        tag = f"g{j}"
+        plan[tag] = (load, events)
+        sources = {pin: [(time, level * corner.vdd) for time, level in points[pin]] for pin in PINS}
+        if j == 0:
+            first = sources
+        else:
+            control.append(f"alter @cq[capacitance] = {load * 1e-12:g}")
+            control += [_alter(pin, _pwl(sources[pin])) for pin in PINS]
+        control.append(f"tran 1p {stop + 0.05:.6f}n 0 {LONGEST_STEP:g}n")
+        measures, names = _event_measures(tag, events, corner.vdd)
+        control += measures + _echo(names) + ["destroy all"]
+    title = f"grid, slew {slew:g} ns, {cell}"
+    return _deck(title, cell, corner, header_path, netlist, LOADS[0], first, GRID_IC, control), plan
+
+
+# searches
+
+
+@dataclass(frozen=True)
+class Search:
+    """A capture search: the pin that moves, where the run starts, and what must follow the reference edge."""
+    name: str
+    kind: str
+    pin: str
+    start: dict
+    initial: dict
+    probes: tuple
+    ends: dict
+
+
+# .ic levels: slave 1 and slave 2 hold while CLK is low; with CLK high the masters hold and the slaves follow them
+def _held(s1, q, m1=None, m2=None):
+    levels = {"t1": 1 - s1, "s1": s1, "t2": 1 - q, "s2": q}
+    if m1 is not None:
+        levels |= {"m1": m1, "m1b": 1 - m1, "m2": m2, "m2b": 1 - m2}
+    return levels
+
+
+SEARCHES = (
+    Search("setup_rise", "setup", "D", {"CLK": 0, "D": 0, "RESET_B": 1}, _held(0, 0), (("s1", 1),), {"s1": 1}),
+    Search("setup_fall", "setup", "D", {"CLK": 0, "D": 1, "RESET_B": 1}, _held(1, 0), (("s1", 0),), {"s1": 0}),
+    Search("hold_rise", "hold", "D", {"CLK": 0, "D": 0, "RESET_B": 1}, _held(1, 0), (("s1", 0),), {"s1": 0}),
+    Search("hold_fall", "hold", "D", {"CLK": 0, "D": 1, "RESET_B": 1}, _held(0, 0), (("s1", 1),), {"s1": 1}),
+    Search("recovery", "recovery", "RESET_B", {"CLK": 0, "D": 1, "RESET_B": 0}, _held(0, 0), (("s1", 1),), {"s1": 1}),
+    Search("removal", "removal", "RESET_B", {"CLK": 0, "D": 1, "RESET_B": 0}, _held(0, 0), (), {"s1": 0}),
+    Search("clock_high_0", "high", "CLK", {"CLK": 0, "D": 0, "RESET_B": 1}, _held(1, 0), (("s1", 0), ("Q", 1)),
+           {"s1": 0, "Q": 1}),
+    Search("clock_high_1", "high", "CLK", {"CLK": 0, "D": 1, "RESET_B": 1}, _held(0, 1), (("s1", 1), ("Q", 0)),
+           {"s1": 1, "Q": 0}),
+    Search("clock_low_0", "low", "CLK", {"CLK": 1, "D": 0, "RESET_B": 1}, _held(1, 0, 1, 0), (("s1", 0), ("Q", 1)),
+           {"s1": 0, "Q": 1}),
+    Search("clock_low_1", "low", "CLK", {"CLK": 1, "D": 1, "RESET_B": 1}, _held(0, 1, 0, 1), (("s1", 1), ("Q", 0)),
+           {"s1": 1, "Q": 0}),
+    Search("reset_clock_low", "reset", "RESET_B", {"CLK": 0, "D": 0, "RESET_B": 1}, _held(1, 1),
+           (("s1", 0), ("Q", 0)), {"s1": 0, "Q": 0}),
+    Search("reset_clock_high", "reset", "RESET_B", {"CLK": 1, "D": 0, "RESET_B": 1}, _held(1, 1, 1, 1),
+           (("s1", 0), ("Q", 0)), {"s1": 0, "Q": 0}),
+)
+
+# setup and recovery move their pin before CLK by x, hold and removal after it; pulses are x wide
+BEFORE = ("setup", "recovery")
+AFTER = ("hold", "removal")
+PULSES = ("high", "low", "reset")
+
+
+def window(kind, ramps):
+    """(failing x, passing x) in ns for the ramps of the pin and of CLK."""
+    both = sum(ramps)
+    if kind in BEFORE:
+        return -0.2 - 0.25 * both, 0.6 + 0.3 * both
+    if kind in AFTER:
+        return -0.6 - 0.3 * both, 0.4 + 0.1 * both
+    return 0.01, 0.6 + 0.8 * ramps[0]
+
+
+@dataclass
+class Layout:
+    """Times of one search point in ns: the edge that the outputs follow, the read and the end of the run, and the
+    sources as (a, b, level) points at a + b * x. A pulse narrower than its ramps has its top cut to a peak."""
+    reference: float
+    read: float
+    stop: float
+    sources: dict
+    pulse: str = ""
+    ramp: float = 0.0
+    middle: float = 0.0
+
+
+def _edge(at, level, r, moved=0.0):
+    return [(at - r / 2, moved, 1 - level), (at + r / 2, moved, level)]
+
+
+def layout(search, corner, pin_slew, clock_slew):
+    r_pin, r_clock = ramp(pin_slew), ramp(clock_slew)
+    fail, wide = window(search.kind, (r_pin, r_clock))
+    rest = QUIET * corner.slower + settle(corner, SEARCH_LOAD)
+    start, moved = dict(search.start), 1 - search.start[search.pin]
+    pulse, width, middle = "", 0.0, 0.0
+    # Setup and hold start with a CLK cycle that loads s1 from D, because the master's feedback stack holds a
+    # floating node whose level after a clocked cycle moves a rising D's capture by 4 to 7 ps against .ic alone.
+    # The loading cycle and D's turn before the edge have the fastest ramps, whatever the point's slews.
+    loaded = search.kind in ("setup", "hold")
+    quick = ramp(SLEWS[0])
+    early = LEAD + quick / 2
+    after = early + quick / 2 + QUIET * corner.slower + quick if loaded else LEAD
+    if search.kind in BEFORE:
+        reference = after + max(r_clock / 2, wide + r_pin / 2)
+        read = max(reference + r_clock / 2, reference - fail + r_pin / 2) + rest
+        sources = {"CLK": _edge(reference, 1, r_clock), search.pin: _edge(reference, moved, r_pin, -1.0)}
+    elif search.kind in AFTER:
+        reference = after + max(r_clock / 2, r_pin / 2 - fail)
+        read = max(reference + r_clock / 2, reference + wide + r_pin / 2) + rest
+        sources = {"CLK": _edge(reference, 1, r_clock), search.pin: _edge(reference, moved, r_pin, 1.0)}
+        if loaded:
+            # D first holds s1's level for the loading cycle, then takes the level that the edge captures
+            turn = after + quick / 2
+            reference = max(turn + quick / 2 + r_pin / 2 - fail + 0.01, turn + quick / 2 + SETUP * corner.slower + r_clock / 2)
+            read = max(reference + r_clock / 2, reference + wide + r_pin / 2) + rest
+            start["D"] = 1 - start["D"]
+            sources = {"CLK": _edge(reference, 1, r_clock),
+                       "D": _edge(turn, 1 - start["D"], quick) + _edge(reference, moved, r_pin, 1.0)}
+    elif search.kind == "high":
+        reference = LEAD + r_clock / 2
+        read = reference + wide + r_clock / 2 + rest
+        sources = {"CLK": _edge(reference, 1, r_clock) + _edge(reference, 0, r_clock, 1.0)}
+        pulse, width = "CLK", r_clock
+    elif search.kind == "low":
+        reference = LEAD + wide + r_clock
+        read = reference + r_clock / 2 + rest
+        sources = {"CLK": _edge(reference, 0, r_clock, -1.0) + _edge(reference, 1, r_clock)}
+        pulse, width = "CLK", r_clock
+    else:
+        # the pulse, then with CLK low a rising edge, with CLK high a falling and a rising one
+        reference = LEAD + r_pin / 2
+        after = reference + wide + r_pin + rest
+        sources = {"RESET_B": _edge(reference, 0, r_pin) + _edge(reference, 1, r_pin, 1.0)}
+        if start["CLK"]:
+            sources["CLK"] = _edge(after, 0, r_clock) + _edge(after + r_clock + rest, 1, r_clock)
+            read = after + 2 * (r_clock + rest)
+        else:
+            sources["CLK"] = _edge(after, 1, r_clock)
+            read = after + r_clock / 2 + rest
+        pulse, width = "RESET_B", r_pin
+        middle = after - r_clock / 2 - 0.02
+    if loaded:
+        fall = early + quick / 2 + QUIET * corner.slower + quick / 2
+        sources["CLK"] = _edge(early, 1, quick) + _edge(fall, 0, quick) + sources["CLK"]
+    stop = read + 0.05
+    for pin in PINS:
+        points = [(0.0, 0.0, start[pin])] + sources.get(pin, [])
+        sources[pin] = points + [(stop + 0.1, 0.0, points[-1][2])]
+    return Layout(reference, read, stop, sources, pulse, width, middle)
+
+
+def _times(name, points):
+    """let lines that place each point, and the PWL text that names them."""
+    lets, words = [], []
+    for k, (a, b, level) in enumerate(points):
+        if b:
+            lets.append(f"let {name}{k} = ({a:.6f} + {b:g} * x) * 1e-9")
+            words.append(f"$&{name}{k} {level:g}")
+        else:
+            words.append(f"{a:.6f}n {level:g}")
+    return lets, words
+
+
+def _trial(search, corner, plan, tag, reference_run):
+    """Control lines of one run at x: sources, the transient and the margin g (V, positive when the cell works)."""
+    vdd, half = corner.vdd, corner.vdd / 2
+    lines = []
+    for pin in PINS:
+        points = [(a, b, level * vdd) for a, b, level in plan.sources[pin]]
+        lets, words = _times(f"t{NODE[pin]}", points)
+        lines += lets
+        if pin == plan.pulse:
+            # a pulse narrower than its ramp is a triangle whose peak is where both ramps meet
+            base, top = points[1][2], points[2][2]
+            slope = (points[1][1] + points[3][1]) / 2
+            lines.append(f"if x < {plan.ramp:.6f}")
+            lines.append(f"  let tpeak = ({plan.reference:.6f} + {slope:g} * x) * 1e-9")
+            lines.append(f"  let lpeak = {base:g} + ({top:g} - {base:g}) * (0.5 + x / {2 * plan.ramp:.6f})")
+            cut = words[:2] + ["$&tpeak $&lpeak"] + words[4:]
+            lines.append("  " + _alter(pin, " ".join(cut)))
+            lines.append("else")
+            lines.append("  " + _alter(pin, " ".join(words)))
+            lines.append("end")
+        else:
+            lines.append(_alter(pin, " ".join(words)))
+    if not reference_run:
+        lines += [f"let tp{probe} = {plan.reference:.6f}e-9 + {PUSH_OUT:g} * dref{probe}" for probe, _ in search.probes]
+    lines.append(f"tran 1p {plan.stop:.6f}n 0 {SEARCH_STEP:g}n")
+
+    # the margin is the push-out term; an output that ends wrong makes it a flat failure, which the search bisects
+    terms = []
+    for probe, level in search.probes:
+        node = PROBE[probe]
+        if reference_run:
+            direction = "rise" if level else "fall"
+            lines.append(f"meas tran cross{probe} when v({node})={half:g} {direction}=1 td={plan.reference - plan.ramp:.6f}n")
+            lines.append(f"let dref{probe} = cross{probe} - {plan.reference:.6f}e-9")
+            lines.append(f'echo "result {tag}_dref_{probe} $&dref{probe}"')
+            lines.append(f"let tp{probe} = {plan.reference:.6f}e-9 + {PUSH_OUT:g} * dref{probe}")
+        lines.append(f"meas tran late{probe} find v({node}) at=$&tp{probe}")
+        terms.append(f"late{probe} - {half:g}" if level else f"{half:g} - late{probe}")
+    if search.kind == "removal":
+        lines.append(f"meas tran peak max v(xdut.s1) from={plan.reference - plan.ramp:.6f}n to={plan.read:.6f}n")
+        terms.append(f"{DISTURBANCE * vdd:g} - peak")
+    # a pulse on RESET_B must leave both stages cleared before CLK moves again, and after it
+    right = []
+    for when, at in (("mid", plan.middle), ("end", plan.read)):
+        for probe, level in search.ends.items():
+            if at:
+                lines.append(f"meas tran {when}{probe} find v({PROBE[probe]}) at={at:.6f}n")
+                right.append(f"({when}{probe} > {(1 - DISTURBANCE) * vdd:g})" if level else f"({when}{probe} < {DISTURBANCE * vdd:g})")
+    lines.append(f"let margin = {terms[0]}")
+    for term in terms[1:]:
+        lines += [f"if {term} < margin", f"  let margin = {term}", "end"]
+    lines += [f"if ({' & '.join(right)}) = 0", f"  let margin = {-FLAT * half:g}", "end"]
+    lines += ["let const.g = margin", "destroy all"]
+    return lines
+
+
+def search_deck(search, cell, corner, header_path, netlist, points):
+    """Every point of one search, each by false position (Illinois) inside one ngspice process. A point's run at
+    its passing end gives the reference delays; its failing end must fail; then the bracket closes to CLOSE ns."""
+    # vectors that the runs set must exist in the const plot first, which keeps them across destroy
+    control, plans = ["setplot const", "let g = 0", *(f"let dref{probe} = 0" for probe, _ in search.probes)], {}
+    for k, (pin_slew, clock_slew) in enumerate(points):
+        tag = f"{search.name}{k}"
+        plan = layout(search, corner, pin_slew, clock_slew)
+        plans[tag] = plan
+        fail, wide = window(search.kind, (ramp(pin_slew), ramp(clock_slew)))
+        control += [f"let xpass = {wide:.6f}", f"let xfail = {fail:.6f}", "let x = xpass"]
+        control += _trial(search, corner, plan, tag, True)
+        control += ["let gpass = g", f'echo "result {tag}_first $&gpass"', "let x = xfail"]
+        control += _trial(search, corner, plan, tag, False)
+        control += ["let gfail = g", f'echo "result {tag}_last $&gfail"', "let side = 0", "let steps = 0",
+                    "let wpass = gpass", "let wfail = gfail"]
+        control.append(f"while (steps < {STEPS}) & (xpass - xfail > {CLOSE:g}) & (gpass > {ROOT:g}) & (gfail <= 0)")
+        # false position (Illinois, on weights wpass and wfail) only where both ends lie on the straight part of
+        # the margin, else halves
+        reach = LINEAR * corner.vdd
+        body = [f"if (gfail > {-reach:g}) & (gpass < {reach:g})", "  let x = (xfail * wpass - xpass * wfail) / (wpass - wfail)",
+                "else", "  let x = (xpass + xfail) / 2", "end"]
+        body += _trial(search, corner, plan, tag, False)
+        body += ["if g > 0", "  let xpass = x", "  let gpass = g", "  let wpass = g", "  if side > 0", "    let wfail = wfail / 2",
+                 "  end", "  let side = 1", "else", "  let xfail = x", "  let gfail = g", "  let wfail = g", "  if side < 0",
+                 "    let wpass = wpass / 2", "  end", "  let side = -1", "end", "let steps = steps + 1",
+                 'echo "step $&steps $&x $&g"']
+        control += ["  " + line for line in body] + ["end"]
+        control += [f'echo "result {tag}_{name} $&{vector}"' for name, vector in
+                    (("pass", "xpass"), ("fail", "xfail"), ("steps", "steps"), ("margin", "gpass"))]
+    initial = dict(search.initial)
+    first = {pin: [(a, level * corner.vdd) for a, b, level in plans[f"{search.name}0"].sources[pin] if not b] for pin in PINS}
+    title = f"{search.name} search, {cell}"
+    return _deck(title, cell, corner, header_path, netlist, SEARCH_LOAD, first, initial, control, SEARCH_OPTIONS), plans
+
+
+# leakage
+
+
+def leakage_states():
+    """Every state that the cell can hold: (CLK, D, RESET_B, s1, Q), with both stages cleared while RESET_B is low."""
+    states = []
+    for clock in (0, 1):
+        for data in (0, 1):
+            states.append({"CLK": clock, "D": data, "RESET_B": 0, "s1": 0, "Q": 0})
+            for s1 in (0, 1):
+                for q in (0, 1):
+                    states.append({"CLK": clock, "D": data, "RESET_B": 1, "s1": s1, "Q": q})
+    return states
+
+
+def held_nodes(state):
+    """Levels of the latch nodes in a state: with CLK low the masters follow their inputs, with CLK high they hold
+    what the slaves show; RESET_B low forces each master's inverted node high."""
+    s1, q = state["s1"], state["Q"]
+    m1, m2 = (s1, q) if state["CLK"] else (state["D"], s1)
+    if not state["RESET_B"]:
+        m1 = 0 if state["CLK"] else state["D"]
+        m2 = 0
+    m1b = 1 if not state["RESET_B"] else 1 - m1
+    m2b = 1 if not state["RESET_B"] else 1 - m2
+    return {"m1": m1, "m1b": m1b, "t1": 1 - s1, "s1": s1, "m2": m2, "m2b": m2b, "t2": 1 - q, "s2": q}
+
+
+def leakage_deck(cell, corner, header_path, netlist):
+    """One operating point of a copy of the cell in each state, each with supplies of its own."""
+    vdd = corner.vdd
+    lines = [f"leakage, {cell}", f'.include "{Path(header_path).resolve()}"', f'.include "{Path(netlist).resolve()}"', ""]
+    control = []
+    for k, state in enumerate(leakage_states()):
+        lines += [f"vvdd{k} vdd{k} 0 {vdd:g}"]
+        lines += [f"v{NODE[pin]}{k} {NODE[pin]}{k} 0 {state[pin] * vdd:g}" for pin in PINS]
+        lines += [f"x{k} q{k} clk{k} d{k} rb{k} vdd{k} 0 {cell}", f"cq{k} q{k} 0 {SEARCH_LOAD:g}p"]
+        lines += [f".nodeset v(x{k}.{node})={level * vdd:g}" for node, level in held_nodes(state).items()]
+        control += [f"let leak{k} = -{vdd:g} * i(vvdd{k})", f"let q{k} = v(q{k})", f"let s{k} = v(x{k}.s1)"]
+        control += _echo([f"leak{k}", f"q{k}", f"s{k}"])
+    lines += [f".options {OPTIONS}", "", ".control", "set num_threads=1", "op", *control, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

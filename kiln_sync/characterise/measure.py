@@ -1,0 +1,212 @@
+import math
+import re
+
+from kiln_sync.characterise import decks
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+ERROR = re.compile(
+    r"^\s*(?:Error|Fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses|"
+    r"no such (?:command|vector|variable)|is not available|is not a valid|Unable to open|could not find|singular matrix|"
+    r"^\s*Undefined parameter|^\s*Too (?:few|many) parameters|failed!|RHS .* invalid|bad syntax",
+    re.I)
+
+# an output read at the end of its window must be this close to its rail, as a share of the supply
+SETTLED = {"Q": 0.02, "s1": 0.10}
+
+# a side state left out of the runs at heavier loads may be slower than the ones kept by at most this
+SIDE_SHARE = 0.005
+SIDE_SECONDS = 0.5e-12
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def results(text):
+    """{name: value} of every 'result NAME VALUE' line; any ngspice error, garbled or repeated line fails."""
+    found = {}
+    for line in text.splitlines():
+        if ERROR.search(line):
+            raise MeasureError(f"ngspice: {line.strip()[:200]}")
+        if line.startswith("result"):
+            words = line.split()
+            if len(words) != 3 or not NUMBER.fullmatch(words[2]):
+                raise MeasureError(f"garbled result line {line.strip()!r}")
+            value = float(words[2])
+            if words[1] in found:
+                raise MeasureError(f"result {words[1]} is printed twice")
+            if not math.isfinite(value):
+                raise MeasureError(f"result {words[1]} is {value}")
+            found[words[1]] = value
+    return found
+
+
+def need(found, name):
+    if name not in found:
+        raise MeasureError(f"result {name} is missing")
+    return found[name]
+
+
+def slowest(candidates):
+    """The candidate with the largest first item; ties keep the first."""
+    if not candidates:
+        raise MeasureError("no candidate to pick from")
+    best = candidates[0]
+    for candidate in candidates[1:]:
+        if candidate[0] > best[0]:
+            best = candidate
+    return best
+
+
+def worst_each(*rows):
+    """Point by point, the largest of several searches' values."""
+    if not rows or len({len(row) for row in rows}) != 1:
+        raise MeasureError("searches to compare point by point differ in length")
+    return [slowest([(value,) for value in column])[0] for column in zip(*rows)]
+
+
+# grid runs
+
+
+def side(event):
+    """What else happens at an edge of Q: the pin, the edge of Q, CLK and D before it, and whether s1 moves."""
+    return (event.pin, event.after["Q"], event.before["CLK"], event.before["D"], event.before["s1"] != event.after["s1"])
+
+
+def state_key(state):
+    return tuple(state[name] for name in ("CLK", "D", "RESET_B", "s1", "Q"))
+
+
+def window_figures(found, name, event, vdd, load, start_q, leaking):
+    """Levels, energy (J) and input charge (C) of one window, after its levels are checked. Leakage is the mean of
+    the states before and after (W, from the leakage run); the load's share is what the supply gave it over the
+    window, C x VDD x the rise of Q, so that a tail still to come is left out of both."""
+    for node, share in SETTLED.items():
+        level = need(found, f"{name}_{node.lower()}")
+        wanted = event.after[node] * vdd
+        if abs(level - wanted) > share * vdd:
+            raise MeasureError(f"{name}: {node} is {level:.4g} V at the end of its window, not {wanted:g} V")
+    span = (event.end - event.start) * 1e-9
+    supplied = -vdd * need(found, f"{name}_charge")
+    standing = (leaking[state_key(event.before)] + leaking[state_key(event.after)]) / 2 * span
+    end_q = need(found, f"{name}_q")
+    charged = load * 1e-12 * vdd * (end_q - start_q) if event.moves and event.after["Q"] else 0.0
+    return {"energy": supplied - standing - charged, "input": abs(need(found, f"{name}_input")), "q": end_q}
+
+
+def edge_figures(found, name, event, vdd):
+    """Delay and 20 to 80 % transition (s) of an edge of Q."""
+    low, half, high = (need(found, f"{name}_{what}") for what in ("low", "half", "high"))
+    rising = event.after["Q"]
+    if not (low < half < high if rising else high < half < low):
+        raise MeasureError(f"{name}: Q crosses 20, 50 and 80 % out of order")
+    delay = half - event.time * 1e-9
+    if not 0 < delay < (event.end - event.time) * 1e-9:
+        raise MeasureError(f"{name}: a delay of {delay:g} s lies outside its window")
+    return {"delay": delay, "transition": abs(high - low)}
+
+
+def run_figures(found, tag, load, events, vdd, leaking):
+    """Every window of one run: [(event, figures)]."""
+    figures, start_q = [], 0.0
+    for k, event in enumerate(events):
+        name = f"{tag}e{k}"
+        values = window_figures(found, name, event, vdd, load, start_q, leaking)
+        start_q = values["q"]
+        if event.moves:
+            values |= edge_figures(found, name, event, vdd)
+        figures.append((event, values))
+    return figures
+
+
+def arcs(figures):
+    """{(pin, edge of Q): (delay, transition, energy, side)} of the slowest side state of each arc in one run."""
+    grouped = {}
+    for event, values in figures:
+        if event.moves:
+            key = (event.pin, "rise" if event.after["Q"] else "fall")
+            grouped.setdefault(key, []).append((values["delay"], values["transition"], values["energy"], side(event)))
+    return {key: slowest(candidates) for key, candidates in grouped.items()}
+
+
+def check_sides(figures, kept):
+    """The run at the lightest load holds every side state; those left out at heavier loads must be no slower."""
+    grouped = {}
+    for event, values in figures:
+        if event.moves:
+            key = (event.pin, "rise" if event.after["Q"] else "fall")
+            grouped.setdefault(key, []).append((values["delay"], side(event)))
+    for key, candidates in grouped.items():
+        inside = [delay for delay, state in candidates if state in kept]
+        if not inside:
+            raise MeasureError(f"no side state of {key} is kept at the heavier loads")
+        outside = [(delay, state) for delay, state in candidates if state not in kept]
+        for delay, state in outside:
+            if delay - max(inside) > max(SIDE_SHARE * max(inside), SIDE_SECONDS):
+                raise MeasureError(f"side state {state} of {key} is {delay * 1e12:.2f} ps, slower than the "
+                                   f"{max(inside) * 1e12:.2f} ps kept at heavier loads")
+
+
+def quiet(figures, pin, level):
+    """Windows of a pin's edge that move neither s1 nor Q."""
+    return [values for event, values in figures if event.pin == pin and event.level == level
+            and event.before["Q"] == event.after["Q"] and event.before["s1"] == event.after["s1"]]
+
+
+def pin_figures(figures, vdd):
+    """Energy (J) and capacitance (F) of each input's rise and fall where no output moves, the larger of each."""
+    found = {}
+    for pin in decks.PINS:
+        for level, edge in ((1, "rise"), (0, "fall")):
+            windows = quiet(figures, pin, level)
+            if not windows:
+                raise MeasureError(f"the run has no quiet {edge} of {pin}")
+            found[pin, edge] = {"energy": slowest([(values["energy"],) for values in windows])[0],
+                                "capacitance": slowest([(values["input"] / vdd,) for values in windows])[0]}
+    return found
+
+
+# searches
+
+
+def search_value(found, tag):
+    """The passing end (ns) of a search, after its ends and its bracket are checked."""
+    first, last = need(found, f"{tag}_first"), need(found, f"{tag}_last")
+    passing, failing, steps, margin = (need(found, f"{tag}_{what}") for what in ("pass", "fail", "steps", "margin"))
+    if first <= 0:
+        raise MeasureError(f"{tag}: the cell does not work at the passing end of the search")
+    if last > 0:
+        raise MeasureError(f"{tag}: the cell works at the failing end, so the search has not bracketed its limit")
+    closed = passing - failing <= decks.CLOSE * 1.001 or 0 < margin <= decks.ROOT
+    if steps > decks.STEPS or not closed or passing < failing:
+        raise MeasureError(f"{tag}: the search ended {passing - failing:g} ns wide after {steps:g} steps, "
+                           f"not within {decks.CLOSE:g} ns")
+    return passing
+
+
+# leakage
+
+
+def when(state):
+    return "&".join(("" if state[pin] else "!") + pin for pin in ("CLK", "D", "RESET_B", "Q"))
+
+
+def leakage(found, vdd):
+    """[(when, pW)], each the mean over the states that the pins do not tell apart, the mean of all (pW), and
+    {state: W} of every state."""
+    groups = {}
+    every = []
+    each = {}
+    for k, state in enumerate(decks.leakage_states()):
+        for node, name in (("Q", f"q{k}"), ("s1", f"s{k}")):
+            level = need(found, name)
+            if abs(level - state[node] * vdd) > SETTLED["s1"] * vdd:
+                raise MeasureError(f"state {k} ({when(state)}, s1={state['s1']}) is lost: {node} is {level:.4g} V")
+        watts = need(found, f"leak{k}")
+        if watts <= 0:
+            raise MeasureError(f"state {k} draws {watts:g} W from the supply")
+        groups.setdefault(when(state), []).append(watts)
+        every.append(watts)
+        each[state_key(state)] = watts
+    rows = [(name, sum(values) / len(values) * 1e12) for name, values in groups.items()]
+    return rows, sum(every) / len(every) * 1e12, each
