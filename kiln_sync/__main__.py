@@ -42,7 +42,9 @@ def main(argv=None):
             views.write_lef(cell, args.gds, args.out)
         elif args.view == "verilog":
             from kiln_sync import views
-            views.write_verilog(circuits.circuit(cell), args.out)
+            # the typical Liberty, once characterised, gives the model its specify block
+            typical = views.TYPICAL if views.TYPICAL.is_file() else None
+            views.write_verilog(circuits.circuit(cell), args.out, typical)
     except (family.Refused, ValueError, RuntimeError, OSError) as error:
         print(f"kiln_sync: {error}", file=sys.stderr)
         return 2

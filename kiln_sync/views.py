@@ -9,20 +9,121 @@ from kiln_sync.circuits import Circuit
 SUPPLIES = ("VDD", "VSS")
 
 
-def _sync_reset(stages):
+def _sync_reset(stages, timed=False):
+    # with a specify block the always block reads the timing checks' delayed copies of the inputs
+    clk, d, reset_b = ("delayed_CLK", "delayed_D", "delayed_RESET_B") if timed else ("CLK", "D", "RESET_B")
     regs = range(1, stages + 1)
-    lines = [f"  reg s{k};" for k in regs]
-    lines += ["", "  always @(posedge CLK or negedge RESET_B)", "    if (!RESET_B) begin"]
+    lines = ["  reg notifier;", "  wire delayed_CLK, delayed_D, delayed_RESET_B;"] if timed else []
+    lines += [f"  reg s{k};" for k in regs]
+    lines += ["", f"  always @(posedge {clk} or negedge {reset_b})", f"    if (!{reset_b}) begin"]
     lines += [f"      s{k} <= 1'b0;" for k in regs]
-    lines += ["    end else begin", "      s1 <= D;"]
+    lines += ["    end else begin", f"      s1 <= {d};"]
     lines += [f"      s{k} <= s{k - 1};" for k in regs[1:]]
     lines += ["    end", "", f"  assign Q = s{stages};"]
     return lines
 
 
+# points of the Liberty tables that the specify block takes, ns and pF
+DELAY_SLEW = 0.174
+DELAY_LOAD = 0.039
+CHECK_SLEW = 0.0186
+
+TYPICAL = Path("lib") / "kiln_sync_typ_1p20V_25C.lib"
+
+TIME_UNITS = {"1ns": 1.0, "100ps": 0.1, "10ps": 0.01, "1ps": 0.001}
+LOAD_UNITS = {"pf": 1.0, "ff": 0.001}
+
+
+def _units(library):
+    name = library.args[0]
+    time = library["time_unit"]
+    time = "1ns" if time is None else str(getattr(time, "value", time))
+    if time not in TIME_UNITS:
+        raise ValueError(f"{name}: time_unit {time} is not one of {', '.join(TIME_UNITS)}")
+    load = library["capacitive_load_unit"] or [1, "pf"]
+    if not isinstance(load, list) or len(load) != 2 or str(load[1]).lower() not in LOAD_UNITS:
+        raise ValueError(f"{name}: capacitive_load_unit {load} is not in pF or fF")
+    return TIME_UNITS[time], float(load[0]) * LOAD_UNITS[str(load[1]).lower()]
+
+
+def _arc(cell, pin, related, timing_type):
+    found = [
+        group
+        for owner in cell.get_groups("pin", pin)
+        for group in owner.get_groups("timing")
+        if group["related_pin"] == related and group["timing_type"] == timing_type
+    ]
+    if len(found) != 1:
+        raise ValueError(f"{cell.args[0]}: {len(found)} {timing_type} arcs of {pin} from {related}, not one")
+    return found[0]
+
+
+def _entry(library, arc, name, points):
+    tables = arc.get_groups(name)
+    if len(tables) != 1:
+        raise ValueError(f"{library.args[0]}: {arc['timing_type']} arc without a single {name} table")
+    table = tables[0]
+    templates = library.get_groups("lu_table_template", table.args[0]) if table.args else []
+    position = []
+    for number, (point, scale) in enumerate(points, 1):
+        key = f"index_{number}"
+        source = table if key in table else templates[0] if templates and key in templates[0] else None
+        if source is None:
+            raise ValueError(f"{library.args[0]}: {name} table has no {key}")
+        index = [value * scale for value in source.get_array(key).reshape(-1)]
+        near = [k for k, value in enumerate(index) if abs(value - point) <= 1e-6 * point]
+        if not near:
+            raise ValueError(f"{library.args[0]}: {name} table has no entry at {point} on {key}")
+        position.append(near[0])
+    values = table.get_array("values")
+    if len(position) == 1:
+        values = values.reshape(-1)
+    return float(values[tuple(position)])
+
+
+def _ns(number):
+    text = f"{number:.6g}"
+    return "0" if text == "-0" else text
+
+
+def _specify_sync_reset(library, cell):
+    ns, pf = _units(library)
+    delay = ((DELAY_SLEW, ns), (DELAY_LOAD, pf))
+    check = ((CHECK_SLEW, ns), (CHECK_SLEW, ns))
+    pulse = ((CHECK_SLEW, ns),)
+
+    def value(pin, related, timing_type, table, points):
+        return _ns(_entry(library, _arc(cell, pin, related, timing_type), table, points) * ns)
+
+    rise = value("Q", "CLK", "rising_edge", "cell_rise", delay)
+    fall = value("Q", "CLK", "rising_edge", "cell_fall", delay)
+    clear = value("Q", "RESET_B", "clear", "cell_fall", delay)
+    setup = {edge: value("D", "CLK", "setup_rising", f"{edge}_constraint", check) for edge in ("rise", "fall")}
+    hold = {edge: value("D", "CLK", "hold_rising", f"{edge}_constraint", check) for edge in ("rise", "fall")}
+    recovery = value("RESET_B", "CLK", "recovery_rising", "rise_constraint", check)
+    removal = value("RESET_B", "CLK", "removal_rising", "rise_constraint", check)
+    high = value("CLK", "CLK", "min_pulse_width", "rise_constraint", pulse)
+    low = value("CLK", "CLK", "min_pulse_width", "fall_constraint", pulse)
+    reset = value("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", pulse)
+    checked = "notifier,,, delayed_CLK, delayed_D"
+    return [
+        "",
+        "  specify",
+        f"    (posedge CLK => (Q : D)) = ({rise}, {fall});",
+        f"    (negedge RESET_B => (Q : 1'b0)) = ({clear}, {clear});",
+        f"    $setuphold (posedge CLK, posedge D, {setup['rise']}, {hold['rise']}, {checked});",
+        f"    $setuphold (posedge CLK, negedge D, {setup['fall']}, {hold['fall']}, {checked});",
+        f"    $recrem (posedge RESET_B, posedge CLK, {recovery}, {removal}, notifier,,, delayed_RESET_B, delayed_CLK);",
+        f"    $width (posedge CLK, {high}, 0, notifier);",
+        f"    $width (negedge CLK, {low}, 0, notifier);",
+        f"    $width (negedge RESET_B, {reset}, 0, notifier);",
+        "  endspecify",
+    ]
+
+
 # inputs, outputs and body of each behavioural model
 MODELS = {
-    ("sync", "reset"): ({"CLK", "D", "RESET_B"}, {"Q"}, _sync_reset),
+    ("sync", "reset"): ({"CLK", "D", "RESET_B"}, {"Q"}, _sync_reset, _specify_sync_reset),
 }
 
 
@@ -33,7 +134,7 @@ def _model(circ: Circuit):
         raise ValueError(
             f"{circ.name}: no Verilog model for function {cell.function!r} with clear {cell.clear!r} yet"
         )
-    inputs, outputs, body = MODELS[key]
+    inputs, outputs, body, specify = MODELS[key]
 
     pins = tuple(port for port in circ.ports if port not in SUPPLIES)
     if (
@@ -44,13 +145,35 @@ def _model(circ: Circuit):
     ):
         wanted = " ".join(sorted(outputs) + sorted(inputs) + list(SUPPLIES))
         raise ValueError(f"{circ.name}: ports {' '.join(circ.ports)} do not match the model's pins {wanted}")
-    return cell, pins, body
+    return cell, pins, body, specify
 
 
-def verilog(circ: Circuit) -> str:
-    cell, pins, body = _model(circ)
+def _liberty_cell(path, name):
+    from liberty.parser import LibertyParser, LibertyParserError
+
+    text = Path(path).read_text()
+    parser = LibertyParser()
+    parser.set_cell_name_filter(lambda cell: cell == name)
+    try:
+        library = parser.parse_liberty(text)
+    except LibertyParserError as error:
+        raise ValueError(f"{path}: {error}") from error
+    cells = library.get_groups("cell", name)
+    return library, cells[0] if cells else None
+
+
+def verilog(circ: Circuit, liberty=None) -> str:
+    cell, pins, body, specify = _model(circ)
+    library = found = None
+    if liberty is not None:
+        library, found = _liberty_cell(liberty, circ.name)
+    timing = specify(library, found) if found is not None else []
+
+    source = "the circuit description"
+    if timing:
+        source += f" and {library.args[0]}"
     lines = [
-        f"// {circ.name}: written by kiln_sync.views from the circuit description",
+        f"// {circ.name}: written by kiln_sync.views from {source}",
         "`timescale 1ns / 1ps",
         "",
         f"module {circ.name} ({', '.join(pins)});",
@@ -59,13 +182,14 @@ def verilog(circ: Circuit) -> str:
         direction = "output" if pin in circ.outputs else "input"
         lines.append(f"  {direction} {pin};")
     lines.append("")
-    lines += body(cell.stages)
+    lines += body(cell.stages, timed=bool(timing))
+    lines += timing
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
-def write_verilog(circ: Circuit, path: Path) -> Path:
-    text = verilog(circ)
+def write_verilog(circ: Circuit, path: Path, liberty=None) -> Path:
+    text = verilog(circ, liberty)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
