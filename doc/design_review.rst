@@ -24,13 +24,13 @@ This table records the review of the plan in the architecture. Each row gives a 
      - high
      - Groups are written in stage order. The latch pair is an ``ff`` group followed by a ``latch`` group with data_in "IQ" (section 3.2).
      - ``signoff run --only liberty`` on each cell.
-     - Not written yet. It comes with the characteriser.
+     - In place for ks_sync2r_1, whose two ``ff`` groups OpenSTA and Yosys read with no warning at both corners in ``signoff run --only logic,liberty,arcs,rebuilt`` on 2026-12-20. The latch pair comes with its cell.
    * - 3
      - With 7 x 7 and 4 x 4 tables and one process a run, a cell and corner needed about 1,200 runs, or 2.5 to 4 hours on 2 cores against 20 minutes. The tau sweep had no budget and ran twice.
      - high
      - The delay grid is 5 x 5 and the constraint grid 2 x 2, and each search runs inside one ngspice process. The fast corner stays out of CI until the measured budget has room. The tau bench runs once in ``signoff run`` and the datasheets read its figures. Every budget is a count of runs (sections 3.1, 3.2, 3.4 and 7).
      - A characterisation benchmark that prints runs and core-seconds a cell and corner, and the total time of CI.
-     - Not written yet. It comes with the characteriser.
+     - In place. ``make benchmark`` prints processes, transients and CPU seconds of each cell and corner and of the library. ks_sync2r_1 takes about 150 CPU s a corner, 1.5 times the architecture's 200 runs of 0.5 s (characterisation notes, Budget).
    * - 4
      - CI added up to 59 to 97 minutes on 2 cores, with ``signoff run`` taken as the remainder and two block flows.
      - high
@@ -54,7 +54,7 @@ This table records the review of the plan in the architecture. Each row gives a 
      - medium
      - The project's constraint bench applies each event at the Liberty value and 30 % short of it, and reads s1 and Q (section 3.3).
      - The spec rows of the constraint bench.
-     - Not written yet. It comes with the constraint bench.
+     - In place for ks_sync2r_1. The bench constraints (benches/constraints.py) runs in ``signoff run`` at both corners and prints sync2r_points and sync2r_misses. It also applies CLK's high pulse width, which the arcs check judges by Q alone.
    * - 8
      - Without a narrow build, the s1 fault either lets lvs judge the unpatched GDS or makes a full ``make`` characterise every cell again. A crash in extraction does not count as a catch.
      - medium
@@ -145,7 +145,7 @@ The first layout of ks_sync2r_1 passed every drawn check and was then placed and
      - Extracted ks_sync2r_1 was 2.3 times slower than sg13g2_dfrbpq_1 from CLK to Q, took D 113 ps after CLK and spent 57 fJ a cycle against 43 fJ for two kit flops.
      - high
      - Clock inverters sized for their load, ck and ckb not side by side, sizes on the path to Q (architecture, section 1.4). The last slave opens on CLK itself, and D passes two narrow inverters before the first master (generator notes, Circuit).
-     - The clk_to_q bench, its locked row sync2r_clk_to_q_ratio and the row sync2r_hold_excess in ``signoff run``, at both corners. tests/test_layout.py limits the columns where ck and ckb run on neighbouring tracks.
+     - The clk_to_q bench, its locked row sync2r_clk_to_q_ratio and the row sync2r_hold_excess in ``signoff run``, at both corners. tests/test_layout.py limits the columns where ck and ckb run on neighbouring tracks. The Liberty files give the hold and internal energy, and the arcs check of ``signoff run`` simulates the energies again.
      - In place. In ``signoff sim signoff/kiln_sync.toml clk_to_q`` on 2026-12-19 the ratio is 0.944 (typical) and 0.904 (slow), the hold excess -19.9 and -31.6 ps, and a cycle costs 76.9 fJ against 86.8 fJ for two kit flops (typical).
    * - 14
      - The LEF had no antenna figures. RESET_B drives 0.45 um2 of gate, and a long reset net into it is never repaired by the block flow.

@@ -13,21 +13,23 @@ The first call creates a virtual environment in .venv and installs the dependenc
 
 | target | does |
 |---|---|
-| `make` | builds build/gds/NAME.gds and the views build/cells/NAME/NAME.cdl, .lef and .v of every cell in CELLS |
-| `make views` | copies the views just built into cells/, to be committed after a change of the generator |
+| `make` | builds build/gds/NAME.gds and the views build/cells/NAME/NAME.cdl, .lef and .v of every cell in CELLS, extracts each cell with `signoff extract` and characterises it into build/lib/kiln_sync_CORNER.lib for every corner in CORNERS |
+| `make views` | copies the Liberty files and the views just built into lib/ and cells/, to be committed after a change of the generator or characteriser |
+| `make benchmark` | characterises every cell at every corner again from scratch and prints the ngspice processes, transients and CPU seconds of each and of the library |
 | `make build/gds/NAME.gds` | builds the layout of one cell and nothing else |
-| `make test` | builds the library as `make` does, then runs the unit tests with pytest, the pin-access check of every cell among them |
+| `make test` | builds the layout and views as `make` does, without extraction and Liberty, then runs the unit tests with pytest, the pin-access check of every cell among them |
 | `make signoff` | builds the library and runs `signoff run signoff/kiln_sync.toml` |
 | `make clean` | removes build/ |
 
 | variable | default |
 |---|---|
 | CELLS | ks_sync2r_1 |
+| CORNERS | typ_1p20V_25C slow_1p08V_125C |
 | VENV | .venv |
 | PYTHON | $(VENV)/bin/python |
 | PDK_ROOT | /opt/pdk |
 
-The Makefile sets PDK to ihp-sg13g2 for every command that it runs. The committed views in cells/ are generated files. `make` writes them below build/cells, and sign-off's rebuilt check fails when a committed view differs from the one just built.
+The Makefile sets PDK to ihp-sg13g2 for every command that it runs. The committed views in cells/ and the Liberty files in lib/ are generated files. `make` writes them below build/, and sign-off's rebuilt check fails when a committed view differs from the one just built, or a Liberty figure by more than 1 %. The Verilog model takes its specify delays from the committed typical Liberty file.
 
 The generator can also be called directly:
 
@@ -35,8 +37,11 @@ The generator can also be called directly:
     python -m kiln_sync lef CELL GDS OUT
     python -m kiln_sync.access LEF [LEF ...]    # OpenROAD pin access at every track offset and flip
     python -m kiln_sync.tracks LEF CELL         # Metal2 tracks of the block router that a cell blocks
+    python -m kiln_sync.characterise run CELL CORNER --netlist SPICE --lef LEF --out JSON --folder DIR
+    python -m kiln_sync.characterise liberty CORNER OUT JSON [JSON ...]
+    python -m kiln_sync.characterise benchmark JSON [JSON ...]
 
-`signoff run` runs `python -m kiln_sync.clk_to_q` once a corner as the bench clk_to_q. It simulates ks_sync2r_1 and sg13g2_dfrbpq_1 on their extracted netlists and prints CLK to Q and hold against the kit flop.
+`signoff run` runs `python -m kiln_sync.clk_to_q` once a corner as the bench clk_to_q. It simulates ks_sync2r_1 and sg13g2_dfrbpq_1 on their extracted netlists and prints CLK to Q and hold against the kit flop. It also runs `.venv/bin/python benches/constraints.py` as the bench constraints, which applies D and the release of RESET_B at each Liberty constraint and 30 % short of it and reads the first stage and Q.
 
 CI runs `bash .ci/run`. It installs what is missing, runs the tests, rebuilds the library from a clean tree, runs `signoff run signoff/kiln_sync.toml` whole and prints signoff/pending. It fails when any of these fails.
 
@@ -48,6 +53,8 @@ CI runs `bash .ci/run`. It installs what is missing, runs the tests, rebuilds th
 | ngspice, KLayout, Magic and Netgen | simulation, DRC, extraction and LVS inside `signoff` |
 | Icarus Verilog | the tests of the Verilog views |
 | OpenROAD | the pin-access check, with the technology LEF and tracks of the ORFS ihp-sg13g2 platform under FLOW_HOME (default /opt/orfs/flow) |
+| OpenSTA and Yosys | the tests of the Liberty writer |
+| liberty-parser | reading the kit's Liberty header and our Liberty files |
 | Python 3.11 | the generator |
 | GNU Make | the build |
 | IHP SG13G2 kit | found under PDK_ROOT |
@@ -58,10 +65,12 @@ Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF
 
 | folder | holds |
 |---|---|
-| kiln_sync/ | the generator |
+| kiln_sync/ | the generator, and in kiln_sync/characterise the characteriser |
 | cells/NAME/ | committed views of each cell: NAME.cdl, NAME.lef, NAME.v |
-| doc/ | generator notes, the flexcell trial and design_review.rst |
+| lib/ | committed Liberty, one file a corner |
+| benches/ | ngspice benches of the specification that `signoff run` runs |
+| doc/ | generator and characterisation notes, the flexcell trial and design_review.rst |
 | signoff/ | sign-off configuration and the pending list |
 | tests/ | unit tests, with cases/ for inputs that the project writes and faults/ for fault patches (files from elsewhere go in fixtures/) |
 
-The folders lib/ (Liberty, one file a corner), block/ (the read-out block's RTL, SDC and flow configuration) and benches/ (ngspice benches of the specification) do not exist yet and come with the characteriser, the block and the benches. GDS, extracted netlists, waveforms and routed results are built below build/ and are never committed.
+The folder block/ (the read-out block's RTL, SDC and flow configuration) does not exist yet and comes with the block. GDS, extracted netlists, waveforms and routed results are built below build/ and are never committed.
