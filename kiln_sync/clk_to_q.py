@@ -6,6 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kiln_sync.spice import ERROR, NUMBER
+
 CELL = "ks_sync2r_1"
 KIT = "sg13g2_dfrbpq_1"
 
@@ -37,12 +39,6 @@ CLOCK_NODE = {CELL: "xdut.ck", KIT: "xdut.clkpos"}
 WORKERS = min(4, len(os.sched_getaffinity(0)))
 TIMEOUT = 1200
 
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-ERROR = re.compile(
-    r"^\s*(?:Error|Fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses|"
-    r"no such (?:command|vector|variable)|is not available|is not a valid|Unable to open|could not find|singular matrix|"
-    r"^\s*Undefined parameter|^\s*Too (?:few|many) parameters|failed!",
-    re.I)
 
 
 class BenchError(Exception):

@@ -1,14 +1,7 @@
 import math
-import re
 
 from kiln_sync.characterise import decks
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-ERROR = re.compile(
-    r"^\s*(?:Error|Fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses|"
-    r"no such (?:command|vector|variable)|is not available|is not a valid|Unable to open|could not find|singular matrix|"
-    r"^\s*Undefined parameter|^\s*Too (?:few|many) parameters|failed!|RHS .* invalid|bad syntax",
-    re.I)
+from kiln_sync.spice import ERROR, NUMBER
 
 # an output read at the end of its window must be this close to its rail, as a share of the supply
 SETTLED = {"Q": 0.02, "s1": 0.10}
