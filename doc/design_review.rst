@@ -30,7 +30,7 @@ This table records the review of the plan in the architecture. Each row gives a 
      - high
      - The delay grid is 5 x 5 and the constraint grid 2 x 2, and each search runs inside one ngspice process. The fast corner stays out of CI until the measured budget has room. The tau bench runs once in ``signoff run`` and the datasheets read its figures. Every budget is a count of runs (sections 3.1, 3.2, 3.4 and 7).
      - A characterisation benchmark that prints runs and core-seconds a cell and corner, and the total time of CI.
-     - In place. ``make benchmark`` prints processes, transients and CPU seconds of each cell and corner and of the library. ks_sync2r_1 takes about 150 CPU s a corner, 1.5 times the architecture's 200 runs of 0.5 s (characterisation notes, Budget).
+     - In place. ``make benchmark`` prints processes, transients and CPU seconds of each cell and corner and of the library. ks_sync2r_1 takes 124.6 CPU s at the typical corner and 177.0 CPU s at the slow one, 1.25 and 1.77 times the architecture's 200 runs of 0.5 s (``taskset -c 4,5 make benchmark`` on 2026-12-20, characterisation notes, Budget).
    * - 4
      - CI added up to 59 to 97 minutes on 2 cores, with ``signoff run`` taken as the remainder and two block flows.
      - high
