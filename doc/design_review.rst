@@ -36,7 +36,7 @@ This table records the review of the plan in the architecture. Each row gives a 
      - high
      - CI routes only the block with the new cells, and the other build runs with ``make study``. The budget has a measured row for ``signoff run`` (sections 4 and 7).
      - The time of each stage, printed by CI.
-     - Partly in place. ``signoff run`` runs in CI with the time of each stage printed. The characterisation and block stages are not written yet and come with the characteriser and the block.
+     - Partly in place. ``signoff run`` runs in CI with the time of each stage printed, and the build stage characterises every cell. ``.ci/run`` on a clean clone with ``taskset -c 0,1`` on 2026-12-20 took 32.5 s to set up, 511.9 s for the tests, 267.1 s to build and 414.2 s for ``signoff run``. The block stage comes with the block.
    * - 5
      - On the late side of fit 1, s1 hovers near 0.56 V (tt) and falls back without crossing VDD/2, so half the sweep gives no value. At the fast corner the hover is within a few mV of VDD/2.
      - high
