@@ -1,12 +1,11 @@
 import json
 import math
-import os
 import re
 from pathlib import Path
 
 import pytest
 
-from kiln_sync import circuits
+from kiln_sync import circuits, views
 from kiln_sync.characterise import decks, measure, run
 from kiln_sync.characterise.__main__ import main
 from kiln_sync.characterise.measure import MeasureError
@@ -276,15 +275,10 @@ def test_benchmark_prints_each_and_all(tmp_path, capsys):
 def test_committed_liberty_against_the_clk_to_q_bench():
     """CLK to Q at 0.174 ns and 0.039 pF in the typical Liberty against the clk_to_q bench's own run of the same
     extracted netlist (run 'signoff sim signoff/kiln_sync.toml clk_to_q': 271.5 ps rise, 277.4 ps fall)."""
-    text = (ROOT / "lib" / "kiln_sync_typ_1p20V_25C.lib").read_text()
-    cell = text[text.index("cell (ks_sync2r_1)"):]
-    arc = cell[cell.index('related_pin : "CLK"'):]
-    found = {}
-    for table in ("cell_rise", "cell_fall"):
-        body = arc[arc.index(f"{table} ("):]
-        body = body[body.index("values"):]
-        rows = re.findall(r'"([^"]+)"', body[:body.index(");")])
-        found[table] = float(rows[1].split(",")[1]) * 1e3
+    library, cell = views._liberty_cell(ROOT / "lib" / "kiln_sync_typ_1p20V_25C.lib", CELL)
+    arc = views._arc(cell, "Q", "CLK", "rising_edge")
+    point = ((0.174, 1.0), (0.039, 1.0))
+    found = {table: views._entry(library, arc, table, point) * 1e3 for table in ("cell_rise", "cell_fall")}
     assert found["cell_rise"] == pytest.approx(271.5, rel=0.01)
     assert found["cell_fall"] == pytest.approx(277.4, rel=0.01)
     assert not math.isclose(found["cell_rise"], found["cell_fall"], rel_tol=0.01)

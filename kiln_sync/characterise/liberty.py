@@ -1,11 +1,11 @@
 import functools
 import math
-import os
 from pathlib import Path
 
 from liberty.parser import LibertyParser
 
 from kiln_sync import family
+from kiln_sync.characterise.decks import kit_root
 
 FIRST_LINE = "/* written by kiln_sync.characterise from ngspice runs on extracted netlists */"
 
@@ -50,8 +50,7 @@ ARCS = {
 
 
 def kit_liberty(corner):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
+    return kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
 @functools.lru_cache(maxsize=8)
