@@ -1,7 +1,5 @@
-import math
-
+from kiln_sync import spice
 from kiln_sync.characterise import decks
-from kiln_sync.spice import ERROR, NUMBER
 
 # an output read at the end of its window must be this close to its rail, as a share of the supply
 SETTLED = {"Q": 0.02, "s1": 0.10}
@@ -17,21 +15,7 @@ class MeasureError(ValueError):
 
 def results(text):
     """{name: value} of every 'result NAME VALUE' line; any ngspice error, garbled or repeated line fails."""
-    found = {}
-    for line in text.splitlines():
-        if ERROR.search(line):
-            raise MeasureError(f"ngspice: {line.strip()[:200]}")
-        if line.startswith("result"):
-            words = line.split()
-            if len(words) != 3 or not NUMBER.fullmatch(words[2]):
-                raise MeasureError(f"garbled result line {line.strip()!r}")
-            value = float(words[2])
-            if words[1] in found:
-                raise MeasureError(f"result {words[1]} is printed twice")
-            if not math.isfinite(value):
-                raise MeasureError(f"result {words[1]} is {value}")
-            found[words[1]] = value
-    return found
+    return spice.results(text, MeasureError)
 
 
 def need(found, name):
