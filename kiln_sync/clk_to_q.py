@@ -6,6 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kiln_sync import spice
 from kiln_sync.spice import ERROR, NUMBER
 
 CELL = "ks_sync2r_1"
@@ -31,6 +32,14 @@ STEPS = 12
 # lands a few ulps short of it, so each tstop is kept off that grid for every breakpoint of its deck.
 TIMING_STOP = 48.2
 HOLD_STOP = 6.0137
+RACE_STOP = 4.8137
+
+# race of a rising s1 into the last master, at the Liberty's largest CLK slew (2.5074 ns from 20 to 80 %)
+SLOW_RAMP = 2.5074 / 0.6
+RACE_EDGE = 3.0
+
+# The run stops with CLK at 93 % of VDD, 0.4 ns after s1 has settled at slow, to keep the deck near 2 CPU seconds.
+RACE_SAMPLE = 4.7
 
 # first-stage output read after the edge under test, and the clock that the output stage sees
 FIRST_STAGE = {CELL: "xdut.s1", KIT: "q"}
@@ -157,6 +166,33 @@ quit
     return text
 
 
+def race_deck(vdd, header, netlist):
+    start = RACE_EDGE - SLOW_RAMP / 2
+    text = prologue(f"race of s1 into the last master, {CELL}", vdd, header, netlist)
+
+    # the reset leaves s1 low, and d, high from the start, is taken on the one slow edge
+    text += f"""vclk clk 0 pwl(0 0 {start:.4f}n 0 {RACE_EDGE + SLOW_RAMP / 2:.4f}n {vdd})
+vd d 0 {vdd}
+xdut q clk d rb vdd 0 {CELL}
+
+.control
+set num_threads=1
+tran 2p {RACE_STOP}n
+meas tran s1_before find v(xdut.s1) at={start:.4f}n
+meas tran s1_after find v(xdut.s1) at={RACE_SAMPLE}n
+meas tran s1_moves when v(xdut.s1)={0.1 * vdd:.4f} rise=1 td={start:.4f}n
+meas tran ck_high when v(xdut.ck)={vdd - 0.3:.4f} rise=1 td={start:.4f}n
+echo "result s1_before $&s1_before"
+echo "result s1_after $&s1_after"
+echo "result s1_moves $&s1_moves"
+echo "result ck_high $&ck_high"
+quit
+.endc
+.end
+"""
+    return text
+
+
 def results(text, names):
     """{name: value} of the log's lines 'result NAME VALUE', each name exactly once."""
     found = {}
@@ -208,11 +244,28 @@ def hold(text, vdd, direction, span=SPAN, steps=STEPS, centre=0.0):
     return found["hold"]
 
 
+def race(s1_time, ck_time):
+    """The margin (s) of a rising s1 over ck being high, positive when s1 moves late enough."""
+    return s1_time - ck_time
+
+
+def race_margin(text, vdd):
+    """The race margin (s) of a race deck's log, after s1 is seen to rise on the edge."""
+    found = results(text, ["s1_before", "s1_after", "s1_moves", "ck_high"])
+    if found["s1_before"] > 0.1 * vdd or found["s1_after"] < 0.9 * vdd:
+        raise BenchError("s1 does not rise on the slow CLK edge")
+    start = (RACE_EDGE - SLOW_RAMP / 2) * 1e-9
+    for name in ("s1_moves", "ck_high"):
+        if not start < found[name] < RACE_STOP * 1e-9:
+            raise BenchError(f"{name} is at {found[name]:g} s, outside the run of the edge")
+    return race(found["s1_moves"], found["ck_high"])
+
+
 def figures(ours, kit):
     """The printed figures, in ps, fJ or a ratio, from the SI values of ks_sync2r_1 and of the kit pair."""
     ratio = max(ours["clk_q_rise"] / kit["clk_q_rise"], ours["clk_q_fall"] / kit["clk_q_fall"])
     excess = max(ours["hold_rise"] - kit["hold_rise"], ours["hold_fall"] - kit["hold_fall"])
-    values = {"sync2r_ratio": ratio, "sync2r_hold_excess_ps": excess * 1e12}
+    values = {"sync2r_ratio": ratio, "sync2r_hold_excess_ps": excess * 1e12, "sync2r_race_ps": ours["race"] * 1e12}
     for prefix, found in (("ks", ours), ("kit", kit)):
         for name in ("clk_q_rise", "clk_q_fall", "hold_rise", "hold_fall", "clock_delay"):
             values[f"{prefix}_{name}_ps"] = found[name] * 1e12
@@ -259,13 +312,18 @@ def measure(header, netlist, vdd, folder):
     decks = {(f"hold_{direction}", cell): hold_deck(cell, direction, vdd, header, netlist)
              for cell in (CELL, KIT) for direction in ("rise", "fall")}
     decks |= {("timing", cell): timing_deck(cell, vdd, header, netlist) for cell in (CELL, KIT)}
+    decks[("race", CELL)] = race_deck(vdd, header, netlist)
 
     def run(key):
         name, cell = key
         place = folder / f"{name}_{cell}"
         text = simulate(decks[key], place)
         try:
-            return timing(text, vdd) if name == "timing" else {name: hold(text, vdd, name.removeprefix("hold_"))}
+            if name == "timing":
+                return timing(text, vdd)
+            if name == "race":
+                return {"race": race_margin(text, vdd)}
+            return {name: hold(text, vdd, name.removeprefix("hold_"))}
         except BenchError as error:
             raise BenchError(f"{place}: {error}") from None
 
@@ -278,18 +336,9 @@ def measure(header, netlist, vdd, folder):
 
 
 def main():
-    try:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR") if name not in os.environ]
-        if missing:
-            raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
-        values = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
-                         os.environ["SIGNOFF_DIR"])
-    except (BenchError, OSError, ValueError) as error:
-        print(f"clk_to_q: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR")
+    return spice.bench_main("clk_to_q", names, lambda found: measure(
+        found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], float(found["SIGNOFF_VDD"]), found["SIGNOFF_DIR"]), BenchError)
 
 
 if __name__ == "__main__":

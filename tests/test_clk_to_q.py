@@ -6,11 +6,12 @@ from pathlib import Path
 import pytest
 
 from kiln_sync import clk_to_q
-from kiln_sync.clk_to_q import KIT, BenchError
+from kiln_sync.clk_to_q import CELL, KIT, BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "clk_to_q"
 KIT_NETLIST = ROOT / "build" / "extracted" / f"{KIT}.spice"
+CELL_NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 
 # CLK to Q of sg13g2_dfrbpq_1 in the kit's Liberty at 0.174 ns and 0.039 pF: section, vdd, temp, rise and fall (ps)
 LIBERTY = {
@@ -25,6 +26,7 @@ TOLERANCE = 0.10
 TIMING_LOG = "timing_sg13g2_dfrbpq_1_typ.out"
 HOLD_LOG = "hold_rise_sg13g2_dfrbpq_1_typ.out"
 UNBRACKETED_LOG = "hold_rise_sg13g2_dfrbpq_1_unbracketed.out"
+RACE_LOG = "race_ks_sync2r_1_typ.out"
 
 
 def read(name):
@@ -32,7 +34,8 @@ def read(name):
 
 
 def cell(rise, fall, hold_rise, hold_fall):
-    picoseconds = {"clk_q_rise": rise, "clk_q_fall": fall, "hold_rise": hold_rise, "hold_fall": hold_fall, "clock_delay": 100}
+    picoseconds = {"clk_q_rise": rise, "clk_q_fall": fall, "hold_rise": hold_rise, "hold_fall": hold_fall, "clock_delay": 100,
+                   "race": 40}
     return {name: value * 1e-12 for name, value in picoseconds.items()} | {"energy": 80e-15}
 
 
@@ -58,6 +61,13 @@ def kit_netlist():
     if not KIT_NETLIST.exists():
         subprocess.run(["signoff", "extract", "signoff/kiln_sync.toml", KIT], cwd=ROOT, check=True, timeout=300)
     return KIT_NETLIST
+
+
+@pytest.fixture(scope="module")
+def cell_netlist():
+    if not CELL_NETLIST.exists():
+        subprocess.run(["signoff", "extract", "signoff/kiln_sync.toml", CELL], cwd=ROOT, check=True, timeout=300)
+    return CELL_NETLIST
 
 
 def header(folder, corner, models):
@@ -88,6 +98,18 @@ def test_hold_excess_is_edge_by_edge(swap):
     assert values[f"ks_hold_{'fall' if swap else 'rise'}_ps"] == pytest.approx(86.3)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_race_is_s1_less_ck(swap):
+    # s1 moving 63.19 ps after ck is high is safe, and as early before it is not
+    s1, ck = 3580.13e-12, 3516.94e-12
+    if swap:
+        s1, ck = ck, s1
+    margin = clk_to_q.race(s1, ck)
+    assert margin * 1e12 == pytest.approx(-63.19 if swap else 63.19)
+    values = clk_to_q.figures(cell(300, 300, 0, 0) | {"race": margin}, cell(300, 300, 0, 0))
+    assert values["sync2r_race_ps"] == pytest.approx((s1 - ck) * 1e12)
+
+
 # log parsing
 def test_recorded_logs():
     found = clk_to_q.timing(read(TIMING_LOG), 1.2)
@@ -96,6 +118,7 @@ def test_recorded_logs():
     assert found["clock_delay"] == pytest.approx(119.253e-12)
     assert found["energy"] == pytest.approx(86.8054e-15)
     assert clk_to_q.hold(read(HOLD_LOG), 1.2, "rise") == pytest.approx(-138.672e-12)
+    assert clk_to_q.race_margin(read(RACE_LOG), 1.2) == pytest.approx(63.19e-12)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -126,6 +149,26 @@ def test_bad_hold_log_raises(old, new):
         clk_to_q.hold(changed(read(HOLD_LOG), old, new), 1.2, "rise")
 
 
+@pytest.mark.parametrize("old, new", [
+    ("result s1_moves 3.58013E-09", "result s1_moves 3.5801"),
+    ("result ck_high 3.51694E-09", "result ck_high 3.51694E-"),
+    ("result ck_high 3.51694E-09", "result ck_hi"),
+    ("result s1_moves 3.58013E-09", "result s1_moves nan"),
+    ("result s1_moves 3.58013E-09", "result s1_moves 3.58013E-09 at"),
+    ("result ck_high 3.51694E-09\n", ""),
+    ("result s1_moves 3.58013E-09\n", "result s1_moves 3.58013E-09\nresult s1_moves 3.58013E-09\n"),
+    ("result s1_moves", "Error: measure  s1_moves  when(WHEN) : out of interval\nresult s1_moves"),
+    ("result s1_before", "doAnalyses: TRAN:  Timestep too small\nresult s1_before"),
+    ("result s1_after 1.2", "result s1_after 3.63161E-07"),
+    ("result s1_before -4.41003E-06", "result s1_before 1.2"),
+    ("result s1_moves 3.58013E-09", "result s1_moves 4.9E-09"),
+], ids=["cut", "cut_exponent", "cut_name", "nan", "trailing", "missing", "twice", "error", "timestep", "s1_stays_low",
+        "s1_already_high", "after_the_run"])
+def test_bad_race_log_raises(old, new):
+    with pytest.raises(BenchError):
+        clk_to_q.race_margin(changed(read(RACE_LOG), old, new), 1.2)
+
+
 def test_recorded_search_not_bracketed():
     with pytest.raises(BenchError, match="not bracketed"):
         clk_to_q.hold(read(UNBRACKETED_LOG), 1.2, "rise", span=0.02)
@@ -154,6 +197,15 @@ def test_second_run_at_the_recorded_hold(kit_models, kit_netlist, tmp_path):
     deck = clk_to_q.hold_deck(KIT, "rise", 1.2, header(tmp_path, "typ", kit_models), kit_netlist, span=0.005, steps=1, centre=centre)
     text = clk_to_q.simulate(deck, tmp_path / "run")
     assert clk_to_q.hold(text, 1.2, "rise", span=0.005, steps=1, centre=centre) == pytest.approx(recorded, abs=0.01e-12)
+
+
+def test_race_without_rising_s1(kit_models, cell_netlist, tmp_path):
+    # d held low leaves s1 low on the edge, so its measure finds no crossing while ck still rises
+    deck = changed(clk_to_q.race_deck(1.2, header(tmp_path, "typ", kit_models), cell_netlist), "vd d 0 1.2\n", "vd d 0 0\n")
+    text = clk_to_q.simulate(deck, tmp_path / "run")
+    with pytest.raises(BenchError, match="s1_moves"):
+        clk_to_q.race_margin(text, 1.2)
+    assert "result ck_high 3." in text
 
 
 @pytest.fixture(scope="module")
