@@ -36,11 +36,12 @@ class Circuit:
     devices: tuple
 
 
-# widths in um; the first stage's master is wider than the other latches to
-# shorten its resolution time constant, the input gates are narrow to delay D,
-# and the last stage's forward gate, slave transfer gate and the output
-# inverter are sized for CLK to Q. No nmos is wider than 0.9 um, which keeps
-# it 0.31 um from the row's NWell (NW.d).
+# widths in um; the first stage's master and slave loops are wider than the
+# other latches to shorten their resolution time constants (the slave holds an
+# undecided value through CLK low while it drives the open second master), the
+# input gates are narrow to delay D, and the last stage's forward gate, slave
+# transfer gate and the output inverter are sized for CLK to Q. No nmos is
+# wider than 0.9 um, which keeps it 0.31 um from the row's NWell (NW.d).
 SIZES = {
     "clock": (0.9, 1.12),
     "clock_buffer": (0.54, 0.84),
@@ -49,6 +50,7 @@ SIZES = {
     "transfer": (0.42, 0.42),
     "latch": (0.42, 0.42),
     "regen": (0.54, 0.84),
+    "hold": (0.64, 0.64),
     "forward": (0.9, 1.0),
     "slave": (0.54, 1.0),
     "output": {1: (0.9, 1.12), 2: (1.8, 2.24)},
@@ -93,21 +95,24 @@ def _stage(devices, k, data, clear, first, last):
     devices.append(Device(f"MP{tag}FB", "p", f"z{k}", mb, "VDD", wp))
 
     # the last slave opens on CLK rising, not on ck, so that Q does not wait
-    # for the second clock inverter. Its master is still open for a moment,
-    # which is harmless: s of the stage before can move only once its own
-    # slave opens, on the ckb edge that also turns this master's nmos off.
+    # for the second clock inverter. Its master's pmos stays on until ck
+    # rises, and the slave before it has opened on the falling ckb, so s of
+    # that stage can reach this master within one edge. A falling s passes
+    # that pmos only and is held by the master's keeper; a rising s meets no
+    # keeper and must come after ck is high, which the clk_to_q bench's race
+    # figure measures.
     opens = "CLK" if last else "ck"
     _transfer(devices, f"{tag}TS", mb, t, opens, "ckb", SIZES["slave"] if last else SIZES["transfer"])
-    _inverter(devices, f"{tag}SI", t, s, SIZES["latch"])
+    _inverter(devices, f"{tag}SI", t, s, SIZES["hold"] if first else SIZES["latch"])
 
     # clocked feedback of the slave: nand with the clear input
-    wn, wp = SIZES["latch"]
+    wn, wp = SIZES["hold"] if first else SIZES["latch"]
     devices.append(Device(f"MN{tag}SA", "n", t, "ckb", f"u{k}", wn))
     devices.append(Device(f"MN{tag}SB", "n", f"u{k}", s, f"v{k}", wn))
     devices.append(Device(f"MN{tag}SC", "n", f"v{k}", clear, "VSS", wn))
     devices.append(Device(f"MP{tag}SA", "p", t, opens, f"w{k}", wp))
     devices.append(Device(f"MP{tag}SB", "p", f"w{k}", s, "VDD", wp))
-    devices.append(Device(f"MP{tag}SC", "p", f"w{k}", clear, "VDD", wp))
+    devices.append(Device(f"MP{tag}SC", "p", f"w{k}", clear, "VDD", SIZES["latch"][1]))
     return s, t
 
 

@@ -24,6 +24,8 @@ BAR = "(pin bar)"
 BAR_HEIGHT = 290
 BAR_CHOICES = 8
 SUPPLY = {"n": "VSS", "p": "VDD"}
+# the two inner clocks slow each other's edges where they run on neighbouring tracks
+APART = {"ck": frozenset({"ckb"}), "ckb": frozenset({"ck"})}
 BREAK, CONTACT, SHARED = 3, 1, 0
 
 
@@ -280,6 +282,7 @@ EDGE = {"activ": 120, "poly": 90, "field": 90, "dcont": 90, "pcont": 90, "m1": 9
 # kinds whose shapes of one net may come closer than the spacing; the notches
 # that this leaves are filled after drawing
 JOINED = {"m1", "poly", "m2"}
+NOTCH_PASSES = 4
 
 
 def _needed(a, b, spacings):
@@ -473,7 +476,7 @@ def _route(circ, placement, straps, near_nodes, blocked, crowded, columns, poly,
             continue
         # a pin's Metal1 stays in one piece, so its net runs in neither poly nor Metal2
         inner = net not in circ.ports
-        nets.append(route.Net(net, terms, metal2=inner, poly=inner))
+        nets.append(route.Net(net, terms, metal2=inner, poly=inner, apart=APART.get(net, frozenset())))
 
     metal2 = {(c, t) for c in columns for t in range(len(TRACKS))} - crowded
     grid = route.Grid(columns, len(TRACKS), blocked_m1=blocked, poly=poly, contacts=contacts, metal2=metal2)
@@ -761,13 +764,19 @@ def _fill_notches(canvas, cell, shapes, spans, xs, r):
         index = canvas.layer(layer)
         nets = _net_regions(shapes, spans, xs, layer)
         for net, region in nets.items():
-            gaps = region.space_check(space, False, db.Metrics.Projection, None, None, None)
-            if gaps.is_empty():
-                continue
+            # a fill can leave a smaller notch of its own, inside a ring of the net, so it is repeated
             fill = db.Region()
-            for pair in gaps.each():
-                fill.insert(_snapped(_between(pair)))
-            fill -= region
+            for _ in range(NOTCH_PASSES):
+                gaps = (region + fill).merged().space_check(space, False, db.Metrics.Projection, None, None, None)
+                if gaps.is_empty():
+                    break
+                for pair in gaps.each():
+                    fill.insert(_snapped(_between(pair)))
+                fill = (fill - region).merged()
+            else:
+                raise ValueError(f"{cell.name}: the notches of {net} on {layer} are not filled after {NOTCH_PASSES} passes")
+            if fill.is_empty():
+                continue
             others = db.Region()
             for other, shape in nets.items():
                 if other != net:

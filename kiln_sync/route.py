@@ -10,6 +10,8 @@ PO, M1, M2, CO, V1 = 0, 1, 2, 3, 4
 COST = {"m1": 1.0, "po": 2.5, "co": 3.0, "via": 6.0, "m2": 4.0}
 # shared nodes few enough to try a strict reroute of their nets
 REPAIR = 4
+# cost of a Metal1 step beside a net that the net is kept apart from (two clocks of opposite phase)
+APART = 2.0
 
 
 class RoutingError(RuntimeError):
@@ -29,6 +31,7 @@ class Net:
     terminals: list
     metal2: bool = True
     poly: bool = True  # may leave a gate's poly for anything else
+    apart: frozenset = frozenset()  # nets whose Metal1 it should not run beside
 
 
 @dataclass
@@ -135,6 +138,9 @@ def _path(net, grid, sources, targets, owner, occupancy, history, pressure, exit
             if strict and others:
                 continue
             price = cost + step * (1.0 + history.get(nxt, 0.0)) * (1.0 + pressure * others)
+            if net.apart and nxt[0] == M1:
+                beside = ((M1, nxt[1], nxt[2] - 1), (M1, nxt[1], nxt[2] + 1))
+                price += APART * sum(1 for near in beside for n in occupancy.get(near, ()) if n in net.apart)
             if price < best.get(nxt, float("inf")):
                 best[nxt] = price
                 before[nxt] = node

@@ -62,54 +62,54 @@ library (kiln_sync_slow_1p08V_125C) {
     index_1 ("0.0186, 1.263");
   }
   cell (ks_sync2r_1) {
-    area : 90.72;
-    cell_leakage_power : 2857.39;
+    area : 92.5344;
+    cell_leakage_power : 2988.2;
     leakage_power () {
-      value : 2027.25;
+      value : 2142.6;
       when : "!CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 2874.88;
+      value : 3038.14;
       when : "!CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 2874.42;
+      value : 3037.7;
       when : "!CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 2041.25;
+      value : 2156.67;
       when : "!CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 3259.49;
+      value : 3422.76;
       when : "!CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 3259.03;
+      value : 3422.32;
       when : "!CLK&D&RESET_B&Q";
     }
     leakage_power () {
-      value : 2468.93;
+      value : 2578.68;
       when : "CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 2829.31;
+      value : 2936.78;
       when : "CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 2927.7;
+      value : 3035.17;
       when : "CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 2674.78;
+      value : 2784.53;
       when : "CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 2922.31;
+      value : 3029.76;
       when : "CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 3020.69;
+      value : 3128.16;
       when : "CLK&D&RESET_B&Q";
     }
     pin (Q) {
@@ -125,44 +125,44 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.13973, 0.33572, 0.63537, 0.9457, 1.4646", \
-            "0.203713, 0.39869, 0.6988, 1.01, 1.5281", \
-            "0.353454, 0.5591, 0.8594, 1.1703, 1.6889", \
-            "0.46645, 0.6954, 0.9974, 1.3084, 1.82699", \
-            "0.5976, 0.8771, 1.18, 1.4919, 2.0112" \
+            "0.13007, 0.32, 0.62032, 0.9314, 1.4493", \
+            "0.195236, 0.38374, 0.68431, 0.9958, 1.5134", \
+            "0.341307, 0.5388, 0.8389, 1.151, 1.6692", \
+            "0.45005, 0.6681, 0.9699, 1.2809, 1.79929", \
+            "0.57496, 0.83914, 1.1396, 1.4514, 1.9699" \
           );
         }
         rise_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0446, 0.27207, 0.69412, 1.1409, 1.8792", \
-            "0.043758, 0.27185, 0.69403, 1.138, 1.8813", \
-            "0.06148, 0.2762, 0.6944, 1.1409, 1.882", \
-            "0.08456, 0.2859, 0.6972, 1.1431, 1.88034", \
-            "0.1195, 0.3139, 0.704, 1.1441, 1.8847" \
+            "0.042698, 0.27153, 0.69525, 1.1426, 1.882", \
+            "0.041798, 0.27088, 0.69517, 1.1395, 1.8823", \
+            "0.059864, 0.2756, 0.6956, 1.1398, 1.8816", \
+            "0.08317, 0.2832, 0.6993, 1.1407, 1.88421", \
+            "0.11804, 0.30732, 0.7045, 1.1452, 1.8862" \
           );
         }
         cell_fall (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.17627, 0.33082, 0.53923, 0.75243, 1.10737", \
-            "0.25069, 0.4052, 0.61374, 0.82713, 1.18216", \
-            "0.42561, 0.57876, 0.78695, 1.00035, 1.3563", \
-            "0.5659, 0.7224, 0.9291, 1.1409, 1.4964", \
-            "0.7435, 0.9063, 1.1143, 1.3266, 1.6806" \
+            "0.17438, 0.32149, 0.52918, 0.74233, 1.09721", \
+            "0.2487, 0.39601, 0.60373, 0.81693, 1.17231", \
+            "0.42443, 0.57115, 0.77875, 0.99193, 1.3476", \
+            "0.5651, 0.715, 0.9213, 1.1331, 1.488", \
+            "0.7425, 0.8984, 1.1059, 1.3184, 1.6718" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0413, 0.18733, 0.44992, 0.73458, 1.21218", \
-            "0.04138, 0.18761, 0.44967, 0.73519, 1.21274", \
-            "0.04213, 0.18668, 0.44962, 0.73464, 1.2117", \
-            "0.0466, 0.1877, 0.4465, 0.732, 1.2104", \
-            "0.055, 0.1914, 0.4492, 0.7323, 1.2048" \
+            "0.03968, 0.18657, 0.45042, 0.73551, 1.21302", \
+            "0.03975, 0.18674, 0.45087, 0.73439, 1.21337", \
+            "0.04081, 0.186, 0.45068, 0.73537, 1.213", \
+            "0.0446, 0.187, 0.447, 0.732, 1.2125", \
+            "0.053, 0.1906, 0.4495, 0.7323, 1.2076" \
           );
         }
       }
@@ -174,22 +174,22 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.34218, 0.53704, 0.745, 0.9578, 1.3096", \
-            "0.41199, 0.60652, 0.8146, 1.0271, 1.3807", \
-            "0.6302, 0.8237, 1.0318, 1.2454, 1.5995", \
-            "0.8814, 1.0853, 1.2929, 1.5061, 1.8616", \
-            "1.2459, 1.4765, 1.6836, 1.897, 2.2509" \
+            "0.33948, 0.52959, 0.738, 0.9507, 1.3024", \
+            "0.40903, 0.59889, 0.8073, 1.02, 1.3726", \
+            "0.6273, 0.8162, 1.0246, 1.2379, 1.5925", \
+            "0.8767, 1.0779, 1.2856, 1.499, 1.8544", \
+            "1.2379, 1.469, 1.6763, 1.8894, 2.2435" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.072, 0.20127, 0.4507, 0.7342, 1.2122", \
-            "0.07195, 0.20125, 0.4507, 0.7346, 1.212", \
-            "0.0729, 0.2009, 0.4507, 0.7351, 1.2123", \
-            "0.0917, 0.2028, 0.4502, 0.7348, 1.2123", \
-            "0.1282, 0.2111, 0.4517, 0.7333, 1.211" \
+            "0.06922, 0.20505, 0.4526, 0.7355, 1.2137", \
+            "0.06919, 0.20479, 0.4524, 0.7357, 1.2134", \
+            "0.0704, 0.2043, 0.4522, 0.7358, 1.2127", \
+            "0.0891, 0.2075, 0.452, 0.7356, 1.2117", \
+            "0.1248, 0.2187, 0.4537, 0.7341, 1.2107" \
           );
         }
       }
@@ -199,22 +199,22 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0196702, 0.0198146, 0.0196592, 0.0195365, 0.0197307", \
-            "0.0281006, 0.0190942, 0.0190149, 0.0188924, 0.019071", \
-            "0.0278898, 0.0188205, 0.0188281, 0.0187453, 0.0189323", \
-            "0.0288722, 0.0197716, 0.0196249, 0.0195377, 0.0287967", \
-            "0.0319179, 0.02239, 0.0224054, 0.0222132, 0.0221746" \
+            "0.0287024, 0.0184403, 0.0183865, 0.0183135, 0.0185086", \
+            "0.0280665, 0.0178077, 0.0177914, 0.0177482, 0.0179368", \
+            "0.0280086, 0.0177395, 0.0177839, 0.0177095, 0.0179101", \
+            "0.0290493, 0.0186954, 0.0185506, 0.018521, 0.0290202", \
+            "0.0319466, 0.0314692, 0.0212737, 0.0211392, 0.0211407" \
           );
         }
         fall_power (POWER_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0282915, 0.0287086, 0.0288914, 0.0289591, 0.0290292", \
-            "0.0284709, 0.0288201, 0.0290125, 0.0290973, 0.0291864", \
-            "0.0295937, 0.0298515, 0.0300002, 0.0300848, 0.0301705", \
-            "0.0254641, 0.0313612, 0.0314893, 0.0315632, 0.0316367", \
-            "0.0283924, 0.0344441, 0.0345519, 0.0346063, 0.0346735" \
+            "0.0285004, 0.028773, 0.0288873, 0.0289316, 0.0289847", \
+            "0.0286666, 0.0289304, 0.029042, 0.0290891, 0.0291476", \
+            "0.0298217, 0.0300511, 0.0301581, 0.0302056, 0.0302546", \
+            "0.0313932, 0.0315836, 0.0316876, 0.0317396, 0.0317836", \
+            "0.0268591, 0.0346701, 0.0347701, 0.0348157, 0.0348578" \
           );
         }
       }
@@ -227,11 +227,11 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0405595, 0.0407655, 0.0409987, 0.0411699, 0.0413642", \
-            "0.0401605, 0.0403261, 0.0405607, 0.0407761, 0.0410757", \
-            "0.0399403, 0.0399749, 0.040163, 0.0403925, 0.0408434", \
-            "0.0404012, 0.0401699, 0.0402838, 0.0404326, 0.0408329", \
-            "0.0421324, 0.0414594, 0.0414516, 0.0415018, 0.0416827" \
+            "0.0437213, 0.0439962, 0.0442568, 0.0444326, 0.0446376", \
+            "0.0431437, 0.0433572, 0.0436148, 0.04384, 0.0441447", \
+            "0.0427704, 0.0428337, 0.043039, 0.0432782, 0.0437318", \
+            "0.0431354, 0.0429245, 0.0430559, 0.043215, 0.0436169", \
+            "0.0448151, 0.0441584, 0.0441596, 0.0442186, 0.0444054" \
           );
         }
       }
@@ -240,22 +240,22 @@ library (kiln_sync_slow_1p08V_125C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00783201;
-      rise_capacitance : 0.00760079;
-      fall_capacitance : 0.00806324;
+      capacitance : 0.00737072;
+      rise_capacitance : 0.00718606;
+      fall_capacitance : 0.00755538;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.0186, 1.263");
           values ( \
-            "0.24804, 0.743763" \
+            "0.25033, 0.765834" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.0186, 1.263");
           values ( \
-            "0.479943, 0.849263" \
+            "0.452699, 0.842994" \
           );
         }
       }
@@ -263,13 +263,13 @@ library (kiln_sync_slow_1p08V_125C) {
         rise_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0132474, 0.0128974, 0.013057, 0.0137964, 0.0157264" \
+            "0.0118224, 0.011542, 0.0117828, 0.0125449, 0.0144941" \
           );
         }
         fall_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0317415, 0.0314939, 0.0318918, 0.0327059, 0.0347363" \
+            "0.0310462, 0.0308192, 0.0312728, 0.0321185, 0.0341726" \
           );
         }
       }
@@ -278,9 +278,9 @@ library (kiln_sync_slow_1p08V_125C) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 2.5074;
-      capacitance : 0.00167597;
-      rise_capacitance : 0.00167461;
-      fall_capacitance : 0.00167732;
+      capacitance : 0.00167821;
+      rise_capacitance : 0.00167789;
+      fall_capacitance : 0.00167853;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -288,16 +288,16 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.340744, -0.0186992", \
-            "0.693306, 0.335928" \
+            "0.392251, 0.0330421", \
+            "0.745059, 0.387497" \
           );
         }
         fall_constraint (CONSTRAINT_2x2) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.22877, 0.0355922", \
-            "0.648307, 0.448699" \
+            "0.230782, 0.0392443", \
+            "0.649012, 0.450892" \
           );
         }
       }
@@ -308,16 +308,16 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.12043, 0.158931", \
-            "-0.469386, -0.194067" \
+            "-0.15502, 0.125806", \
+            "-0.507089, -0.228788" \
           );
         }
         fall_constraint (CONSTRAINT_2x2) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.175905, 0.00156557", \
-            "-0.592859, -0.408621" \
+            "-0.172659, -0.00492288", \
+            "-0.588833, -0.413549" \
           );
         }
       }
@@ -326,13 +326,13 @@ library (kiln_sync_slow_1p08V_125C) {
         rise_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0114265, 0.0112801, 0.0112935, 0.0114516, 0.0118837" \
+            "0.0113461, 0.0112308, 0.0112754, 0.0114394, 0.0118644" \
           );
         }
         fall_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0115811, 0.0113258, 0.0112179, 0.0113498, 0.01178" \
+            "0.0127514, 0.0125425, 0.0124896, 0.0126261, 0.0130533" \
           );
         }
       }
@@ -340,9 +340,9 @@ library (kiln_sync_slow_1p08V_125C) {
     pin (RESET_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0120306;
-      rise_capacitance : 0.012398;
-      fall_capacitance : 0.0116632;
+      capacitance : 0.0122581;
+      rise_capacitance : 0.0127619;
+      fall_capacitance : 0.0117544;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -350,8 +350,8 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.0600083, -0.480658", \
-            "0.322423, -0.112388" \
+            "-0.016757, -0.449972", \
+            "0.384207, -0.0623089" \
           );
         }
       }
@@ -362,8 +362,8 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.136488, 0.518715", \
-            "-0.0970039, 0.274536" \
+            "0.108466, 0.503322", \
+            "-0.16763, 0.207698" \
           );
         }
       }
@@ -373,7 +373,7 @@ library (kiln_sync_slow_1p08V_125C) {
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.0186, 1.263");
           values ( \
-            "0.321002, 1.2663" \
+            "0.330008, 1.25478" \
           );
         }
       }
@@ -381,13 +381,13 @@ library (kiln_sync_slow_1p08V_125C) {
         rise_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000753226, -0.000850418, -0.000822751, -0.000660985, -0.000125764" \
+            "-0.00098007, -0.00113837, -0.00114238, -0.00100048, -0.000496116" \
           );
         }
         fall_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00552769, 0.00551933, 0.00551706, 0.00551375, 0.00551529" \
+            "0.00588953, 0.00588597, 0.00588574, 0.00588459, 0.00588297" \
           );
         }
       }

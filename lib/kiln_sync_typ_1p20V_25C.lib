@@ -62,54 +62,54 @@ library (kiln_sync_typ_1p20V_25C) {
     index_1 ("0.0186, 1.263");
   }
   cell (ks_sync2r_1) {
-    area : 90.72;
-    cell_leakage_power : 534.16;
+    area : 92.5344;
+    cell_leakage_power : 563.46;
     leakage_power () {
-      value : 463.603;
+      value : 492.836;
       when : "!CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 563.761;
+      value : 599.477;
       when : "!CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 543.538;
+      value : 579.254;
       when : "!CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 444.966;
+      value : 474.199;
       when : "!CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 594.87;
+      value : 630.586;
       when : "!CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 574.647;
+      value : 610.363;
       when : "!CLK&D&RESET_B&Q";
     }
     leakage_power () {
-      value : 497.571;
+      value : 522.363;
       when : "CLK&!D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 544.937;
+      value : 568.965;
       when : "CLK&!D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 520.96;
+      value : 544.988;
       when : "CLK&!D&RESET_B&Q";
     }
     leakage_power () {
-      value : 507.185;
+      value : 531.976;
       when : "CLK&D&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 533.098;
+      value : 557.127;
       when : "CLK&D&RESET_B&!Q";
     }
     leakage_power () {
-      value : 509.12;
+      value : 533.149;
       when : "CLK&D&RESET_B&Q";
     }
     pin (Q) {
@@ -125,44 +125,44 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.08628, 0.21094, 0.40194, 0.6009, 0.93191", \
-            "0.1474, 0.27142, 0.46304, 0.66169, 0.993", \
-            "0.248324, 0.38684, 0.5794, 0.7784, 1.1095", \
-            "0.31465, 0.4758, 0.6683, 0.86761, 1.1981", \
-            "0.38087, 0.5831, 0.7773, 0.9756, 1.3066" \
+            "0.08068, 0.20153, 0.39328, 0.59136, 0.92269", \
+            "0.142041, 0.26196, 0.4535, 0.65279, 0.98337", \
+            "0.2395, 0.37179, 0.5643, 0.763, 1.0943", \
+            "0.30272, 0.45535, 0.6472, 0.846, 1.1769", \
+            "0.36467, 0.55465, 0.7466, 0.9445, 1.2753" \
           );
         }
         rise_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.02759, 0.17509, 0.4469, 0.73844, 1.22", \
-            "0.0288, 0.17486, 0.4486, 0.73783, 1.2209", \
-            "0.046413, 0.18112, 0.4498, 0.7388, 1.2218", \
-            "0.06345, 0.1926, 0.4522, 0.73905, 1.2181", \
-            "0.08925, 0.2215, 0.4575, 0.7426, 1.2249" \
+            "0.02642, 0.17474, 0.4498, 0.73636, 1.22183", \
+            "0.027914, 0.17479, 0.44817, 0.73957, 1.22099", \
+            "0.0458, 0.18006, 0.4511, 0.7391, 1.2221", \
+            "0.06293, 0.18889, 0.4542, 0.7389, 1.2198", \
+            "0.0883, 0.21553, 0.4563, 0.743, 1.2236" \
           );
         }
         cell_fall (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.11064, 0.20666, 0.33253, 0.46036, 0.67279", \
-            "0.18134, 0.27741, 0.40338, 0.53141, 0.74476", \
-            "0.30742, 0.40375, 0.52834, 0.65591, 0.86912", \
-            "0.3995, 0.49872, 0.6241, 0.7514, 0.9638", \
-            "0.5115, 0.6162, 0.7425, 0.8701, 1.0831" \
+            "0.10967, 0.20114, 0.3265, 0.45432, 0.66649", \
+            "0.18056, 0.2723, 0.39772, 0.52568, 0.73869", \
+            "0.3071, 0.39948, 0.5238, 0.65136, 0.86446", \
+            "0.39928, 0.4944, 0.6195, 0.7468, 0.9587", \
+            "0.511, 0.611, 0.7369, 0.8646, 1.0768" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.02597, 0.11512, 0.27335, 0.44516, 0.73378", \
-            "0.02581, 0.11539, 0.27348, 0.44516, 0.73379", \
-            "0.02763, 0.11489, 0.2718, 0.44354, 0.73397", \
-            "0.0315, 0.11665, 0.2724, 0.4428, 0.7295", \
-            "0.038, 0.1198, 0.2742, 0.4443, 0.732" \
+            "0.02505, 0.1147, 0.27331, 0.44473, 0.73349", \
+            "0.02501, 0.1149, 0.27349, 0.44549, 0.73366", \
+            "0.02676, 0.11452, 0.27202, 0.44364, 0.73421", \
+            "0.03019, 0.11627, 0.2727, 0.4432, 0.7305", \
+            "0.0366, 0.1192, 0.274, 0.4446, 0.7333" \
           );
         }
       }
@@ -174,22 +174,22 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.21289, 0.33312, 0.45835, 0.58475, 0.7947", \
-            "0.28091, 0.40074, 0.52629, 0.6535, 0.8645", \
-            "0.47561, 0.5982, 0.7235, 0.8517, 1.0641", \
-            "0.6591, 0.794, 0.9191, 1.0468, 1.2598", \
-            "0.9233, 1.0729, 1.1976, 1.3251, 1.5381" \
+            "0.21088, 0.32839, 0.4538, 0.58043, 0.7901", \
+            "0.27877, 0.39593, 0.52163, 0.649, 0.8594", \
+            "0.47261, 0.5934, 0.7189, 0.8468, 1.0594", \
+            "0.6542, 0.7891, 0.9143, 1.0419, 1.2546", \
+            "0.9162, 1.0679, 1.1925, 1.3198, 1.5327" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0453, 0.12298, 0.27326, 0.44494, 0.7334", \
-            "0.04531, 0.12275, 0.27346, 0.445, 0.7328", \
-            "0.05388, 0.1233, 0.2732, 0.4446, 0.734", \
-            "0.0729, 0.1266, 0.2734, 0.4436, 0.733", \
-            "0.1003, 0.1315, 0.2743, 0.4447, 0.7328" \
+            "0.04375, 0.12503, 0.27467, 0.44548, 0.7337", \
+            "0.0437, 0.12487, 0.27446, 0.4455, 0.7347", \
+            "0.05242, 0.1256, 0.2745, 0.4457, 0.7344", \
+            "0.0711, 0.1305, 0.2743, 0.4443, 0.7339", \
+            "0.0988, 0.1369, 0.2756, 0.4462, 0.7339" \
           );
         }
       }
@@ -199,22 +199,22 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0243225, 0.0244839, 0.0243855, 0.0243819, 0.0238728", \
-            "0.0344505, 0.0232675, 0.0233186, 0.0232341, 0.0227996", \
-            "0.0354459, 0.0242098, 0.0240587, 0.0240897, 0.0236612", \
-            "0.0388172, 0.027227, 0.0272243, 0.0376473, 0.0262642", \
-            "0.0467654, 0.0343897, 0.0341249, 0.0341362, 0.0339235" \
+            "0.0224645, 0.0227879, 0.0228607, 0.0228431, 0.0354399", \
+            "0.0344036, 0.0217759, 0.021866, 0.0219586, 0.0345325", \
+            "0.0231118, 0.0229171, 0.0228079, 0.0228562, 0.0226809", \
+            "0.0391005, 0.0384993, 0.0259439, 0.025604, 0.025294", \
+            "0.0470107, 0.0456799, 0.0327723, 0.0327951, 0.032723" \
           );
         }
         fall_power (POWER_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0351584, 0.0356573, 0.0358806, 0.0359708, 0.0360753", \
-            "0.0356497, 0.0360419, 0.0362646, 0.0363672, 0.0365179", \
-            "0.0382723, 0.0385302, 0.0386945, 0.0387841, 0.0388778", \
-            "0.0347357, 0.0420755, 0.0422032, 0.0422842, 0.0423624", \
-            "0.0419579, 0.0494662, 0.049579, 0.0496411, 0.0497095" \
+            "0.0354895, 0.0358151, 0.0359482, 0.0360093, 0.036093", \
+            "0.0359901, 0.0363002, 0.0364248, 0.0364798, 0.0365911", \
+            "0.0386281, 0.0388698, 0.0389915, 0.0390488, 0.0391001", \
+            "0.0422564, 0.0424296, 0.0425424, 0.0425951, 0.0426524", \
+            "0.0400942, 0.0498219, 0.0499262, 0.0499805, 0.0500253" \
           );
         }
       }
@@ -227,11 +227,11 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0503949, 0.0505196, 0.0508852, 0.0511842, 0.0515011", \
-            "0.0499772, 0.0500084, 0.0503898, 0.0508761, 0.051521", \
-            "0.0504763, 0.0500851, 0.0502323, 0.0506056, 0.0515318", \
-            "0.0526462, 0.0516968, 0.0516677, 0.051768, 0.0523324", \
-            "0.0579914, 0.0563195, 0.0560872, 0.0560548, 0.0561509" \
+            "0.0542912, 0.0545109, 0.0548985, 0.0552103, 0.0555325", \
+            "0.0536095, 0.0537, 0.0540956, 0.0545911, 0.0552525", \
+            "0.0538967, 0.0535331, 0.0536975, 0.0540709, 0.0550023", \
+            "0.0559501, 0.055019, 0.0550011, 0.0551103, 0.0556748", \
+            "0.061336, 0.0596495, 0.0594221, 0.0594006, 0.0594979" \
           );
         }
       }
@@ -240,22 +240,22 @@ library (kiln_sync_typ_1p20V_25C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00800343;
-      rise_capacitance : 0.00776319;
-      fall_capacitance : 0.00824367;
+      capacitance : 0.00753889;
+      rise_capacitance : 0.00734944;
+      fall_capacitance : 0.00772833;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.0186, 1.263");
           values ( \
-            "0.149347, 0.518498" \
+            "0.150852, 0.535831" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.0186, 1.263");
           values ( \
-            "0.29734, 0.623499" \
+            "0.280952, 0.619833" \
           );
         }
       }
@@ -263,13 +263,13 @@ library (kiln_sync_typ_1p20V_25C) {
         rise_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0163318, 0.0159097, 0.016931, 0.0191295, 0.0243754" \
+            "0.0146039, 0.0143137, 0.0154095, 0.0176249, 0.0228887" \
           );
         }
         fall_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0391317, 0.0390563, 0.040531, 0.0429929, 0.0486447" \
+            "0.038336, 0.0382656, 0.0397727, 0.042261, 0.0479195" \
           );
         }
       }
@@ -278,9 +278,9 @@ library (kiln_sync_typ_1p20V_25C) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 2.5074;
-      capacitance : 0.00171779;
-      rise_capacitance : 0.0017178;
-      fall_capacitance : 0.00171777;
+      capacitance : 0.00172028;
+      rise_capacitance : 0.00172077;
+      fall_capacitance : 0.00171978;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -288,16 +288,16 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.197859, -0.0640087", \
-            "0.44386, 0.181696" \
+            "0.22919, -0.0346338", \
+            "0.474973, 0.21126" \
           );
         }
         fall_constraint (CONSTRAINT_2x2) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.136199, -0.00576197", \
-            "0.448132, 0.300361" \
+            "0.138147, -0.00505588", \
+            "0.449469, 0.299781" \
           );
         }
       }
@@ -308,16 +308,16 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.0752153, 0.133786", \
-            "-0.312832, -0.109815" \
+            "-0.0958148, 0.116238", \
+            "-0.338177, -0.129189" \
           );
         }
         fall_constraint (CONSTRAINT_2x2) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.10666, 0.0257332", \
-            "-0.413236, -0.278549" \
+            "-0.104356, 0.0216239", \
+            "-0.410222, -0.281478" \
           );
         }
       }
@@ -326,13 +326,13 @@ library (kiln_sync_typ_1p20V_25C) {
         rise_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.013878, 0.013736, 0.0140164, 0.0145967, 0.0159731" \
+            "0.0137564, 0.0136777, 0.0139901, 0.0145675, 0.0159325" \
           );
         }
         fall_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0144504, 0.0140208, 0.0141531, 0.0147436, 0.0161703" \
+            "0.0158121, 0.015503, 0.0157062, 0.0163033, 0.0177172" \
           );
         }
       }
@@ -340,9 +340,9 @@ library (kiln_sync_typ_1p20V_25C) {
     pin (RESET_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0122797;
-      rise_capacitance : 0.0126512;
-      fall_capacitance : 0.0119083;
+      capacitance : 0.0125255;
+      rise_capacitance : 0.0130382;
+      fall_capacitance : 0.0120129;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
@@ -350,8 +350,8 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.0395355, -0.347474", \
-            "0.276542, -0.0713212" \
+            "-0.0122092, -0.332734", \
+            "0.341643, -0.0340017" \
           );
         }
       }
@@ -362,8 +362,8 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.0834465, 0.367502", \
-            "-0.0743672, 0.195903" \
+            "0.067434, 0.360258", \
+            "-0.119641, 0.150034" \
           );
         }
       }
@@ -373,7 +373,7 @@ library (kiln_sync_typ_1p20V_25C) {
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.0186, 1.263");
           values ( \
-            "0.199723, 0.93954" \
+            "0.203326, 0.929416" \
           );
         }
       }
@@ -381,13 +381,13 @@ library (kiln_sync_typ_1p20V_25C) {
         rise_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0010154, -0.00118495, -0.000960485, -0.000291312, 0.00147684" \
+            "-0.00134005, -0.0015807, -0.00138782, -0.000760129, 0.000954931" \
           );
         }
         fall_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00691855, 0.00692126, 0.00692095, 0.00691842, 0.00691872" \
+            "0.00736562, 0.0073742, 0.00737337, 0.00737202, 0.00737161" \
           );
         }
       }

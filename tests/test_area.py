@@ -12,9 +12,9 @@ LIMITS = tomllib.loads((ROOT / CONFIG["include"]).read_text())
 
 # signoff's spec row measures the bounding box, which counts the NWell and pSD
 # that every row cell carries past its boundary; the limit is the boundary's.
-# ks_sync2r_1 is past it by its boundary too since it was resized for speed,
+# ks_sync2r_1 is past it by its boundary too since it was resized for speed and resolution,
 # a miss listed in signoff/pending.
-MISSES = {"ks_sync2r_1": "90.72 um2 by its LEF boundary since it was resized for CLK to Q and hold"}
+MISSES = {"ks_sync2r_1": "92.53 um2 by its LEF boundary since it was resized for CLK to Q and hold and its first slave widened"}
 
 
 def lef_text(width, height=3.78, name="ks_sync2r_1"):

@@ -274,13 +274,13 @@ def test_benchmark_prints_each_and_all(tmp_path, capsys):
 
 def test_committed_liberty_against_the_clk_to_q_bench():
     """CLK to Q at 0.174 ns and 0.039 pF in the typical Liberty against the clk_to_q bench's own run of the same
-    extracted netlist (run 'signoff sim signoff/kiln_sync.toml clk_to_q': 271.5 ps rise, 277.4 ps fall)."""
+    extracted netlist (its run in 'signoff run signoff/kiln_sync.toml' on 2026-12-20: 262.0 ps rise, 272.2 ps fall)."""
     library, cell = views._liberty_cell(ROOT / "lib" / "kiln_sync_typ_1p20V_25C.lib", CELL)
     arc = views._arc(cell, "Q", "CLK", "rising_edge")
     point = ((0.174, 1.0), (0.039, 1.0))
     found = {table: views._entry(library, arc, table, point) * 1e3 for table in ("cell_rise", "cell_fall")}
-    assert found["cell_rise"] == pytest.approx(271.5, rel=0.01)
-    assert found["cell_fall"] == pytest.approx(277.4, rel=0.01)
+    assert found["cell_rise"] == pytest.approx(262.0, rel=0.01)
+    assert found["cell_fall"] == pytest.approx(272.2, rel=0.01)
     assert not math.isclose(found["cell_rise"], found["cell_fall"], rel_tol=0.01)
 
 
@@ -366,10 +366,11 @@ def test_recorded_corner_assembles():
         return [measure.search_value(found[name], tag) for tag in plans]
 
     # [constrained slew][CLK slew], the second search point being D at 0.0186 ns and CLK at 1.263 ns
-    setup = searched("setup_rise")
-    assert constraints["D", "setup_rising"]["rise"] == [setup[0:2], setup[2:4]]
+    setup = [value + decks.GUARD for value in searched("setup_rise")]
+    table = constraints["D", "setup_rising"]["rise"]
+    assert table[0] == pytest.approx(setup[0:2]) and table[1] == pytest.approx(setup[2:4])
     removal = searched("removal")
-    assert constraints["RESET_B", "removal_rising"]["rise"][0][1] == pytest.approx(removal[1] + decks.REMOVAL_GUARD)
+    assert constraints["RESET_B", "removal_rising"]["rise"][0][1] == pytest.approx(removal[1] + decks.GUARD)
     highs = [searched("clock_high_0"), searched("clock_high_1")]
     assert constraints["CLK", "min_pulse_width"]["rise"] == [max(pair) for pair in zip(*highs)]
     timing = result["timing"][0]

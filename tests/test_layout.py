@@ -242,6 +242,39 @@ def test_snapped(box, snapped):
     assert layout._snapped(db.Box(*box)) == db.Box(*snapped)
 
 
+# the ring of ckb poly that left Gat.b in the first build with the wider first slave: its first fill leaves a
+# notch of its own inside the ring, 0.095 by 0.125 um, which a second pass fills
+RING = [(7045, 1655, 7175, 1785), (6735, 1995, 6865, 2125), (6960, 1910, 7260, 2210), (6735, 1655, 6865, 1785),
+        (6650, 2250, 6950, 2550), (7045, 1995, 7175, 2125), (6735, 1655, 6865, 2125), (6735, 1995, 6865, 2465),
+        (7045, 1315, 7175, 1785), (6800, 1995, 7110, 2125), (6800, 1655, 7110, 1785)]
+
+
+def poly(box, net="ckb"):
+    x0, y0, x1, y1 = box
+    return Shape("GatPoly", 1, x0, y0, x1, y1, "poly", net)
+
+
+def filled(shapes):
+    canvas = row.Canvas("ring")
+    for shape in shapes:
+        canvas.box("GatPoly", shape.dx0, shape.y0, shape.dx1, shape.y1)
+    layout._fill_notches(canvas, family.by_name("ks_sync2r_1"), shapes, [], {1: 0}, row.rules())
+    return db.Region(canvas.cell.shapes(canvas.layer("GatPoly"))).merged()
+
+
+def test_notch_inside_a_ring_filled():
+    region = filled([poly(box) for box in RING])
+    r = row.rules()
+    assert region.space_check(r.poly_space).is_empty()
+    assert region.notch_check(r.poly_space).is_empty()
+    assert region.holes().is_empty()
+
+
+def test_notch_beside_another_net_refused():
+    with pytest.raises(ValueError, match="cannot be filled clear of other nets"):
+        filled([poly(box) for box in RING] + [poly((6890, 1830, 6930, 1870), "ck")])
+
+
 # built cell
 
 @pytest.fixture(scope="module")

@@ -109,7 +109,7 @@ def test_no_pin_net_in_obstruction(text):
 RESET_B_GATES = {
     "MN1MB": (0.54, 0.13),
     "MP1MB": (0.42, 0.13),
-    "MN1SC": (0.42, 0.13),
+    "MN1SC": (0.64, 0.13),
     "MP1SC": (0.42, 0.13),
     "MN2MB": (0.9, 0.13),
     "MP2MB": (0.42, 0.13),
@@ -130,8 +130,8 @@ def test_reset_b_gate_area(text):
             sizes = dict(size.split("=") for size in fields[6:])
             listed[fields[0]] = (float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u")))
     assert listed == RESET_B_GATES
-    assert sum(w * l for w, l in RESET_B_GATES.values()) == pytest.approx(0.5148)
-    assert antenna(pins(text)["RESET_B"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": "0.5148"}
+    assert sum(w * l for w, l in RESET_B_GATES.values()) == pytest.approx(0.5434)
+    assert antenna(pins(text)["RESET_B"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": "0.5434"}
 
 
 def test_antenna_before_port(text):

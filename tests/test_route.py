@@ -151,3 +151,22 @@ def test_one_chosen_per_choice(terminals):
     picks = [route.chosen & term.nodes for term in terminals if not term.joined]
     assert [len(pick) for pick in picks] == [1] * len(picks)
     assert set().union(*picks) == route.chosen
+
+
+# two clocks of opposite phase: the second, routed after the first, runs a track further off it when it is kept
+# apart, since the detour costs less than the steps beside it, and beside it otherwise
+def clocks(apart):
+    first = Net("ck", [strap((M1, 0, 1)), strap((M1, 3, 1)), strap((M1, 5, 1))])
+    second = Net("ckb", [strap((M1, 0, 2)), strap((M1, 5, 2))], apart=frozenset({"ck"}) if apart else frozenset())
+    return route_all([first, second], Grid(range(6), 4), iterations=5)["ckb"]
+
+
+def beside(route):
+    return {c for layer, c, t in route.nodes if layer == M1 and t == 2}
+
+
+@pytest.mark.parametrize("apart, count", [(False, 6), (True, 2)], ids=["free", "apart"])
+def test_clocks_kept_apart(apart, count):
+    route = clocks(apart)
+    assert (M1, 5, 2) in reached(route, (M1, 0, 2))
+    assert len(beside(route)) == count

@@ -21,13 +21,13 @@ MP1FA m1 ckb z1 VDD sg13_lv_pmos w=0.84u l=0.13u
 MP1FB z1 m1b VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 MN1TS t1 ck m1b VSS sg13_lv_nmos w=0.42u l=0.13u
 MP1TS t1 ckb m1b VDD sg13_lv_pmos w=0.42u l=0.13u
-MN1SI s1 t1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MP1SI s1 t1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-MN1SA t1 ckb u1 VSS sg13_lv_nmos w=0.42u l=0.13u
-MN1SB u1 s1 v1 VSS sg13_lv_nmos w=0.42u l=0.13u
-MN1SC v1 RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MP1SA t1 ck w1 VDD sg13_lv_pmos w=0.42u l=0.13u
-MP1SB w1 s1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN1SI s1 t1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1SI s1 t1 VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MN1SA t1 ckb u1 VSS sg13_lv_nmos w=0.64u l=0.13u
+MN1SB u1 s1 v1 VSS sg13_lv_nmos w=0.64u l=0.13u
+MN1SC v1 RESET_B VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1SA t1 ck w1 VDD sg13_lv_pmos w=0.64u l=0.13u
+MP1SB w1 s1 VDD VDD sg13_lv_pmos w=0.64u l=0.13u
 MP1SC w1 RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MN2TM m2 ckb s1 VSS sg13_lv_nmos w=0.42u l=0.13u
 MP2TM m2 ck s1 VDD sg13_lv_pmos w=0.42u l=0.13u

@@ -24,13 +24,13 @@ module ks_sync2r_1 (Q, CLK, D, RESET_B);
   assign Q = s2;
 
   specify
-    (posedge CLK => (Q : D)) = (0.27142, 0.27741);
-    (negedge RESET_B => (Q : 1'b0)) = (0.40074, 0.40074);
-    $setuphold (posedge CLK, posedge D, 0.197859, -0.0752153, notifier,,, delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.136199, -0.10666, notifier,,, delayed_CLK, delayed_D);
-    $recrem (posedge RESET_B, posedge CLK, -0.0395355, 0.0834465, notifier,,, delayed_RESET_B, delayed_CLK);
-    $width (posedge CLK, 0.149347, 0, notifier);
-    $width (negedge CLK, 0.29734, 0, notifier);
-    $width (negedge RESET_B, 0.199723, 0, notifier);
+    (posedge CLK => (Q : D)) = (0.26196, 0.2723);
+    (negedge RESET_B => (Q : 1'b0)) = (0.39593, 0.39593);
+    $setuphold (posedge CLK, posedge D, 0.22919, -0.0958148, notifier,,, delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.138147, -0.104356, notifier,,, delayed_CLK, delayed_D);
+    $recrem (posedge RESET_B, posedge CLK, -0.0122092, 0.067434, notifier,,, delayed_RESET_B, delayed_CLK);
+    $width (posedge CLK, 0.150852, 0, notifier);
+    $width (negedge CLK, 0.280952, 0, notifier);
+    $width (negedge RESET_B, 0.203326, 0, notifier);
   endspecify
 endmodule

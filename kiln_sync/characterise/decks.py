@@ -51,9 +51,10 @@ SETUP = 0.5
 PUSH_OUT = 1.10
 DISTURBANCE = 0.10
 
-# s1 either stays low or is taken, so removal's limit is where the first master decides, and a release there
-# lands on either side in decks with other steps; the table gives it this much later (ns)
-REMOVAL_GUARD = 0.002
+# A capture limit lies where the first master decides, so an edge there lands on either side in decks with other
+# steps, and the searches' own integration places it up to 2 ps off the grid's settings. Setup, hold, recovery
+# and removal tables give each limit this much further on the safe side (ns).
+GUARD = 0.002
 
 PINS = ("CLK", "D", "RESET_B")
 SOURCE = {"CLK": "vclk", "D": "vd", "RESET_B": "vrb"}

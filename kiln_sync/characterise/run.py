@@ -148,6 +148,9 @@ def assemble(cell, corner, area, planned, found):
     def grid2(name):
         return [values[name][2 * i:2 * i + 2] for i in range(2)]
 
+    def guarded(name):
+        return [[value + decks.GUARD for value in row] for row in grid2(name)]
+
     def worst(*names):
         return measure.worst_each(*(values[name] for name in names))
 
@@ -173,11 +176,11 @@ def assemble(cell, corner, area, planned, found):
              "fall_power": pins["RESET_B"]["fall"]["energy"]},
         ],
         "constraints": [
-            {"pin": "D", "related": "CLK", "type": "setup_rising", "rise": grid2("setup_rise"), "fall": grid2("setup_fall")},
-            {"pin": "D", "related": "CLK", "type": "hold_rising", "rise": grid2("hold_rise"), "fall": grid2("hold_fall")},
-            {"pin": "RESET_B", "related": "CLK", "type": "recovery_rising", "rise": grid2("recovery")},
-            {"pin": "RESET_B", "related": "CLK", "type": "removal_rising",
-             "rise": [[value + decks.REMOVAL_GUARD for value in row] for row in grid2("removal")]},
+            {"pin": "D", "related": "CLK", "type": "setup_rising", "rise": guarded("setup_rise"),
+             "fall": guarded("setup_fall")},
+            {"pin": "D", "related": "CLK", "type": "hold_rising", "rise": guarded("hold_rise"), "fall": guarded("hold_fall")},
+            {"pin": "RESET_B", "related": "CLK", "type": "recovery_rising", "rise": guarded("recovery")},
+            {"pin": "RESET_B", "related": "CLK", "type": "removal_rising", "rise": guarded("removal")},
             {"pin": "CLK", "related": "CLK", "type": "min_pulse_width", "rise": worst("clock_high_0", "clock_high_1"),
              "fall": worst("clock_low_0", "clock_low_1")},
             {"pin": "RESET_B", "related": "RESET_B", "type": "min_pulse_width",

@@ -75,7 +75,7 @@ library (kiln_sync_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_2x2) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
-          values ("0.0094, 0.1100", "0.1200, 0.0592");
+          values ("0.0066, 0.1100", "0.1200, 0.0592");
         }
       }
     }
