@@ -42,13 +42,13 @@ This table records the review of the plan in the architecture. Each row gives a 
      - high
      - The resolution time ends when m1 and m1b differ by 0.4 VDD, which happens on both sides. Each side is fitted separately (section 3.4).
      - Unit tests of the tau bench on a recorded sweep of each side, and the bench at every CI corner.
-     - Not written yet. It comes with the tau bench.
+     - In place. tests/test_resolution.py fits a recorded sweep of each side of both cells. The bench resolution runs in ``signoff run`` at both CI corners, and every run of both sides reached the 0.4 VDD difference (``signoff run signoff/kiln_sync.toml`` on 2026-12-20).
    * - 6
      - Fitting over offsets from 1 fs to 100 ps gave a tau of 50.9 ps against 58.5 ps (13 % low), and from 100 fs it was 28 % low. That alone breaks the 10 % agreement with fit 2.
      - medium
      - Offsets end at 10 ps. The straight part is the set of points whose local slope is within 5 % of its median, and the solver tolerances are stated (section 3.4).
      - A unit test with a curved synthetic sweep, and the fit agreement row.
-     - Not written yet. It comes with the tau bench.
+     - In place. tests/test_resolution.py finds the straight part of a sweep bent at both ends, with a slope 5.1 % off just outside it and 4.9 % off just inside. sync2r_fit_agreement_pct is 0.20 % at typ and 2.60 % at slow (``signoff run`` on 2026-12-20). The slope is taken between neighbouring points, because a slope over both neighbours, with the bent ends in its median, left two points at the fast corner.
    * - 7
      - ``signoff`` does not simulate again the setup, hold, recovery or removal of a multi-stage cell, because one CLK edge moves only the first stage.
      - medium
@@ -94,7 +94,7 @@ A second review of the plan found the four cases below by reading the plan and i
      - high
      - The tau bench must also measure the tau of the first stage's slave and hold it to that of the kit cell's slave. The MTBF must divide each half period by the tau of the latch that holds the value during it.
      - The spec row sync2r_slave_tau_ratio of the tau bench at every corner, and the MTBF figures of the datasheets.
-     - The row is written in the project's sign-off configuration. The bench is not built yet, so the row is listed in signoff/pending.
+     - In place for ks_sync2r_1. The resolution bench measures both latches of the first stage, and the row passes at 0.929 (typ) and 0.897 (slow) in ``signoff run`` on 2026-12-20. The characterisation notes give the MTBF with each half period divided by the tau of the latch that holds it, and kiln_sync.resolution.mtbf, tested on this case's 500 MHz example, computes it for the datasheets that come later.
    * - 2
      - A pulse-width search that watches Q sees only the last stage. In ks_rstsync2_1 with CLK low and s1 and Q high, a RESET_B pulse that just clears the last slave keeps Q low, but s1 can return high. Q then rises on the first CLK edge after release instead of the second.
      - medium
@@ -146,7 +146,7 @@ The first layout of ks_sync2r_1 passed every drawn check and was then placed and
      - high
      - Clock inverters sized for their load, ck and ckb not side by side, sizes on the path to Q (architecture, section 1.4). The last slave opens on CLK itself, and D passes two narrow inverters before the first master (generator notes, Circuit).
      - The clk_to_q bench, its locked row sync2r_clk_to_q_ratio and the row sync2r_hold_excess in ``signoff run``, at both corners. tests/test_layout.py limits the columns where ck and ckb run on neighbouring tracks. The Liberty files give the hold and internal energy, and the arcs check of ``signoff run`` simulates the energies again.
-     - In place. In ``signoff sim signoff/kiln_sync.toml clk_to_q`` on 2026-12-19 the ratio is 0.944 (typical) and 0.904 (slow), the hold excess -19.9 and -31.6 ps, and a cycle costs 76.9 fJ against 86.8 fJ for two kit flops (typical).
+     - In place. In ``signoff run signoff/kiln_sync.toml`` on 2026-12-20 the ratio is 0.927 (typical) and 0.883 (slow), the hold excess -23.8 and -39.1 ps, and a cycle costs 76.3 fJ against 86.8 fJ for two kit flops (typical). The router now keeps ck and ckb off neighbouring tracks, so they run side by side in no column and share 0.30 fF.
    * - 14
      - The LEF had no antenna figures. RESET_B drives 0.45 um2 of gate, and a long reset net into it is never repaired by the block flow.
      - medium
@@ -183,3 +183,93 @@ The first layout of ks_sync2r_1 passed every drawn check and was then placed and
      - The done-when requires the ratio at most 1.0 at both corners.
      - The row sync2r_clk_to_q_ratio in ``signoff run``, not listed in signoff/pending.
      - In place.
+
+Findings on the characterised cell
+----------------------------------
+
+ks_sync2r_1, resized for speed and characterised at typ_1p20V_25C and slow_1p08V_125C, was read as a user's flow reads it and simulated again outside the project. The cases below, and the review of the change to the plan that followed, come from those runs (architecture, sections 1.4, 2, 3.2, 3.3, 4 and 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - 20
+     - The first stage's slave resolved 1.20 (typ) and 1.19 (slow) times as slowly as the kit flop's slave, measured with CLK low. With the second stage's input transfer gate removed from a copy of the netlist it was as fast as the kit's slave, so the open second master's load on s1 was the cause.
+     - high
+     - The first slave's inverter and clocked feedback are 0.64 um wide on both sides, against 0.42 um, which leaves the second master's load on s1 and does not add a device. Taking the second master's load off s1 altogether gave only 0.97 of the kit slave on the earlier netlist, so a buffer between them would not have been enough alone.
+     - The resolution bench's row sync2r_slave_tau_ratio at both CI corners.
+     - In place. The bench found 1.18 at both corners on the earlier layout, as the case says, and after the change 0.929 (typ), 0.897 (slow) and 0.990 at the fast corner outside CI (characterisation notes, Resolution time constant). CLK to Q and hold still pass their rows. The cell is 0.48 um wider.
+   * - 21
+     - The Verilog model gave Q = 1 after two CLK edges with RESET_B unknown, took D when RESET_B or CLK went to x, and read no notifier.
+     - high
+     - The model meets unknowns as the kit's does. Only D's setup and hold, asynchronous by design, make no unknown (section 2).
+     - An Icarus test beside the kit's model, with and without -gspecify.
+     - Not built yet. It comes with the one-class form of the families.
+   * - 22
+     - Constraint tables were 2 x 2 at 0.0186 and 1.263 ns. A straight line between those slews on the kit flop's own tables is 48 ps short in setup and 39 ps in recovery at 0.516 ns, and nothing measured the cell between its points.
+     - medium
+     - The kit's 4 x 4 axes, and a bench point between grid points (sections 3.2 and 3.3).
+     - The constraint bench's point between grid points, and a second simulation at 0.51636 ns.
+     - Not built yet. It comes with the Liberty on the kit's axes.
+   * - 23
+     - The CLK high and RESET_B low widths at 1.263 ns were pulses that reach 62 % and 28 % of the swing, and no bench applied CLK's low pulse.
+     - medium
+     - A pulse reaches both rails, and the bench applies every pulse width (sections 3.2 and 3.3).
+     - The constraint bench's pulse points.
+     - Not built yet. It comes with the Liberty on the kit's axes.
+   * - 24
+     - At 1.32 V with slow CLK slews, a falling s1 starts to move before ck is high while the last master's PMOS is still on. The keeper held it in every run, but the code comment gave a reason that does not hold.
+     - medium
+     - The race of the last stage is written down, and its rising case is a bench figure (section 1.4).
+     - The clk_to_q bench's figure sync2r_race_ps and the row sync2r_race (at least 0 ps).
+     - In place. The margin is +63.2 ps (typ) and +114.3 ps (slow) in ``signoff run`` on 2026-12-20, and +36.4 ps at the fast corner outside CI, which signoff/pending keeps. A falling s1 reaches 90 % of its swing 13.5 ps (typ) and 44.4 ps (slow) after ck is high, with the last master's node moving at most 37 mV (a run by hand of the same deck on the layout before the slave was widened). The comments beside the last slave in kiln_sync/circuits.py and in the generator notes now say what holds the master.
+   * - 25
+     - With one cell CI took 20 minutes on 2 cores, and a quarter of the unit tests' time was a second layout build.
+     - medium
+     - Budgets a cell, measured, and a decision with figures before the second release (section 7).
+     - CI's printed stage times and ``make benchmark``.
+     - Partly in place. CI prints its stage times and ``make benchmark`` the characterisation's cost. The test stage's budget comes with the one-class form of the families.
+
+Review of the change
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - 26
+     - On the new axes a full-ramp pulse width at 0.51636 ns is 0.861 ns, although the cell takes 0.30 ns. The run 30 % short still peaks at 85 % of VDD and works, so every such point would count as a miss. The bench's longest waveform was also shorter than the 4.18 ns ramp at 2.5074 ns.
+     - high
+     - Where a width is one full ramp, only the run at the value is made, and the bench covers the 4.18 ns ramp (section 3.3).
+     - The constraint bench's pulse points and their unit tests.
+     - Not built yet. It comes with the Liberty on the kit's axes.
+   * - 27
+     - 4 x 4 constraint and pulse grids make 120 search points a corner, and at 6 transients a point the cell takes about 570 CPU s. With the resolution bench, three cells and the block flow came to 59.9 minutes on 2 cores before the block's own sign-off.
+     - high
+     - 500 CPU s at about 5 transients a point, and a three-cell sum in section 7 (section 7).
+     - ``make benchmark`` and CI's printed stage times.
+     - Not built yet. It comes with the Liberty on the kit's axes. The resolution bench takes 65.2 and 68.1 CPU s at typ and slow on 2 cores, over the 60 CPU s a corner of its work item (characterisation notes).
+   * - 28
+     - The race figure was first defined as ck's time less s1's and called negative when s1 is early, the opposite sign, so a safe cell gave -42.5 ps and failed a row of at least 0.
+     - medium
+     - s1's time less ck's, positive when safe, and the fast corner's value kept in its pending row (section 1.4).
+     - The clk_to_q bench's race figure and its unit test with unequal times in both orders.
+     - In place. tests/test_clk_to_q.py gives +63.19 ps for s1 later than ck and -63.19 ps with the two times swapped.
+   * - 29
+     - The model policy made the latch pair's D set x, although that D is the asynchronous hit line, so 14 to 20 % of hit edges would make a bit and its code x for a cycle. The reset synchroniser's release is the same case.
+     - medium
+     - Every input that is asynchronous by design makes no unknown, and notifier cases are forced in the tests (section 2).
+     - The Icarus tests of the model beside the kit's.
+     - Not built yet. It comes with the one-class form of the families.

@@ -4,7 +4,7 @@ Generator notes
 Circuit
 -------
 
-Each stage is a master-slave flip-flop with transmission-gate inputs and clocked feedback, as the architecture, section 1.4, gives it. The clear input sits in the master's forward nand and in the slave's feedback. One inverter makes ckb from CLK and a second makes ck from ckb. Every latch is clocked by ck and ckb except the last stage's slave. Its transfer gate's NMOS and its feedback's PMOS take CLK itself, so the slave opens as CLK rises and Q does not wait for ck. Its master is still open for a moment then, which does no harm, because s1 can move only once the first stage's slave opens, on the ckb edge that also turns the last master's NMOS off. The clk_to_q bench checks at both corners that Q follows D on the second edge.
+Each stage is a master-slave flip-flop with transmission-gate inputs and clocked feedback, as the architecture, section 1.4, gives it. The clear input sits in the master's forward nand and in the slave's feedback. One inverter makes ckb from CLK and a second makes ck from ckb. Every latch is clocked by ck and ckb except the last stage's slave. Its transfer gate's NMOS and its feedback's PMOS take CLK itself, so the slave opens as CLK rises and Q does not wait for ck. Its master's PMOS transfer device stays on until ck rises, and the first stage's slave has opened on the falling ckb, so s1 can reach the last master within one edge. A falling s1 passes that PMOS only and is held by the master's keeper. A rising s1 meets no keeper and must arrive after ck is high, so the clk_to_q bench prints the margin of a rising s1 at the Liberty's largest CLK slew, 2.5074 ns: the time at which s1 has moved 10 % of VDD less the time at which ck reaches VDD - 0.3 V. A row holds it positive at both corners. The same bench checks that Q follows D on the second edge.
 
 D reaches the first master through two narrow inverters. They delay D by about as much as the kit flop's input nand, so the cell takes D no later after CLK than sg13g2_dfrbpq_1 does.
 
@@ -35,6 +35,10 @@ D reaches the first master through two narrow inverters. They delay D by about a
      - 0.54
      - 0.84
      - the resolution time constant
+   * - first slave's inverter and feedback (1SI, 1SA, 1SB, 1SC NMOS)
+     - 0.64
+     - 0.64
+     - the slave's resolution time constant, with the open second master on s1
    * - last master's forward nand (2MA, 2MB)
      - 0.9
      - 1.0
@@ -47,7 +51,7 @@ D reaches the first master through two narrow inverters. They delay D by about a
      - 0.9
      - 1.12
      - 39 fF at Q
-   * - all others
+   * - all others, and the clear pull-ups of the latches (1MB, 1SC PMOS)
      - 0.42
      - 0.42
      -
@@ -63,31 +67,34 @@ The clk_to_q bench measures the cell beside sg13g2_dfrbpq_1 on the netlists that
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - CLK to Q rise (ps)
-     - 271.5 against 301.8
-     - 398.8 against 449.7
+     - 262.0 against 301.8
+     - 383.9 against 449.7
    * - CLK to Q fall (ps)
-     - 277.4 against 293.8
-     - 405.2 against 448.3
+     - 272.2 against 293.8
+     - 395.9 against 448.3
    * - sync2r_ratio
-     - 0.944
-     - 0.904
+     - 0.927
+     - 0.883
    * - hold, D rising (ps)
-     - -168.4 against -138.7
-     - -285.5 against -209.0
+     - -202.0 against -138.7
+     - -345.3 against -209.0
    * - hold, D falling (ps)
-     - -145.7 against -125.8
-     - -220.3 against -188.7
+     - -149.6 against -125.8
+     - -227.7 against -188.7
    * - sync2r_hold_excess_ps
-     - -19.9
-     - -31.6
+     - -23.8
+     - -39.1
    * - ck after CLK (ps), against the kit's clkpos
-     - 166.1 against 119.3
-     - 228.5 against 161.1
+     - 160.7 against 119.3
+     - 219.1 against 161.1
    * - energy a cycle (fJ), against two kit flops
-     - 76.9 against 86.8
-     - 62.2 against 69.8
+     - 76.3 against 86.8
+     - 61.6 against 69.8
+   * - sync2r_race_ps
+     - 63.2
+     - 114.3
 
-The figures come from ``signoff sim signoff/kiln_sync.toml clk_to_q`` after ``make`` and ``make views`` on 2026-12-19.
+The figures come from ``signoff run signoff/kiln_sync.toml`` on 2026-12-20, after the first slave was widened and the router was made to keep ck and ckb apart. Before that (``signoff sim signoff/kiln_sync.toml clk_to_q`` on 2026-12-19) sync2r_ratio was 0.944 and 0.904, the hold excess -19.9 and -31.6 ps and a cycle cost 76.9 and 62.2 fJ. The wider slave loads t1, so CLK to s1 rose from 286.4 to 287.1 ps at typ and from 443.8 to 542.3 ps at slow (the resolution bench, characterisation notes). ck and ckb now share 0.30 fF in the extracted netlist, against 0.97 fF before. At the fast corner, outside CI, the hold excess is -13.7 ps and the race margin +36.4 ps.
 
 Layout
 ------
@@ -170,7 +177,7 @@ The generator works from the transistor netlist of kiln_sync.circuits, so the la
    * - placement
      - Each cell has an ordered list of gate columns, a pair of NMOS and PMOS devices that share an x position (kiln_sync.layout). In ks_sync2r_1 the D buffer and D inverter come first, then the first stage, the clock buffer, the last master, the clock inverter and the last slave, so that CLK runs over five columns only. Each row is oriented by a small dynamic programme that shares a source or drain with the next device wherever it can. A shared node that has two diffusion terminals and no other connection needs no contact. Any other node gets a contact column, and two devices that share nothing get a diffusion break.
    * - routing
-     - Nets are routed on a grid of columns and eight tracks (table below) by a negotiated router (kiln_sync.route). Metal1 runs along tracks and columns. GatPoly runs where it clears the diffusion, so a net can pass under another net's Metal1. Metal2 runs along a column only. A gate contact and a via are nodes of their own, because their pads do not fit between two neighbouring tracks. The router rips up and reroutes one net at a time against the others' routes, and the cost of a shared node grows by 1.3 a pass. When four or fewer nodes are still shared, the nets on them are routed again one by one, each kept wholly off the others. It stops with an error after 80 passes.
+     - Nets are routed on a grid of columns and eight tracks (table below) by a negotiated router (kiln_sync.route). Metal1 runs along tracks and columns. GatPoly runs where it clears the diffusion, so a net can pass under another net's Metal1. Metal2 runs along a column only. A gate contact and a via are nodes of their own, because their pads do not fit between two neighbouring tracks. The router rips up and reroutes one net at a time against the others' routes, and the cost of a shared node grows by 1.3 a pass. A Metal1 step of ck beside ckb, or of ckb beside ck, costs two steps more, since the two clocks slow each other's edges where they run on neighbouring tracks. When four or fewer nodes are still shared, the nets on them are routed again one by one, each kept wholly off the others. It stops with an error after 80 passes.
    * - inner nets
      - An inner net that has diffusion in both rows of one column is joined across the middle by a Metal2 piece in that column before routing, which leaves the six middle tracks free for the nets that run along the cell (clocks, reset and the latches' feedback).
    * - pins
@@ -201,7 +208,7 @@ The NMOS diffusion starts 0.48 um above the cell's bottom edge, the lowest that 
 Metal2 and the block router
 ---------------------------
 
-The block router's Metal2 runs vertically on tracks at x = n x 0.42 um (make_tracks.tcl of the ORFS ihp-sg13g2 platform), and a cell on the 0.48 um site grid meets them at seven offsets. The pieces that join an inner net across the middle run from track 0 to track 7, 0.2 um wide and 2.91 um long, and the router may add shorter vertical pieces where Metal1 and poly cannot close a net. The LEF writes every piece as OBS. ks_sync2r_1 has eleven pieces of the first kind and one of 2.5 um that the router added. A track is blocked where its 0.2 um wire would come within 0.21 um of a piece. ``python -m kiln_sync.tracks LEF CELL`` counts the blocked tracks at each offset in both flips.
+The block router's Metal2 runs vertically on tracks at x = n x 0.42 um (make_tracks.tcl of the ORFS ihp-sg13g2 platform), and a cell on the 0.48 um site grid meets them at seven offsets. The pieces that join an inner net across the middle run from track 0 to track 7, 0.2 um wide and 2.91 um long, and the router may add shorter vertical pieces where Metal1 and poly cannot close a net. The LEF writes every piece as OBS. ks_sync2r_1 has eleven pieces of the first kind and three of 2.09 to 2.5 um that the router added. A track is blocked where its 0.2 um wire would come within 0.21 um of a piece. ``python -m kiln_sync.tracks LEF CELL`` counts the blocked tracks at each offset in both flips.
 
 .. list-table::
    :header-rows: 1
@@ -211,16 +218,16 @@ The block router's Metal2 runs vertically on tracks at x = n x 0.42 um (make_tra
      - tracks across the cell
      - tracks blocked, worst offset and flip
    * - ks_sync2r_1
-     - 12
-     - 57
-     - 24
+     - 14
+     - 58
+     - 26
 
-The figures come from ``python -m kiln_sync.tracks build/cells/ks_sync2r_1/ks_sync2r_1.lef ks_sync2r_1`` after ``make`` on 2026-12-19. The layout before the cell was resized for speed had 7 pieces and blocked 14 of 49 tracks. The first layout, with 19 horizontal Metal2 wires, blocked 48 tracks at its worst offset by the same count.
+The figures come from ``python -m kiln_sync.tracks build/cells/ks_sync2r_1/ks_sync2r_1.lef ks_sync2r_1`` after ``make`` on 2026-12-20. Before the first slave was widened the cell had 12 pieces and blocked 24 of 57 tracks, and before it was resized for speed 7 pieces and 14 of 49 tracks. The first layout, with 19 horizontal Metal2 wires, blocked 48 tracks at its worst offset by the same count.
 
 Pin access
 ----------
 
-Whether a pin can be reached is judged by OpenROAD's pin_access, with the platform's technology LEF and tracks, by ``python -m kiln_sync.access LEF``, which ``make test`` runs on every cell of the library. Each cell and sg13g2_dfrbpq_1 are placed at the seven offsets in both flips. Every signal pin of ours must have at least as many access points as the fewest that a pin of sg13g2_dfrbpq_1 gets at the same offset and flip, which is 3 at every offset and flip in ``python -m kiln_sync.access build/cells/ks_sync2r_1/ks_sync2r_1.lef`` after ``make`` on 2026-12-19. In that run the pins of ks_sync2r_1 got 3 to 8 access points (CLK 5 to 6, D 4 to 6, Q 4 to 8, RESET_B 3 to 4). RESET_B sits at the kit's minimum in 10 of the 14 placements.
+Whether a pin can be reached is judged by OpenROAD's pin_access, with the platform's technology LEF and tracks, by ``python -m kiln_sync.access LEF``, which ``make test`` runs on every cell of the library. Each cell and sg13g2_dfrbpq_1 are placed at the seven offsets in both flips. Every signal pin of ours must have at least as many access points as the fewest that a pin of sg13g2_dfrbpq_1 gets at the same offset and flip, which is 3 at every offset and flip in ``python -m kiln_sync.access build/cells/ks_sync2r_1/ks_sync2r_1.lef`` after ``make`` on 2026-12-20. In that run the pins of ks_sync2r_1 got 3 to 10 access points (CLK 3 to 4, D 4 to 6, Q 3 to 10, RESET_B 3 to 6). CLK sits at the kit's minimum in 12 of the 14 placements, Q in 6 and RESET_B in 4. On the layout of 2026-12-19 CLK had 5 to 6.
 
 Cell sizes
 ----------
@@ -234,11 +241,11 @@ Cell sizes
      - area
      - limit
    * - ks_sync2r_1
-     - 24.00 um
-     - 50
-     - 90.72 um2
+     - 24.48 um
+     - 51
+     - 92.53 um2
      - 78.4 um2
 
-The figures come from ``make build/gds/ks_sync2r_1.gds`` and ``signoff run signoff/kiln_sync.toml --only lvs`` (figure ks_sync2r_1.area_um2) on 2026-12-19. The area is that of the cell boundary, 3.78 um high. Two sg13g2_dfrbpq_1 take 97.98 um2. ks_sync2r_1 is past its limit. It was 20.64 um wide before it was resized for speed, and the input inverters, the wider clock, output and last-stage devices and the routing around them took 3.36 um more. Where speed and area pull apart, speed comes first, so the area row stays open in signoff/pending.
+The figures come from ``make build/gds/ks_sync2r_1.gds`` and ``signoff run signoff/kiln_sync.toml`` (figure ks_sync2r_1.area_um2) on 2026-12-20. The area is that of the cell boundary, 3.78 um high. Two sg13g2_dfrbpq_1 take 97.98 um2. ks_sync2r_1 is past its limit. It was 20.64 um wide before it was resized for speed, and the input inverters, the wider clock, output and last-stage devices and the routing around them took 3.36 um more. The first slave's wider devices and the routing that keeps the clocks apart took 0.48 um more again. Where speed or resolution and area pull apart, they come first, so the area row stays open in signoff/pending.
 
 Routing with bars fails for many choices of windows before one routes (21 of 22 in the last build of ks_sync2r_1), and each failure runs the 80 passes. The choices are therefore routed side by side, one process a core, and the first in order that routes is taken, so the layout is the same on any count of cores. A build of ks_sync2r_1 (``python -m kiln_sync gds``) took 145 s with the choices routed one after another and 77 s with them side by side on two cores (``taskset -c 2-3``).

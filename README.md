@@ -41,7 +41,7 @@ The generator can also be called directly:
     python -m kiln_sync.characterise liberty CORNER OUT JSON [JSON ...]
     python -m kiln_sync.characterise benchmark JSON [JSON ...]
 
-`signoff run` runs `python -m kiln_sync.clk_to_q` once a corner as the bench clk_to_q. It simulates ks_sync2r_1 and sg13g2_dfrbpq_1 on their extracted netlists and prints CLK to Q and hold against the kit flop. It also runs `.venv/bin/python benches/constraints.py` as the bench constraints, which applies D and the release of RESET_B at each Liberty constraint and 30 % short of it and reads the first stage and Q.
+`signoff run` runs `python -m kiln_sync.clk_to_q` once a corner as the bench clk_to_q. It simulates ks_sync2r_1 and sg13g2_dfrbpq_1 on their extracted netlists and prints CLK to Q and hold against the kit flop, and the margin by which a rising s1 reaches the last master after its clock. `python -m kiln_sync.resolution` runs in the same way as the bench resolution and prints the resolution time constant of both latches of the first stage of both cells, by the two fits of "kiln-sync architecture", section 3.4. It also runs `.venv/bin/python benches/constraints.py` as the bench constraints, which applies D and the release of RESET_B at each Liberty constraint and 30 % short of it and reads the first stage and Q.
 
 CI runs `bash .ci/run`. It installs what is missing, runs the tests, rebuilds the library from a clean tree, runs `signoff run signoff/kiln_sync.toml` whole and prints signoff/pending. It fails when any of these fails.
 
