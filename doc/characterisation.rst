@@ -128,11 +128,11 @@ Fit 2 finds the balance of the held master (CLK high) by DC sweeps of a source t
      - 0.897
      - 0.990
 
-The typical and slow columns are ``signoff run signoff/kiln_sync.toml`` on 2026-12-20. The fast column is the same bench run by hand with the kit's ff models at 1.32 V and -40 C on the same netlists, outside CI. Fit 1 of each side kept 5 to 8 of its 9 points. Fit 1 and fit 2 of the kit flop agree within 0.95 %. The slave's margin is thinnest at the fast corner, where it resolves 1 % faster than the kit slave. T_w counts from CLK at half VDD, so the delay until the master closes enters it as exp(delay / tau). In ks_sync2r_1 ck lags CLK by 161 ps against 119 ps for the kit flop's clkpos (the clk_to_q bench at typ), and its tau is shorter, so its T_w is 9 to 36 times the kit flop's. The failure rate below weighs both.
+The typical and slow columns are ``signoff run signoff/kiln_sync.toml`` on 2026-12-20. The fast column is the same bench, run outside signoff with the kit's ff models at 1.32 V and -40 C on the same netlists, outside CI. Fit 1 of each side kept 5 to 8 of its 9 points. Fit 1 and fit 2 of the kit flop agree within 0.95 %. The slave's margin is thinnest at the fast corner, where it resolves 1 % faster than the kit slave. T_w counts from CLK at half VDD, so the delay until the master closes enters it as exp(delay / tau). In ks_sync2r_1 ck lags CLK by 161 ps against 119 ps for the kit flop's clkpos (the clk_to_q bench at typ), and its tau is shorter, so its T_w is 9 to 36 times the kit flop's. The failure rate below weighs both.
 
 A hand calculation of tau at the typical corner (tests/test_resolution.py) takes the master at its balance from an operating point of the extracted netlist. m1 carries 5.01 fF (2.01 fF of wiring) and m1b, with t1 behind the slave's open transfer gate, 10.91 fF, with 0.72 fF between them. The transconductances into the two nodes are 183.2 and 184.1 uS. The positive root of the two nodes' equation gives 44.2 ps, 0.89 of fit 1 on either side, and the test holds the two within 35 %. A second run at 100 fs before the recorded metastable point resolves in 478.5 ps, where fit 1 gives tau ln(T_w / 100 fs) = 478.2 ps, and the test holds the two within 3 %.
 
-Before the first slave was widened, it took 78.3 ps at typ and 150.7 ps at slow, 1.18 times the kit slave's at both, by fit 2 of this bench run by hand on the earlier layout's extracted netlist. With the second master's input transfer gate removed from a copy of that netlist it took 64.4 and 126.6 ps, so the open second master's load on s1 was the cause. The slave's inverter and its clocked feedback are now 0.64 um on both sides (generator notes, Circuit).
+Before the first slave was widened, it took 78.3 ps at typ and 150.7 ps at slow, 1.18 times the kit slave's at both, by fit 2 of this bench, run outside signoff on the earlier layout's extracted netlist. With the second master's input transfer gate removed from a copy of that netlist it took 64.4 and 126.6 ps, so the open second master's load on s1 was the cause. The slave's inverter and its clocked feedback are now 0.64 um on both sides (generator notes, Circuit).
 
 The mean time between failures of a two-stage synchroniser is taken as 1 / (f_clk f_data sum over the two sides of T_w exp(-S)), where S = (T / 2) / tau_master + (T / 2 - t_s1) / tau_slave. The master holds the value through CLK high and the slave through CLK low, each resolving with its own tau, and s1 must settle a CLK to s1 (t_s1, the larger edge) before the next rising edge. The setup of the second stage is not counted, for either cell. ``kiln_sync.resolution.mtbf`` computes it from the bench's figures above.
 
@@ -162,7 +162,7 @@ The mean time between failures of a two-stage synchroniser is taken as 1 / (f_cl
 
 At 400 MHz at the slow corner neither cell is a usable synchroniser of two stages, and a third stage or a slower clock is needed. ks_sync2r_1 fails 4 times less often there, and 500 times less often at the typical corner. Its CLK to s1 is longer than the kit pair's, which the shorter taus more than make up.
 
-The bench takes 65.2 CPU s at the typical corner and 68.1 CPU s at the slow one (a run by hand of the bench on the netlists of ``signoff run``, under ``taskset -c 0,1``, 2026-12-20), against the 60 CPU s a corner of its work item, so 1.09 and 1.13 times that. Each cell's fit 1 runs 44 transients in one ngspice process, 26 of them at the bench's settings within 2 ps of the metastable point, where a run has 700 to 900 time points at about 1.3 ms. With reltol 1e-3 a run has about 70 time points, but the metastable point moves by 0.14 to 0.25 ps against the bench's settings (typ, both cells), far more than the distances of 1 to 100 fs at which the straight part starts, so every run near the point keeps the bench's settings.
+The bench takes 65.2 CPU s at the typical corner and 68.1 CPU s at the slow one (the bench run outside signoff on the netlists of ``signoff run``, under ``taskset -c 0,1``, 2026-12-20), against the 60 CPU s a corner of its work item, so 1.09 and 1.13 times that. Each cell's fit 1 runs 44 transients in one ngspice process, 32 of them at the bench's settings within 10 ps of the metastable point, where a run has 700 to 900 time points at about 1.3 ms. With reltol 1e-3 a run has about 70 time points, but the metastable point moves by 0.14 to 0.25 ps against the bench's settings (typ, both cells), far more than the distances of 1 to 100 fs at which the straight part starts, so every run near the point keeps the bench's settings.
 
 Budget
 ------
