@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -275,21 +274,7 @@ def figures(ours, kit):
 
 def simulate(deck, folder):
     """Run a deck in its own folder and return what ngspice wrote."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.cir").write_text(deck)
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    with open(folder / "ngspice.log", "w") as out, open(folder / "ngspice.err", "w") as err:
-        try:
-            done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=out, stderr=err,
-                                  stdin=subprocess.DEVNULL, env=environment, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice had not finished after {TIMEOUT} s in {folder}") from None
-    text = (folder / "ngspice.log").read_text(errors="replace") + (folder / "ngspice.err").read_text(errors="replace")
-    if done.returncode:
-        first = next((line.strip() for line in text.splitlines() if ERROR.search(line)), "no error line")
-        raise BenchError(f"ngspice exited with {done.returncode} in {folder}: {first[:200]}")
-    return text
+    return spice.simulate(deck, folder, BenchError, TIMEOUT)
 
 
 def nets(text, cell):

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -9,7 +8,6 @@ from pathlib import Path
 
 from kiln_sync import spice
 from kiln_sync.clk_to_q import BenchError, nets
-from kiln_sync.spice import ERROR
 
 CELL = "ks_sync2r_1"
 KIT = "sg13g2_dfrbpq_1"
@@ -259,22 +257,9 @@ def release_deck(vdd, process, header, netlist, key, balance):
 
 
 def simulate(deck, folder):
-    """Run a deck in its own folder and return what ngspice wrote, both streams in the order written."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.cir").write_text(deck)
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    with open(folder / "ngspice.log", "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, env=environment, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice had not finished after {TIMEOUT} s in {folder}") from None
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode:
-        first = next((line.strip() for line in text.splitlines() if ERROR.search(line)), "no error line")
-        raise BenchError(f"ngspice exited with {done.returncode} in {folder}: {first[:200]}")
-    return text
+    """Run a deck in its own folder and return what ngspice wrote, both streams in the order written, which
+    results() needs to tell a pause after a stop condition from an error."""
+    return spice.simulate(deck, folder, BenchError, TIMEOUT, together=True)
 
 
 def results(text):

@@ -1,7 +1,9 @@
 import math
 import os
 import re
+import subprocess
 import sys
+from pathlib import Path
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -46,3 +48,24 @@ def bench_main(label, needed, measure, error):
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
     return 0
+
+
+def simulate(deck, folder, error, timeout, together=False):
+    """Run a deck in its own folder with one thread and return what ngspice wrote. Its two streams go to
+    ngspice.log and ngspice.err and are read in that order, or together in the order written."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.cir").write_text(deck)
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    with open(folder / "ngspice.log", "w") as out, open(folder / "ngspice.err", "w") as err:
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=out,
+                                  stderr=subprocess.STDOUT if together else err, stdin=subprocess.DEVNULL,
+                                  env=environment, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise error(f"ngspice had not finished after {timeout} s in {folder}") from None
+    text = (folder / "ngspice.log").read_text(errors="replace") + (folder / "ngspice.err").read_text(errors="replace")
+    if done.returncode:
+        first = next((line.strip() for line in text.splitlines() if ERROR.search(line)), "no error line")
+        raise error(f"ngspice exited with {done.returncode} in {folder}: {first[:200]}")
+    return text
