@@ -1,5 +1,4 @@
 import argparse
-import json
 import os
 import re
 import shutil
@@ -21,189 +20,11 @@ ROUTING_LAYERS = "Metal2-Metal5"
 TIMEOUT = 900
 DONE = "[INFO DRT-0166] Complete pin access."
 HEADER = "kiln-sync pin access 1"
+SCRIPT = Path(__file__).with_name("pin_access.tcl")
 
 
 class AccessError(RuntimeError):
     pass
-
-
-# run by `openroad -python` in the run folder, where it reads config.json and writes report.txt
-SCRIPT = r'''
-import ctypes
-import json
-import re
-
-import openroad
-from openroad import Design, Tech
-
-config = json.load(open("config.json"))
-tech = Tech()
-tech.readLef(config["tech"])
-tech.readLef(config["kit"])
-db = tech.getDB()
-
-
-def masters():
-    return {master.getName() for lib in db.getLibs() for master in lib.getMasters()}
-
-
-known = masters()
-if config["kit_cell"] not in known:
-    raise SystemExit(f"{config['kit_cell']} is not in {config['kit']}")
-cells = []
-for path in config["lefs"]:
-    tech.readLef(path)
-    found = masters()
-    if not found - known:
-        raise SystemExit(f"{path}: no new macro read")
-    cells += sorted(found - known)
-    known = found
-
-site = None
-for lib in db.getLibs():
-    site = site or lib.findSite(config["site_name"])
-if site is None or (site.getWidth(), site.getHeight()) != (config["site"], config["height"]):
-    raise SystemExit(f"no site {config['site_name']} of {config['site']} by {config['height']}")
-
-# one cell a row, rows far enough apart that no two cells interact
-rows, components, nets, placed, pins = [], [], [], [], {}
-width = 0
-for cell in [config["kit_cell"]] + cells:
-    master = db.findMaster(cell)
-    if master.getWidth() % site.getWidth():
-        raise SystemExit(f"{cell}: width {master.getWidth()} is not a whole number of sites")
-    pins[cell] = [term.getName() for term in master.getMTerms() if term.getSigType() not in ("POWER", "GROUND")]
-    if not pins[cell]:
-        raise SystemExit(f"{cell}: no signal pin")
-    for flip in config["flips"]:
-        for offset in config["offsets"]:
-            index = len(placed)
-            y = index * config["row_pitch"]
-            sites = 2 * len(config["offsets"]) + master.getWidth() // site.getWidth() + 7
-            width = max(width, sites * site.getWidth())
-            x = (len(config["offsets"]) + offset) * site.getWidth()
-            orient = {"R0": "N", "MY": "FN"}[flip]
-            rows.append(f"ROW row{index} {config['site_name']} 0 {y} N DO {sites} BY 1 STEP {site.getWidth()} 0 ;")
-            components.append(f"- u{index} {cell} + PLACED ( {x} {y} ) {orient} ;")
-            for number, pin in enumerate(pins[cell]):
-                nets.append(f"- n{index}_{number} ( u{index} {pin} ) ;")
-            placed.append((f"u{index}", cell, offset, flip))
-
-height = len(placed) * config["row_pitch"]
-units = db.getTech().getDbUnitsPerMicron()
-with open("top.def", "w") as out:
-    out.write("\n".join(
-        ["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN top ;",
-         f"UNITS DISTANCE MICRONS {units} ;", f"DIEAREA ( 0 0 ) ( {width} {height} ) ;"]
-        + rows
-        + [f"COMPONENTS {len(components)} ;"] + components + ["END COMPONENTS"]
-        + [f"NETS {len(nets)} ;"] + nets + ["END NETS", "END DESIGN", ""]))
-
-design = Design(tech)
-design.readDef("top.def")
-
-
-def tcl(command):
-    if design.evalTclString(f"catch {{{command}}} message") != "0":
-        raise SystemExit(f"{command}: {design.evalTclString('set message')}")
-
-
-tcl(f"source {{{config['tracks']}}}")
-tcl(f"set_routing_layers -signal {config['layers']}")
-openroad.set_thread_count(config["threads"])
-block = design.getBlock()
-
-# pin_access stops at the first pin of an instance with no access point
-# (DRT-0073), so such a pin is recorded, taken off its net and the run repeated
-unreached = set()
-for _ in range(1 + max(len(names) for names in pins.values())):
-    design.evalTclString("utl::teeStringBegin")
-    failed = design.evalTclString("catch {pin_access} message")
-    output = design.evalTclString("utl::teeStringEnd")
-    if failed == "0":
-        break
-    message = design.evalTclString("set message")
-    found = set(re.findall(r"^\[ERROR DRT-0073\] No access point for (u\d+)/(\S+) \(\S+\)\.$", output, re.M))
-    if message != "DRT-0073" or not found or found & unreached:
-        raise SystemExit(f"pin_access failed: {message}")
-    for name, pin in found:
-        block.findInst(name).findITerm(pin).disconnect()
-    unreached |= found
-else:
-    raise SystemExit("pin_access still fails with every pin taken off")
-
-grid = block.findTrackGrid(db.getTech().findLayer("Metal2"))
-lines = grid.getGridX()
-origin, pitch = lines[0], lines[1] - lines[0]
-
-
-def address(thing):
-    return int(thing.this)
-
-
-def access(mpin):
-    lists = mpin.getPinAccess()
-    if isinstance(lists, (list, tuple)):
-        return [[address(point) for point in points] for points in lists]
-    # this build's SWIG hands the vector of vectors back unconverted, so it
-    # is read in the libstdc++ layout (begin, end, capacity) and checked below
-    outer = (ctypes.c_void_p * 3).from_address(int(lists))
-    found = []
-    for item in range(outer[0] or 0, outer[1] or 0, 3 * ctypes.sizeof(ctypes.c_void_p)):
-        begin, end, _ = (ctypes.c_void_p * 3).from_address(item)
-        count = ((end or 0) - (begin or 0)) // ctypes.sizeof(ctypes.c_void_p)
-        found.append(list((ctypes.c_void_p * count).from_address(begin)) if count else [])
-    return found
-
-
-# every access point of the block must be in exactly one list of its pin
-listed = {}
-for point in block.getAccessPoints():
-    if point.getMPin() is not None:
-        listed.setdefault(address(point.getMPin()), set()).add(address(point))
-
-report = [config["header"], f"tracks Metal2 {origin} {pitch}"]
-for cell, names in pins.items():
-    kind = "kit" if cell == config["kit_cell"] else "test"
-    report.append(f"cell {kind} {cell} {' '.join(names)}")
-    lists = {}
-    for term in db.findMaster(cell).getMTerms():
-        for mpin in term.getMPins():
-            lists[address(mpin)] = (term.getName(), access(mpin))
-    for key, (name, found) in lists.items():
-        flat = [point for points in found for point in points]
-        if len(flat) != len(set(flat)) or set(flat) != listed.get(key, set()):
-            raise SystemExit(f"{cell}/{name}: access point lists disagree with the block")
-
-    for name, cell_of, offset, flip in placed:
-        if cell_of != cell:
-            continue
-        inst = block.findInst(name)
-        index = inst.getPinAccessIdx()
-        if index < 0:
-            raise SystemExit(f"{name}: no pin access index")
-        shift = (inst.getLocation()[0] - origin) % pitch
-        report.append(f"inst {name} {cell} {offset} {flip} {shift}")
-        for pin in names:
-            if (name, pin) in unreached:
-                report.append(f"point {cell} {offset} {flip} {pin} 0")
-                continue
-            term = inst.findITerm(pin)
-            points = set()
-            for mpin in term.getMTerm().getMPins():
-                found = lists[address(mpin)][1]
-                points |= set(found[index]) if index < len(found) else set()
-            if not points:
-                raise SystemExit(f"{name}/{pin}: no access point, yet pin_access went through")
-            for point in term.getPrefAccessPoints():
-                if address(point) not in points:
-                    raise SystemExit(f"{name}/{pin}: preferred access point not among the pin's points")
-            report.append(f"point {cell} {offset} {flip} {pin} {len(points)}")
-
-report.append(f"end {len(report) + 1}")
-with open("report.txt", "w") as out:
-    out.write("\n".join(report) + "\n")
-'''
 
 
 @dataclass(frozen=True)
@@ -267,6 +88,17 @@ def macros(path):
     if not names:
         raise AccessError(f"{path}: no MACRO")
     return names
+
+
+def tcl(value):
+    if isinstance(value, (list, tuple)):
+        return "[list " + " ".join(tcl(item) for item in value) + "]"
+    return re.sub(r"[^\w/.+,:=@%~-]", escape, str(value), flags=re.ASCII)
+
+
+def escape(match):
+    char = match.group()
+    return "\\" + char if " " <= char <= "~" else f"\\U{ord(char):08x}"
 
 
 def find_openroad(openroad=None):
@@ -382,6 +214,8 @@ def check(lefs, openroad=None, timeout=TIMEOUT, threads=None, environ=None, keep
     for role, path in files.items():
         if not path.is_file():
             raise AccessError(f"no {role} file at {path}")
+    if not SCRIPT.is_file():
+        raise AccessError(f"no pin access script at {SCRIPT}")
     program = find_openroad(openroad)
 
     config = {
@@ -397,21 +231,21 @@ def check(lefs, openroad=None, timeout=TIMEOUT, threads=None, environ=None, keep
         "offsets": list(OFFSETS),
         "flips": list(FLIPS),
         "layers": ROUTING_LAYERS,
-        "threads": threads or os.cpu_count() or 1,
+        "threads": threads or len(os.sched_getaffinity(0)) or 1,
         "header": HEADER,
     }
     with tempfile.TemporaryDirectory(prefix="kiln-access-") as scratch:
         folder = Path(keep) if keep else Path(scratch)
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "config.json").write_text(json.dumps(config, indent=1))
-        (folder / "pin_access.py").write_text(SCRIPT)
+        (folder / "config.tcl").write_text("".join(f"set config({key}) {tcl(value)}\n" for key, value in config.items()))
+        shutil.copyfile(SCRIPT, folder / SCRIPT.name)
         report = folder / "report.txt"
         report.unlink(missing_ok=True)
         log = folder / "openroad.log"
         try:
             with open(log, "w") as out:
                 done = subprocess.run(
-                    [program, "-no_splash", "-python", "pin_access.py"],
+                    [program, "-no_init", "-no_splash", "-exit", SCRIPT.name],
                     cwd=folder, stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT, timeout=timeout,
                 )
         except subprocess.TimeoutExpired:

@@ -48,10 +48,16 @@ def test_library_cell(cell):
 
 # crafted and earlier layouts that must fail
 
+# The first layout takes three rounds of pin_access, about 100 s on two cores, so its report and log are
+# read as `python -m kiln_sync.access tests/cases/pin_access/ks_sync2r_1_first.lef --keep DIR` wrote them
+# on 2026-12-20. The crafted LEFs below take the same round of DRT-0073 errors live.
 def test_first_layout_fails_on_clk():
-    result = access.check([CASES / "ks_sync2r_1_first.lef"])
+    pins, counts, unreached = access.parse((CASES / "first" / "report.txt").read_text(), ["ks_sync2r_1"])
+    access.check_log((CASES / "first" / "openroad.log").read_text(), unreached)
+    result = access.judge(pins, counts, ["ks_sync2r_1"])
     assert not result.passed
     assert {(offset, flip, "CLK") for offset, flip in EVERYWHERE} <= failing(result, "ks_sync2r_1")
+    assert {("u" + str(14 + index), "CLK") for index in range(14)} <= unreached
 
 
 @pytest.fixture(scope="module")
@@ -107,6 +113,12 @@ def test_missing_openroad_on_path(tmp_path):
 def test_failed_run(tmp_path, body, message):
     with pytest.raises(AccessError, match=message):
         access.check([CASES / "ks_case_wide.lef"], openroad=fake_openroad(tmp_path, body), timeout=1)
+
+
+def test_missing_script(tmp_path, monkeypatch):
+    monkeypatch.setattr(access, "SCRIPT", tmp_path / "pin_access.tcl")
+    with pytest.raises(AccessError, match="no pin access script at"):
+        access.check([CASES / "ks_case_wide.lef"])
 
 
 def test_bad_executable_path(tmp_path):
