@@ -209,8 +209,8 @@ ks_sync2r_1, resized for speed and characterised at typ_1p20V_25C and slow_1p08V
      - The Verilog model gave Q = 1 after two CLK edges with RESET_B unknown, took D when RESET_B or CLK went to x, and read no notifier.
      - high
      - The model meets unknowns as the kit's does. Only D's setup and hold, asynchronous by design, make no unknown (section 2).
-     - An Icarus test beside the kit's model, with and without -gspecify.
-     - Not built yet. It comes with the one-class form of the families.
+     - tests/test_model.py: ks_sync2r_1 beside two sg13g2_dfrbpq_1 from the kit's model files in one Icarus testbench, with and without -gspecify, with X and Z on RESET_B and CLK, every notifier changed at a CLK edge, Q after exactly two edges and reset with CLK low and high.
+     - In place for ks_sync2r_1. In all 17 cases its Q equals the kit pair's (generator notes, Verilog model). The earlier model differed in 9.
    * - 22
      - Constraint tables were 2 x 2 at 0.0186 and 1.263 ns. A straight line between those slews on the kit flop's own tables is 48 ps short in setup and 39 ps in recovery at 0.516 ns, and nothing measured the cell between its points.
      - medium
@@ -234,7 +234,7 @@ ks_sync2r_1, resized for speed and characterised at typ_1p20V_25C and slow_1p08V
      - medium
      - Budgets a cell, measured, and a decision with figures before the second release (section 7).
      - CI's printed stage times and ``make benchmark``.
-     - Partly in place. CI prints its stage times and ``make benchmark`` the characterisation's cost. The test stage's budget comes with the one-class form of the families.
+     - Partly in place. CI prints its stage times and ``make benchmark`` the characterisation's cost. The tests read the layout, views and extracted netlist that the build stage wrote, so the cell is routed once a CI run, and the constraint bench's runs on the schematic are read from recorded ngspice output, the bench itself running live in ``signoff run``.
 
 Review of the change
 --------------------
@@ -271,5 +271,5 @@ Review of the change
      - The model policy made the latch pair's D set x, although that D is the asynchronous hit line, so 14 to 20 % of hit edges would make a bit and its code x for a cycle. The reset synchroniser's release is the same case.
      - medium
      - Every input that is asynchronous by design makes no unknown, and notifier cases are forced in the tests (section 2).
-     - The Icarus tests of the model beside the kit's.
-     - Not built yet. It comes with the one-class form of the families.
+     - The Icarus tests of the model beside the kit's (tests/test_model.py).
+     - In place for ks_sync2r_1, whose D checks drive no notifier and whose notifier case is forced. The latch pair and the reset synchroniser come with their cells.

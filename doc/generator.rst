@@ -166,7 +166,30 @@ flexcell's cell frame draws both rails from the boundary inwards, and no canvas 
 Generator
 ---------
 
-The generator works from the transistor netlist of kiln_sync.circuits, so the layout is compared with a schematic that was never read from it. Inner wiring is Metal1 and GatPoly, as in the kit's cells, and Metal2 is used only in vertical pieces. Each cell is drawn in the steps below.
+Each function of the family table is one class in kiln_sync.functions, in the way that c4m-flexcell gives one class a cell family. A function's class supplies the views that differ from one function to the next, and the modules around it take them from there alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - member
+     - gives
+     - read by
+   * - ``circuit()``
+     - the transistor netlist, device names and sizes, from the sizes and the inverter and transfer gate of kiln_sync.circuits
+     - the CDL writer, the layout and the LEF's antenna figures
+   * - ``columns()``
+     - the ordered gate columns of the layout, each a pair of NMOS and PMOS device names
+     - kiln_sync.layout
+   * - ``model(timed)``
+     - the body of the Verilog model, with or without the delayed copies of the inputs
+     - kiln_sync.views
+   * - ``specify(value)``
+     - the specify block, from a reader of the typical Liberty's tables
+     - kiln_sync.views
+
+Only the sync function with a reset has a class so far (``Sync``). Every other function, and sync with a set, is refused with the message that it is not built yet. A stage's device tags appear in its circuit and its columns, both inside the one class, so a new function is added in one place.
+
+The generator works from the transistor netlist of the function's class, so the layout is compared with a schematic that was never read from it. Inner wiring is Metal1 and GatPoly, as in the kit's cells, and Metal2 is used only in vertical pieces. Each cell is drawn in the steps below.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +209,8 @@ The generator works from the transistor netlist of kiln_sync.circuits, so the la
      - Routing is done with every column 0.48 um apart. The columns are then pushed together from left to right. Each column keeps the rule spacing from every shape of the earlier columns within reach that overlaps it in y within that spacing. Metal1, GatPoly and Metal2 shapes of one net may come closer. The cell's width is rounded up to whole sites.
    * - clean-up
      - A notch that two shapes of one net leave is filled with the same layer, and the fill must keep its space from every other net, and poly its space from diffusion. A Metal1 island under the 0.09 um2 minimum area grows into free space.
+
+``python -m kiln_sync gds CELL OUT`` writes the router's nodes of every net beside the GDS (build/gds/CELL.routes.json). The layout tests read the GDS and these nodes as the build left them, so the cell is routed once a run.
 
 .. list-table:: Wiring tracks
    :header-rows: 1
@@ -249,3 +274,78 @@ Cell sizes
 The figures come from ``make build/gds/ks_sync2r_1.gds`` and ``signoff run signoff/kiln_sync.toml`` (figure ks_sync2r_1.area_um2) on 2026-12-20. The area is that of the cell boundary, 3.78 um high. Two sg13g2_dfrbpq_1 take 97.98 um2. ks_sync2r_1 is past its limit. It was 20.64 um wide before it was resized for speed, and the input inverters, the wider clock, output and last-stage devices and the routing around them took 3.36 um more. The first slave's wider devices and the routing that keeps the clocks apart took 0.48 um more again. Where speed or resolution and area pull apart, they come first, so the area row stays open in signoff/pending.
 
 Routing with bars fails for many choices of windows before one routes (21 of 22 in the last build of ks_sync2r_1), and each failure runs the 80 passes. The choices are therefore routed side by side, one process a core, and the first in order that routes is taken, so the layout is the same on any count of cores. A build of ks_sync2r_1 (``python -m kiln_sync gds``) took 145 s with the choices routed one after another and 77 s with them side by side on two cores (``taskset -c 2-3``). With the first slave widened and the clocks kept apart it takes 98.6 s on two cores (``taskset -c 0,1`` on 2026-12-20), against the 20 s of the architecture, section 7.
+
+Verilog model
+-------------
+
+The Verilog model holds one register a stage (s1, s2) and meets unknowns as the kit's models of sg13g2_stdcell do, so a gate-level simulation shows where a missing reset or a violated check leaves the cell. It uses the kit's timescale (1ns/10ps) and sits between ``celldefine`` and ``endcelldefine``. With the typical Liberty present, the always blocks read the timing checks' delayed copies of the inputs, and the specify block takes its delays and checks from that Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - each stage
+   * - CLK from 0 to 1 (through x or z too)
+     - takes its input: D for s1, the stage before for the others; 0 with RESET_B low, and 0 or x with RESET_B unknown
+   * - CLK to x or z, or from x or z to 1 after a 1
+     - keeps its value where an edge would not change it, else x
+   * - input change while CLK is x or z
+     - as above
+   * - RESET_B low
+     - 0
+   * - RESET_B x or z
+     - keeps a 0, else x
+   * - a notifier change (recovery, removal or a pulse width violated)
+     - x
+   * - setup or hold of D violated
+     - nothing, because D is asynchronous by design: s1 takes delayed_D as it stands when delayed_CLK rises, the old value or the new one
+
+The specify path from CLK to Q names the stage that Q copies (``(posedge CLK => (Q : s1))``), and D's two ``$setuphold`` checks leave the notifier out. Icarus runs no timing checks, so the notifier case is tested by changing each notifier at a CLK edge. tests/test_model.py runs ks_sync2r_1 beside two sg13g2_dfrbpq_1 from the kit's own model files in one testbench, with and without -gspecify, through the cases below. Where the kit's Q is x, ours is x too.
+
+.. list-table:: Q after each case, two sg13g2_dfrbpq_1 and ks_sync2r_1
+   :header-rows: 1
+
+   * - case
+     - kit
+     - ks_sync2r_1
+   * - D high, one CLK edge after a reset
+     - 0
+     - 0
+   * - D high, two CLK edges after a reset
+     - 1
+     - 1
+   * - RESET_B low with CLK low, and with CLK high
+     - 0
+     - 0
+   * - RESET_B to x or z, stages holding 1, no CLK edge
+     - x
+     - x
+   * - RESET_B to x, stages holding 0 and D high, no CLK edge, then RESET_B high and one edge
+     - 0
+     - 0
+   * - RESET_B x, D high, two CLK edges
+     - x
+     - x
+   * - RESET_B x, D low, two CLK edges
+     - 0
+     - 0
+   * - CLK from 0 to x and back with D high and stages at 0
+     - x
+     - x
+   * - the same, then one CLK edge, and with z in place of x
+     - x
+     - x
+   * - CLK from 0 to x and back, then an edge, with D equal to the stages
+     - 1
+     - 1
+   * - CLK from 1 to x and back to 1 with D high and stages at 0
+     - x
+     - x
+   * - every notifier changed at a CLK edge
+     - x
+     - x
+   * - RESET_B low after that
+     - 0
+     - 0
+
+The two models differ by design in D's checks alone. The kit flop's ``$setuphold`` drives its notifier, so a simulator that runs timing checks makes its Q unknown when D moves inside the window, while ours keeps a known value. The earlier model differed from the kit's in 9 of the 17 cases of the testbench: it gave 1 where the kit gives x in seven, 1 where the kit gives 0 in one (RESET_B x, then one edge) and 0 where the kit gives x in one (CLK from 0 to x and back). The figures come from a run of tests/cases/tb_x_ks_sync2r_1.v with Icarus on the model committed before this change, on 2026-12-20.

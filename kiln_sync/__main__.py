@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kiln_sync import circuits, family
+from kiln_sync import circuits, family, functions
 
 
 def _cell(name):
@@ -33,7 +33,7 @@ def main(argv=None):
             return 0
         cell = _cell(args.cell)
         if args.view == "cdl":
-            circuits.write_cdl(circuits.circuit(cell), args.out)
+            circuits.write_cdl(functions.of(cell).circuit(), args.out)
         elif args.view == "gds":
             from kiln_sync import layout
             layout.write_gds(cell, args.out)
@@ -44,7 +44,7 @@ def main(argv=None):
             from kiln_sync import views
             # the typical Liberty, once characterised, gives the model its specify block
             typical = views.TYPICAL if views.TYPICAL.is_file() else None
-            views.write_verilog(circuits.circuit(cell), args.out, typical)
+            views.write_verilog(functions.of(cell).circuit(), args.out, typical)
     except (family.Refused, ValueError, RuntimeError, OSError) as error:
         print(f"kiln_sync: {error}", file=sys.stderr)
         return 2

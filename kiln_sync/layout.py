@@ -1,3 +1,4 @@
+import json
 import multiprocessing
 import os
 from dataclasses import dataclass, field
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiln_sync import circuits, route
+from kiln_sync import functions, route
 from kiln_sync.family import Cell
 from kiln_sync.row import Canvas, draw_band, nm, read_site, rules
 
@@ -27,43 +28,6 @@ SUPPLY = {"n": "VSS", "p": "VDD"}
 # the two inner clocks slow each other's edges where they run on neighbouring tracks
 APART = {"ck": frozenset({"ckb"}), "ckb": frozenset({"ck"})}
 BREAK, CONTACT, SHARED = 3, 1, 0
-
-
-# gate columns of each cell, in order; a pair is (nmos, pmos) sharing one x
-def _sync_columns(cell: Cell):
-    # the second clock inverter sits before the last stage and the first one inside
-    # it, beside the slave that CLK opens, so that CLK stays short; with the D
-    # inverter at the left end instead of the D buffer, di found no path for any
-    # choice of pin bars
-    columns = [("MNDD", "MPDD"), ("MNDI", "MPDI")]
-    for k in range(1, cell.stages + 1):
-        s = str(k)
-        master = [
-            (f"MN{s}TM", f"MP{s}TM"),
-            (f"MN{s}FA", f"MP{s}FA"),
-            (f"MN{s}FB", f"MP{s}FB"),
-            (f"MN{s}MB", f"MP{s}MB"),
-            (f"MN{s}MA", f"MP{s}MA"),
-        ]
-        slave = [
-            (f"MN{s}TS", f"MP{s}TS"),
-            (f"MN{s}SA", f"MP{s}SA"),
-            (f"MN{s}SB", f"MP{s}SB"),
-            (f"MN{s}SC", f"MP{s}SC"),
-            (f"MN{s}SI", f"MP{s}SI"),
-        ]
-        if k == cell.stages:
-            columns += [("MNCK", "MPCK")] + master + [("MNCKB", "MPCKB")] + slave
-        else:
-            columns += master + slave
-    columns.append(("MNQ", "MPQ"))
-    return columns
-
-
-def columns_of(cell: Cell):
-    if cell.function == "sync":
-        return _sync_columns(cell)
-    raise ValueError(f"{cell.name}: no layout for function {cell.function!r} yet")
 
 
 @dataclass
@@ -127,9 +91,10 @@ def _orient(devices, circ, diffusion, gates):
 
 
 def place(cell: Cell, circ=None):
-    circ = circ or circuits.circuit(cell)
+    function = functions.of(cell)
+    circ = circ or function.circuit()
     devices = {dev.name: dev for dev in circ.devices}
-    order = columns_of(cell)
+    order = function.columns()
     named = [name for pair in order for name in pair if name]
     if sorted(named) != sorted(devices):
         missing = sorted(set(devices) - set(named))
@@ -593,7 +558,7 @@ def build(cell: Cell):
     r = rules()
     site = read_site()
     geometry = Geometry(r)
-    circ = circuits.circuit(cell)
+    circ = functions.of(cell).circuit()
     placement = place(cell, circ)
 
     # runs of diffusion
@@ -871,9 +836,26 @@ def _fix_min_area(canvas, cell, r):
             )
 
 
+def routes_path(gds_path):
+    return Path(gds_path).with_suffix(".routes.json")
+
+
+# the router's nodes go beside the GDS, so that tests read the routed cell without routing it again
 def write_gds(cell: Cell, path):
     drawing = build(cell)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     drawing.canvas.layout.write(str(path))
+    routes = {net: sorted(found.nodes) for net, found in sorted(drawing.routes.items())}
+    routes_path(path).write_text(json.dumps({"cell": cell.name, "width": drawing.width, "routes": routes}) + "\n")
     return drawing
+
+
+def read_routes(gds_path, cell_name):
+    path = routes_path(gds_path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no routes at {path}; `make` writes them with the GDS")
+    found = json.loads(path.read_text())
+    if found.get("cell") != cell_name or not isinstance(found.get("routes"), dict):
+        raise ValueError(f"{path}: not the routes of {cell_name}")
+    return found["width"], {net: route.Route({tuple(node) for node in nodes}) for net, nodes in found["routes"].items()}

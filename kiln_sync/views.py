@@ -3,25 +3,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kiln_sync import family
+from kiln_sync import family, functions
 from kiln_sync.circuits import Circuit
 
 SUPPLIES = ("VDD", "VSS")
-
-
-def _sync_reset(stages, timed=False):
-    # with a specify block the always block reads the timing checks' delayed copies of the inputs
-    clk, d, reset_b = ("delayed_CLK", "delayed_D", "delayed_RESET_B") if timed else ("CLK", "D", "RESET_B")
-    regs = range(1, stages + 1)
-    lines = ["  reg notifier;", "  wire delayed_CLK, delayed_D, delayed_RESET_B;"] if timed else []
-    lines += [f"  reg s{k};" for k in regs]
-    lines += ["", f"  always @(posedge {clk} or negedge {reset_b})", f"    if (!{reset_b}) begin"]
-    lines += [f"      s{k} <= 1'b0;" for k in regs]
-    lines += ["    end else begin", f"      s1 <= {d};"]
-    lines += [f"      s{k} <= s{k - 1};" for k in regs[1:]]
-    lines += ["    end", "", f"  assign Q = s{stages};"]
-    return lines
-
 
 # points of the Liberty tables that the specify block takes, ns and pF
 DELAY_SLEW = 0.174
@@ -86,56 +71,23 @@ def _ns(number):
     return "0" if text == "-0" else text
 
 
-def _specify_sync_reset(library, cell):
+def _reader(library, cell):
     ns, pf = _units(library)
-    delay = ((DELAY_SLEW, ns), (DELAY_LOAD, pf))
-    check = ((CHECK_SLEW, ns), (CHECK_SLEW, ns))
-    pulse = ((CHECK_SLEW, ns),)
+    points = {
+        "delay": ((DELAY_SLEW, ns), (DELAY_LOAD, pf)),
+        "check": ((CHECK_SLEW, ns), (CHECK_SLEW, ns)),
+        "pulse": ((CHECK_SLEW, ns),),
+    }
 
-    def value(pin, related, timing_type, table, points):
-        return _ns(_entry(library, _arc(cell, pin, related, timing_type), table, points) * ns)
+    def value(pin, related, timing_type, table, kind):
+        return _ns(_entry(library, _arc(cell, pin, related, timing_type), table, points[kind]) * ns)
 
-    rise = value("Q", "CLK", "rising_edge", "cell_rise", delay)
-    fall = value("Q", "CLK", "rising_edge", "cell_fall", delay)
-    clear = value("Q", "RESET_B", "clear", "cell_fall", delay)
-    setup = {edge: value("D", "CLK", "setup_rising", f"{edge}_constraint", check) for edge in ("rise", "fall")}
-    hold = {edge: value("D", "CLK", "hold_rising", f"{edge}_constraint", check) for edge in ("rise", "fall")}
-    recovery = value("RESET_B", "CLK", "recovery_rising", "rise_constraint", check)
-    removal = value("RESET_B", "CLK", "removal_rising", "rise_constraint", check)
-    high = value("CLK", "CLK", "min_pulse_width", "rise_constraint", pulse)
-    low = value("CLK", "CLK", "min_pulse_width", "fall_constraint", pulse)
-    reset = value("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", pulse)
-    checked = "notifier,,, delayed_CLK, delayed_D"
-    return [
-        "",
-        "  specify",
-        f"    (posedge CLK => (Q : D)) = ({rise}, {fall});",
-        f"    (negedge RESET_B => (Q : 1'b0)) = ({clear}, {clear});",
-        f"    $setuphold (posedge CLK, posedge D, {setup['rise']}, {hold['rise']}, {checked});",
-        f"    $setuphold (posedge CLK, negedge D, {setup['fall']}, {hold['fall']}, {checked});",
-        f"    $recrem (posedge RESET_B, posedge CLK, {recovery}, {removal}, notifier,,, delayed_RESET_B, delayed_CLK);",
-        f"    $width (posedge CLK, {high}, 0, notifier);",
-        f"    $width (negedge CLK, {low}, 0, notifier);",
-        f"    $width (negedge RESET_B, {reset}, 0, notifier);",
-        "  endspecify",
-    ]
-
-
-# inputs, outputs and body of each behavioural model
-MODELS = {
-    ("sync", "reset"): ({"CLK", "D", "RESET_B"}, {"Q"}, _sync_reset, _specify_sync_reset),
-}
+    return value
 
 
 def _model(circ: Circuit):
-    cell = family.by_name(circ.name)
-    key = (cell.function, cell.clear)
-    if key not in MODELS:
-        raise ValueError(
-            f"{circ.name}: no Verilog model for function {cell.function!r} with clear {cell.clear!r} yet"
-        )
-    inputs, outputs, body, specify = MODELS[key]
-
+    function = functions.of(family.by_name(circ.name))
+    inputs, outputs = set(function.inputs), set(function.outputs)
     pins = tuple(port for port in circ.ports if port not in SUPPLIES)
     if (
         len(set(pins)) != len(pins)
@@ -145,7 +97,7 @@ def _model(circ: Circuit):
     ):
         wanted = " ".join(sorted(outputs) + sorted(inputs) + list(SUPPLIES))
         raise ValueError(f"{circ.name}: ports {' '.join(circ.ports)} do not match the model's pins {wanted}")
-    return cell, pins, body, specify
+    return function, pins
 
 
 def _liberty_cell(path, name):
@@ -163,18 +115,19 @@ def _liberty_cell(path, name):
 
 
 def verilog(circ: Circuit, liberty=None) -> str:
-    cell, pins, body, specify = _model(circ)
+    function, pins = _model(circ)
     library = found = None
     if liberty is not None:
         library, found = _liberty_cell(liberty, circ.name)
-    timing = specify(library, found) if found is not None else []
+    timing = function.specify(_reader(library, found)) if found is not None else []
 
     source = "the circuit description"
     if timing:
         source += f" and {library.args[0]}"
     lines = [
         f"// {circ.name}: written by kiln_sync.views from {source}",
-        "`timescale 1ns / 1ps",
+        "`timescale 1ns/10ps",
+        "`celldefine",
         "",
         f"module {circ.name} ({', '.join(pins)});",
     ]
@@ -182,9 +135,9 @@ def verilog(circ: Circuit, liberty=None) -> str:
         direction = "output" if pin in circ.outputs else "input"
         lines.append(f"  {direction} {pin};")
     lines.append("")
-    lines += body(cell.stages, timed=bool(timing))
+    lines += function.model(timed=bool(timing))
     lines += timing
-    lines.append("endmodule")
+    lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
@@ -236,14 +189,13 @@ def _terminals(circ: Circuit):
 
 
 def lef(cell_name, gds_path, directions, site_name="CoreSite", circuit=None):
-    from kiln_sync import circuits
     from kiln_sync.row import layers
 
     gds_path = Path(gds_path)
     if not gds_path.is_file():
         raise FileNotFoundError(f"layout not found: {gds_path}")
     if circuit is None:
-        circuit = circuits.circuit(family.by_name(cell_name))
+        circuit = functions.of(family.by_name(cell_name)).circuit()
     gates, diffused = _terminals(circuit)
     layout = db.Layout()
     layout.read(str(gds_path))
@@ -345,9 +297,7 @@ def _antenna(circuit_name, gds_path, pin, direction, gate, diffused, drained):
 
 
 def write_lef(cell, gds_path, path):
-    from kiln_sync import circuits
-
-    circ = circuits.circuit(cell)
+    circ = functions.of(cell).circuit()
     directions = {}
     for port in circ.ports:
         if port in circ.inputs:

@@ -1,8 +1,10 @@
 import os
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,9 +22,61 @@ def run_cli(tmp_path):
     return run
 
 
-# one build of the cell serves every module, since routing it takes minutes
+def built(path):
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"no {path}; `make test` builds it first")
+    return path
+
+
+@dataclass
+class Built:
+    layout: object
+    cell: object
+    width: int
+    pin_shapes: dict
+    routes: dict
+
+    def region(self, name):
+        from kiln_sync.row import layers
+
+        index = self.layout.find_layer(*layers()[name])
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+
+def _labelled(built, ports):
+    from kiln_sync.row import layers
+
+    labels = {}
+    index = built.layout.find_layer(*layers()["Metal1.text"])
+    for shape in built.cell.shapes(index).each() if index is not None else ():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            labels.setdefault(shape.text_string, []).append(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    found = {port: db.Region() for port in ports}
+    found[None] = db.Region()
+    for piece in built.region("Metal1.pin").each():
+        inside = db.Region(piece)
+        names = [port for port in ports for box in labels.get(port, ()) if not inside.interacting(db.Region(box)).is_empty()]
+        found[names[0] if len(names) == 1 else None].insert(piece)
+    return found
+
+
+# the layout that the build stage wrote, so that the cell is routed once a run
 @pytest.fixture(scope="session")
 def sync2r_drawing():
-    from kiln_sync import family, layout
+    from kiln_sync import layout
 
-    return layout.build(family.by_name("ks_sync2r_1"))
+    gds = ROOT / "build" / "gds" / "ks_sync2r_1.gds"
+    if not gds.is_file():
+        raise FileNotFoundError(f"no layout at {gds}; `make test` builds it first")
+    newest = max(path.stat().st_mtime for path in (ROOT / "kiln_sync").glob("*.py"))
+    if gds.stat().st_mtime < newest:
+        raise RuntimeError(f"{gds} is older than the generator; `make test` builds it again")
+    loaded = db.Layout()
+    loaded.read(str(gds))
+    width, routes = layout.read_routes(gds, "ks_sync2r_1")
+    built = Built(loaded, loaded.cell("ks_sync2r_1"), width, {}, routes)
+    built.pin_shapes = _labelled(built, ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"))
+    return built

@@ -1,6 +1,6 @@
 import pytest
 
-from kiln_sync import circuits, family
+from kiln_sync import circuits, family, functions
 
 
 def parse_cdl(text):
@@ -20,7 +20,7 @@ def parse_cdl(text):
 
 @pytest.fixture
 def sync2r():
-    return parse_cdl(circuits.cdl(circuits.circuit(family.by_name("ks_sync2r_1"))))
+    return parse_cdl(circuits.cdl(functions.of(family.by_name("ks_sync2r_1")).circuit()))
 
 
 def test_sync2r_netlist(sync2r):

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from kiln_sync import circuits, family, layout, route, row
+from kiln_sync import circuits, family, functions, layout, route, row
 from kiln_sync.circuits import Circuit, Device
 from kiln_sync.layout import BREAK, Shape
 
@@ -120,7 +120,7 @@ def test_checks_refuse_empty(check):
 def test_every_device_on_one_gate():
     placement = layout.place(SYNC2R)
     gates = [item.device.name for items in placement.rows.values() for item in items.values() if item.kind == "gate"]
-    devices = [device.name for device in circuits.circuit(SYNC2R).devices]
+    devices = [device.name for device in functions.of(SYNC2R).circuit().devices]
     assert sorted(gates) == sorted(devices)
 
 
@@ -134,8 +134,8 @@ def test_every_device_on_one_gate():
     ids=["unknown", "left out", "twice"],
 )
 def test_column_list_checked(monkeypatch, change, named):
-    columns = change(layout.columns_of(SYNC2R))
-    monkeypatch.setattr(layout, "columns_of", lambda cell: columns)
+    columns = change(functions.of(SYNC2R).columns())
+    monkeypatch.setattr(functions.Sync, "columns", lambda self: columns)
     with pytest.raises(ValueError, match="disagree") as caught:
         layout.place(SYNC2R)
     assert named in str(caught.value)
@@ -170,7 +170,7 @@ def test_orient_meets_on_shared_net():
 
 @pytest.mark.parametrize("b_drain, step", [("x", 1), ("z", 1 + BREAK)])
 def test_break_between_gates(monkeypatch, b_drain, step):
-    monkeypatch.setattr(layout, "columns_of", lambda cell: [("MNA", None), ("MNB", None)])
+    monkeypatch.setattr(functions.Sync, "columns", lambda self: [("MNA", None), ("MNB", None)])
     rows = layout.place(SYNC2R, chain(b_drain)).rows["n"]
     gates = sorted(column for column, item in rows.items() if item.kind == "gate")
     assert gates[1] - gates[0] == step
@@ -283,12 +283,15 @@ def drawing(sync2r_drawing):
 
 
 def region(drawing, name):
-    canvas = drawing.canvas
-    return db.Region(canvas.cell.shapes(canvas.layer(name))).merged()
+    return drawing.region(name)
 
 
 def test_width_whole_sites(drawing):
     assert drawing.width > 0 and drawing.width % PITCH == 0
+
+
+def test_every_pin_piece_labelled(drawing):
+    assert drawing.pin_shapes[None].is_empty()
 
 
 @pytest.mark.parametrize("port", ["Q", "CLK", "D", "RESET_B"])

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kiln_sync import circuits, family, views
+from kiln_sync import circuits, family, functions, views
 from kiln_sync.circuits import Circuit, Device
 from kiln_sync.row import layers
 
@@ -21,16 +21,15 @@ PINS = {
 }
 
 
+# the layout and LEF that the build stage wrote
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory, sync2r_drawing):
-    path = tmp_path_factory.mktemp("gds") / "ks_sync2r_1.gds"
-    sync2r_drawing.canvas.layout.write(str(path))
-    return path
+def gds(sync2r_drawing):
+    return ROOT / "build" / "gds" / "ks_sync2r_1.gds"
 
 
 @pytest.fixture(scope="module")
-def text(gds, tmp_path_factory):
-    return views.write_lef(SYNC2R, gds, tmp_path_factory.mktemp("lef") / "ks_sync2r_1.lef").read_text()
+def text(gds):
+    return (ROOT / "build" / "cells" / "ks_sync2r_1" / "ks_sync2r_1.lef").read_text()
 
 
 def pins(text):
@@ -206,7 +205,7 @@ def diffused_d(circ):
     ids=["input without gate", "output without drain", "input on diffusion"],
 )
 def test_garbled_circuit(gds, change, message):
-    circ = change(circuits.circuit(SYNC2R))
+    circ = change(functions.of(SYNC2R).circuit())
     directions = {"Q": "OUTPUT", "CLK": "INPUT", "D": "INPUT", "RESET_B": "INPUT"}
     with pytest.raises(ValueError, match=message):
         views.lef("ks_sync2r_1", gds, directions, circuit=circ)

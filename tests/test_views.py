@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from kiln_sync import circuits, family, views
+from kiln_sync import circuits, family, functions, views
 from kiln_sync.characterise import liberty
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -14,7 +14,7 @@ TYPICAL = "typ_1p20V_25C"
 
 
 def circuit(name):
-    return circuits.circuit(family.by_name(name))
+    return functions.of(family.by_name(name)).circuit()
 
 
 def typical(folder, cell="ks_sync2r_1"):
@@ -31,7 +31,7 @@ def test_first_line_names_generator():
 @pytest.mark.parametrize("name, stages", [("ks_sync2r_1", 2), ("ks_sync3r_1", 3)])
 def test_one_reg_a_stage(name, stages):
     text = views.verilog(circuit(name))
-    assert re.findall(r"reg (\w+);", text) == [f"s{k}" for k in range(1, stages + 1)]
+    assert re.findall(r"reg (s\d+);", text) == [f"s{k}" for k in range(1, stages + 1)]
     assert f"assign Q = s{stages};" in text
 
 
@@ -76,7 +76,7 @@ def test_missing_port_refused():
 def test_function_without_model_refused():
     ports = ("PASS", "BIT", "CLK", "D", "VDD", "VSS")
     circ = circuits.Circuit("ks_latchpair_1", ports, ("CLK", "D"), ("PASS", "BIT"), ())
-    with pytest.raises(ValueError, match="no Verilog model for function 'latchpair'"):
+    with pytest.raises(ValueError, match="function 'latchpair' is not built yet"):
         views.verilog(circ)
 
 
@@ -84,11 +84,11 @@ def _specify(text):
     numbers = r"(-?[\d.e+-]+)"
     found = {}
     for name, pattern in {
-        "delay": rf"\(posedge CLK => \(Q : D\)\) = \({numbers}, {numbers}\);",
+        "delay": rf"\(posedge CLK => \(Q : s1\)\) = \({numbers}, {numbers}\);",
         "clear": rf"\(negedge RESET_B => \(Q : 1'b0\)\) = \({numbers}, {numbers}\);",
-        "rise": rf"\$setuphold \(posedge CLK, posedge D, {numbers}, {numbers}, notifier,,, delayed_CLK, delayed_D\);",
-        "fall": rf"\$setuphold \(posedge CLK, negedge D, {numbers}, {numbers}, notifier,,, delayed_CLK, delayed_D\);",
-        "recrem": rf"\$recrem \(posedge RESET_B, posedge CLK, {numbers}, {numbers}, notifier,,, "
+        "rise": rf"\$setuphold \(posedge CLK, posedge D, {numbers}, {numbers}, , , , delayed_CLK, delayed_D\);",
+        "fall": rf"\$setuphold \(posedge CLK, negedge D, {numbers}, {numbers}, , , , delayed_CLK, delayed_D\);",
+        "recrem": rf"\$recrem \(posedge RESET_B, posedge CLK, {numbers}, {numbers}, notifier, , , "
         rf"delayed_RESET_B, delayed_CLK\);",
         "high": rf"\$width \(posedge CLK, {numbers}, 0, notifier\);",
         "low": rf"\$width \(negedge CLK, {numbers}, 0, notifier\);",
@@ -106,7 +106,7 @@ def test_specify_within_tables(tmp_path):
     assert text.splitlines()[0].startswith("//") and "kiln_sync.views" in text.splitlines()[0]
     for name in ("notifier", "delayed_CLK", "delayed_D", "delayed_RESET_B"):
         assert name in text.split("specify")[0]
-    assert "always @(posedge delayed_CLK or negedge delayed_RESET_B)" in text
+    assert "always @(delayed_CLK) begin" in text and "always @(delayed_RESET_B)" in text
     found = _specify(text)
 
     cell = parse_liberty(path.read_text()).get_group("cell", "ks_sync2r_1")
@@ -174,10 +174,11 @@ def test_specify_delays_reach_q(tmp_path):
 
     result = subprocess.run(["vvp", "-n", str(simulation)], capture_output=True, text=True, timeout=60)
     changes = [line.split() for line in result.stdout.splitlines() if line.startswith("q ")]
-    rise, fall = found["delay"]
+    # the model's timescale, the kit's, keeps each delay to 10 ps
+    rise, fall, clear = (round(value, 2) for value in (*found["delay"], found["clear"][1]))
     assert [(words[1], float(words[3])) for words in changes] == [
         ("1", pytest.approx(35 + rise, abs=1e-3)),
         ("0", pytest.approx(65 + fall, abs=1e-3)),
         ("1", pytest.approx(95 + rise, abs=1e-3)),
-        ("0", pytest.approx(110 + found["clear"][1], abs=1e-3)),
+        ("0", pytest.approx(110 + clear, abs=1e-3)),
     ]

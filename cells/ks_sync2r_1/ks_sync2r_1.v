@@ -1,5 +1,6 @@
 // ks_sync2r_1: written by kiln_sync.views from the circuit description and kiln_sync_typ_1p20V_25C
-`timescale 1ns / 1ps
+`timescale 1ns/10ps
+`celldefine
 
 module ks_sync2r_1 (Q, CLK, D, RESET_B);
   output Q;
@@ -11,26 +12,63 @@ module ks_sync2r_1 (Q, CLK, D, RESET_B);
   wire delayed_CLK, delayed_D, delayed_RESET_B;
   reg s1;
   reg s2;
+  reg clock_level;
 
-  always @(posedge delayed_CLK or negedge delayed_RESET_B)
-    if (!delayed_RESET_B) begin
-      s1 <= 1'b0;
-      s2 <= 1'b0;
-    end else begin
-      s1 <= delayed_D;
-      s2 <= s1;
+  // a stage after a rising edge, and after an edge that may not have come
+  function taken (input data, clear);
+    taken = clear === 1'b0 || data === 1'b0 ? 1'b0 : clear === 1'b1 && data === 1'b1 ? 1'b1 : 1'bx;
+  endfunction
+
+  function kept (input state, data, clear);
+    kept = taken(data, clear) === state ? state : 1'bx;
+  endfunction
+
+  // a rise from a known low is an edge; any other step to 1, x or z may be one
+  always @(delayed_CLK) begin
+    if (delayed_CLK === 1'b1 && clock_level === 1'b0) begin
+      s1 <= taken(delayed_D, delayed_RESET_B);
+      s2 <= taken(s1, delayed_RESET_B);
+    end else if (delayed_CLK !== 1'b0) begin
+      s1 <= kept(s1, delayed_D, delayed_RESET_B);
+      s2 <= kept(s2, s1, delayed_RESET_B);
     end
+    if (delayed_CLK === 1'b0 || delayed_CLK === 1'b1)
+      clock_level = delayed_CLK;
+  end
+
+  // while CLK is unknown, a stage may take any change of its input
+  always @(delayed_D or s1)
+    if (delayed_CLK !== 1'b0 && delayed_CLK !== 1'b1) begin
+      s1 <= kept(s1, delayed_D, delayed_RESET_B);
+      s2 <= kept(s2, s1, delayed_RESET_B);
+    end
+
+  // a low clear empties every stage; an unknown one leaves only a stage that holds 0
+  always @(delayed_RESET_B)
+    if (delayed_RESET_B !== 1'b1) begin
+      s1 <= delayed_RESET_B === 1'b0 || s1 === 1'b0 ? 1'b0 : 1'bx;
+      s2 <= delayed_RESET_B === 1'b0 || s2 === 1'b0 ? 1'b0 : 1'bx;
+    end
+
+  // a violated recovery, removal or pulse width may have left any stage either way
+  always @(notifier) begin
+    s1 <= 1'bx;
+    s2 <= 1'bx;
+  end
 
   assign Q = s2;
 
   specify
-    (posedge CLK => (Q : D)) = (0.26196, 0.2723);
+    (posedge CLK => (Q : s1)) = (0.26196, 0.2723);
     (negedge RESET_B => (Q : 1'b0)) = (0.39593, 0.39593);
-    $setuphold (posedge CLK, posedge D, 0.22919, -0.0958148, notifier,,, delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.138147, -0.104356, notifier,,, delayed_CLK, delayed_D);
-    $recrem (posedge RESET_B, posedge CLK, -0.0122092, 0.067434, notifier,,, delayed_RESET_B, delayed_CLK);
+    // D is asynchronous by design, so a violated setup or hold makes no unknown:
+    // s1 takes delayed_D as it stands when delayed_CLK rises, the old value or the new one
+    $setuphold (posedge CLK, posedge D, 0.22919, -0.0958148, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.138147, -0.104356, , , , delayed_CLK, delayed_D);
+    $recrem (posedge RESET_B, posedge CLK, -0.0122092, 0.067434, notifier, , , delayed_RESET_B, delayed_CLK);
     $width (posedge CLK, 0.150852, 0, notifier);
     $width (negedge CLK, 0.280952, 0, notifier);
     $width (negedge RESET_B, 0.203326, 0, notifier);
   endspecify
 endmodule
+`endcelldefine
