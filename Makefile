@@ -88,7 +88,8 @@ cells/%.v: build/cells/%.v FORCE
 
 FORCE:
 
-test: $(STAMP) $(BUILT)
+# the tests read the layout, views and extracted netlists built here and build none of them
+test: $(STAMP) $(BUILT) $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import built
 from kiln_sync import clk_to_q
 from kiln_sync.clk_to_q import CELL, KIT, BenchError
 
@@ -65,9 +66,7 @@ def kit_netlist():
 
 @pytest.fixture(scope="module")
 def cell_netlist():
-    if not CELL_NETLIST.exists():
-        subprocess.run(["signoff", "extract", "signoff/kiln_sync.toml", CELL], cwd=ROOT, check=True, timeout=300)
-    return CELL_NETLIST
+    return built(CELL_NETLIST)
 
 
 def header(folder, corner, models):

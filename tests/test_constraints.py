@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import built
 from kiln_sync import clk_to_q
 from kiln_sync.clk_to_q import BenchError, results
 from test_clk_to_q import header, kit_models  # noqa: F401
@@ -500,29 +501,56 @@ def schematic(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def extracted():
-    if not EXTRACTED.exists():
-        command = ["signoff", "extract", "signoff/kiln_sync.toml", "ks_sync2r_1"]
-        subprocess.run(command, cwd=ROOT, check=True, timeout=300)
-    return EXTRACTED
+    return built(EXTRACTED)
+
+
+# The bench runs live in `signoff run` on the extracted cell at both corners. These take its decks through
+# ngspice output recorded on the schematic at typ_1p20V_25C (tests/cases/constraints/schematic*), so that
+# measure and main are read end to end without simulating again.
+def recorded(folder):
+    def simulate(text, place):
+        path = folder / f"{Path(place).name}.out"
+        if not path.is_file():
+            raise BenchError(f"no recorded run {path}")
+        return path.read_text()
+
+    return simulate
 
 
 @pytest.mark.parametrize("liberty, case, reason", [("setup_too_small.lib", "setup_rise", "not right at the value"),
                                                    ("setup_too_large.lib", "setup_rise", "not disturbed 30 % short"),
                                                    ("clk_high_too_small.lib", "clk_high", "not right at the value")])
-def test_live_miss(kit_models, schematic, tmp_path, liberty, case, reason):
-    points, misses, lines = constraints.measure(CASES / liberty, header(tmp_path, "typ", kit_models), schematic, VDD,
-                                                tmp_path / "run", {(case, "fast")})
+def test_recorded_miss(monkeypatch, schematic, tmp_path, liberty, case, reason):
+    folder = tmp_path / "recorded"
+    folder.mkdir()
+    shutil.copy(CASES / "schematic_misses" / liberty.replace(".lib", ".out"), folder / f"{case}.out")
+    monkeypatch.setattr(constraints, "simulate", recorded(folder))
+    header_file = tmp_path / "typ.spice"
+    header_file.write_text("* not read\n")
+    points, misses, lines = constraints.measure(CASES / liberty, header_file, schematic, VDD, tmp_path / "run",
+                                                {(case, "fast")})
     assert (points, misses) == (1, 1)
     assert reason in lines[0]
 
 
-def test_live_bench_on_the_schematic(kit_models, schematic, monkeypatch, capsys, tmp_path):
-    header_file = header(tmp_path, "typ", kit_models)
+def test_bench_on_the_recorded_schematic(schematic, monkeypatch, capsys, tmp_path):
+    header_file = tmp_path / "typ.spice"
+    header_file.write_text("* not read\n")
     signoff_environment(monkeypatch, tmp_path, CASES / "schematic_typ.lib", schematic, header_file)
+    monkeypatch.setattr(constraints, "simulate", recorded(CASES / "schematic"))
     assert constraints.main() == 0
     captured = capsys.readouterr()
     assert captured.out == "sync2r_points = 14\nsync2r_misses = 0\n"
     assert sum(line.split(": ")[1].startswith("met") for line in captured.err.splitlines() if " at " in line) == 14
+
+
+def test_recorded_run_missing(schematic, monkeypatch, capsys, tmp_path):
+    header_file = tmp_path / "typ.spice"
+    header_file.write_text("* not read\n")
+    signoff_environment(monkeypatch, tmp_path, CASES / "schematic_typ.lib", schematic, header_file)
+    monkeypatch.setattr(constraints, "simulate", recorded(tmp_path / "none"))
+    assert constraints.main() == 1
+    assert "no recorded run" in capsys.readouterr().err
 
 
 def capture(case, offsets, header_file, netlist, folder):

@@ -1,10 +1,10 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import built
 from kiln_sync import resolution
 from kiln_sync.characterise import decks
 from kiln_sync.clk_to_q import BenchError
@@ -291,9 +291,7 @@ def kit_models(monkeypatch, tmp_path):
 
 @pytest.fixture(scope="module")
 def extracted():
-    if not EXTRACTED.exists():
-        subprocess.run(["signoff", "extract", "signoff/kiln_sync.toml", CELL], cwd=ROOT, check=True, timeout=300)
-    return EXTRACTED
+    return built(EXTRACTED)
 
 
 def subcircuit(path):

@@ -17,7 +17,7 @@ The first call creates a virtual environment in .venv and installs the dependenc
 | `make views` | copies the Liberty files and the views just built into lib/ and cells/, to be committed after a change of the generator or characteriser |
 | `make benchmark` | characterises every cell at every corner again from scratch and prints the ngspice processes, transients and CPU seconds of each and of the library |
 | `make build/gds/NAME.gds` | builds the layout of one cell and nothing else |
-| `make test` | builds the layout and views as `make` does, without extraction and Liberty, then runs the unit tests with pytest, the pin-access check of every cell among them |
+| `make test` | builds the layout, views and extracted netlist of each cell as `make` does, without Liberty, then runs the unit tests with pytest, the pin-access check of every cell among them; the tests read what make built and build none of it again |
 | `make signoff` | builds the library and runs `signoff run signoff/kiln_sync.toml` |
 | `make clean` | removes build/ |
 
@@ -43,7 +43,7 @@ The generator can also be called directly:
 
 `signoff run` runs `python -m kiln_sync.clk_to_q` once a corner as the bench clk_to_q. It simulates ks_sync2r_1 and sg13g2_dfrbpq_1 on their extracted netlists and prints CLK to Q and hold against the kit flop, and the margin by which a rising s1 reaches the last master after its clock. `python -m kiln_sync.resolution` runs in the same way as the bench resolution and prints the resolution time constant of both latches of the first stage of both cells, by the two fits of "kiln-sync architecture", section 3.4. It also runs `.venv/bin/python benches/constraints.py` as the bench constraints, which applies D and the release of RESET_B at each Liberty constraint and 30 % short of it and reads the first stage and Q.
 
-CI runs `bash .ci/run`. It installs what is missing, runs the tests, rebuilds the library from a clean tree, runs `signoff run signoff/kiln_sync.toml` whole and prints signoff/pending. It fails when any of these fails.
+CI runs `bash .ci/run`. It installs what is missing, rebuilds the library from a clean tree, runs the tests on the layout, views and extracted netlists of that build, runs `signoff run signoff/kiln_sync.toml` whole and prints signoff/pending. It fails when any of these fails, and prints the time of each stage.
 
 ## Tools
 
@@ -51,7 +51,7 @@ CI runs `bash .ci/run`. It installs what is missing, runs the tests, rebuilds th
 |---|---|
 | signoff | the project's sign-off command |
 | ngspice, KLayout, Magic and Netgen | simulation, DRC, extraction and LVS inside `signoff` |
-| Icarus Verilog | the tests of the Verilog views |
+| Icarus Verilog | the tests of the Verilog views, beside the kit's own models of sg13g2_stdcell |
 | OpenROAD | the pin-access check, with the technology LEF and tracks of the ORFS ihp-sg13g2 platform under FLOW_HOME (default /opt/orfs/flow) |
 | OpenSTA and Yosys | the tests of the Liberty writer |
 | liberty-parser | reading the kit's Liberty header and our Liberty files |
