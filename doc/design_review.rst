@@ -228,7 +228,7 @@ ks_sync2r_1, resized for speed and characterised at typ_1p20V_25C and slow_1p08V
      - medium
      - The race of the last stage is written down, and its rising case is a bench figure (section 1.4).
      - The clk_to_q bench's figure sync2r_race_ps and the row sync2r_race (at least 0 ps).
-     - In place. The margin is +63.2 ps (typ) and +114.3 ps (slow) in ``signoff run`` on 2026-12-20, and +36.4 ps at the fast corner outside CI, which signoff/pending keeps. A falling s1 reaches 90 % of its swing 13.5 ps (typ) and 44.4 ps (slow) after ck is high, with the last master's node moving at most 37 mV (the same deck run outside signoff on the layout before the slave was widened). The comments beside the last slave in kiln_sync/circuits.py and in the generator notes now say what holds the master.
+     - In place. The margin is +63.2 ps (typ) and +114.3 ps (slow) in ``signoff run`` on 2026-12-20, and +36.4 ps at the fast corner outside CI, which signoff/pending keeps. A falling s1 reaches 90 % of its swing 13.5 ps (typ) and 44.4 ps (slow) after ck is high, with the last master's node moving at most 37 mV (the same deck run outside signoff on the layout before the slave was widened). The comments beside the last slave in kiln_sync/functions.py and in the generator notes now say what holds the master.
    * - 25
      - With one cell CI took 20 minutes on 2 cores, and a quarter of the unit tests' time was a second layout build.
      - medium
