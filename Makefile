@@ -22,10 +22,13 @@ all: $(STAMP) $(BUILT) $(LIBS)
 # the committed views are these generated files, copied in after a change;
 # sign-off's rebuilt check compares the two. The Verilog takes its delays from
 # the committed typical Liberty, so the Liberty goes in first and make starts again.
+# No rule writes below cells/ otherwise: extraction reads the committed schematic,
+# and a rule that copied it there would hide a stale one from the rebuilt check.
 views: $(BUILT) $(LIBS)
 	@mkdir -p lib
 	cp $(LIBS) lib/
-	$(MAKE) $(COMMITTED)
+	$(MAKE) $(BUILT)
+	$(foreach view,$(COMMITTED),mkdir -p $(dir $(view)) && cp build/$(view) $(view) &&) true
 
 # kiln_sync itself is never installed, because sign-off builds in a copy of
 # the tree and an installed package would import the original sources there.
@@ -72,21 +75,6 @@ benchmark: $(foreach cell,$(CELLS),build/extracted/$(cell).spice build/cells/$(c
 		--netlist build/extracted/$(cell).spice --lef build/cells/$(cell)/$(cell).lef \
 		--out build/benchmark/$(corner)/$(cell).json --folder build/benchmark/$(corner)/$(cell) &&)) true
 	$(PYTHON) -m kiln_sync.characterise benchmark $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/benchmark/$(corner)/$(cell).json))
-
-# committed views
-cells/%.cdl: build/cells/%.cdl FORCE
-	@mkdir -p $(@D)
-	cp $< $@
-
-cells/%.lef: build/cells/%.lef FORCE
-	@mkdir -p $(@D)
-	cp $< $@
-
-cells/%.v: build/cells/%.v FORCE
-	@mkdir -p $(@D)
-	cp $< $@
-
-FORCE:
 
 # the tests read the layout, views and extracted netlists built here and build none of them
 test: $(STAMP) $(BUILT) $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
