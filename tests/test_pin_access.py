@@ -53,7 +53,7 @@ def test_library_cell(cell):
 # on 2026-12-20. The crafted LEFs below take the same round of DRT-0073 errors live.
 def test_first_layout_fails_on_clk():
     pins, counts, unreached = access.parse((CASES / "first" / "report.txt").read_text(), ["ks_sync2r_1"])
-    access.check_log((CASES / "first" / "openroad.log").read_text(), unreached)
+    access.check_log((CASES / "first" / "openroad.out").read_text(), unreached)
     result = access.judge(pins, counts, ["ks_sync2r_1"])
     assert not result.passed
     assert {(offset, flip, "CLK") for offset, flip in EVERYWHERE} <= failing(result, "ks_sync2r_1")
