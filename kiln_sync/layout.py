@@ -856,6 +856,7 @@ def read_routes(gds_path, cell_name):
     if not path.is_file():
         raise FileNotFoundError(f"no routes at {path}; `make` writes them with the GDS")
     found = json.loads(path.read_text())
-    if found.get("cell") != cell_name or not isinstance(found.get("routes"), dict):
+    shaped = isinstance(found.get("width"), int) and isinstance(found.get("routes"), dict)
+    if found.get("cell") != cell_name or not shaped:
         raise ValueError(f"{path}: not the routes of {cell_name}")
     return found["width"], {net: route.Route({tuple(node) for node in nodes}) for net, nodes in found["routes"].items()}

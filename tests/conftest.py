@@ -45,18 +45,18 @@ class Built:
         return db.Region(self.cell.begin_shapes_rec(index)).merged()
 
 
-def _labelled(built, ports):
+def _labelled(drawing, ports):
     from kiln_sync.row import layers
 
     labels = {}
-    index = built.layout.find_layer(*layers()["Metal1.text"])
-    for shape in built.cell.shapes(index).each() if index is not None else ():
+    index = drawing.layout.find_layer(*layers()["Metal1.text"])
+    for shape in drawing.cell.shapes(index).each() if index is not None else ():
         if shape.is_text():
             point = shape.text.trans.disp
             labels.setdefault(shape.text_string, []).append(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
     found = {port: db.Region() for port in ports}
     found[None] = db.Region()
-    for piece in built.region("Metal1.pin").each():
+    for piece in drawing.region("Metal1.pin").each():
         inside = db.Region(piece)
         names = [port for port in ports for box in labels.get(port, ()) if not inside.interacting(db.Region(box)).is_empty()]
         found[names[0] if len(names) == 1 else None].insert(piece)
@@ -77,6 +77,6 @@ def sync2r_drawing():
     loaded = db.Layout()
     loaded.read(str(gds))
     width, routes = layout.read_routes(gds, "ks_sync2r_1")
-    built = Built(loaded, loaded.cell("ks_sync2r_1"), width, {}, routes)
-    built.pin_shapes = _labelled(built, ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"))
-    return built
+    drawing = Built(loaded, loaded.cell("ks_sync2r_1"), width, {}, routes)
+    drawing.pin_shapes = _labelled(drawing, ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"))
+    return drawing

@@ -431,3 +431,28 @@ def test_side_by_side_counts_columns(order):
 
 def test_clocks_not_side_by_side(drawing):
     assert len(side_by_side(drawing.routes, "ck", "ckb")) <= CLOCKS_SIDE_BY_SIDE
+
+
+# the router's nodes beside the GDS
+
+def test_routes_read_back(tmp_path):
+    gds = tmp_path / "ks_sync2r_1.gds"
+    nodes = [(route.M1, 3, 2), (route.PO, 4, 5)]
+    layout.routes_path(gds).write_text(
+        '{"cell": "ks_sync2r_1", "width": 960, "routes": {"ck": [[1, 3, 2], [0, 4, 5]]}}\n')
+    width, routes = layout.read_routes(gds, "ks_sync2r_1")
+    assert width == 960 and routes["ck"].nodes == set(nodes)
+
+
+def test_routes_missing(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no routes"):
+        layout.read_routes(tmp_path / "ks_sync2r_1.gds", "ks_sync2r_1")
+
+
+@pytest.mark.parametrize("text", ['{"cell": "ks_sync3r_1", "width": 960, "routes": {}}', '{"cell": "ks_sync2r_1"}',
+                                  '{"cell": "ks_sync2r_1", "routes": {}}', '{"cell": "ks_sync2r_1", "width'])
+def test_routes_of_another_cell_or_garbled(tmp_path, text):
+    gds = tmp_path / "ks_sync2r_1.gds"
+    layout.routes_path(gds).write_text(text)
+    with pytest.raises(ValueError):
+        layout.read_routes(gds, "ks_sync2r_1")
