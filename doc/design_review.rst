@@ -210,7 +210,7 @@ ks_sync2r_1, resized for speed and characterised at typ_1p20V_25C and slow_1p08V
      - high
      - The model meets unknowns as the kit's does. Only D's setup and hold, asynchronous by design, make no unknown (section 2).
      - tests/test_model.py: ks_sync2r_1 beside two sg13g2_dfrbpq_1 from the kit's model files in one Icarus testbench, with and without -gspecify, with X and Z on RESET_B and CLK, every notifier changed at a CLK edge, Q after exactly two edges and reset with CLK low and high.
-     - In place for ks_sync2r_1. In all 17 cases its Q equals the kit pair's (generator notes, Verilog model). The earlier model differed in 9.
+     - In place for ks_sync2r_1. In all 18 cases, as Verilog-2005 and as SystemVerilog, its Q equals the kit pair's (generator notes, Verilog model). The earlier model differed in 9.
    * - 22
      - Constraint tables were 2 x 2 at 0.0186 and 1.263 ns. A straight line between those slews on the kit flop's own tables is 48 ps short in setup and 39 ps in recovery at 0.516 ns, and nothing measured the cell between its points.
      - medium

@@ -285,9 +285,9 @@ The Verilog model holds one register a stage (s1, s2) and meets unknowns as the 
 
    * - event
      - each stage
-   * - CLK from 0 to 1 (through x or z too)
+   * - CLK reaching 1, unless it was last known high
      - takes its input: D for s1, the stage before for the others; 0 with RESET_B low, and 0 or x with RESET_B unknown
-   * - CLK to x or z, or from x or z to 1 after a 1
+   * - CLK from 0 or 1 to x or z, or back to 1 through x or z from 1
      - keeps its value where an edge would not change it, else x
    * - input change while CLK is x or z
      - as above
@@ -300,7 +300,9 @@ The Verilog model holds one register a stage (s1, s2) and meets unknowns as the 
    * - setup or hold of D violated
      - nothing, because D is asynchronous by design: s1 takes delayed_D as it stands when delayed_CLK rises, the old value or the new one
 
-The specify path from CLK to Q names the stage that Q copies (``(posedge CLK => (Q : s1))``), and D's two ``$setuphold`` checks leave the notifier out. Icarus runs no timing checks, so the notifier case is tested by changing each notifier at a CLK edge. tests/test_model.py runs ks_sync2r_1 beside two sg13g2_dfrbpq_1 from the kit's own model files in one testbench, with and without -gspecify, through the cases below. Where the kit's Q is x, ours is x too.
+The always blocks wait on posedge and negedge of CLK rather than on a change of its level, because SystemVerilog gives a declared initial value no change event, and a model that kept the last level itself took the first edge of such a testbench for an unknown one (Q = x after the first two edges under ``iverilog -g2012``, where the kit pair gives 1, in a run of tests/cases/tb_x_ks_sync2r_1.v on 2026-12-20).
+
+The specify path from CLK to Q names the stage that Q copies (``(posedge CLK => (Q : s1))``), and D's two ``$setuphold`` checks leave the notifier out. Icarus runs no timing checks, so the notifier case is tested by changing each notifier at a CLK edge. tests/test_model.py runs ks_sync2r_1 beside two sg13g2_dfrbpq_1 from the kit's own model files in one testbench, with and without -gspecify, as Verilog-2005 and as SystemVerilog, through the cases below. Where the kit's Q is x, ours is x too.
 
 .. list-table:: Q after each case, two sg13g2_dfrbpq_1 and ks_sync2r_1
    :header-rows: 1
@@ -308,6 +310,9 @@ The specify path from CLK to Q names the stage that Q copies (``(posedge CLK => 
    * - case
      - kit
      - ks_sync2r_1
+   * - D high, two CLK edges after a reset, CLK unchanged since its declaration before them
+     - 1
+     - 1
    * - D high, one CLK edge after a reset
      - 0
      - 0
@@ -348,4 +353,4 @@ The specify path from CLK to Q names the stage that Q copies (``(posedge CLK => 
      - 0
      - 0
 
-The two models differ by design in D's checks alone. The kit flop's ``$setuphold`` drives its notifier, so a simulator that runs timing checks makes its Q unknown when D moves inside the window, while ours keeps a known value. The earlier model differed from the kit's in 9 of the 17 cases of the testbench: it gave 1 where the kit gives x in seven, 1 where the kit gives 0 in one (RESET_B x, then one edge) and 0 where the kit gives x in one (CLK from 0 to x and back). The figures come from a run of tests/cases/tb_x_ks_sync2r_1.v with Icarus on the model committed before this change, on 2026-12-20.
+The two models differ by design in D's checks alone. The kit flop's ``$setuphold`` drives its notifier, so a simulator that runs timing checks makes its Q unknown when D moves inside the window, while ours keeps a known value. The earlier model differed from the kit's in 9 of the 18 cases of the testbench: it gave 1 where the kit gives x in seven, 1 where the kit gives 0 in one (RESET_B x, then one edge) and 0 where the kit gives x in one (CLK from 0 to x and back). The figures come from a run of tests/cases/tb_x_ks_sync2r_1.v with Icarus on the model committed before this change, on 2026-12-20.

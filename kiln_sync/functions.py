@@ -150,7 +150,7 @@ class Sync(Function):
             lines += ["  reg notifier;", f"  wire delayed_CLK, delayed_D, delayed_{self.clear};"]
         lines += [f"  reg {reg};" for reg in regs]
         lines += [
-            "  reg clock_level;",
+            "  reg clock_high;",
             "",
             "  // a stage after a rising edge, and after an edge that may not have come",
             "  function taken (input data, clear);",
@@ -161,18 +161,29 @@ class Sync(Function):
             "    kept = taken(data, clear) === state ? state : 1'bx;",
             "  endfunction",
             "",
-            "  // a rise from a known low is an edge; any other step to 1, x or z may be one",
-            f"  always @({clk}) begin",
-            f"    if ({clk} === 1'b1 && clock_level === 1'b0) begin",
+            "  // CLK reaching 1 is an edge unless it was last known high; a step from 0 or 1 to x or z may be one.",
+            "  // posedge and negedge see the step from a declared initial value, which under SystemVerilog's",
+            "  // rules makes no change event, so the first edge is not taken for an unknown one",
+            f"  always @(posedge {clk}) begin",
+            f"    if ({clk} === 1'b1 && clock_high !== 1'b1) begin",
         ]
         lines += [f"      {reg} <= taken({source}, {clear});" for reg, source in zip(regs, sources)]
-        lines += [f"    end else if ({clk} !== 1'b0) begin"]
+        lines += ["    end else begin"]
         lines += [f"      {reg} <= kept({reg}, {source}, {clear});" for reg, source in zip(regs, sources)]
         lines += [
             "    end",
-            f"    if ({clk} === 1'b0 || {clk} === 1'b1)",
-            f"      clock_level = {clk};",
+            f"    if ({clk} === 1'b1)",
+            "      clock_high = 1'b1;",
             "  end",
+            "",
+            f"  always @(negedge {clk})",
+            f"    if ({clk} === 1'b0) begin",
+            "      clock_high = 1'b0;",
+            "    end else begin",
+        ]
+        lines += [f"      {reg} <= kept({reg}, {source}, {clear});" for reg, source in zip(regs, sources)]
+        lines += [
+            "    end",
             "",
             "  // while CLK is unknown, a stage may take any change of its input",
             f"  always @({' or '.join(sources)})",

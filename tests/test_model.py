@@ -17,6 +17,7 @@ TYPICAL = "typ_1p20V_25C"
 # Q of the two sg13g2_dfrbpq_1 that ks_sync2r_1 replaces, and of ks_sync2r_1, after each case of
 # tests/cases/tb_x_ks_sync2r_1.v; the last two need the notifier of the timed model
 EXPECTED = {
+    "first_two_edges": ("1", "1"),
     "one_edge": ("0", "0"),
     "two_edges": ("1", "1"),
     "reset_clk_low": ("0", "0"),
@@ -47,11 +48,11 @@ def model(folder, timed):
     return views.write_verilog(circ, Path(folder) / "ks_sync2r_1.v", timing)
 
 
-def simulate(folder, path, timed, specify):
+def simulate(folder, path, timed, specify, generation):
     for kit_file in KIT_FILES:
         assert kit_file.is_file(), f"no kit model at {kit_file}"
     simulation = Path(folder) / "tb.vvp"
-    command = ["iverilog", "-Wall", "-o", str(simulation)]
+    command = ["iverilog", "-Wall", f"-g{generation}", "-o", str(simulation)]
     command += ["-gspecify"] if specify else []
     command += ["-DNOTIFIER"] if timed else []
     command += [str(CASES / "tb_x_ks_sync2r_1.v"), str(path), *map(str, KIT_FILES)]
@@ -81,10 +82,12 @@ def cases(text):
     return found
 
 
+# Verilog-2005 gives a declared initial value a change event at time 0 and SystemVerilog does not
+@pytest.mark.parametrize("generation", ["2005", "2012"])
 @pytest.mark.parametrize("specify", [False, True], ids=["plain", "gspecify"])
 @pytest.mark.parametrize("timed", [False, True], ids=["untimed_model", "timed_model"])
-def test_beside_kit(tmp_path, timed, specify):
-    found = cases(simulate(tmp_path, model(tmp_path, timed), timed, specify))
+def test_beside_kit(tmp_path, timed, specify, generation):
+    found = cases(simulate(tmp_path, model(tmp_path, timed), timed, specify, generation))
     expected = {name: pair for name, pair in EXPECTED.items() if timed or name not in NOTIFIED}
     assert found == expected
 

@@ -106,7 +106,7 @@ def test_specify_within_tables(tmp_path):
     assert text.splitlines()[0].startswith("//") and "kiln_sync.views" in text.splitlines()[0]
     for name in ("notifier", "delayed_CLK", "delayed_D", "delayed_RESET_B"):
         assert name in text.split("specify")[0]
-    assert "always @(delayed_CLK) begin" in text and "always @(delayed_RESET_B)" in text
+    assert "always @(posedge delayed_CLK) begin" in text and "always @(delayed_RESET_B)" in text
     found = _specify(text)
 
     cell = parse_liberty(path.read_text()).get_group("cell", "ks_sync2r_1")

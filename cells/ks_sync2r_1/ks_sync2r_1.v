@@ -12,7 +12,7 @@ module ks_sync2r_1 (Q, CLK, D, RESET_B);
   wire delayed_CLK, delayed_D, delayed_RESET_B;
   reg s1;
   reg s2;
-  reg clock_level;
+  reg clock_high;
 
   // a stage after a rising edge, and after an edge that may not have come
   function taken (input data, clear);
@@ -23,18 +23,28 @@ module ks_sync2r_1 (Q, CLK, D, RESET_B);
     kept = taken(data, clear) === state ? state : 1'bx;
   endfunction
 
-  // a rise from a known low is an edge; any other step to 1, x or z may be one
-  always @(delayed_CLK) begin
-    if (delayed_CLK === 1'b1 && clock_level === 1'b0) begin
+  // CLK reaching 1 is an edge unless it was last known high; a step from 0 or 1 to x or z may be one.
+  // posedge and negedge see the step from a declared initial value, which under SystemVerilog's
+  // rules makes no change event, so the first edge is not taken for an unknown one
+  always @(posedge delayed_CLK) begin
+    if (delayed_CLK === 1'b1 && clock_high !== 1'b1) begin
       s1 <= taken(delayed_D, delayed_RESET_B);
       s2 <= taken(s1, delayed_RESET_B);
-    end else if (delayed_CLK !== 1'b0) begin
+    end else begin
       s1 <= kept(s1, delayed_D, delayed_RESET_B);
       s2 <= kept(s2, s1, delayed_RESET_B);
     end
-    if (delayed_CLK === 1'b0 || delayed_CLK === 1'b1)
-      clock_level = delayed_CLK;
+    if (delayed_CLK === 1'b1)
+      clock_high = 1'b1;
   end
+
+  always @(negedge delayed_CLK)
+    if (delayed_CLK === 1'b0) begin
+      clock_high = 1'b0;
+    end else begin
+      s1 <= kept(s1, delayed_D, delayed_RESET_B);
+      s2 <= kept(s2, s1, delayed_RESET_B);
+    end
 
   // while CLK is unknown, a stage may take any change of its input
   always @(delayed_D or s1)

@@ -44,6 +44,15 @@ module tb_x_ks_sync2r_1;
     second.notifier = 1'b0;
 `endif
 
+    // the first edges of the run, CLK having made no change since its declaration
+    #5 reset_b = 1'b1;
+    d = 1'b1;
+    #5 clk = 1'b1;
+    #3 clk = 1'b0;
+    #5 clk = 1'b1;
+    show("first_two_edges");
+    #3 clk = 1'b0;
+
     // D reaches Q on exactly the second edge
     load(1'b0);
     d = 1'b1;
