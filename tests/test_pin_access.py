@@ -121,6 +121,17 @@ def test_missing_script(tmp_path, monkeypatch):
         access.check([CASES / "ks_case_wide.lef"])
 
 
+@pytest.mark.parametrize("value", ["/opt/pdk/sg13g2_stdcell.lef", 'a b/c $d [e] {f} "g" \\h;', "caf\u00e9", ["x y", 3, "{"]])
+def test_config_survives_tcl(tmp_path, value):
+    script = tmp_path / "read.tcl"
+    shown = "[join $config(key) \\x1f]" if isinstance(value, list) else "$config(key)"
+    script.write_text(f"set config(key) {access.tcl(value)}\nputs -nonewline {shown}\n")
+    done = subprocess.run(["tclsh", str(script)], capture_output=True, timeout=30)
+    assert done.returncode == 0, done.stderr
+    expected = "\x1f".join(map(str, value)) if isinstance(value, list) else value
+    assert done.stdout.decode() == expected
+
+
 def test_bad_executable_path(tmp_path):
     with pytest.raises(AccessError, match="no executable .* at that path"):
         access.check([CASES / "ks_case_wide.lef"], openroad=str(tmp_path / "openroad"))
