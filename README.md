@@ -53,6 +53,7 @@ CI runs `bash .ci/run`. It installs what is missing, rebuilds the library from a
 | ngspice, KLayout, Magic and Netgen | simulation, DRC, extraction and LVS inside `signoff` |
 | Icarus Verilog | the tests of the Verilog views, beside the kit's own models of sg13g2_stdcell |
 | OpenROAD | the pin-access check, with the technology LEF and tracks of the ORFS ihp-sg13g2 platform under FLOW_HOME (default /opt/orfs/flow) |
+| tclsh | the test of the pin-access check's Tcl configuration |
 | OpenSTA and Yosys | the tests of the Liberty writer |
 | liberty-parser | reading the kit's Liberty header and our Liberty files |
 | Python 3.11 | the generator |
