@@ -252,7 +252,7 @@ The figures come from ``python -m kiln_sync.tracks build/cells/ks_sync2r_1/ks_sy
 Pin access
 ----------
 
-Whether a pin can be reached is judged by OpenROAD's pin_access, with the platform's technology LEF and tracks, by ``python -m kiln_sync.access LEF``, which ``make test`` runs on every cell of the library. Each cell and sg13g2_dfrbpq_1 are placed at the seven offsets in both flips. Every signal pin of ours must have at least as many access points as the fewest that a pin of sg13g2_dfrbpq_1 gets at the same offset and flip, which is 3 at every offset and flip in ``python -m kiln_sync.access build/cells/ks_sync2r_1/ks_sync2r_1.lef`` after ``make`` on 2026-12-20. In that run the pins of ks_sync2r_1 got 3 to 10 access points (CLK 3 to 4, D 4 to 6, Q 3 to 10, RESET_B 3 to 6). CLK sits at the kit's minimum in 12 of the 14 placements, Q in 6 and RESET_B in 4. On the layout of 2026-12-19 CLK had 5 to 6. A probe design of 33 ks_sync2r_1 whose outputs feed 429 kit cells, at 70 % utilisation and 12.5 ns in the ORFS ihp-sg13g2 platform, placed the cells 17 times in R0 and 16 times in MX at all seven track offsets, and routed with no DRT-0073 message, every ks_sync2r_1 pin reached and no violation left after 27 iterations of the detailed router (a run outside the repository on 2026-12-20).
+Whether a pin can be reached is judged by OpenROAD's pin_access, with the platform's technology LEF and tracks, by ``python -m kiln_sync.access LEF``, which ``make test`` runs on every cell of the library. It writes the run's settings as Tcl and runs kiln_sync/pin_access.tcl in OpenROAD, which writes the report that kiln_sync.access reads. Each cell and sg13g2_dfrbpq_1 are placed at the seven offsets in both flips. Every signal pin of ours must have at least as many access points as the fewest that a pin of sg13g2_dfrbpq_1 gets at the same offset and flip, which is 3 at every offset and flip in ``python -m kiln_sync.access build/cells/ks_sync2r_1/ks_sync2r_1.lef`` after ``make`` on 2026-12-20. In that run the pins of ks_sync2r_1 got 3 to 10 access points (CLK 3 to 4, D 4 to 6, Q 3 to 10, RESET_B 3 to 6). CLK sits at the kit's minimum in 12 of the 14 placements, Q in 6 and RESET_B in 4. On the layout of 2026-12-19 CLK had 5 to 6. A probe design of 33 ks_sync2r_1 whose outputs feed 429 kit cells, at 70 % utilisation and 12.5 ns in the ORFS ihp-sg13g2 platform, placed the cells 17 times in R0 and 16 times in MX at all seven track offsets, and routed with no DRT-0073 message, every ks_sync2r_1 pin reached and no violation left after 27 iterations of the detailed router (a run outside the repository on 2026-12-20).
 
 Cell sizes
 ----------
