@@ -533,11 +533,15 @@ def test_recorded_miss(monkeypatch, schematic, tmp_path, liberty, case, reason):
     assert reason in lines[0]
 
 
-def test_bench_on_the_recorded_schematic(schematic, monkeypatch, capsys, tmp_path):
-    header_file = tmp_path / "typ.spice"
+def replayed(monkeypatch, folder, schematic, runs):
+    header_file = folder / "typ.spice"
     header_file.write_text("* not read\n")
-    signoff_environment(monkeypatch, tmp_path, CASES / "schematic_typ.lib", schematic, header_file)
-    monkeypatch.setattr(constraints, "simulate", recorded(CASES / "schematic"))
+    signoff_environment(monkeypatch, folder, CASES / "schematic_typ.lib", schematic, header_file)
+    monkeypatch.setattr(constraints, "simulate", recorded(runs))
+
+
+def test_bench_on_the_recorded_schematic(schematic, monkeypatch, capsys, tmp_path):
+    replayed(monkeypatch, tmp_path, schematic, CASES / "schematic")
     assert constraints.main() == 0
     captured = capsys.readouterr()
     assert captured.out == "sync2r_points = 14\nsync2r_misses = 0\n"
@@ -545,10 +549,7 @@ def test_bench_on_the_recorded_schematic(schematic, monkeypatch, capsys, tmp_pat
 
 
 def test_recorded_run_missing(schematic, monkeypatch, capsys, tmp_path):
-    header_file = tmp_path / "typ.spice"
-    header_file.write_text("* not read\n")
-    signoff_environment(monkeypatch, tmp_path, CASES / "schematic_typ.lib", schematic, header_file)
-    monkeypatch.setattr(constraints, "simulate", recorded(tmp_path / "none"))
+    replayed(monkeypatch, tmp_path, schematic, tmp_path / "none")
     assert constraints.main() == 1
     assert "no recorded run" in capsys.readouterr().err
 
