@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import sys
@@ -6,7 +5,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kiln_sync import spice
-from kiln_sync.spice import ERROR, NUMBER
 
 CELL = "ks_sync2r_1"
 KIT = "sg13g2_dfrbpq_1"
@@ -194,24 +192,11 @@ quit
 
 def results(text, names):
     """{name: value} of the log's lines 'result NAME VALUE', each name exactly once."""
-    found = {}
-    for line in text.splitlines():
-        if ERROR.search(line):
-            raise BenchError(f"ngspice: {line.strip()[:200]}")
-        if line.startswith("result"):
-            words = line.split()
-            if len(words) != 3 or not NUMBER.fullmatch(words[2]):
-                raise BenchError(f"garbled result line {line!r}")
-            found.setdefault(words[1], []).append(float(words[2]))
-    values = {}
-    for name in names:
-        every = found.get(name, [])
-        if len(every) != 1:
-            raise BenchError(f"result {name} is printed {len(every)} times, not once")
-        if not math.isfinite(every[0]):
-            raise BenchError(f"result {name} is {every[0]}")
-        values[name] = every[0]
-    return values
+    found = spice.results(text, BenchError)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"result {missing[0]} is printed 0 times, not once")
+    return {name: found[name] for name in names}
 
 
 def timing(text, vdd):

@@ -145,6 +145,7 @@ class Sync(Function):
         clk, d, clear = ("delayed_CLK", "delayed_D", f"delayed_{self.clear}") if timed else ("CLK", "D", self.clear)
         regs = [f"s{k}" for k in range(1, self.stages + 1)]
         sources = [d] + regs[:-1]
+        kept = [f"      {reg} <= kept({reg}, {source}, {clear});" for reg, source in zip(regs, sources)]
         lines = []
         if timed:
             lines += ["  reg notifier;", f"  wire delayed_CLK, delayed_D, delayed_{self.clear};"]
@@ -169,7 +170,7 @@ class Sync(Function):
         ]
         lines += [f"      {reg} <= taken({source}, {clear});" for reg, source in zip(regs, sources)]
         lines += ["    end else begin"]
-        lines += [f"      {reg} <= kept({reg}, {source}, {clear});" for reg, source in zip(regs, sources)]
+        lines += kept
         lines += [
             "    end",
             f"    if ({clk} === 1'b1)",
@@ -181,7 +182,7 @@ class Sync(Function):
             "      clock_high = 1'b0;",
             "    end else begin",
         ]
-        lines += [f"      {reg} <= kept({reg}, {source}, {clear});" for reg, source in zip(regs, sources)]
+        lines += kept
         lines += [
             "    end",
             "",
@@ -189,7 +190,7 @@ class Sync(Function):
             f"  always @({' or '.join(sources)})",
             f"    if ({clk} !== 1'b0 && {clk} !== 1'b1) begin",
         ]
-        lines += [f"      {reg} <= kept({reg}, {source}, {clear});" for reg, source in zip(regs, sources)]
+        lines += kept
         lines += [
             "    end",
             "",

@@ -24,6 +24,16 @@ proc peek {address} {
   return [expr {([odb::Rect_yMin $rect] << 32) | ([odb::Rect_xMin $rect] & 0xffffffff)}]
 }
 
+# begin and end of a std::vector whose elements are size bytes long
+proc span {address size mpin} {
+  set begin [peek $address]
+  set end [peek [expr {$address + 8}]]
+  if {$end < $begin || ($end - $begin) % $size} {
+    fail "[[$mpin getMTerm] getName]: pin access list of unexpected layout"
+  }
+  return [list $begin $end]
+}
+
 # this build's Tcl SWIG returns getPinAccess as a bare pointer to the vector
 # of vectors, so it is read in the libstdc++ layout (begin, end, capacity)
 # through odb::Rect accessors on handles made from the addresses, and the
@@ -34,18 +44,10 @@ proc access {mpin} {
     return $lists
   }
   binary scan [binary decode hex $hex] w outer
-  set begin [peek $outer]
-  set end [peek [expr {$outer + 8}]]
-  if {$end < $begin || ($end - $begin) % 24} {
-    fail "[[$mpin getMTerm] getName]: pin access list of unexpected layout"
-  }
+  lassign [span $outer 24 $mpin] begin end
   set found {}
   for {set item $begin} {$item < $end} {incr item 24} {
-    set first [peek $item]
-    set last [peek [expr {$item + 8}]]
-    if {$last < $first || ($last - $first) % 8} {
-      fail "[[$mpin getMTerm] getName]: pin access list of unexpected layout"
-    }
+    lassign [span $item 8 $mpin] first last
     set points {}
     for {set slot $first} {$slot < $last} {incr slot 8} {
       lappend points [handle [peek $slot] odb__dbAccessPoint]
