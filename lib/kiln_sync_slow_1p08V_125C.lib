@@ -51,15 +51,15 @@ library (kiln_sync_slow_1p08V_125C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (CONSTRAINT_2x2) {
+  lu_table_template (CONSTRAINT_4x4) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 1.263");
-    index_2 ("0.0186, 1.263");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
-  lu_table_template (mpw_CONSTRAINT_2) {
+  lu_table_template (mpw_CONSTRAINT_4) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 1.263");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   cell (ks_sync2r_1) {
     area : 92.5344;
@@ -125,7 +125,7 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.13007, 0.32, 0.62032, 0.9314, 1.4493", \
+            "0.1301, 0.32, 0.62032, 0.9314, 1.4493", \
             "0.195236, 0.38374, 0.68431, 0.9958, 1.5134", \
             "0.341307, 0.5388, 0.8389, 1.151, 1.6692", \
             "0.45005, 0.6681, 0.9699, 1.2809, 1.79929", \
@@ -136,7 +136,7 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.042698, 0.27153, 0.69525, 1.1426, 1.882", \
+            "0.0427, 0.27153, 0.69525, 1.1426, 1.882", \
             "0.041798, 0.27088, 0.69517, 1.1395, 1.8823", \
             "0.059864, 0.2756, 0.6956, 1.1398, 1.8816", \
             "0.08317, 0.2832, 0.6993, 1.1407, 1.88421", \
@@ -162,7 +162,7 @@ library (kiln_sync_slow_1p08V_125C) {
             "0.03975, 0.18674, 0.45087, 0.73439, 1.21337", \
             "0.04081, 0.186, 0.45068, 0.73537, 1.213", \
             "0.0446, 0.187, 0.447, 0.732, 1.2125", \
-            "0.053, 0.1906, 0.4495, 0.7323, 1.2076" \
+            "0.0522, 0.1906, 0.4495, 0.7323, 1.2076" \
           );
         }
       }
@@ -199,11 +199,11 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0287024, 0.0184403, 0.0183865, 0.0183135, 0.0185086", \
-            "0.0280665, 0.0178077, 0.0177914, 0.0177482, 0.0179368", \
-            "0.0280086, 0.0177395, 0.0177839, 0.0177095, 0.0179101", \
-            "0.0290493, 0.0186954, 0.0185506, 0.018521, 0.0290202", \
-            "0.0319466, 0.0314692, 0.0212737, 0.0211392, 0.0211407" \
+            "0.0287024, 0.0289648, 0.028928, 0.0288743, 0.0291038", \
+            "0.0280665, 0.0282537, 0.0282289, 0.0281795, 0.0284431", \
+            "0.0280086, 0.0280262, 0.027957, 0.02799, 0.028232", \
+            "0.0290493, 0.0289023, 0.0287297, 0.0287618, 0.0290202", \
+            "0.0319466, 0.0314692, 0.0314066, 0.0312654, 0.0312899" \
           );
         }
         fall_power (POWER_5x5) {
@@ -214,7 +214,7 @@ library (kiln_sync_slow_1p08V_125C) {
             "0.0286666, 0.0289304, 0.029042, 0.0290891, 0.0291476", \
             "0.0298217, 0.0300511, 0.0301581, 0.0302056, 0.0302546", \
             "0.0313932, 0.0315836, 0.0316876, 0.0317396, 0.0317836", \
-            "0.0268591, 0.0346701, 0.0347701, 0.0348157, 0.0348578" \
+            "0.0345448, 0.0346701, 0.0347701, 0.0348157, 0.0348578" \
           );
         }
       }
@@ -240,30 +240,46 @@ library (kiln_sync_slow_1p08V_125C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00737072;
-      rise_capacitance : 0.00718606;
-      fall_capacitance : 0.00755538;
+      capacitance : 0.00744082;
+      rise_capacitance : 0.00719174;
+      fall_capacitance : 0.0076899;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.0186, 1.263");
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.25033, 0.765834" \
+            "0.250742, 0.8607, 2.1051, 4.1791" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.0186, 1.263");
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.452699, 0.842994" \
+            "0.452724, 0.8607, 2.1051, 4.1791" \
           );
         }
       }
       internal_power () {
+        when : "D&RESET_B&Q";
         rise_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0118224, 0.011542, 0.0117828, 0.0125449, 0.0144941" \
+            "0.0093179, 0.00903248, 0.00927506, 0.0100456, 0.0119952" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0370356, 0.0368415, 0.0371547, 0.0379576, 0.0399409" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0191915, 0.0188161, 0.0192105, 0.020125, 0.0222614" \
           );
         }
         fall_power (passive_POWER_5) {
@@ -273,51 +289,148 @@ library (kiln_sync_slow_1p08V_125C) {
           );
         }
       }
+      internal_power () {
+        when : "D&!RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0162741, 0.0160124, 0.0163336, 0.0171341, 0.0190964" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0241945, 0.0238684, 0.0241871, 0.0249902, 0.0269303" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&RESET_B&Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0199908, 0.0196358, 0.0197304, 0.0204249, 0.0223286" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0287037, 0.0283779, 0.0285662, 0.029289, 0.0310983" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0118057, 0.0115292, 0.0117716, 0.0125336, 0.0144849" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0374395, 0.0371809, 0.0375109, 0.0383107, 0.0403655" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.011825, 0.011546, 0.011782, 0.0125448, 0.0144996" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0194344, 0.0191357, 0.0193703, 0.020076, 0.021889" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0147342, 0.0144287, 0.0146839, 0.015468, 0.0174444" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0296423, 0.0293706, 0.029677, 0.030457, 0.0323994" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 2.5074;
-      capacitance : 0.00167821;
-      rise_capacitance : 0.00167789;
-      fall_capacitance : 0.00167853;
+      capacitance : 0.00168025;
+      rise_capacitance : 0.00167996;
+      fall_capacitance : 0.00168053;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.392251, 0.0330421", \
-            "0.745059, 0.387497" \
+            "0.392251, 0.191826, 0.0329366, -0.133396", \
+            "0.581951, 0.3825, 0.224266, 0.0579334", \
+            "0.745548, 0.547068, 0.387475, 0.221755", \
+            "0.924233, 0.725269, 0.566547, 0.400826" \
           );
         }
-        fall_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.230782, 0.0392443", \
-            "0.649012, 0.450892" \
+            "0.230782, 0.115297, 0.039412, -0.0357506", \
+            "0.44558, 0.329379, 0.252751, 0.176665", \
+            "0.648893, 0.528334, 0.450714, 0.37337", \
+            "0.871116, 0.74496, 0.666339, 0.588005" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.15502, 0.125806", \
-            "-0.507089, -0.228788" \
+            "-0.15502, -0.00407985, 0.125694, 0.258764", \
+            "-0.345478, -0.194538, -0.0653437, 0.0677263", \
+            "-0.506842, -0.357407, -0.228792, -0.0957219", \
+            "-0.67971, -0.532968, -0.405752, -0.274079" \
           );
         }
-        fall_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.172659, -0.00492288", \
-            "-0.588833, -0.413549" \
+            "-0.172659, -0.0729127, -0.00493199, 0.0608756", \
+            "-0.389647, -0.286109, -0.217174, -0.150415", \
+            "-0.589077, -0.483047, -0.413555, -0.3458", \
+            "-0.804094, -0.695537, -0.626514, -0.55944" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00411237, 0.0039041, 0.00385854, 0.00401046, 0.00444984" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00594677, 0.0057181, 0.00569169, 0.00587771, 0.00638646" \
           );
         }
       }
@@ -332,48 +445,22 @@ library (kiln_sync_slow_1p08V_125C) {
         fall_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0127514, 0.0125425, 0.0124896, 0.0126261, 0.0130533" \
+            "0.0125486, 0.0124364, 0.0123167, 0.0124483, 0.0128803" \
           );
         }
       }
-    }
-    pin (RESET_B) {
-      direction : "input";
-      max_transition : 2.5074;
-      capacitance : 0.0122581;
-      rise_capacitance : 0.0127619;
-      fall_capacitance : 0.0117544;
-      timing () {
-        related_pin : "CLK";
-        timing_type : recovery_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.016757, -0.449972", \
-            "0.384207, -0.0623089" \
+            "0.0069506, 0.0066874, 0.00664241, 0.00679079, 0.00721377" \
           );
         }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : removal_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.108466, 0.503322", \
-            "-0.16763, 0.207698" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "RESET_B";
-        timing_type : min_pulse_width;
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.0186, 1.263");
-          values ( \
-            "0.330008, 1.25478" \
+            "0.00922524, 0.00908446, 0.00903886, 0.00918253, 0.00961469" \
           );
         }
       }
@@ -381,13 +468,132 @@ library (kiln_sync_slow_1p08V_125C) {
         rise_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00098007, -0.00113837, -0.00114238, -0.00100048, -0.000496116" \
+            "0.0074697, 0.00727411, 0.00725878, 0.00741354, 0.00784266" \
           );
         }
         fall_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00588953, 0.00588597, 0.00588574, 0.00588459, 0.00588297" \
+            "0.00924021, 0.00907965, 0.00901575, 0.00916953, 0.00962715" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0125426;
+      rise_capacitance : 0.0126996;
+      fall_capacitance : 0.0123856;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.016757, -0.247129, -0.449753, -0.647742", \
+            "0.151931, -0.075067, -0.267084, -0.466728", \
+            "0.384834, 0.135281, -0.062372, -0.261484", \
+            "0.847084, 0.450757, 0.209891, -0.00521211" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.108466, 0.320334, 0.503235, 0.687152", \
+            "-0.039974, 0.168394, 0.352295, 0.545712", \
+            "-0.167054, 0.034314, 0.207715, 0.391632", \
+            "-0.292454, -0.0970859, 0.0708151, 0.244732" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.329878, 0.8607, 2.1051, 4.1791" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&D&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.0043087, -0.0043216, -0.00431841, -0.00432343, -0.00435951" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.023233, 0.0228637, 0.0225577, 0.0225848, 0.0230898" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&!D&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00438795, -0.00439382, -0.004394, -0.00439357, -0.00441988" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0231199, 0.0227436, 0.0224321, 0.0224566, 0.0229604" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&D&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000912785, -0.00104909, -0.00104665, -0.000893636, -0.000386453" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0288129, 0.028156, 0.0280897, 0.0285331, 0.0302712" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!D&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00581097, -0.00582184, -0.0058168, -0.0058138, -0.00581457" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0249328, 0.0244832, 0.0243514, 0.0245281, 0.0256199" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.0038551, -0.00389659, -0.00389397, -0.00385611, -0.0037451" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0250247, 0.0245616, 0.0243577, 0.0245257, 0.0254853" \
           );
         }
       }

@@ -51,15 +51,15 @@ library (kiln_sync_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (CONSTRAINT_2x2) {
+  lu_table_template (CONSTRAINT_4x4) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 1.263");
-    index_2 ("0.0186, 1.263");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
-  lu_table_template (mpw_CONSTRAINT_2) {
+  lu_table_template (mpw_CONSTRAINT_4) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 1.263");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   cell (ks_sync2r_1) {
     area : 92.5344;
@@ -125,7 +125,7 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.08068, 0.20153, 0.39328, 0.59136, 0.92269", \
+            "0.0807, 0.20153, 0.39328, 0.59136, 0.92269", \
             "0.142041, 0.26196, 0.4535, 0.65279, 0.98337", \
             "0.2395, 0.37179, 0.5643, 0.763, 1.0943", \
             "0.30272, 0.45535, 0.6472, 0.846, 1.1769", \
@@ -136,7 +136,7 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.02642, 0.17474, 0.4498, 0.73636, 1.22183", \
+            "0.0264, 0.17474, 0.4498, 0.73636, 1.22183", \
             "0.027914, 0.17479, 0.44817, 0.73957, 1.22099", \
             "0.0458, 0.18006, 0.4511, 0.7391, 1.2221", \
             "0.06293, 0.18889, 0.4542, 0.7389, 1.2198", \
@@ -151,7 +151,7 @@ library (kiln_sync_typ_1p20V_25C) {
             "0.18056, 0.2723, 0.39772, 0.52568, 0.73869", \
             "0.3071, 0.39948, 0.5238, 0.65136, 0.86446", \
             "0.39928, 0.4944, 0.6195, 0.7468, 0.9587", \
-            "0.511, 0.611, 0.7369, 0.8646, 1.0768" \
+            "0.5108, 0.611, 0.7369, 0.8646, 1.0768" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
@@ -162,7 +162,7 @@ library (kiln_sync_typ_1p20V_25C) {
             "0.02501, 0.1149, 0.27349, 0.44549, 0.73366", \
             "0.02676, 0.11452, 0.27202, 0.44364, 0.73421", \
             "0.03019, 0.11627, 0.2727, 0.4432, 0.7305", \
-            "0.0366, 0.1192, 0.274, 0.4446, 0.7333" \
+            "0.0361, 0.1192, 0.274, 0.4446, 0.7333" \
           );
         }
       }
@@ -199,11 +199,11 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0224645, 0.0227879, 0.0228607, 0.0228431, 0.0354399", \
-            "0.0344036, 0.0217759, 0.021866, 0.0219586, 0.0345325", \
-            "0.0231118, 0.0229171, 0.0228079, 0.0228562, 0.0226809", \
-            "0.0391005, 0.0384993, 0.0259439, 0.025604, 0.025294", \
-            "0.0470107, 0.0456799, 0.0327723, 0.0327951, 0.032723" \
+            "0.035328, 0.0356748, 0.035608, 0.035739, 0.0354399", \
+            "0.0344036, 0.0345658, 0.0345676, 0.0346977, 0.0345325", \
+            "0.0357313, 0.0355341, 0.0354033, 0.0354722, 0.0353013", \
+            "0.0391005, 0.0384993, 0.0383744, 0.0380503, 0.0377162", \
+            "0.0470107, 0.0456799, 0.0453253, 0.0453633, 0.0452354" \
           );
         }
         fall_power (POWER_5x5) {
@@ -214,7 +214,7 @@ library (kiln_sync_typ_1p20V_25C) {
             "0.0359901, 0.0363002, 0.0364248, 0.0364798, 0.0365911", \
             "0.0386281, 0.0388698, 0.0389915, 0.0390488, 0.0391001", \
             "0.0422564, 0.0424296, 0.0425424, 0.0425951, 0.0426524", \
-            "0.0400942, 0.0498219, 0.0499262, 0.0499805, 0.0500253" \
+            "0.0497677, 0.0498219, 0.0499262, 0.0499805, 0.0500253" \
           );
         }
       }
@@ -240,30 +240,46 @@ library (kiln_sync_typ_1p20V_25C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00753889;
-      rise_capacitance : 0.00734944;
-      fall_capacitance : 0.00772833;
+      capacitance : 0.00761636;
+      rise_capacitance : 0.0073519;
+      fall_capacitance : 0.00788083;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.0186, 1.263");
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.150852, 0.535831" \
+            "0.150987, 0.8607, 2.1051, 4.1791" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.0186, 1.263");
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.280952, 0.619833" \
+            "0.282659, 0.8607, 2.1051, 4.1791" \
           );
         }
       }
       internal_power () {
+        when : "D&RESET_B&Q";
         rise_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0146039, 0.0143137, 0.0154095, 0.0176249, 0.0228887" \
+            "0.0114898, 0.011191, 0.0122879, 0.0145137, 0.0197664" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0457399, 0.0457161, 0.0471727, 0.0496232, 0.0553524" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0238457, 0.0233425, 0.024696, 0.0271336, 0.0326648" \
           );
         }
         fall_power (passive_POWER_5) {
@@ -273,51 +289,148 @@ library (kiln_sync_typ_1p20V_25C) {
           );
         }
       }
+      internal_power () {
+        when : "D&!RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0201187, 0.0198268, 0.0210027, 0.0232383, 0.0285018" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0298666, 0.0296509, 0.0310344, 0.0334279, 0.0388791" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&RESET_B&Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0245893, 0.0241432, 0.02508, 0.0272424, 0.0325314" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0354827, 0.0351355, 0.0363416, 0.0385822, 0.0439902" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0145906, 0.0143009, 0.0154039, 0.0176179, 0.0228778" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0462358, 0.0460916, 0.0474815, 0.0499811, 0.0557777" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0146062, 0.0143176, 0.015411, 0.0176316, 0.0228999" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0240858, 0.0238373, 0.0250129, 0.0272535, 0.0324883" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0182067, 0.0178537, 0.0189802, 0.0212296, 0.0265403" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0366245, 0.0364495, 0.0378026, 0.0401882, 0.0457345" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 2.5074;
-      capacitance : 0.00172028;
-      rise_capacitance : 0.00172077;
-      fall_capacitance : 0.00171978;
+      capacitance : 0.00172242;
+      rise_capacitance : 0.00172128;
+      fall_capacitance : 0.00172355;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.22919, -0.0346338", \
-            "0.474973, 0.21126" \
+            "0.22919, 0.0744123, -0.0348369, -0.140906", \
+            "0.373497, 0.21818, 0.109621, 0.00355137", \
+            "0.475165, 0.320357, 0.211268, 0.105975", \
+            "0.577263, 0.423074, 0.313985, 0.208188" \
           );
         }
-        fall_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.138147, -0.00505588", \
-            "0.449469, 0.299781" \
+            "0.138147, 0.0483515, -0.0048821, -0.0527294", \
+            "0.312323, 0.220745, 0.166562, 0.117696", \
+            "0.449307, 0.354653, 0.299802, 0.250279", \
+            "0.600979, 0.502182, 0.446927, 0.396977" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0958148, 0.116238", \
-            "-0.338177, -0.129189" \
+            "-0.0958148, 0.0270853, 0.115684, 0.203384", \
+            "-0.239103, -0.117391, -0.0283044, 0.0593956", \
+            "-0.338592, -0.217524, -0.129122, -0.0424757", \
+            "-0.433953, -0.317224, -0.229769, -0.143123" \
           );
         }
-        fall_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.104356, 0.0216239", \
-            "-0.410222, -0.281478" \
+            "-0.104356, -0.0254467, 0.0217355, 0.0640539", \
+            "-0.277348, -0.196856, -0.14925, -0.105962", \
+            "-0.410915, -0.329183, -0.281031, -0.237743", \
+            "-0.556514, -0.474307, -0.427199, -0.383911" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00491954, 0.00462267, 0.00485317, 0.00544776, 0.00684453" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00732848, 0.00704993, 0.00737455, 0.00807968, 0.00964131" \
           );
         }
       }
@@ -332,48 +445,22 @@ library (kiln_sync_typ_1p20V_25C) {
         fall_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0158121, 0.015503, 0.0157062, 0.0163033, 0.0177172" \
+            "0.0155334, 0.0153544, 0.0155019, 0.0161056, 0.0175229" \
           );
         }
       }
-    }
-    pin (RESET_B) {
-      direction : "input";
-      max_transition : 2.5074;
-      capacitance : 0.0125255;
-      rise_capacitance : 0.0130382;
-      fall_capacitance : 0.0120129;
-      timing () {
-        related_pin : "CLK";
-        timing_type : recovery_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0122092, -0.332734", \
-            "0.341643, -0.0340017" \
+            "0.00827065, 0.00793699, 0.00815364, 0.00871837, 0.0100602" \
           );
         }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : removal_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.067434, 0.360258", \
-            "-0.119641, 0.150034" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "RESET_B";
-        timing_type : min_pulse_width;
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.0186, 1.263");
-          values ( \
-            "0.203326, 0.929416" \
+            "0.0113928, 0.011232, 0.0114639, 0.0120773, 0.013474" \
           );
         }
       }
@@ -381,13 +468,132 @@ library (kiln_sync_typ_1p20V_25C) {
         rise_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00134005, -0.0015807, -0.00138782, -0.000760129, 0.000954931" \
+            "0.0089822, 0.00874578, 0.00899895, 0.00957787, 0.0109457" \
           );
         }
         fall_power (passive_POWER_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00736562, 0.0073742, 0.00737337, 0.00737202, 0.00737161" \
+            "0.0114182, 0.0112121, 0.0114468, 0.0120875, 0.0135461" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0128095;
+      rise_capacitance : 0.0129674;
+      fall_capacitance : 0.0126515;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0122092, -0.200266, -0.332579, -0.45368", \
+            "0.132404, -0.0528049, -0.180552, -0.306326", \
+            "0.342253, 0.102864, -0.0339836, -0.161329", \
+            "0.796067, 0.358361, 0.153803, 0.0119935" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.067434, 0.238802, 0.359828, 0.475683", \
+            "-0.045006, 0.118862, 0.240888, 0.366743", \
+            "-0.120336, 0.037532, 0.150058, 0.264413", \
+            "-0.188361, -0.035493, 0.073033, 0.180888" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.203337, 0.8607, 2.1051, 4.1791" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&D&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00543995, -0.00548727, -0.00550705, -0.00554563, -0.00557297" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0287593, 0.0282768, 0.0281341, 0.0287332, 0.0307179" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&!D&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00553837, -0.00556494, -0.00557824, -0.00560485, -0.00562191" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0286139, 0.028121, 0.0279777, 0.0285725, 0.0305523" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&D&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00125714, -0.00146139, -0.00125802, -0.000620258, 0.00109531" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0353688, 0.0347308, 0.035357, 0.0376134, 0.0433798" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!D&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00731235, -0.00731254, -0.00731124, -0.00731103, -0.00731328" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0307155, 0.0302714, 0.0304578, 0.0318674, 0.0357041" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00488695, -0.00495654, -0.00491364, -0.00477044, -0.00435322" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0308644, 0.03035, 0.0304817, 0.0316966, 0.0350885" \
           );
         }
       }

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import built
 from kiln_sync import circuits, views
 from kiln_sync.characterise import decks, measure, run
 from kiln_sync.characterise.__main__ import main
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
 SCHEMATIC = ROOT / "cells" / "ks_sync2r_1" / "ks_sync2r_1.cdl"
 CELL = "ks_sync2r_1"
+EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 
 # recorded cases hold the result lines of every run of ks_sync2r_1 at the typical corner
 TYPICAL = decks.Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -29,8 +31,8 @@ def changed(text, name, value):
     return re.sub(pattern, f"result {name} {value}", text, flags=re.M)
 
 
-def grid_plan():
-    _, plan = decks.grid_deck(CELL, TYPICAL, "header.spice", "netlist.spice", decks.SLEWS[0])
+def grid_plan(slew=decks.SLEWS[0]):
+    _, plan = decks.grid_deck(CELL, TYPICAL, "header.spice", "netlist.spice", slew)
     return plan
 
 
@@ -38,8 +40,8 @@ def leaking():
     return measure.leakage(measure.results(recorded("typ/leakage.out")), TYPICAL.vdd)[2]
 
 
-def figures_of(text, tag="g0"):
-    load, events = grid_plan()[tag]
+def figures_of(text, tag="g0", slew=decks.SLEWS[0]):
+    load, events = grid_plan(slew)[tag]
     return measure.run_figures(measure.results(text), tag, load, events, TYPICAL.vdd, leaking())
 
 
@@ -69,22 +71,22 @@ def test_missing_result():
 
 def test_recorded_grid_row():
     figures = figures_of(recorded("typ/grid0.out"))
-    picked = measure.arcs(figures)
-    assert picked["CLK", "rise"][0] == pytest.approx(86.2e-12, abs=0.5e-12)
-    assert picked["CLK", "fall"][0] == pytest.approx(110.6e-12, abs=0.5e-12)
-    assert picked["RESET_B", "fall"][0] == pytest.approx(212.9e-12, abs=0.5e-12)
+    kept = measure.kept_sides(TYPICAL)
+    picked = measure.arcs(figures, kept)
+    assert picked["CLK", "rise"][0] == pytest.approx(80.7e-12, abs=0.5e-12)
+    assert picked["CLK", "fall"][0] == pytest.approx(109.7e-12, abs=0.5e-12)
+    assert picked["RESET_B", "fall"][0] == pytest.approx(210.9e-12, abs=0.5e-12)
     # RESET_B to Q is slower with CLK high, the side kept at heavier loads
     assert picked["RESET_B", "fall"][3][2] == 1
-    kept = {measure.side(event) for event in decks.sequence(decks.SHORT_RUN, TYPICAL, decks.SLEWS[0], decks.LOADS[1])[0]
-            if event.moves}
     measure.check_sides(figures, kept)
-    pins = measure.pin_figures(figures, TYPICAL.vdd)
+    pins = measure.capacitances(figures, TYPICAL.vdd)
     assert set(pins) == {(pin, edge) for pin in decks.PINS for edge in ("rise", "fall")}
 
 
 def test_heavier_loads_share_the_rows_energy():
     text = recorded("typ/grid0.out")
-    energies = [measure.arcs(figures_of(text, tag))["CLK", "rise"][2] for tag in ("g0", "g4")]
+    kept = measure.kept_sides(TYPICAL)
+    energies = [measure.arcs(figures_of(text, tag), kept)["CLK", "rise"][2] for tag in ("g0", "g4")]
     assert energies[1] == pytest.approx(energies[0], rel=0.05)
 
 
@@ -118,11 +120,23 @@ def _event(pin, q_after, clock=0, data=0, moves_s1=False):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_arc_takes_the_slower_side(order):
-    pair = [(_event("CLK", 1, data=0, moves_s1=True), {"delay": 100e-12, "transition": 30e-12, "energy": 1e-15}),
-            (_event("CLK", 1, data=1), {"delay": 101e-12, "transition": 31e-12, "energy": 2e-15})][::order]
-    delay, transition, energy, _ = measure.arcs(pair)["CLK", "rise"]
-    assert (delay, transition, energy) == (101e-12, 31e-12, 2e-15)
+@pytest.mark.parametrize("faster", [100e-12, 102e-12])
+def test_arc_timing_from_the_slower_side_energy_from_the_kept_ones(order, faster):
+    """Whichever of two near-equal sides is slower, the arc's energy is the larger of the kept sides' energies."""
+    moving, equal, left = (_event("CLK", 1, data=0, moves_s1=True), _event("CLK", 1, data=1),
+                           _event("CLK", 1, clock=1, data=1))
+    figures = [(moving, {"delay": faster, "transition": 30e-12, "energy": 3.4e-14}),
+               (equal, {"delay": 101e-12, "transition": 31e-12, "energy": 2.2e-14}),
+               (left, {"delay": 90e-12, "transition": 29e-12, "energy": 5e-14})][::order]
+    delay, transition, energy, _ = measure.arcs(figures, {measure.side(moving), measure.side(equal)})["CLK", "rise"]
+    assert (delay, transition) == ((101e-12, 31e-12) if faster < 101e-12 else (faster, 30e-12))
+    assert energy == 3.4e-14
+
+
+def test_arc_without_a_kept_side():
+    figures = [(_event("CLK", 1, data=1), {"delay": 101e-12, "transition": 31e-12, "energy": 2.2e-14})]
+    with pytest.raises(MeasureError, match="kept"):
+        measure.arcs(figures, {measure.side(_event("CLK", 1, data=0, moves_s1=True))})
 
 
 @pytest.mark.parametrize("excess, fails", [(0.0049, False), (0.0051, True)])
@@ -167,68 +181,217 @@ def test_capacitance_of_d_against_device_sizes():
     for kind, width in (("nmos", wn), ("pmos", wp)):
         oxide = permittivity / value(kind, "toxo")
         farads += width * 1e-6 * oxide * (length + 2 * value(kind, "lov"))
-    pins = measure.pin_figures(figures_of(recorded("typ/grid0.out")), TYPICAL.vdd)
+    pins = measure.capacitances(figures_of(recorded("typ/grid0.out")), TYPICAL.vdd)
     for edge in ("rise", "fall"):
-        assert pins["D", edge]["capacitance"] == pytest.approx(farads, rel=0.25)
+        assert pins["D", edge] == pytest.approx(farads, rel=0.25)
 
 
-# searches
+# input power states
 
 
-def search_tags():
-    search = next(s for s in decks.SEARCHES if s.name == "setup_rise")
-    _, plans = decks.search_deck(search, CELL, TYPICAL, "header.spice", "netlist.spice", run.points(search))
-    return list(plans)
-
-
-def test_recorded_search():
-    found = measure.results(recorded("typ/setup_rise.out"))
-    values = [measure.search_value(found, tag) for tag in search_tags()]
-    assert values[0] == pytest.approx(0.1979, abs=0.001)
-    assert values[1] < 0 < values[0]
-
-
-@pytest.mark.parametrize("name, value, problem", [
-    ("setup_rise0_first", -0.01, "does not work"),
-    ("setup_rise0_last", 0.01, "not bracketed"),
-    ("setup_rise0_steps", decks.STEPS + 1, "steps"),
+@pytest.mark.parametrize("pin, level, levels, held", [
+    ("CLK", 1, {"D": 1, "RESET_B": 1, "Q": 0}, [0]),
+    ("CLK", 1, {"D": 1, "RESET_B": 1, "Q": 1}, [1]),
+    ("CLK", 0, {"D": 0, "RESET_B": 1, "Q": 1}, [0, 1]),
+    ("RESET_B", 0, {"CLK": 1, "D": 1, "Q": 0}, [0, 1]),
+    ("RESET_B", 1, {"CLK": 0, "D": 0, "Q": 0}, [0]),
+    ("D", 1, {"CLK": 0, "RESET_B": 0}, [0]),
 ])
-def test_recorded_search_refused(name, value, problem):
-    text = changed(recorded("typ/setup_rise.out"), name, value)
-    with pytest.raises(MeasureError, match=problem):
-        measure.search_value(measure.results(text), "setup_rise0")
+def test_levels_of_s1_that_leave_q_still(pin, level, levels, held):
+    assert decks.stage_levels(pin, level, levels) == held
 
 
-@pytest.mark.parametrize("width, margin, fails", [
-    (0.999, 0.1, False), (1.002, 0.1, True), (1.002, 0.0019, False), (1.002, 0.0021, True)])
-def test_search_closing_limits(width, margin, fails):
-    found = {"t_first": 0.2, "t_last": -0.9, "t_pass": 0.2 + width * decks.CLOSE, "t_fail": 0.2, "t_steps": 5,
-             "t_margin": margin}
-    if fails:
-        with pytest.raises(MeasureError, match="wide"):
-            measure.search_value(found, "t")
-    else:
-        assert measure.search_value(found, "t") == found["t_pass"]
+def test_every_state_in_the_full_run():
+    """A window of each input power state and edge with each level of s1 that the state allows, at every slew."""
+    for slew in decks.SLEWS:
+        _, events = grid_plan(slew)["g0"]
+        for pin, states in decks.POWER_STATES.items():
+            for levels in states:
+                for level in (1, 0):
+                    held = {event.before["s1"] for event in events if event.pin == pin and event.level == level
+                            and event.before["Q"] == event.after["Q"]
+                            and all(event.before[name] == value for name, value in levels.items())}
+                    assert held == set(decks.stage_levels(pin, level, levels)), (slew, pin, levels, level)
+
+
+def test_recorded_state_energies():
+    energies = measure.state_energies(figures_of(recorded("typ/grid0.out")))
+    assert list(energies) == [(pin, decks.when(levels), edge) for pin, states in decks.POWER_STATES.items()
+                              for levels in states for edge in ("rise", "fall")]
+    # a CLK rise that moves s1 costs more than one that moves nothing, and D costs more where it moves the master
+    assert energies["CLK", "D&RESET_B&!Q", "rise"] > 1.3 * energies["CLK", "!D&RESET_B&!Q", "rise"]
+    assert energies["D", "!CLK&RESET_B", "rise"] > 1.3 * energies["D", "CLK", "rise"]
+
+
+@pytest.mark.parametrize("pin, level, levels, s1", [
+    ("CLK", 0, {"D": 1, "RESET_B": 1, "Q": 1}, 0),
+    ("CLK", 1, {"D": 0, "RESET_B": 1, "Q": 1}, 1),
+    ("D", 1, {"CLK": 0, "RESET_B": 0}, 0),
+    ("RESET_B", 0, {"CLK": 1, "D": 0, "Q": 0}, 1),
+])
+def test_missing_state_window(pin, level, levels, s1):
+    figures = [(event, values) for event, values in figures_of(recorded("typ/grid0.out"))
+               if not (event.pin == pin and event.level == level and event.before["s1"] == s1
+                       and all(event.before[name] == value for name, value in levels.items()))]
+    edge = "rise" if level else "fall"
+    state = re.escape(decks.when(levels))
+    with pytest.raises(MeasureError, match=rf"no {edge} of {pin} in state {state} with s1 at {s1}"):
+        measure.state_energies(figures)
+
+
+def test_short_run_holds_no_states():
+    with pytest.raises(MeasureError, match="no .* in state"):
+        measure.state_energies(figures_of(recorded("typ/grid0.out"), "g1"))
+
+
+def test_states_in_the_kits_order_then_their_mean():
+    energies = {}
+    for pin, states in decks.POWER_STATES.items():
+        for k, levels in enumerate(states):
+            energies[pin, decks.when(levels), "rise"] = [0.01 * k, 0.02 + k]
+            energies[pin, decks.when(levels), "fall"] = [0.03, -0.01 * k]
+    entries = run.input_power(energies)
+    for pin, states in decks.POWER_STATES.items():
+        mine = [entry for entry in entries if entry["pin"] == pin]
+        assert [entry["when"] for entry in mine] == [decks.when(levels) for levels in states] + [None]
+        count = len(states)
+        assert mine[-1]["rise_power"] == pytest.approx([0.01 * (count - 1) / 2, 0.02 + (count - 1) / 2])
+        assert mine[-1]["fall_power"] == pytest.approx([0.03, -0.01 * (count - 1) / 2])
+    assert [(entry["pin"], entry["when"]) for entry in entries if entry["pin"] == "D"] == [
+        ("D", "CLK"), ("D", "!CLK&RESET_B"), ("D", "!CLK&!RESET_B"), ("D", None)]
 
 
 @pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    """A header of the typical corner, and the schematic with its devices as the kit's subcircuits."""
-    folder = tmp_path_factory.mktemp("schematic")
-    header, netlist = folder / "header.spice", folder / "netlist.spice"
+def extracted():
+    return built(EXTRACTED)
+
+
+def test_d_energy_with_clk_high_against_a_deck_of_its_own(extracted, tmp_path):
+    """D's energy with CLK high at 0.174 ns in the recorded grid against a deck with only that: CLK and RESET_B held
+    high, D rising at 1 ns and falling at 4 ns, and the supply's charge over 2.5 ns from each edge less the mean
+    current before the first, which is the cell's leakage."""
+    vdd, slew = TYPICAL.vdd, decks.SLEWS[1]
+    r = decks.ramp(slew)
+    header = tmp_path / "header.spice"
     header.write_text(decks.header(TYPICAL))
-    netlist.write_text(re.sub(r"^M", "X", SCHEMATIC.read_text(), flags=re.M))
-    return header, netlist
+    held = decks.held_nodes({"CLK": 1, "D": 0, "RESET_B": 1, "s1": 0, "Q": 0})
+    deck = "\n".join([
+        "D with CLK high", f'.include "{header}"', f'.include "{extracted}"',
+        f"vvdd vdd 0 {vdd}", f"vclk clk 0 {vdd}", f"vrb rb 0 {vdd}",
+        f"vd d 0 pwl(0 0 1n 0 {1 + r:.6f}n {vdd} 4n {vdd} {4 + r:.6f}n 0)",
+        f"xdut q clk d rb vdd 0 {CELL}", "cq q 0 0.001p", f".options {decks.OPTIONS}",
+        *(f".ic v(xdut.{node})={level * vdd:g}" for node, level in held.items()),
+        ".control", "set num_threads=1", f"tran 1p 7n 0 {decks.LONGEST_STEP}n",
+        "meas tran rest avg i(vvdd) from=0.5n to=1n",
+        "meas tran rise integ i(vvdd) from=1n to=3.5n",
+        "meas tran fall integ i(vvdd) from=4n to=6.5n",
+        *decks._echo(["rest", "rise", "fall"]), "quit", ".endc", ".end"]) + "\n"
+    found = measure.results(run.simulate(deck, tmp_path / "d")[0])
+    energies = measure.state_energies(figures_of(recorded("typ/grid1.out"), slew=slew))
+    for edge in ("rise", "fall"):
+        alone = -vdd * (found[edge] - found["rest"] * 2.5e-9)
+        assert energies["D", "CLK", edge] == pytest.approx(alone, rel=0.15)
 
 
-def test_live_search_that_does_not_converge(schematic, tmp_path, monkeypatch):
-    monkeypatch.setattr(decks, "STEPS", 2)
-    search = next(s for s in decks.SEARCHES if s.name == "setup_rise")
-    text, plans = decks.search_deck(search, CELL, TYPICAL, *schematic, [(0.0186, 0.0186)])
-    output, seconds = run.simulate(text, tmp_path / "search")
-    assert seconds > 0
-    with pytest.raises(MeasureError, match="wide"):
-        measure.search_value(measure.results(output), next(iter(plans)))
+# energy tables
+
+
+def linear_table():
+    return [[0.03 + 0.004 * slew + 0.01 * load for load in decks.LOADS] for slew in decks.SLEWS]
+
+
+def spike(value, sign, factor):
+    """A step off the line that lies factor times the limit for a point of this value, which counts the step."""
+    share = measure.APART_SHARE
+    return sign * factor * share * value / (1 - sign * share)
+
+
+@pytest.mark.parametrize("point", [(2, 2), (0, 0), (4, 1)])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("factor, apart", [(0.99, False), (1.01, True)])
+def test_point_apart_in_a_table(point, sign, factor, apart):
+    table = linear_table()
+    i, j = point
+    table[i][j] += spike(table[i][j], sign, factor)
+    assert measure.apart(table, decks.SLEWS, decks.LOADS) == ([point] if apart else [])
+
+
+def linear_row():
+    return [0.03 + 0.004 * slew for slew in decks.SLEWS]
+
+
+@pytest.mark.parametrize("i", [0, 4])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("factor, apart", [(0.99, False), (1.01, True)])
+def test_point_apart_in_a_row(i, sign, factor, apart):
+    row = linear_row()
+    row[i] += spike(row[i], sign, factor)
+    assert measure.apart(row, decks.SLEWS) == ([(i,)] if apart else [])
+
+
+@pytest.mark.parametrize("i, end", [(1, 0), (2, 4), (3, 4)])
+def test_point_apart_in_a_row_moves_an_ends_line(i, end):
+    """An end's line runs through the two points inside it and on past them, so a lone point inside a row puts
+    an end off its line too, and both are measured again."""
+    row = linear_row()
+    row[i] += spike(row[i], 1, 1.01)
+    assert measure.apart(row, decks.SLEWS) == sorted([(i,), (end,)])
+
+
+@pytest.mark.parametrize("step, apart", [(0.0019, False), (0.0021, True)])
+def test_floor_of_small_values(step, apart):
+    row = [0.005] * len(decks.SLEWS)
+    row[4] -= step
+    assert measure.apart(row, decks.SLEWS) == ([(4,)] if apart else [])
+
+
+def test_bend_along_one_axis_is_not_apart():
+    table = linear_table()
+    for row in table:
+        row[-1] += 0.01
+    assert measure.apart(table, decks.SLEWS, decks.LOADS) == []
+
+
+def recorded_rise_power():
+    table = [[None] * len(decks.LOADS) for _ in decks.SLEWS]
+    kept = measure.kept_sides(TYPICAL)
+    for i, slew in enumerate(decks.SLEWS):
+        text = recorded(f"typ/grid{i}.out")
+        for j in range(len(decks.LOADS)):
+            table[i][j] = measure.arcs(figures_of(text, f"g{j}", slew), kept)["CLK", "rise"][2] * 1e12
+    return table
+
+
+def test_recorded_tables_are_smooth():
+    assert measure.apart(recorded_rise_power(), decks.SLEWS, decks.LOADS) == []
+
+
+@pytest.mark.parametrize("j", [0, 3])
+def test_point_deck_repeats_the_grid_run(j):
+    slew = decks.SLEWS[2]
+    deck, plan = decks.point_deck(CELL, TYPICAL, "header.spice", "netlist.spice", slew, j)
+    assert plan == {f"g{j}": grid_plan(slew)[f"g{j}"]}
+    assert deck.count("\ntran ") == 1 and f"cq q 0 {decks.LOADS[j]:g}p" in deck and "alter" not in deck
+
+
+def test_point_apart_measured_again(extracted, tmp_path):
+    """A point planted 50 % off in a table of the recorded runs is measured again in a run of its own, and the
+    second value, back in line, replaces it."""
+    table = recorded_rise_power()
+    first = table[0][1] * 1.5
+    table[0][1] = first
+    result = {"power": [{"pin": "Q", "related": "CLK", "rise_power": table}]}
+    header = tmp_path / "header.spice"
+    header.write_text(decks.header(TYPICAL))
+    done = run.remeasure(CELL, TYPICAL, header, extracted, tmp_path, result, leaking(), 1)
+    assert list(done) == ["again0_1"] and (tmp_path / "again0_1" / "ngspice.log").is_file()
+    (record,) = result["remeasured"]
+    assert record == {"pin": "Q", "related": "CLK", "table": "rise_power", "slew": decks.SLEWS[0],
+                      "load": decks.LOADS[1], "first": first, "second": table[0][1], "apart": False}
+    assert table[0][1] == pytest.approx(first / 1.5, rel=0.03)
+
+
+# searches
 
 
 def test_alter_line_limit():
@@ -262,13 +425,16 @@ def test_corners_from_the_locked_limits():
 
 def test_benchmark_prints_each_and_all(tmp_path, capsys):
     paths = []
+    # 12 searches of 50 transients over 120 points
+    by_process = {search.name: [50, 1.0] for search in decks.SEARCHES} | {"grid0": [5, 10.0]}
     for corner, spent in (("typ_1p20V_25C", 150.0), ("slow_1p08V_125C", 160.0)):
         path = tmp_path / f"{corner}.json"
-        path.write_text(json.dumps({"cell": CELL, "corner": corner,
-                                    "effort": {"processes": 18, "transients": 400, "cpu_seconds": spent}}))
+        path.write_text(json.dumps({"cell": CELL, "corner": corner, "effort": {
+            "processes": 18, "transients": 400, "cpu_seconds": spent, "by_process": by_process}}))
         paths.append(path)
     assert main(["benchmark", *map(str, paths)]) == 0
     lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split()[4] == "5.00"
     assert lines[-1].split()[1:] == ["36", "800", "310.0", "620"]
 
 
@@ -289,13 +455,11 @@ def test_search_sources_run_forward(corner):
     """Every source's corners come in time order at both ends and the middle of every search window."""
     found = run.corners(ROOT / "signoff" / "kiln_sync.limits.toml")[corner]
     for search in decks.SEARCHES:
-        for pin_slew, clock_slew in run.points(search):
+        for _, _, pin_slew, clock_slew in decks.grid_points(search):
             plan = decks.layout(search, found, pin_slew, clock_slew)
             fail, wide = decks.window(search.kind, (decks.ramp(pin_slew), decks.ramp(clock_slew)))
             for pin, points in plan.sources.items():
                 for x in (fail, (fail + wide) / 2, wide):
-                    if pin == plan.pulse and x < plan.ramp:
-                        continue
                     times = [a + b * x for a, b, _ in points]
                     assert all(later > earlier for earlier, later in zip(times, times[1:])), (search.name, pin, x)
                     assert times[-1] > plan.read
@@ -361,19 +525,30 @@ def test_recorded_corner_assembles():
     result = run.assemble(CELL, TYPICAL, 90.72, planned, found)
     constraints = {(entry["pin"], entry["type"]): entry for entry in result["constraints"]}
 
-    def searched(name):
-        _, plans = planned[name]
-        return [measure.search_value(found[name], tag) for tag in plans]
+    searched = run.searched(planned, found)
 
-    # [constrained slew][CLK slew], the second search point being D at 0.0186 ns and CLK at 1.263 ns
-    setup = [value + decks.GUARD for value in searched("setup_rise")]
+    # [constrained slew][CLK slew], the second search point being D at 0.0186 ns and CLK at 0.51636 ns
+    setup = [value + decks.GUARD for value in searched["setup_rise"]]
     table = constraints["D", "setup_rising"]["rise"]
-    assert table[0] == pytest.approx(setup[0:2]) and table[1] == pytest.approx(setup[2:4])
-    removal = searched("removal")
+    assert table[0] == pytest.approx(setup[0:4]) and table[3] == pytest.approx(setup[12:16])
+    removal = searched["removal"]
     assert constraints["RESET_B", "removal_rising"]["rise"][0][1] == pytest.approx(removal[1] + decks.GUARD)
-    highs = [searched("clock_high_0"), searched("clock_high_1")]
+    highs = [searched["clock_high_0"], searched["clock_high_1"]]
     assert constraints["CLK", "min_pulse_width"]["rise"] == [max(pair) for pair in zip(*highs)]
     timing = result["timing"][0]
-    assert timing["cell_rise"][1][1] == pytest.approx(0.2714, abs=0.0005)
-    assert timing["cell_fall"][1][1] == pytest.approx(0.2774, abs=0.0005)
+    assert timing["cell_rise"][1][1] == pytest.approx(0.2620, abs=0.0005)
+    assert timing["cell_fall"][1][1] == pytest.approx(0.2723, abs=0.0005)
     assert len(result["leakage"]) == 12
+
+    # every energy table in line, and each input's states in the kit's order, then their mean
+    for entry in result["power"]:
+        for key in ("rise_power", "fall_power"):
+            if key in entry and entry.get("when", "") is not None:
+                axes = (decks.SLEWS, decks.LOADS) if "related" in entry else (decks.SLEWS,)
+                assert measure.apart(entry[key], *axes) == [], (entry["pin"], entry.get("when"), key)
+    for pin, states in decks.POWER_STATES.items():
+        rows = [entry for entry in result["power"] if entry["pin"] == pin]
+        assert [row["when"] for row in rows] == [decks.when(levels) for levels in states] + [None]
+        for key in ("rise_power", "fall_power"):
+            mean = [sum(column) / len(states) for column in zip(*(row[key] for row in rows[:-1]))]
+            assert rows[-1][key] == pytest.approx(mean)

@@ -8,7 +8,7 @@ from liberty.parser import LibertyParser, parse_liberty
 
 from kiln_sync.characterise import liberty
 
-# made-up figures shaped like the kit's sg13g2_dfrbpq_1, until the characterised ones are in
+# results of `python -m kiln_sync.characterise run` on the extracted ks_sync2r_1 at each corner
 CASES = Path(__file__).resolve().parent / "cases" / "characterise"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
@@ -96,7 +96,9 @@ def test_templates_and_pins():
     data = result("typ_1p20V_25C")
     library = read(liberty.liberty([data], "typ_1p20V_25C"))
     names = [group.args[0] for group in library.groups if group.group_name.endswith("template")]
-    assert names == ["TIMING_DELAY_5x5", "POWER_5x5", "passive_POWER_5", "CONSTRAINT_2x2", "mpw_CONSTRAINT_2"]
+    size = len(data["constraint_slews"])
+    assert names == ["TIMING_DELAY_5x5", "POWER_5x5", "passive_POWER_5", f"CONSTRAINT_{size}x{size}",
+                     f"mpw_CONSTRAINT_{size}"]
 
     cell = cell_group(library)
     assert cell["area"] == data["area"]
@@ -154,6 +156,83 @@ def test_broken_result_refused(tmp_path, spoil, key):
     with pytest.raises(ValueError, match=rf"ks_sync2r_1 at typ_1p20V_25C: {key}"):
         liberty.write([data], "typ_1p20V_25C", None, tmp_path / "lib" / "kiln_sync_typ_1p20V_25C.lib")
     assert list(tmp_path.iterdir()) == []
+
+
+def _entry(data, pin, when):
+    (found,) = [entry for entry in data["power"] if entry["pin"] == pin and entry.get("when") == when]
+    return found
+
+
+def _state_missing(data):
+    data["power"].remove(_entry(data, "D", "CLK"))
+
+
+def _default_missing(data):
+    data["power"].remove(_entry(data, "CLK", None))
+
+
+def _state_twice(data):
+    data["power"].append(dict(_entry(data, "RESET_B", "CLK&D&!Q"), when="D&!Q&CLK"))
+
+
+def _foreign_pin(data):
+    _entry(data, "CLK", "D&RESET_B&Q")["when"] = "D&SET_B&Q"
+
+
+def _garbled_state(data):
+    _entry(data, "D", "!CLK&RESET_B")["when"] = "!CLK&&RESET_B"
+
+
+def _other_state(data):
+    _entry(data, "RESET_B", "!CLK&!D&!Q")["when"] = "!CLK&!D"
+
+
+def _short_state(data):
+    _entry(data, "CLK", "!D&RESET_B&!Q")["fall_power"].pop()
+
+
+@pytest.mark.parametrize(
+    "spoil, key",
+    [(_state_missing, r"power\[D CLK\] is missing"),
+     (_default_missing, r"power\[CLK default\] is missing"),
+     (_state_twice, r"power\[RESET_B D&!Q&CLK\] is given more than once"),
+     (_foreign_pin, r"power\[CLK 0\]\.when names SET_B, which the cell does not have"),
+     (_garbled_state, r"power\[D 1\]\.when is not a state \('!CLK&&RESET_B'\)"),
+     (_other_state, r"power\[RESET_B !CLK&!D\] is not one of RESET_B's states"),
+     (_short_state, r"power\[CLK !D&RESET_B&!Q\]\.fall_power is not a list of 5")],
+)
+def test_broken_input_power_refused(spoil, key):
+    data = result("typ_1p20V_25C")
+    spoil(data)
+    with pytest.raises(ValueError, match=rf"ks_sync2r_1 at typ_1p20V_25C: {key}"):
+        liberty.liberty([data], "typ_1p20V_25C")
+
+
+def _states(pin_group):
+    """The when of each internal_power group, in the form !CLK&RESET_B."""
+    found = []
+    for group in pin_group.get_groups("internal_power"):
+        when = group["when"]
+        found.append(None if when is None else "".join(c for c in when.value if c not in " ()").replace("*", "&"))
+    return found
+
+
+@pytest.fixture(scope="module")
+def kit_flop():
+    return cell_group(read(liberty.kit_liberty("typ_1p20V_25C").read_text()), "sg13g2_dfrbpq_1")
+
+
+@pytest.mark.parametrize("pin", ["CLK", "D", "RESET_B"])
+def test_input_power_in_the_kits_order(kit_flop, pin):
+    """However the result orders them, a pin's states come out as the kit's sg13g2_dfrbpq_1 has them, default last."""
+    data = result("typ_1p20V_25C")
+    data["power"].reverse()
+    ours = cell_group(read(liberty.liberty([data], "typ_1p20V_25C"))).get_group("pin", pin)
+    written = _states(ours)
+    assert written == _states(kit_flop.get_group("pin", pin))
+    for group, when in zip(ours.get_groups("internal_power"), written):
+        entry = _entry(data, pin, when)
+        assert group.get_group("rise_power").get_array("values")[0] == pytest.approx(entry["rise_power"], rel=1e-5)
 
 
 def test_kit_of_other_corner_refused(tmp_path):

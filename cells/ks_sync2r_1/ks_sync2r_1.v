@@ -76,9 +76,9 @@ module ks_sync2r_1 (Q, CLK, D, RESET_B);
     $setuphold (posedge CLK, posedge D, 0.22919, -0.0958148, , , , delayed_CLK, delayed_D);
     $setuphold (posedge CLK, negedge D, 0.138147, -0.104356, , , , delayed_CLK, delayed_D);
     $recrem (posedge RESET_B, posedge CLK, -0.0122092, 0.067434, notifier, , , delayed_RESET_B, delayed_CLK);
-    $width (posedge CLK, 0.150852, 0, notifier);
-    $width (negedge CLK, 0.280952, 0, notifier);
-    $width (negedge RESET_B, 0.203326, 0, notifier);
+    $width (posedge CLK, 0.150987, 0, notifier);
+    $width (negedge CLK, 0.282659, 0, notifier);
+    $width (negedge RESET_B, 0.203337, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

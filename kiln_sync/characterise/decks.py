@@ -1,10 +1,11 @@
+import itertools
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
 SLEWS = (0.0186, 0.174, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.039, 0.108, 0.18, 0.3)
-CONSTRAINT_SLEWS = (0.0186, 1.263)
+CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
 SEARCH_LOAD = 0.001
 
 # the kit's Liberty gives slews from 20 to 80 %, so an input of slew s is a straight ramp of s / 0.6 from 0 to 100 %
@@ -34,10 +35,24 @@ SEARCH_STEP = 0.02
 # ngspice drops an alter line longer than about 4,000 characters without a word
 ALTER_LIMIT = 3000
 
-# searches: steps of the false-position search, and the bracket that ends it (ns)
+# searches: trials of one point after its first, and the bracket that ends it (ns)
 STEPS = 14
 CLOSE = 0.001
 FLAT = 1.5
+
+# A point starts from its neighbours' limits and steps towards its own by the margin over the slope that the point
+# before it closed on, OVER past the root; a step that stays on its side is at least doubled. Where the margin is
+# too far from zero to tell the distance (a passing margin over half that of the reference run, a failing one
+# beyond the straight part), the first step is REACH ns for a prediction from three neighbours, from two along an
+# axis and from one. Removal's margin only tells the side. The margin's slope near a limit runs from about 20 mV
+# a ps (setup of a rising D) to 170 mV a ps (falling D), V/ns.
+SLOPE = 20.0
+OVER = 0.0005
+REACH = (0.002, 0.006, 0.016)
+
+PIN_SHARE = 0.15
+CLOCK_SHARE = -0.08
+DAMPING = 0.5
 
 # a passing end whose margin is this small (V) lies within a small part of a ps of the limit, since s1 crosses
 # half the supply at tens of mV a ps, and ends the search as a bracket of CLOSE does
@@ -166,16 +181,49 @@ START = {"s1": 1, "Q": 0}
 # slave 1 holds s1 and slave 2 holds Q while CLK is low; both masters follow their inputs
 GRID_IC = {"t1": 0, "s1": 1, "t2": 1, "s2": 0}
 
-# at the lightest load: each edge of Q from CLK with D equal to s1 and with D moving s1, RESET_B to Q with CLK
-# high and with CLK low, then a quiet CLK cycle and a RESET_B edge that changes nothing
+# at the lightest load: the short run's windows, then Q falling from CLK with D equal to s1, RESET_B to Q with CLK
+# low, and a window of every input power state below and edge with s1 low and with s1 high, wherever the state
+# leaves Q still with either. No shorter run holds them all.
 FULL_RUN = (("D", 0), ("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0),
-            ("RESET_B", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("RESET_B", 0),
-            ("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("D", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0),
-            ("CLK", 1), ("CLK", 0), ("RESET_B", 0))
+            ("RESET_B", 1), ("RESET_B", 0), ("CLK", 0), ("RESET_B", 1), ("RESET_B", 0), ("RESET_B", 1), ("CLK", 1),
+            ("RESET_B", 0), ("CLK", 0), ("RESET_B", 1), ("CLK", 1), ("D", 0), ("RESET_B", 0), ("RESET_B", 1),
+            ("RESET_B", 0), ("CLK", 0), ("RESET_B", 1), ("RESET_B", 0), ("D", 1), ("RESET_B", 1), ("CLK", 1),
+            ("D", 0), ("CLK", 0), ("RESET_B", 0), ("D", 1), ("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("RESET_B", 0),
+            ("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("D", 0), ("D", 1), ("D", 0), ("CLK", 0), ("D", 1),
+            ("D", 0), ("CLK", 1), ("D", 1), ("CLK", 0), ("D", 0), ("CLK", 1), ("D", 1), ("D", 0), ("CLK", 0),
+            ("CLK", 1), ("D", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1),
+            ("CLK", 0), ("RESET_B", 0), ("CLK", 1), ("CLK", 0), ("D", 0), ("CLK", 1))
 
 # at the other loads: both edges of Q with D moving s1, a rise with D equal to s1, and RESET_B to Q with CLK high,
 # the slower side; the run at the lightest load holds every side state to these
 SHORT_RUN = (("D", 0), ("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0))
+
+# input power states, as the levels of the other pins before the edge, in the order of the kit's sg13g2_dfrbpq_1
+POWER_STATES = {
+    "D": ({"CLK": 1}, {"CLK": 0, "RESET_B": 1}, {"CLK": 0, "RESET_B": 0}),
+    "CLK": tuple({"D": data, "RESET_B": reset, "Q": q} for data, reset, q in
+                 ((1, 1, 1), (1, 1, 0), (1, 0, 0), (0, 1, 1), (0, 1, 0), (0, 0, 0))),
+    "RESET_B": tuple({"CLK": clock, "D": data, "Q": 0} for clock, data in ((1, 1), (1, 0), (0, 1), (0, 0))),
+}
+
+
+def when(levels):
+    """A state as Liberty names it, such as !CLK&RESET_B."""
+    return "&".join(("" if levels[pin] else "!") + pin for pin in ("CLK", "D", "RESET_B", "Q") if pin in levels)
+
+
+def stage_levels(pin, level, levels):
+    """The levels of s1 with which an edge of pin to level, from a state, leaves Q where it is."""
+    found = set()
+    for clock, data, reset, s1, q in itertools.product((0, 1), repeat=5):
+        state = {"CLK": clock, "D": data, "RESET_B": reset, "s1": s1, "Q": q}
+        if not reset and (s1 or q):
+            continue
+        if state[pin] == level or any(state[name] != value for name, value in levels.items()):
+            continue
+        if logic(state, pin, level)["Q"] == q:
+            found.add(s1)
+    return sorted(found)
 
 
 def settle(corner, load):
@@ -226,24 +274,37 @@ def _event_measures(tag, events, vdd):
     return lines, names
 
 
+def _grid_run(j, corner, slew):
+    """The run of load j at one slew: its events, its sources (V) and the control lines from its transient on."""
+    events, points, stop = sequence(FULL_RUN if j == 0 else SHORT_RUN, corner, slew, LOADS[j])
+    sources = {pin: [(time, level * corner.vdd) for time, level in points[pin]] for pin in PINS}
+    measures, names = _event_measures(f"g{j}", events, corner.vdd)
+    control = [f"tran 1p {stop + 0.05:.6f}n 0 {LONGEST_STEP:g}n", *measures, *_echo(names), "destroy all"]
+    return events, sources, control
+
+
 def grid_deck(cell, corner, header_path, netlist, slew):
     """One slew row of the delay grid, a run a load, in one ngspice process; returns the deck and each run's events."""
     control, plan = [], {}
     for j, load in enumerate(LOADS):
-        events, points, stop = sequence(FULL_RUN if j == 0 else SHORT_RUN, corner, slew, load)
-        tag = f"g{j}"
-        plan[tag] = (load, events)
-        sources = {pin: [(time, level * corner.vdd) for time, level in points[pin]] for pin in PINS}
+        events, sources, lines = _grid_run(j, corner, slew)
+        plan[f"g{j}"] = (load, events)
         if j == 0:
             first = sources
         else:
             control.append(f"alter @cq[capacitance] = {load * 1e-12:g}")
             control += [_alter(pin, _pwl(sources[pin])) for pin in PINS]
-        control.append(f"tran 1p {stop + 0.05:.6f}n 0 {LONGEST_STEP:g}n")
-        measures, names = _event_measures(tag, events, corner.vdd)
-        control += measures + _echo(names) + ["destroy all"]
+        control += lines
     title = f"grid, slew {slew:g} ns, {cell}"
     return _deck(title, cell, corner, header_path, netlist, LOADS[0], first, GRID_IC, control), plan
+
+
+def point_deck(cell, corner, header_path, netlist, slew, j):
+    """The grid's run of load j at one slew again, alone in one ngspice process, with the same events."""
+    events, sources, control = _grid_run(j, corner, slew)
+    title = f"grid point, slew {slew:g} ns, load {LOADS[j]:g} pF, {cell}"
+    deck = _deck(title, cell, corner, header_path, netlist, LOADS[j], sources, GRID_IC, control)
+    return deck, {f"g{j}": (LOADS[j], events)}
 
 
 # searches
@@ -292,18 +353,20 @@ SEARCHES = (
 
 # setup and recovery move their pin before CLK by x, hold and removal after it; pulses are x wide
 BEFORE = ("setup", "recovery")
+TOP = 0.0001
 AFTER = ("hold", "removal")
 PULSES = ("high", "low", "reset")
 
 
 def window(kind, ramps):
-    """(failing x, passing x) in ns for the ramps of the pin and of CLK."""
+    """(failing x, passing x) in ns for the ramps of the pin and of CLK. A pulse reaches both rails, so its
+    narrowest is one full ramp, with a top of TOP ns that keeps the source's corners in time order."""
     both = sum(ramps)
     if kind in BEFORE:
         return -0.2 - 0.25 * both, 0.6 + 0.3 * both
     if kind in AFTER:
         return -0.6 - 0.3 * both, 0.4 + 0.1 * both
-    return 0.01, 0.6 + 0.8 * ramps[0]
+    return ramps[0] + TOP, ramps[0] + 0.6
 
 
 @dataclass
@@ -405,20 +468,7 @@ def _trial(search, corner, plan, tag, reference_run):
         points = [(a, b, level * vdd) for a, b, level in plan.sources[pin]]
         lets, words = _times(f"t{NODE[pin]}", points)
         lines += lets
-        if pin == plan.pulse:
-            # a pulse narrower than its ramp is a triangle whose peak is where both ramps meet
-            base, top = points[1][2], points[2][2]
-            slope = (points[1][1] + points[3][1]) / 2
-            lines.append(f"if x < {plan.ramp:.6f}")
-            lines.append(f"  let tpeak = ({plan.reference:.6f} + {slope:g} * x) * 1e-9")
-            lines.append(f"  let lpeak = {base:g} + ({top:g} - {base:g}) * (0.5 + x / {2 * plan.ramp:.6f})")
-            cut = words[:2] + ["$&tpeak $&lpeak"] + words[4:]
-            lines.append("  " + _alter(pin, " ".join(cut)))
-            lines.append("else")
-            lines.append("  " + _alter(pin, " ".join(words)))
-            lines.append("end")
-        else:
-            lines.append(_alter(pin, " ".join(words)))
+        lines.append(_alter(pin, " ".join(words)))
     if not reference_run:
         lines += [f"let tp{probe} = {plan.reference:.6f}e-9 + {PUSH_OUT:g} * dref{probe}" for probe, _ in search.probes]
     lines.append(f"tran 1p {plan.stop:.6f}n 0 {SEARCH_STEP:g}n")
@@ -453,27 +503,116 @@ def _trial(search, corner, plan, tag, reference_run):
     return lines
 
 
-def search_deck(search, cell, corner, header_path, netlist, points):
-    """Every point of one search, each by false position (Illinois) inside one ngspice process. A point's run at
-    its passing end gives the reference delays; its failing end must fail; then the bracket closes to CLOSE ns."""
-    # vectors that the runs set must exist in the const plot first, which keeps them across destroy
-    control, plans = ["setplot const", "let g = 0", *(f"let dref{probe} = 0" for probe, _ in search.probes)], {}
-    for k, (pin_slew, clock_slew) in enumerate(points):
-        tag = f"{search.name}{k}"
+def grid_points(search, slews=None):
+    """(row, column, pin slew, CLK slew) of each point in search order: the diagonal for a pulse width, else the
+    table row by row, index_1 the pin's slew and index_2 CLK's."""
+    slews = CONSTRAINT_SLEWS if slews is None else slews
+    if search.kind in PULSES:
+        return [(k, k, slew, slew) for k, slew in enumerate(slews)]
+    return [(i, j, pin, clock) for i, pin in enumerate(slews) for j, clock in enumerate(slews)]
+
+
+def predict(search, slews, row, column):
+    """The expression of a point's first x from the limits r<row>_<column> already found, and the first step
+    out from it (ns); None for a point that searches its whole window."""
+    if search.kind in PULSES or (row, column) == (0, 0):
+        return None
+    if row and column:
+        return f"r{row - 1}_{column} + r{row}_{column - 1} - r{row - 1}_{column - 1}", REACH[0]
+    sign = 1 if search.kind in BEFORE else -1
+    along, index = (column, lambda k: f"r0_{k}") if row == 0 else (row, lambda k: f"r{k}_0")
+    step = ramp(slews[along]) - ramp(slews[along - 1])
+    if along == 1:
+        share = PIN_SHARE if row else CLOCK_SHARE
+        return f"{index(0)} + {sign * share * step:.6f}", REACH[2]
+    scale = DAMPING * step / (ramp(slews[along - 1]) - ramp(slews[along - 2]))
+    return f"{index(along - 1)} + {scale:.6f} * ({index(along - 1)} - {index(along - 2)})", REACH[1]
+
+
+def _judged(search, corner, plan, tag):
+    """A trial at x, then x taken as the passing or the failing end."""
+    return _trial(search, corner, plan, tag, False) + [
+        "let steps = steps + 1", 'echo "step $&steps $&x $&g"',
+        "if g > 0", "  let xpass = x", "  let gpass = g", "  let havepass = 1",
+        "else", "  let xfail = x", "  let gfail = g", "  let havefail = 1", "end"]
+
+
+def search_deck(search, cell, corner, header_path, netlist, slews=None):
+    """Every point of one search inside one ngspice process. A point starts where its neighbours' limits put it,
+    steps out from there until it holds a passing and a failing x, then closes to CLOSE ns by false position
+    (Illinois). The first point of a table, and the first of a pulse row, bracket their whole window instead.
+    A reference run far on the safe side gives the delays that the margin pushes out; CLK's slew alone sets
+    them, so the first row's runs serve the rows below. A pulse that works at one full ramp is that wide."""
+    slews = CONSTRAINT_SLEWS if slews is None else slews
+    points = grid_points(search, slews)
+    probes = [probe for probe, _ in search.probes]
+    pulse = search.kind in PULSES
+    names = ["g", "x", "xpass", "xfail", "gpass", "gfail", "gwide", "havepass", "havefail", "floor", "steps", "h",
+             "side", "wpass", "wfail", "xlow", "xhigh", "slope", "move", *(f"dref{probe}" for probe in probes)]
+    names += [f"keep{probe}_{slot}" for probe in probes for slot in range(len(slews))]
+    names += [f"top_{slot}" for slot in range(len(slews))]
+    names += [f"r{row}_{column}" for row, column, _, _ in points]
+    control, plans = ["setplot const", *(f"let {name} = 0" for name in names)], {}
+    reach = LINEAR * corner.vdd
+    control.append(f"let slope = {SLOPE / corner.slower:g}")
+    for row, column, pin_slew, clock_slew in points:
+        tag = f"{search.name}{len(plans)}"
         plan = layout(search, corner, pin_slew, clock_slew)
         plans[tag] = plan
-        fail, wide = window(search.kind, (ramp(pin_slew), ramp(clock_slew)))
-        control += [f"let xpass = {wide:.6f}", f"let xfail = {fail:.6f}", "let x = xpass"]
-        control += _trial(search, corner, plan, tag, True)
-        control += ["let gpass = g", f'echo "result {tag}_first $&gpass"', "let x = xfail"]
-        control += _trial(search, corner, plan, tag, False)
-        control += ["let gfail = g", f'echo "result {tag}_last $&gfail"', "let side = 0", "let steps = 0",
-                    "let wpass = gpass", "let wfail = gfail"]
-        control.append(f"while (steps < {STEPS}) & (xpass - xfail > {CLOSE:g}) & (gpass > {ROOT:g}) & (gfail <= 0)")
+        low, high = window(search.kind, (ramp(pin_slew), ramp(clock_slew)))
+        guess, reach_step = predict(search, slews, row, column) or (None, REACH[2])
+        slot = column
+        control += [f"let xlow = {low:.6f}", f"let xhigh = {high:.6f}", "let steps = 0", "let floor = 0",
+                    "let havepass = 0", "let havefail = 0", "let xpass = xhigh", "let gpass = -1", "let xfail = xlow",
+                    "let gfail = 1"]
+
+        # reference delays, from a run at the passing end of the window
+        if guess is None or (probes and (row == 0 or pulse)):
+            control += ["let x = xhigh"] + _trial(search, corner, plan, tag, bool(probes))
+            control += ["let gwide = g", f'echo "result {tag}_wide $&gwide"', f"let top_{slot} = gwide"]
+            control += [f"let keep{probe}_{slot} = dref{probe}" for probe in probes]
+        else:
+            control += [f"let gwide = top_{slot}"] + [f"let dref{probe} = keep{probe}_{slot}" for probe in probes]
+
+        # first trial: a pulse's full ramp, the window's failing end or the neighbours' prediction
+        if pulse:
+            control += ["let x = xlow"] + _judged(search, corner, plan, tag) + ["if havepass", "  let floor = 1", "end"]
+            if guess is None:
+                control += ["if floor = 0", "  let xpass = xhigh", "  let gpass = gwide", "  let havepass = gwide > 0",
+                            "end"]
+        elif guess is None:
+            control += ["let xpass = xhigh", "let gpass = gwide", "let havepass = gwide > 0", "let x = xlow"]
+            control += _judged(search, corner, plan, tag)
+        else:
+            control += [f"let x = {guess}", "if x < xlow", "  let x = xlow", "end", "if x > xhigh", "  let x = xhigh",
+                        "end"] + _judged(search, corner, plan, tag)
+
+        # steps out to a bracket
+        control += ["let h = 0"]
+        control.append(f"while ((havepass = 0) | (havefail = 0)) & (steps < {STEPS}) & (floor = 0)")
+        body = [f"let move = {reach_step:g}"]
+        if search.kind != "removal":
+            body += ["if havepass",
+                     "  if gpass < gwide / 2", f"    let move = gpass / slope + {OVER:g}", "  end",
+                     "else",
+                     f"  if gfail > {-reach:g}", f"    let move = -gfail / slope + {OVER:g}", "  end",
+                     "end"]
+        body += ["if move < h", "  let move = h", "end", "let h = 2 * move",
+                 "if havepass", "  let x = xpass - move", "  if x < xlow", "    let x = xlow", "  end",
+                 "else", "  let x = xfail + move", "  if x > xhigh", "    let x = xhigh", "  end", "end"]
+        body += _judged(search, corner, plan, tag)
+        body += ["if (havefail = 0) & (x <= xlow)"]
+        body += ["  let floor = 1"] if pulse else ["  let steps = steps + 100"]
+        body += ["end", "if (havepass = 0) & (x >= xhigh)", "  let steps = steps + 100", "end"]
+        control += ["  " + line for line in body] + ["end"]
+
         # false position (Illinois, on weights wpass and wfail) only where both ends lie on the straight part of
         # the margin, else halves
-        reach = LINEAR * corner.vdd
-        body = [f"if (gfail > {-reach:g}) & (gpass < {reach:g})", "  let x = (xfail * wpass - xpass * wfail) / (wpass - wfail)",
+        control += ["let side = 0", "let wpass = gpass", "let wfail = gfail"]
+        control.append(f"while (steps < {STEPS}) & (xpass - xfail > {CLOSE:g}) & (gpass > {ROOT:g}) & havepass & "
+                       "havefail & (floor = 0)")
+        body = [f"if (gfail > {-reach:g}) & (gpass < {reach:g})",
+                "  let x = (xfail * wpass - xpass * wfail) / (wpass - wfail)",
                 "else", "  let x = (xpass + xfail) / 2", "end"]
         body += _trial(search, corner, plan, tag, False)
         body += ["if g > 0", "  let xpass = x", "  let gpass = g", "  let wpass = g", "  if side > 0", "    let wfail = wfail / 2",
@@ -481,8 +620,14 @@ def search_deck(search, cell, corner, header_path, netlist, points):
                  "    let wpass = wpass / 2", "  end", "  let side = -1", "end", "let steps = steps + 1",
                  'echo "step $&steps $&x $&g"']
         control += ["  " + line for line in body] + ["end"]
+        control.append(f"let r{row}_{column} = xpass")
+
+        # the slope that the next point steps by
+        control += [f"if (gfail > {-reach:g}) & (gpass < {reach:g}) & (xpass > xfail) & havepass & havefail",
+                    "  let slope = (gpass - gfail) / (xpass - xfail)", "end"]
         control += [f'echo "result {tag}_{name} $&{vector}"' for name, vector in
-                    (("pass", "xpass"), ("fail", "xfail"), ("steps", "steps"), ("margin", "gpass"))]
+                    (("pass", "xpass"), ("fail", "xfail"), ("steps", "steps"), ("margin", "gpass"),
+                     ("failing", "gfail"), ("floor", "floor"))]
     initial = dict(search.initial)
     first = {pin: [(a, level * corner.vdd) for a, b, level in plans[f"{search.name}0"].sources[pin] if not b] for pin in PINS}
     title = f"{search.name} search, {cell}"

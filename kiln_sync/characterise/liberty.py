@@ -5,6 +5,7 @@ from pathlib import Path
 from liberty.parser import LibertyParser
 
 from kiln_sync import family
+from kiln_sync.characterise import decks
 from kiln_sync.characterise.decks import kit_root
 
 FIRST_LINE = "/* written by kiln_sync.characterise from ngspice runs on extracted netlists */"
@@ -32,11 +33,13 @@ CONSTRAINT_TABLES = {
 }
 PULSE_TABLES = {"clock": ("rise", "fall"), "clear": ("fall",)}
 
-# output arcs and constraints every result of a sync cell with reset must hold
+# output arcs, input power states (in the kit's order, written so with the default last) and constraints every
+# result of a sync cell with reset must hold
 ARCS = {
     ("sync", "reset"): {
         "timing": [("Q", "CLK"), ("Q", "RESET_B")],
         "power": [("Q", "CLK"), ("Q", "RESET_B")],
+        "states": {pin: tuple(map(decks.when, states)) for pin, states in decks.POWER_STATES.items()},
         "constraints": [
             ("D", "setup_rising"),
             ("D", "hold_rising"),
@@ -138,6 +141,42 @@ class _Result:
         if len(found) != 1:
             self.fail(label, "is missing" if not found else "is given more than once")
         return found[0]
+
+
+def _literals(result, state, pins, label):
+    """The literals of a state such as !CLK&RESET_B, as a set, after its pins are checked."""
+    if not isinstance(state, str) or not state:
+        result.fail(label, f"is not a state ({state!r})")
+    literals = state.split("&")
+    for literal in literals:
+        name = literal.removeprefix("!")
+        if not name.isidentifier():
+            result.fail(label, f"is not a state ({state!r})")
+        if name not in pins:
+            result.fail(label, f"names {name}, which the cell does not have")
+    return frozenset(literals)
+
+
+def _input_power(result, pin, pins, states):
+    """[(when, entry)] of an input pin: one entry for each of its states in that order, then its default (None)."""
+    entries = result.get(result.data, "power", "power")
+    if not isinstance(entries, list):
+        result.fail("power", "is not a list")
+    found = {}
+    for number, entry in enumerate(entry for entry in entries if isinstance(entry, dict) and entry.get("pin") == pin):
+        label = f"power[{pin} {number}].when"
+        key = None if entry.get("when") is None else _literals(result, entry["when"], pins, label)
+        if key in found:
+            result.fail(f"power[{pin} {entry['when'] or 'default'}]", "is given more than once")
+        found[key] = entry
+    wanted = {_literals(result, state, pins, f"states of {pin}"): state for state in states}
+    for key, entry in found.items():
+        if key is not None and key not in wanted:
+            result.fail(f"power[{pin} {entry['when']}]", f"is not one of {pin}'s states ({', '.join(states)})")
+    for key, state in [*wanted.items(), (None, None)]:
+        if key not in found:
+            result.fail(f"power[{pin} {state or 'default'}]", "is missing")
+    return [(state, found[key]) for key, state in [*wanted.items(), (None, None)]]
 
 
 class _Axes:
@@ -352,17 +391,11 @@ def _cell(result, axes):
                     indices = (axes.constraint_slews, axes.constraint_slews)
                     lines += _table(f"{key}_constraint", axes.constraint, indices, values, "        ")
             lines.append("      }")
-        entries = result.get(data, "power", "power")
-        if not isinstance(entries, list):
-            result.fail("power", "is not a list")
-        passive = [entry for entry in entries if isinstance(entry, dict) and entry.get("pin") == pin]
-        if not passive:
-            result.fail(f"power[{pin}]", "is missing")
-        for number, arc in enumerate(passive):
-            label = f"power[{pin} {number}]"
+        for state, arc in _input_power(result, pin, pins, arcs["states"][pin]):
+            label = f"power[{pin} {state or 'default'}]"
             lines.append("      internal_power () {")
-            if arc.get("when") is not None:
-                lines.append(f'        when : "{result.text_at(arc, "when", f"{label}.when")}";')
+            if state is not None:
+                lines.append(f'        when : "{state}";')
             for key in ("rise_power", "fall_power"):
                 values = result.table_at(arc, key, one, f"{label}.{key}")
                 lines += _table(key, axes.passive, (axes.slews,), values, "        ")

@@ -1,3 +1,5 @@
+import math
+
 from kiln_sync import spice
 from kiln_sync.characterise import decks
 
@@ -7,6 +9,12 @@ SETTLED = {"Q": 0.02, "s1": 0.10}
 # a side state left out of the runs at heavier loads may be slower than the ones kept by at most this
 SIDE_SHARE = 0.005
 SIDE_SECONDS = 0.5e-12
+
+# A point of an energy table stands apart where it lies off the straight line through its two neighbours, at an
+# edge the line through the two points inside it, by more than APART_SHARE of its value and APART_FLOOR pJ, along
+# every axis of the table and to the same side.
+APART_SHARE = 0.1
+APART_FLOOR = 0.002
 
 
 class MeasureError(ValueError):
@@ -96,14 +104,28 @@ def run_figures(found, tag, load, events, vdd, leaking):
     return figures
 
 
-def arcs(figures):
-    """{(pin, edge of Q): (delay, transition, energy, side)} of the slowest side state of each arc in one run."""
+def kept_sides(corner):
+    """Side states of the edges of Q that the run at every load holds."""
+    events = decks.sequence(decks.SHORT_RUN, corner, decks.SLEWS[0], decks.LOADS[1])[0]
+    return {side(event) for event in events if event.moves}
+
+
+def arcs(figures, kept):
+    """{(pin, edge of Q): (delay, transition, energy, side)} of each arc in one run: delay, transition and side of
+    the slowest side state, and the largest energy of the side states in kept."""
     grouped = {}
     for event, values in figures:
         if event.moves:
             key = (event.pin, "rise" if event.after["Q"] else "fall")
             grouped.setdefault(key, []).append((values["delay"], values["transition"], values["energy"], side(event)))
-    return {key: slowest(candidates) for key, candidates in grouped.items()}
+    picked = {}
+    for key, candidates in grouped.items():
+        delay, transition, _, state = slowest(candidates)
+        energies = [energy for _, _, energy, other in candidates if other in kept]
+        if not energies:
+            raise MeasureError(f"no side state of {key} is kept at the heavier loads")
+        picked[key] = (delay, transition, max(energies), state)
+    return picked
 
 
 def check_sides(figures, kept):
@@ -130,29 +152,82 @@ def quiet(figures, pin, level):
             and event.before["Q"] == event.after["Q"] and event.before["s1"] == event.after["s1"]]
 
 
-def pin_figures(figures, vdd):
-    """Energy (J) and capacitance (F) of each input's rise and fall where no output moves, the larger of each."""
+def capacitances(figures, vdd):
+    """{(pin, edge): F} of each input's rise and fall where neither s1 nor Q moves, the largest of each."""
     found = {}
     for pin in decks.PINS:
         for level, edge in ((1, "rise"), (0, "fall")):
             windows = quiet(figures, pin, level)
             if not windows:
                 raise MeasureError(f"the run has no quiet {edge} of {pin}")
-            found[pin, edge] = {"energy": slowest([(values["energy"],) for values in windows])[0],
-                                "capacitance": slowest([(values["input"] / vdd,) for values in windows])[0]}
+            found[pin, edge] = max(values["input"] / vdd for values in windows)
+    return found
+
+
+def state_energies(figures):
+    """{(pin, when, edge): J} of every input power state: the largest energy of the windows in which the pin takes
+    that edge from the state's levels and Q stays. Every level of s1 that the state allows must have a window."""
+    found = {}
+    for pin, states in decks.POWER_STATES.items():
+        for levels in states:
+            name = decks.when(levels)
+            for level, edge in ((1, "rise"), (0, "fall")):
+                windows = [(event.before["s1"], values["energy"]) for event, values in figures
+                           if event.pin == pin and event.level == level and event.before["Q"] == event.after["Q"]
+                           and all(event.before[other] == value for other, value in levels.items())]
+                for s1 in decks.stage_levels(pin, level, levels):
+                    if s1 not in {held for held, _ in windows}:
+                        raise MeasureError(f"the run has no {edge} of {pin} in state {name} with s1 at {s1}")
+                found[pin, name, edge] = max(energy for _, energy in windows)
+    return found
+
+
+# energy tables
+
+
+def off_line(values, axis, k):
+    """How far values[k] lies from the straight line through its neighbours along axis."""
+    last = len(values) - 1
+    a, b = (1, 2) if k == 0 else (last - 1, last - 2) if k == last else (k - 1, k + 1)
+    return values[k] - values[a] - (values[b] - values[a]) * (axis[k] - axis[a]) / (axis[b] - axis[a])
+
+
+def stands_apart(value, offsets):
+    limit = max(APART_SHARE * abs(value), APART_FLOOR)
+    return all(abs(offset) > limit for offset in offsets) and len({offset > 0 for offset in offsets}) == 1
+
+
+def apart(table, slews, loads=None):
+    """Points of an energy table (pJ) that stand apart: (row, column) of a table by slew and load, (row,) of a
+    table by slew alone."""
+    if loads is None:
+        return [(i,) for i, value in enumerate(table) if stands_apart(value, [off_line(table, slews, i)])]
+    found = []
+    for i, row in enumerate(table):
+        for j, value in enumerate(row):
+            column = [line[j] for line in table]
+            if stands_apart(value, [off_line(row, loads, j), off_line(column, slews, i)]):
+                found.append((i, j))
     return found
 
 
 # searches
 
 
-def search_value(found, tag):
-    """The passing end (ns) of a search, after its ends and its bracket are checked."""
-    first, last = need(found, f"{tag}_first"), need(found, f"{tag}_last")
-    passing, failing, steps, margin = (need(found, f"{tag}_{what}") for what in ("pass", "fail", "steps", "margin"))
-    if first <= 0:
+def search_value(found, tag, floor=None):
+    """The passing end (ns) of a search, after its ends and its bracket are checked. A pulse width is never
+    narrower than floor, one full ramp, and one that works there needs no failing end."""
+    passing, failing, steps, margin, against, least = (
+        need(found, f"{tag}_{what}") for what in ("pass", "fail", "steps", "margin", "failing", "floor"))
+    if margin <= 0:
         raise MeasureError(f"{tag}: the cell does not work at the passing end of the search")
-    if last > 0:
+    if floor is not None and passing < floor * (1 - 1e-6):
+        raise MeasureError(f"{tag}: a pulse of {passing:g} ns is narrower than one full ramp, {floor:g} ns")
+    if least:
+        if floor is None or not math.isclose(passing, floor, rel_tol=1e-6):
+            raise MeasureError(f"{tag}: the search stopped at a floor other than a pulse's full ramp")
+        return passing
+    if against > 0:
         raise MeasureError(f"{tag}: the cell works at the failing end, so the search has not bracketed its limit")
     closed = passing - failing <= decks.CLOSE * 1.001 or 0 < margin <= decks.ROOT
     if steps > decks.STEPS or not closed or passing < failing:

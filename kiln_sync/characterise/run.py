@@ -58,20 +58,13 @@ def simulate(deck, folder):
     return text, usage.ru_utime + usage.ru_stime
 
 
-def points(search):
-    """(pin slew, CLK slew) of each point: 2 x 2 for constraints, the diagonal for pulse widths."""
-    if search.kind in decks.PULSES:
-        return [(slew, slew) for slew in decks.CONSTRAINT_SLEWS]
-    return [(pin, clock) for pin in decks.CONSTRAINT_SLEWS for clock in decks.CONSTRAINT_SLEWS]
-
-
 def jobs(cell, corner, header, netlist):
     """{name: (deck, plan)}, the longest first."""
     found = {}
     for slew in reversed(decks.SLEWS):
         found[f"grid{decks.SLEWS.index(slew)}"] = decks.grid_deck(cell, corner, header, netlist, slew)
     for search in decks.SEARCHES:
-        found[search.name] = decks.search_deck(search, cell, corner, header, netlist, points(search))
+        found[search.name] = decks.search_deck(search, cell, corner, header, netlist)
     found["leakage"] = (decks.leakage_deck(cell, corner, header, netlist), None)
     return found
 
@@ -96,11 +89,35 @@ def characterise(cell, corner, netlist, folder, area, count=None):
         except MeasureError as error:
             raise MeasureError(f"{folder / name}: {error}") from None
     result = assemble(cell, corner, area, planned, found)
+    leaking = measure.leakage(found["leakage"], corner.vdd)[2]
+    again = remeasure(cell, corner, header, netlist, folder, result, leaking, count)
+    texts |= {name: text for name, (text, _) in again.items()}
+    seconds |= {name: spent for name, (_, spent) in again.items()}
     transients = {name: text.count("Initial Transient Solution") for name, text in texts.items()}
     result["effort"] = {"processes": len(texts), "transients": sum(transients.values()),
                         "cpu_seconds": round(sum(seconds.values()), 2),
                         "by_process": {name: [transients[name], round(seconds[name], 2)] for name in texts}}
     return result
+
+
+def searched(planned, found):
+    """{search: [limit (ns)]} in search order; a pulse width is checked against its narrowest, one full ramp."""
+    values = {}
+    for search in decks.SEARCHES:
+        _, plans = planned[search.name]
+        floors = [decks.window(search.kind, (plan.ramp, plan.ramp))[0] if search.kind in decks.PULSES else None
+                  for plan in plans.values()]
+        values[search.name] = [measure.search_value(found[search.name], tag, floor)
+                               for tag, floor in zip(plans, floors)]
+    return values
+
+
+def square(values):
+    """A constraint table from its search's limits, row by row, each GUARD further on the safe side."""
+    size = len(decks.CONSTRAINT_SLEWS)
+    if len(values) != size * size:
+        raise MeasureError(f"{len(values)} limits do not fill a {size} x {size} table")
+    return [[value + decks.GUARD for value in values[size * i:size * (i + 1)]] for i in range(size)]
 
 
 def assemble(cell, corner, area, planned, found):
@@ -109,10 +126,9 @@ def assemble(cell, corner, area, planned, found):
     tables = {name: [[None] * size[1] for _ in range(size[0])] for name in (
         "cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power",
         "clear_fall", "clear_transition", "clear_power")}
-    pins = {}
+    energies, capacitance = {}, {}
     rows, mean, leaking = measure.leakage(found["leakage"], vdd)
-    kept = {measure.side(event) for event in decks.sequence(decks.SHORT_RUN, corner, decks.SLEWS[0], decks.LOADS[1])[0]
-            if event.moves}
+    kept = measure.kept_sides(corner)
     for i, slew in enumerate(decks.SLEWS):
         name = f"grid{i}"
         _, plan = planned[name]
@@ -120,11 +136,12 @@ def assemble(cell, corner, area, planned, found):
             figures = measure.run_figures(found[name], tag, load, events, vdd, leaking)
             if j == 0:
                 measure.check_sides(figures, kept)
-                for (pin, edge), values in measure.pin_figures(figures, vdd).items():
-                    pins.setdefault(pin, {}).setdefault(edge, {"energy": [], "capacitance": []})
-                    pins[pin][edge]["energy"].append(values["energy"] * 1e12)
-                    pins[pin][edge]["capacitance"].append(values["capacitance"] * 1e12)
-            picked = measure.arcs(figures)
+                for key, energy in measure.state_energies(figures).items():
+                    energies.setdefault(key, []).append(energy * 1e12)
+            if (i, j) == (0, 0):
+                for (pin, edge), farads in measure.capacitances(figures, vdd).items():
+                    capacitance.setdefault(pin, {})[edge] = farads * 1e12
+            picked = measure.arcs(figures, kept)
             for (pin, edge), (delay, transition, energy, _) in picked.items():
                 if pin == "CLK":
                     tables[f"cell_{edge}"][i][j] = delay * 1e9
@@ -140,21 +157,14 @@ def assemble(cell, corner, area, planned, found):
         if any(value is None for row in table for value in row):
             raise MeasureError(f"table {name} has entries that no run measured")
 
-    values = {}
-    for search in decks.SEARCHES:
-        _, plans = planned[search.name]
-        values[search.name] = [measure.search_value(found[search.name], tag) for tag in plans]
-
-    def grid2(name):
-        return [values[name][2 * i:2 * i + 2] for i in range(2)]
+    values = searched(planned, found)
 
     def guarded(name):
-        return [[value + decks.GUARD for value in row] for row in grid2(name)]
+        return square(values[name])
 
     def worst(*names):
         return measure.worst_each(*(values[name] for name in names))
 
-    capacitance = {pin: {edge: pins[pin][edge]["capacitance"][0] for edge in ("rise", "fall")} for pin in decks.PINS}
     return {
         "cell": cell, "corner": corner.name, "process": corner.process, "vdd": vdd, "temp": corner.temp,
         "area": area,
@@ -170,10 +180,7 @@ def assemble(cell, corner, area, planned, found):
         "power": [
             {"pin": "Q", "related": "CLK", "rise_power": tables["rise_power"], "fall_power": tables["fall_power"]},
             {"pin": "Q", "related": "RESET_B", "fall_power": tables["clear_power"]},
-            {"pin": "CLK", "when": None, "rise_power": pins["CLK"]["rise"]["energy"], "fall_power": pins["CLK"]["fall"]["energy"]},
-            {"pin": "D", "when": "!CLK&RESET_B", "rise_power": pins["D"]["rise"]["energy"], "fall_power": pins["D"]["fall"]["energy"]},
-            {"pin": "RESET_B", "when": None, "rise_power": pins["RESET_B"]["rise"]["energy"],
-             "fall_power": pins["RESET_B"]["fall"]["energy"]},
+            *input_power(energies),
         ],
         "constraints": [
             {"pin": "D", "related": "CLK", "type": "setup_rising", "rise": guarded("setup_rise"),
@@ -189,3 +196,94 @@ def assemble(cell, corner, area, planned, found):
         "leakage": [{"when": name, "value": watts} for name, watts in rows],
         "cell_leakage": mean,
     }
+
+
+def default(pin, rows):
+    """A pin's power entry without a state: the mean of its states' entries at each slew."""
+    entry = {"pin": pin, "when": None}
+    for key in ("rise_power", "fall_power"):
+        entry[key] = [sum(column) / len(column) for column in zip(*(row[key] for row in rows))]
+    return entry
+
+
+def input_power(energies):
+    """Each input's power entries (pJ by slew) from {(pin, when, edge): [pJ]}: its states in the kit's order, then
+    the default."""
+    entries = []
+    for pin, states in decks.POWER_STATES.items():
+        rows = []
+        for levels in states:
+            name = decks.when(levels)
+            rows.append({"pin": pin, "when": name, "rise_power": energies[pin, name, "rise"],
+                         "fall_power": energies[pin, name, "fall"]})
+        entries += rows + [default(pin, rows)]
+    return entries
+
+
+def tables_apart(result):
+    """(entry, key, point) of each point that stands apart in an energy table of a result: Q's from CLK and from
+    RESET_B by slew and load, and each input state's by slew. A default is a mean and is not looked at."""
+    found = []
+    for number, entry in enumerate(result["power"]):
+        if "related" in entry:
+            axes = (decks.SLEWS, decks.LOADS)
+        elif entry["when"] is None:
+            continue
+        else:
+            axes = (decks.SLEWS,)
+        for key in ("rise_power", "fall_power"):
+            if key in entry:
+                found += [(number, key, point) for point in measure.apart(entry[key], *axes)]
+    return found
+
+
+def remeasure(cell, corner, header, netlist, folder, result, leaking, count=None):
+    """Measures every point that stands apart in an energy table again, in a run of its own at the point's slew and
+    load (the lightest for an input's state), puts the second value in the table and records both values in
+    result["remeasured"]. Points of one slew and load share the run. Returns {name: (text, CPU seconds)}."""
+    flagged = tables_apart(result)
+    runs = {}
+    for _, _, point in flagged:
+        i, j = point[0], point[1] if len(point) > 1 else 0
+        runs[i, j] = f"again{i}_{j}"
+    planned = {name: decks.point_deck(cell, corner, header, netlist, decks.SLEWS[i], j)
+               for (i, j), name in runs.items()}
+    with ThreadPoolExecutor(count or workers()) as pool:
+        done = dict(zip(planned, pool.map(lambda name: simulate(planned[name][0], Path(folder) / name), planned)))
+
+    kept = measure.kept_sides(corner)
+    again = {}
+    for (i, j), name in runs.items():
+        ((tag, (load, events)),) = planned[name][1].items()
+        try:
+            figures = measure.run_figures(measure.results(done[name][0]), tag, load, events, corner.vdd, leaking)
+            again[i, j] = (measure.arcs(figures, kept), measure.state_energies(figures) if j == 0 else {})
+        except MeasureError as error:
+            raise MeasureError(f"{Path(folder) / name}: {error}") from None
+
+    records = []
+    for number, key, point in flagged:
+        entry = result["power"][number]
+        edge = key.split("_")[0]
+        i, j = point[0], point[1] if len(point) > 1 else 0
+        arcs, states = again[i, j]
+        record = {"pin": entry["pin"]}
+        if "related" in entry:
+            second = arcs[entry["related"], edge][2] * 1e12
+            first, entry[key][i][j] = entry[key][i][j], second
+            record["related"] = entry["related"]
+        else:
+            second = states[entry["pin"], entry["when"], edge] * 1e12
+            first, entry[key][i] = entry[key][i], second
+            record["when"] = entry["when"]
+        records.append(record | {"table": key, "slew": decks.SLEWS[i], "load": decks.LOADS[j], "first": first,
+                                 "second": second})
+    still = set(tables_apart(result))
+    for record, item in zip(records, flagged):
+        record["apart"] = item in still
+    for number, entry in enumerate(result["power"]):
+        if entry.get("related") is None and entry["when"] is None:
+            rows = [other for other in result["power"] if other["pin"] == entry["pin"] and other.get("when")]
+            result["power"][number] = default(entry["pin"], rows)
+    result["remeasured"] = records
+    return done
