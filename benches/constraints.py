@@ -1,7 +1,9 @@
 import math
 import os
+import resource
 import sys
 import time
+from bisect import bisect_right
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,13 +17,19 @@ from kiln_sync.clk_to_q import BenchError, nets, results, simulate  # noqa: E402
 
 CELL = "ks_sync2r_1"
 PREFIX = "sync2r"
-SLEWS = (0.0186, 1.263)
+SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
 LOAD = 0.001
 
-# ngspice 45 steps by exactly tstep after a breakpoint and aborts with "Timestep too small" when such a step
-# lands a few ulps short of a later one. Corners sit on a 0.1 ps grid, which whole steps of this size meet
-# only after 19.99 ns, longer than any gap between corners, so no step lands that close.
-STEP = 1.99937
+# both slews of a point (ns), the constrained pin's and CLK's, two on the grid and one between grid points
+POINTS = {"fast": (0.0186, 0.0186), "between": (0.174, 0.174), "slow": (2.5074, 2.5074)}
+
+# The largest step is 20 ps. Against a 2 ps step it moves the limits of setup, hold, recovery, removal and CLK's
+# high pulse by at most 2 ps on the extracted cell at typ, at a sixth of the cost.
+#
+# ngspice 45 takes whole largest steps after a breakpoint and aborts with "Timestep too small" when one lands a
+# few ulps short of a later breakpoint. Corners sit on a 0.1 ps grid, which whole steps of this size meet only
+# after 19.99 ns, longer than any gap between corners, so no step lands that close.
+STEP = 19.9937
 
 # a run's edge, 30 % short of the Liberty value and 1 ns further from CLK (ns)
 SHORT = 0.3
@@ -31,12 +39,16 @@ FAR = 1.0
 RAIL = 0.1
 PUSH_OUT = 0.01
 
-# largest value (ns) a run is built for
-LIMIT = 4.0
+# largest value (ns) a run is built for, about twice the full ramp at 2.5074 ns
+LIMIT = 8.0
 
-# waveform margins (ns): a fast edge for the reset of the setup and hold runs, settling after each event,
-# CLK high and low beyond its ramps, the wait for Q after the last edge, the read of s1 before the last ramp
+# Edges that only set the cell up or pass s1 on (reset release, loading edges, D's turn, CLK's fall after E1
+# and the last edge) are fast whatever the point's slews, so that a slow point does not wait through ramps
+# that test nothing.
 FAST = 0.0186 / 0.6
+
+# waveform margins (ns): release of the reset, settling after each event, CLK high after E1's ramp, the wait
+# for Q after the last edge, the read of s1 before the last ramp
 RELEASE = 0.1
 SETTLE = 0.5
 HIGH = 0.5
@@ -61,35 +73,58 @@ class Case:
     rising: bool
     start: int
     expected: int
-    first: bool
+    loads: int = 0
+    data: int = 1
+    turn: bool = False
 
     @property
     def pulse(self):
         return self.kind == "min_pulse_width"
 
+    @property
+    def related(self):
+        return self.pin if self.pulse else "CLK"
 
-# before: the edge comes ahead of E1 by the value; first: an edge E0 loads s1 = 1. The pulse case's edge is the
-# fall of a CLK high pulse from E1, and its table has one row, on CLK's own slew.
+
+# before: the moved edge comes ahead of E1 by the value; rising: the moved edge's direction; start and expected:
+# s1 before E1 and s1 and Q after; loads: clocked edges ahead of E1 taking D's first level; turn: D changes after
+# them. A pulse's E1 is its edge nearest the read, CLK's rise for CLK's pulses and RESET_B's fall for the clear.
 CASES = (
-    Case("setup_rise", "D", "setup_rising", "rise_constraint", True, True, 0, 1, False),
-    Case("setup_fall", "D", "setup_rising", "fall_constraint", True, False, 1, 0, True),
-    Case("hold_rise", "D", "hold_rising", "rise_constraint", False, True, 1, 0, True),
-    Case("hold_fall", "D", "hold_rising", "fall_constraint", False, False, 0, 1, False),
-    Case("recovery", "RESET_B", "recovery_rising", "rise_constraint", True, True, 0, 1, False),
-    Case("removal", "RESET_B", "removal_rising", "rise_constraint", False, True, 0, 0, False),
-    Case("clk_high", "CLK", "min_pulse_width", "rise_constraint", False, False, 0, 1, False),
+    Case("setup_rise", "D", "setup_rising", "rise_constraint", True, True, 0, 1, data=0),
+    Case("setup_fall", "D", "setup_rising", "fall_constraint", True, False, 1, 0, loads=1),
+    Case("hold_rise", "D", "hold_rising", "rise_constraint", False, True, 1, 0, loads=1, turn=True),
+    Case("hold_fall", "D", "hold_rising", "fall_constraint", False, False, 0, 1),
+    Case("recovery", "RESET_B", "recovery_rising", "rise_constraint", True, True, 0, 1),
+    Case("removal", "RESET_B", "removal_rising", "rise_constraint", False, True, 0, 0),
+    Case("clk_high", "CLK", "min_pulse_width", "rise_constraint", False, False, 0, 1),
+    Case("clk_low", "CLK", "min_pulse_width", "fall_constraint", True, False, 0, 1, loads=1, data=0, turn=True),
+    Case("reset_low", "RESET_B", "min_pulse_width", "fall_constraint", False, True, 1, 0, loads=2, turn=True),
 )
-
-# both slews of a point, index_1 the constrained pin's and index_2 CLK's (for a pulse, every CLK edge at index_1)
-POINTS = {"fast": (0, 0), "slow": (1, 1)}
 
 
 def quoted(value):
     return str(value).strip().strip('"')
 
 
+def full_ramp(slew):
+    """0 to 100 % time (ns) of a straight ramp whose 20 to 80 % time is the slew."""
+    return slew / 0.6
+
+
+def reaches(width, slew):
+    """Whether a pulse reaches both rails, being at least one full ramp wide on the waveforms' 0.1 ps grid."""
+    return round(width * 1e4) >= round(full_ramp(slew) * 1e4)
+
+
+def floored(row, slew):
+    """Whether a pulse width read at a slew leans on an entry of one full ramp, which the characteriser gives where
+    the cell takes a narrower pulse: one within 0.1 ps of its ramp on the waveforms' grid."""
+    return any(weight > 0 and round(row[index] * 1e4) <= round(full_ramp(SLEWS[index]) * 1e4) + 1
+               for index, weight in neighbours(slew))
+
+
 def tables(path, cell=CELL):
-    """{case name: values (ns), 2x2 or a row of 2 for a pulse} of a cell's constraint tables in a Liberty file."""
+    """{case name: values (ns), 4 x 4 or a row of 4 for a pulse} of a cell's constraint tables in a Liberty file."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no Liberty file {path}")
@@ -107,10 +142,11 @@ def tables(path, cell=CELL):
         raise BenchError(f"{path.name} holds {len(cells)} cells {cell}, not one")
 
     found = {}
+    size = len(SLEWS)
     for case in CASES:
         pins = [group for group in cells[0].get_groups("pin") if quoted(group.args[0]) == case.pin]
         arcs = [timing for pin in pins for timing in pin.get_groups("timing")
-                if quoted(timing["related_pin"]) == "CLK" and quoted(timing["timing_type"]) == case.kind]
+                if quoted(timing["related_pin"]) == case.related and quoted(timing["timing_type"]) == case.kind]
         if len(arcs) != 1:
             raise BenchError(f"{cell} has {len(arcs)} {case.kind} arcs of {case.pin}, not one")
         groups = arcs[0].get_groups(case.table)
@@ -135,19 +171,38 @@ def tables(path, cell=CELL):
             array = [[float(x) for x in row] for row in table.get_array("values")]
         except (TypeError, ValueError):
             array = []
-        rows = 1 if case.pulse else 2
-        if len(array) != rows or any(len(row) != 2 or not all(map(math.isfinite, row)) for row in array):
-            raise BenchError(f"{case.kind} {case.table} of {case.pin} is not {rows} x 2 finite values")
-        if case.pulse and min(array[0]) <= 0:
-            raise BenchError(f"{case.kind} {case.table} of {case.pin} holds a width that is not positive")
+        rows = 1 if case.pulse else size
+        if len(array) != rows or any(len(row) != size or not all(map(math.isfinite, row)) for row in array):
+            raise BenchError(f"{case.kind} {case.table} of {case.pin} is not {rows} x {size} finite values")
+        if case.pulse:
+            for slew, width in zip(SLEWS, array[0]):
+                if not reaches(width, slew):
+                    raise BenchError(f"{case.kind} {case.table} of {case.pin} holds {width} ns at {slew} ns, "
+                                     f"narrower than one full ramp ({full_ramp(slew):.4f} ns)")
         found[case.name] = array[0] if case.pulse else array
     return found
+
+
+def neighbours(slew):
+    """(index, weight) of the two grid points around a slew, as OpenSTA picks them, extrapolating outside."""
+    index = min(max(bisect_right(SLEWS, slew) - 1, 0), len(SLEWS) - 2)
+    share = (slew - SLEWS[index]) / (SLEWS[index + 1] - SLEWS[index])
+    return (index, 1 - share), (index + 1, share)
+
+
+def interpolated(table, pin, clock=None):
+    """A table's value (ns) at the constrained pin's slew and CLK's, bilinear between the neighbouring grid points,
+    or linear along a row of pulse widths, which takes the pin's slew alone. On a grid point it is that entry."""
+    if clock is None:
+        return sum(weight * table[index] for index, weight in neighbours(pin))
+    return sum(row_weight * column_weight * table[row][column] for row, row_weight in neighbours(pin)
+               for column, column_weight in neighbours(clock))
 
 
 def values(found, case, select=None):
     """{label: value (ns)} of a case's table at the points tried."""
     table = found[case.name]
-    return {label: table[row] if case.pulse else table[row][column] for label, (row, column) in POINTS.items()
+    return {label: interpolated(table, *(slews[:1] if case.pulse else slews)) for label, slews in POINTS.items()
             if select is None or (case.name, label) in select}
 
 
@@ -158,10 +213,22 @@ def offsets(value):
     return {"value": value, "short": value - SHORT * abs(value), "far": value + FAR}
 
 
-def runs(case, value):
+def runs(case, value, slew, floor=False):
+    """{run: offset (ns)} of a point, its pin at the slew; floor says that a pulse width leans on an entry of one
+    full ramp."""
     found = offsets(value)
     if case.name == "removal":
         del found["far"]
+    if case.pulse:
+        if not reaches(value, slew):
+            raise BenchError(f"{case.name} at {slew} ns: a width of {value:.4f} ns is narrower than one full ramp "
+                             f"({full_ramp(slew):.4f} ns), which the bench does not run")
+
+        # The run 30 % short is made only where its pulse still reaches both rails and the width is the cell's
+        # own, because a narrower pulse is under the one full ramp that every Liberty width keeps to, and a width
+        # that leans on a full-ramp entry is longer than the cell needs, so the cell would still take either.
+        if floor or not reaches(found["short"], slew):
+            found = {"value": value}
     return found
 
 
@@ -171,67 +238,81 @@ def ramp(start, level, length, vdd):
     return [(round(start - length / 2, 4), low), (round(start + length / 2, 4), high)]
 
 
-def pulse(start, width, length, vdd):
-    """PWL corners of a high pulse, 50 % points at start and start + width (ns), the lower of its two ramps."""
-    end = round(start + width, 4)
-    rise, fall = ramp(start, 1, length, vdd), ramp(end, 0, length, vdd)
-    if rise[1][0] < fall[0][0]:
-        return rise + fall
-
-    # A pulse narrower than its ramps peaks where they cross. When that is off the 0.1 ps grid, the two grid
-    # corners either side keep both ramps straight through their 50 % points.
-    ticks = round(start * 1e4) + round(end * 1e4)
-    peak = [tick / 1e4 for tick in sorted({ticks // 2, (ticks + 1) // 2})]
-    level = [min(vdd * (time - rise[0][0]) / length, vdd * (fall[1][0] - time) / length) for time in peak]
-    return [rise[0], *zip(peak, level), fall[1]]
+def pulse(start, width, length, vdd, high=True):
+    """PWL corners of a pulse from a rail to the other and back, 50 % points at start and start + width (ns)."""
+    rise, fall = ramp(start, 1, length, vdd), ramp(round(start + width, 4), 0, length, vdd)
+    if fall[0][0] < rise[1][0]:
+        raise BenchError(f"a pulse of {width:.4f} ns is narrower than its {length:.4f} ns ramp")
+    corners = rise + fall if rise[1][0] < fall[0][0] else rise + fall[1:]
+    return corners if high else [(time, vdd - level) for time, level in corners]
 
 
 def waveforms(case, pin_slew, clock_slew, shifts, vdd):
     """Timing of a point's runs: {run: {source: corners}} and the read times (ns), E1 fixed for every run.
 
-    shifts holds each run's edge time from E1 (50 % to 50 %), for a pulse its CLK fall."""
-    pin_ramp, clock_ramp = pin_slew / 0.6, clock_slew / 0.6
-    high, low = round(clock_ramp + HIGH, 4), round(clock_ramp + LOW, 4)
-    reset = case.pin == "RESET_B"
-    clock, data = [(0, 0)], [(0, 0 if case.name == "setup_rise" else vdd)]
+    shifts holds each run's moved edge from E1 (50 % to 50 %), for a pulse its other edge."""
+    pin_ramp = full_ramp(pin_slew)
+    first = pin_ramp if case.pulse else full_ramp(clock_slew)
+    common = {"clk": [(0, 0)], "d": [(0, case.data * vdd)], "rb": [(0, 0)]}
 
-    # reset released early, then E0, with the hold run's D falling while CLK is still high
-    ready = SETTLE if reset else RELEASE + FAST / 2 + SETTLE
-    if case.first:
-        first = round(ready + clock_ramp / 2, 4)
-        clock += ramp(first, 1, clock_ramp, vdd) + ramp(first + high, 0, clock_ramp, vdd)
-        ready = first + high + clock_ramp / 2 + SETTLE
-        if case.name == "hold_rise":
-            fall = first + clock_ramp / 2 + SETTLE + pin_ramp / 2
-            data += ramp(fall, 0, pin_ramp, vdd)
-            ready = max(ready, fall + pin_ramp / 2 + SETTLE)
+    # reset released unless the case moves it, then the loading edges, D turning after the last while CLK is high
+    ready = SETTLE
+    if case.pin != "RESET_B" or case.pulse:
+        common["rb"] += ramp(RELEASE, 1, FAST, vdd)
+        ready += RELEASE + FAST / 2
+    for count in range(case.loads):
+        up = round(ready + FAST / 2, 4)
+        common["clk"] += ramp(up, 1, FAST, vdd)
+        down = round(up + FAST + HIGH, 4)
+        ready = down + FAST / 2 + SETTLE
+        if count == case.loads - 1 and case.turn:
+            turn = round(up + FAST + SETTLE, 4)
+            common["d"] += ramp(turn, 1 - case.data, FAST, vdd)
+            ready = max(ready, turn + FAST / 2 + SETTLE)
+        if count < case.loads - 1 or case.name != "clk_low":
+            common["clk"] += ramp(down, 0, FAST, vdd)
 
-    # E1 late enough for the earliest edge, E2 one period later, after the widest pulse
-    lead = 0.0 if case.pulse else max(0.0, max(-shift for shift in shifts.values()) + pin_ramp / 2)
-    edge = round(ready + max(lead, clock_ramp / 2), 4)
-    last = round(edge + (max(shifts.values()) if case.pulse else high) + low, 4)
-    second = ramp(last, 1, clock_ramp, vdd)
-    times = {"edge": edge, "start": round(edge - clock_ramp / 2 - EARLY, 4),
-             "read": round(last - clock_ramp / 2 - EARLY, 4), "end": round(last + clock_ramp / 2 + WAIT, 4)}
+    # E1 late enough for the earliest edge, the last edge after the latest one and after CLK's high and low phases
+    lead = max(0.0, max(-shift for shift in shifts.values()) + pin_ramp / 2)
+    edge = round(ready + max(lead, first / 2), 4)
+    latest = edge + max(0.0, max(shifts.values())) + pin_ramp / 2
+    fall = round(edge + first / 2 + HIGH + FAST / 2, 4)
+    if case.pulse and not case.before:
+        last = round(latest + LOW + FAST / 2, 4)
+    else:
+        last = round(max(fall + FAST + LOW, latest + SETTLE + FAST / 2), 4)
+    times = {"edge": edge, "start": round(edge - first / 2 - EARLY, 4), "read": round(last - FAST / 2 - EARLY, 4),
+             "end": round(last + FAST / 2 + WAIT, 4)}
     times["stop"] = times["end"] + 0.01
 
     sources = {}
-    release = [(0, 0), *ramp(RELEASE, 1, FAST, vdd)]
-    normal = clock + pulse(edge, high, clock_ramp, vdd) + second
     for name, shift in shifts.items():
-        if case.pulse:
-            sources[name] = {"clk": clock + pulse(edge, shift, clock_ramp, vdd) + second, "d": data, "rb": release}
-            continue
-        moved = ramp(edge + shift, int(case.rising), pin_ramp, vdd)
-        if reset:
-            sources[name] = {"clk": normal, "d": data, "rb": [(0, 0), *moved]}
+        levels = {source: list(corners) for source, corners in common.items()}
+        if case.name == "clk_high":
+            levels["clk"] += pulse(edge, shift, pin_ramp, vdd)
+        elif case.name == "clk_low":
+            levels["clk"] += pulse(round(edge + shift, 4), -shift, pin_ramp, vdd, high=False)
+        elif case.name == "reset_low":
+            levels["rb"] += pulse(edge, shift, pin_ramp, vdd, high=False)
         else:
-            sources[name] = {"clk": normal, "d": data + moved, "rb": release}
+            levels["clk"] += ramp(edge, 1, first, vdd)
+            levels["d" if case.pin == "D" else "rb"] += ramp(edge + shift, int(case.rising), pin_ramp, vdd)
+        if case.name not in ("clk_high", "reset_low"):
+            levels["clk"] += ramp(fall, 0, FAST, vdd)
+        levels["clk"] += ramp(last, 1, FAST, vdd)
+        sources[name] = levels
     return sources, times
 
 
 def corners(points):
     return " ".join(f"{time:.4f}e-9 {level:g}" for time, level in points)
+
+
+def readings(case):
+    """What each run measures: s1 before E1, s1 before the last edge, Q after it and how s1 moved; for the clear,
+    Q before it and before the last edge too."""
+    found = ["start", "s1", "q", "peak" if case.name == "removal" else "delay"]
+    return found + ["qstart", "qmid"] if case.name == "reset_low" else found
 
 
 def deck(case, points, vdd, header, netlist):
@@ -246,14 +327,15 @@ def deck(case, points, vdd, header, netlist):
             first = first or levels
             key = f"{label}_{name}"
             body += "".join(f"alter @v{source}[pwl] = [ {corners(edges)} ]\n" for source, edges in levels.items())
-            body += f"tran {STEP}p {times['stop']:.5f}n\n"
+            body += f"tran {STEP}p {times['stop']:.5f}n 0 {STEP}p\n"
             body += f"meas tran {key}_start find v(xdut.s1) at={times['start']:.4f}n\n"
             body += f"meas tran {key}_s1 find v(xdut.s1) at={times['read']:.4f}n\n"
             body += f"meas tran {key}_q find v(q) at={times['end']:.4f}n\n"
-            measured = ["start", "s1", "q"]
+            if case.name == "reset_low":
+                body += f"meas tran {key}_qstart find v(q) at={times['start']:.4f}n\n"
+                body += f"meas tran {key}_qmid find v(q) at={times['read']:.4f}n\n"
             if case.name == "removal":
                 body += f"meas tran {key}_peak max v(xdut.s1) from={times['edge']:.4f}n to={times['read']:.4f}n\n"
-                measured.append("peak")
             else:
                 # s1 is forced past half VDD at the read, so a capture that never comes is as late as the read
                 sign = "+" if case.expected else "-"
@@ -261,8 +343,7 @@ def deck(case, points, vdd, header, netlist):
                 body += f"let guard = v(xdut.s1) {sign} {vdd} * (time ge {times['read']:.4f}e-9)\n"
                 body += (f"meas tran {key}_delay trig at={times['edge']:.4f}n targ guard val={half} {direction}=1 "
                          f"td={times['edge']:.4f}n\n")
-                measured.append("delay")
-            body += "".join(f'echo "result {key}_{what} $&{key}_{what}"\n' for what in measured)
+            body += "".join(f'echo "result {key}_{what} $&{key}_{what}"\n' for what in readings(case))
             body += "destroy all\n"
 
     return f"""constraints, {case.name}, {CELL}
@@ -284,56 +365,74 @@ set num_threads=1
 """
 
 
-def names(case, labels):
-    measured = ["start", "s1", "q", "peak" if case.name == "removal" else "delay"]
-    return [f"{label}_{name}_{what}" for label in labels for name in runs(case, 0) for what in measured]
+def names(case, picked, floors=frozenset()):
+    return [f"{label}_{name}_{what}" for label, value in picked.items()
+            for name in runs(case, value, POINTS[label][0], label in floors) for what in readings(case)]
 
 
 def right(level, expected, vdd):
     return abs(level - expected * vdd) <= RAIL * vdd
 
 
-def judge(case, found, label, vdd):
-    """(miss, what was seen) of one point from the results of its runs."""
+def judge(case, found, label, made, vdd):
+    """(miss, what was seen) of one point from the results of the runs made."""
     def get(name, what):
         return found[f"{label}_{name}_{what}"]
 
-    for name in runs(case, 0):
+    for name in made:
         if not right(get(name, "start"), case.start, vdd):
             level = get(name, "start")
             raise BenchError(f"{case.name} {label} {name}: s1 is {level:.3f} V before E1, not {case.start}")
+        if case.name == "reset_low" and not right(get(name, "qstart"), 1, vdd):
+            raise BenchError(f"{case.name} {label} {name}: Q is {get(name, 'qstart'):.3f} V before the pulse, not 1")
+
+    # the clear moves both stages at once, every other edge only the first
+    moved = ("s1", "qmid") if case.name == "reset_low" else ("s1",)
 
     def taken(name):
-        return right(get(name, "s1"), case.expected, vdd) and right(get(name, "q"), case.expected, vdd)
+        return all(right(get(name, what), case.expected, vdd) for what in moved + ("q",))
 
     captured = taken("value")
     seen = f"at the value s1 {get('value', 's1'):.3f} V, Q {get('value', 'q'):.3f} V"
+    if "short" not in made:
+        ramp_time = full_ramp(POINTS[label][0])
+        if reaches((1 - SHORT) * made["value"], POINTS[label][0]):
+            seen += "; no run 30 % short, since the width leans on a table entry of one full ramp"
+        else:
+            seen += (f"; no run 30 % short, which would be under one full ramp ({ramp_time:.4f} ns) and not reach "
+                     "both rails")
+        verdict = "met" if captured else "miss (not right at the value)"
+        return not captured, f"{verdict}: {seen}"
+
     seen += f"; 30 % short s1 {get('short', 's1'):.3f} V"
-    disturbed = not right(get("short", "s1"), case.expected, vdd)
+    disturbed = not all(right(get("short", what), case.expected, vdd) for what in moved)
+    if case.name == "reset_low":
+        seen += f", Q {get('short', 'qmid'):.3f} V"
     if case.name == "removal":
         disturbed |= get("short", "peak") > RAIL * vdd
         seen += f", peaking at {get('short', 'peak'):.3f} V"
     else:
         far = get("far", "delay")
         if captured and not taken("far"):
-            raise BenchError(f"{case.name} {label}: the run 1 ns further from CLK misses what the run at the value takes")
+            raise BenchError(f"{case.name} {label}: the run 1 ns further misses what the run at the value takes")
         if not disturbed:
             disturbed = get("short", "delay") > (1 + PUSH_OUT) * far
-            seen += f", CLK to s1 {get('short', 'delay') * 1e12:.1f} ps against {far * 1e12:.1f} ps 1 ns further"
+            source = "RESET_B" if case.name == "reset_low" else "CLK"
+            seen += f", {source} to s1 {get('short', 'delay') * 1e12:.1f} ps against {far * 1e12:.1f} ps 1 ns further"
     miss = not captured or not disturbed
     verdict = "miss" if miss else "met"
     reason = "" if not miss else " (not right at the value)" if not captured else " (not disturbed 30 % short)"
     return miss, f"{verdict}{reason}: {seen}"
 
 
-def outcome(case, text, picked, vdd):
-    """{label: (miss, line)} of a deck's log, picked holding the value (ns) of each point."""
-    found = results(text, names(case, picked))
+def outcome(case, text, picked, vdd, floors=frozenset()):
+    """{label: (miss, line)} of a deck's log, picked holding the value (ns) of each point and floors the labels of
+    pulse widths that lean on a full-ramp entry."""
+    found = results(text, names(case, picked, floors))
     verdicts = {}
     for label, value in picked.items():
-        miss, seen = judge(case, found, label, vdd)
-        slew = SLEWS[POINTS[label][0]]
-        verdicts[label] = miss, f"{case.name} at {slew} ns, value {value:.4f} ns: {seen}"
+        miss, seen = judge(case, found, label, runs(case, value, POINTS[label][0], label in floors), vdd)
+        verdicts[label] = miss, f"{case.name} at {POINTS[label][0]} ns, value {value:.4f} ns: {seen}"
     return verdicts
 
 
@@ -344,25 +443,33 @@ def measure(liberty, header, netlist, vdd, folder, select=None):
         raise BenchError(f"{CELL} has no net s1 to probe")
     found = tables(liberty)
 
+    # every deck is built before any runs, so that a value the bench refuses stops it first
     decks = {}
     for case in CASES:
         picked = values(found, case, select)
+        floors = frozenset(label for label in picked if case.pulse and floored(found[case.name], POINTS[label][0]))
         if picked:
-            points = {label: (SLEWS[POINTS[label][0]], SLEWS[POINTS[label][1]], runs(case, value))
+            points = {label: (*POINTS[label], runs(case, value, POINTS[label][0], label in floors))
                       for label, value in picked.items()}
-            decks[case] = picked, deck(case, points, vdd, header, netlist)
+            decks[case] = picked, floors, deck(case, points, vdd, header, netlist)
 
     def run(case):
-        picked, text = decks[case]
+        picked, floors, text = decks[case]
         place = folder / case.name
         try:
-            return outcome(case, simulate(text, place), picked, vdd)
+            return outcome(case, simulate(text, place), picked, vdd, floors)
         except BenchError as error:
             raise BenchError(f"{place}: {error}") from None
 
     with ThreadPoolExecutor(min(WORKERS, len(decks))) as pool:
         verdicts = [verdict for found in pool.map(run, decks) for verdict in found.values()]
     return len(verdicts), sum(miss for miss, _ in verdicts), [line for _, line in verdicts]
+
+
+def processor_seconds():
+    """CPU seconds of this process and of the ngspice runs it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
 
 
 def main():
@@ -372,7 +479,7 @@ def main():
         if missing:
             raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
         liberty = ROOT / "lib" / f"kiln_sync_{os.environ['SIGNOFF_CORNER']}.lib"
-        began = time.monotonic()
+        began, used = time.monotonic(), processor_seconds()
         points, misses, lines = measure(liberty, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                         float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"])
     except (BenchError, OSError, ValueError) as error:
@@ -382,7 +489,7 @@ def main():
         print(line, file=sys.stderr)
     print(f"{PREFIX}_points = {points}")
     print(f"{PREFIX}_misses = {misses}")
-    print(f"constraints: {time.monotonic() - began:.1f} s", file=sys.stderr)
+    print(f"constraints: {processor_seconds() - used:.1f} CPU s in {time.monotonic() - began:.1f} s", file=sys.stderr)
     return 0
 
 

@@ -24,26 +24,59 @@ Header, units, thresholds and operating conditions are copied from the kit's Lib
 Runs
 ----
 
-Each deck runs in a folder of its own, one ngspice thread a run, and the decks of a cell and corner are spread over the machine's cores by a pool of fixed size. A corner has 18 decks: one for each slew of the delay grid, one for each search and one for leakage. The delay grid uses gear integration with reltol 1e-3, chgtol 1e-16 and trtol 0.3, and a largest step of 0.2 ns. With the kit's PSP models ngspice otherwise strides through an edge at its largest step. With its own integration, edge times moved by up to 2.8 ps at a 20 ps largest step and a 27 ps transition by 1.5 ps at a 10 ps step, against a run at a 0.5 ps step. The settings above keep edge times within 0.4 ps of that run at the lightest load and within 0.5 % elsewhere, at 0.0186, 0.6408 and 2.5074 ns. The searches only place s1 against a threshold, and use ngspice's own integration with a 20 ps largest step, which moves their results by up to 2 ps against the grid's settings at half the cost. These comparisons are runs of the project's decks with the settings changed, made outside the repository on 2026-12-20.
+Each deck runs in a folder of its own, one ngspice thread a run, and the decks of a cell and corner are spread over the machine's cores by a pool of fixed size. A corner has 18 decks: one for each slew of the delay grid, one for each search and one for leakage, and one more for each grid point that is measured again (see Energy tables). The delay grid uses gear integration with reltol 1e-3, chgtol 1e-16 and trtol 0.3, and a largest step of 0.2 ns. With the kit's PSP models ngspice otherwise strides through an edge at its largest step. With its own integration, edge times moved by up to 2.8 ps at a 20 ps largest step and a 27 ps transition by 1.5 ps at a 10 ps step, against a run at a 0.5 ps step. The settings above keep edge times within 0.4 ps of that run at the lightest load and within 0.5 % elsewhere, at 0.0186, 0.6408 and 2.5074 ns. The searches only place s1 against a threshold, and use ngspice's own integration with a 20 ps largest step, which moves their results by up to 2 ps against the grid's settings at half the cost. These comparisons are runs of the project's decks with the settings changed, made outside the repository on 2026-12-20.
 
 Delay grid
 ----------
 
 The tables of CLK to Q and RESET_B to Q are 5 x 5, at 0.0186, 0.174, 0.6408, 1.263 and 2.5074 ns by 0.001, 0.039, 0.108, 0.18 and 0.3 pF. One transient serves one grid point. It starts from an operating point with s1 = 1 and Q = 0 (the two slaves are set by .ic) and applies its edges one to a window. A window that moves Q lasts the input ramp plus 0.4 ns plus 10 ns/pF of load, and any other lasts the ramp plus 0.4 ns, both 1.7 times longer at the slow corner. At the end of every window Q must be within 2 % of its rail and s1 within 10 %, or the run is an error.
 
-At the lightest load the run holds every side state. Q rises and falls on CLK with D equal to s1 and with D moving s1, and RESET_B clears Q with CLK high and with CLK low. At the other loads the run keeps the CLK edges with D moving s1, a rise with D equal to s1, and the clear with CLK high, which is the slower side (213 ps against 202 ps at 0.0186 ns and 0.001 pF, 923 ps against 707 ps at 2.5074 ns, in ``make`` on 2026-12-20). Each table entry is the slowest side state measured at its point. At the lightest load of each slew, a side state left out at the heavier loads must be no slower than the slowest one kept, by 0.5 % or 0.5 ps, or the characterisation stops.
+At the lightest load the run holds every side state and every input power state (see Energy and capacitance). Q rises and falls on CLK with D equal to s1 and with D moving s1, and RESET_B clears Q with CLK high and with CLK low. At the other loads the run keeps the CLK edges with D moving s1, a rise with D equal to s1, and the clear with CLK high, which is the slower side (213 ps against 202 ps at 0.0186 ns and 0.001 pF, 923 ps against 707 ps at 2.5074 ns, in ``make`` on 2026-12-20). Each delay and transition entry is the slowest side state measured at its point. At the lightest load of each slew, a side state left out at the heavier loads must be no slower than the slowest one kept, by 0.5 % or 0.5 ps, or the characterisation stops.
 
 Energy and capacitance
 ----------------------
 
-The internal energy of a window is what the VDD supply gives over it, less the leakage of the states before and after (from the leakage run), and less C x VDD x the rise of Q where Q rises, so the load's own share and a tail still to come are both left out. Q's rise_power and fall_power from CLK, and the fall_power from RESET_B, come from the same window as the delay. Input pins have energies from windows that move neither s1 nor Q, the largest at each slew: CLK rising and falling, D with CLK low and RESET_B high (when "!CLK&RESET_B"), and RESET_B rising and falling.
+The internal energy of a window is what the VDD supply gives over it, less the leakage of the states before and after (from the leakage run), and less C x VDD x the rise of Q where Q rises, so the load's own share and a tail still to come are both left out.
 
-Input capacitance is the charge that the pin's source gives in such a window over VDD, at 0.0186 ns, the largest of each edge. D's gate and overlap capacitance from its inverter's widths, with the kit's oxide thickness and overlap length, is 1.65 fF. The characterisation gives 1.72 fF (``make`` on 2026-12-20), and a test holds the two within 25 %.
+Q's rise_power and fall_power from CLK, and the fall_power from RESET_B, come from the windows of the delay, but an entry does not follow the delay's side state. It is the largest energy of the side states that the run at every load holds: both rises from CLK, the fall from CLK with D moving s1, and the clear with CLK high. The lightest load's further side states therefore never enter an energy table. Before this rule each entry took the energy of the slowest side state. Q rising from CLK with D equal to s1 and with D moving s1 lie within 1 ps of each other, but the second also switches the first stage and costs 12.8 fJ more at typ_1p20V_25C (35.3 against 22.5 fJ at 0.0186 ns and 0.001 pF), so the pick changed from point to point. It left lone entries about 0.0125 pJ off their neighbours, such as 0.0344 pJ at 0.174 ns and 0.001 pF in a row of 0.0218 to 0.0220 pJ, and the fall at 2.5074 ns and 0.001 pF 0.0097 pJ under its row (the grid logs in build/char of ``python -m kiln_sync.characterise run ks_sync2r_1 typ_1p20V_25C`` before this change, 2026-12-20).
+
+Each input has an energy in every state that the kit's sg13g2_dfrbpq_1 lists, written in the kit's order, and then a default without ``when``.
+
+.. list-table:: Input power states
+   :header-rows: 1
+
+   * - pin
+     - states
+   * - D
+     - CLK, !CLK&RESET_B, !CLK&!RESET_B
+   * - CLK
+     - D&RESET_B&Q, D&RESET_B&!Q, D&!RESET_B&!Q, !D&RESET_B&Q, !D&RESET_B&!Q, !D&!RESET_B&!Q
+   * - RESET_B
+     - CLK&D&!Q, CLK&!D&!Q, !CLK&D&!Q, !CLK&!D&!Q
+
+The energy of a state at each slew comes from the run at the lightest load. It is the largest over the windows in which the pin takes that edge from the state's levels while Q stays where it is. s1 is not a pin, so where the state leaves Q still with s1 at either level the run holds a window of each, and the larger counts. An edge that moves s1 but not Q counts as well, such as a CLK rise with D and RESET_B high and Q and s1 low, which raises s1, or a RESET_B fall that clears s1. A missing window stops the characterisation. The lightest load's run has 68 windows for this (FULL_RUN in decks.py, against 25 before), the fewest that hold every such window and the side states of the delays. At typ_1p20V_25C the five grid decks took 56.7 CPU s against 35.4 s with the shorter run (each deck alone under ``taskset -c 5``, outside the repository, 2026-12-20).
+
+The default of each pin is the mean of its states, entry by entry. OpenSTA (power/Power.cc, findInputInternalPower) weighs a group with ``when`` by the duty of its state, and adds a group without one at a duty of 1 on top of them, as it does for the kit's own flop, so its report_power counts an input's energy about twice over.
+
+A test holds D's energy with CLK high at 0.174 ns against a deck of its own, which raises and lowers D once with CLK and RESET_B held high and integrates the supply over 2.5 ns from each edge less its current before them. The two agree within 3 % (4.62 against 4.58 fJ rising, 7.05 against 6.86 fJ falling, at typ_1p20V_25C), and the test allows 15 %.
+
+Input capacitance is the charge that the pin's source gives over VDD in a window that moves neither s1 nor Q, at 0.0186 ns, the largest of each edge. D's gate and overlap capacitance from its inverter's widths, with the kit's oxide thickness and overlap length, is 1.65 fF. The characterisation gives 1.72 fF (``make`` on 2026-12-20), and a test holds the two within 25 %.
+
+Energy tables
+-------------
+
+Energy tables are smooth in load and slew, so a point that stands apart from its neighbours is measured again, never smoothed. A point stands apart where it lies off the straight line through its two neighbours, at an end the line through the two points inside it, by more than 10 % of its value and more than 0.002 pJ, along the load axis and the slew axis alike and to the same side. Q's three tables are checked on both axes, and each state of an input along slew alone. The default is a mean and is not checked.
+
+Every point that stands apart is measured again in an ngspice process of its own, in the corner's folder as again<i>_<j> by the indices of its slew and load, with the events of its grid run at its slew and load (the lightest for an input's state). The second value takes the point's place, and points of one slew and load share the run. The result lists each such point under remeasured with both values, and marks one whose second value still stands apart, which is kept. These runs count in the effort figures. An end's line runs on past the two points inside it, so a lone point inside an input's row also puts an end of the row off its line, and both are measured again.
+
+In the runs of ``python -m kiln_sync.characterise run ks_sync2r_1`` at typ_1p20V_25C and slow_1p08V_125C (outside the repository, 2026-12-20), no point stands apart. The largest offset is 1.3 fJ, 4 % of its value. The same rule finds three points in each corner's old rise table from CLK and one in each old fall table.
 
 Constraints and pulse widths
 ----------------------------
 
-Setup, hold, recovery and removal are 2 x 2 tables at 0.0186 and 1.263 ns on both pins (index_1 the constrained pin, index_2 CLK). Minimum pulse widths are given at the same two slews. Each entry is found by a search inside one ngspice process, from an operating point set by .ic, with 0.001 pF on Q. Setup and hold runs then clock s1's starting level in from D with a fast CLK cycle before the edge under test. The master's feedback stack holds a node that floats while the master is open, and its level after a clocked cycle makes a rising D's setup and hold 4 to 5 ps larger than from .ic alone (``make`` before and after the cycle was added, 2026-12-20).
+Setup, hold, recovery and removal are 4 x 4 tables on the kit's constraint axes, 0.0186, 0.51636, 1.263 and 2.5074 ns on both pins (index_1 the constrained pin, index_2 CLK), so that STA interpolates between the same points for this cell as for the kit's flop. Minimum pulse widths are rows at the same four slews. Each entry is found by a search inside one ngspice process, from an operating point set by .ic, with 0.001 pF on Q. Setup and hold runs instead start from a reset and clock s1's starting level in from D with a fast CLK cycle before the edge under test, with no .ic. The master's feedback stack holds a node that floats while the master is open. Its level after a clocked cycle made a rising D's setup and hold 4 to 5 ps larger than from .ic alone (``make`` before and after the cycle was added, 2026-12-20). A cycle after .ic still left a level that a start from a reset does not, which made a falling D's setup at 2.5074 ns on both pins 10 ps shorter at typ and 12 ps at slow (0.395 against 0.405 ns and 0.586 against 0.598 ns, searches of this characteriser with and without .ic, 2026-12-20), and the constraint bench, which starts from a reset, missed that entry.
+
+A pulse reaches both rails, so no width is narrower than one full ramp of its slew (slew / 0.6). The search of a pulse width first applies one full ramp with a top of 0.1 ps, which keeps the source's corners in time order where ngspice would warn of a repeated one. If the cell works there, that is the width, 0.8607, 2.1051 and 4.1791 ns at 0.51636, 1.263 and 2.5074 ns. At the typical and slow corners this holds at those three slews for every pulse, so only the 0.0186 ns entry is searched (``make views`` on 2026-12-20). A width narrower than its ramp is refused when the results are read.
 
 .. list-table:: Criteria
    :header-rows: 1
@@ -70,9 +103,237 @@ Setup, hold, recovery and removal are 2 x 2 tables at 0.0186 and 1.263 ns on bot
      - pulse width at 50 %
      - RESET_B to s1 or Q pushed out to 1.10 times, and both still cleared before and after the next CLK edges, with CLK held low and held high
 
-s1 either stays low after a removal or is taken, with nothing between, so the search ends where the first master decides. The constraint bench, with its own steps, found the typical table's 81.4 ps at 0.0186 ns on the failing side of that point (its run on 2026-12-20), so the table gave removal 2 ps later than the search. Setup, hold and recovery end near the same point, because the 10 % push-out of CLK to s1 lies within a few ps of it. After the first slave was widened, the bench found the typical table's setup of a falling D at 1.263 ns on both pins, 297.8 ps, on the failing side, where the search's passing end had a margin of 1.9 mV, and took D from 298.5 ps on (runs of the bench at 297.8, 298.5, 299.5, 301.0 and 304.0 ps, 2026-12-20). Every setup, hold, recovery and removal entry is therefore 2 ps later than the search's passing end, which covers the 2 ps by which the searches' own integration moves a result. The search runs the passing end of its window first, which gives the reference delays, and then the failing end, which must fail. The steps then take the false position between the two ends where the margin (V at the push-out instant) lies within 0.25 VDD of zero at both, and halve the window otherwise. A failure in which an output ends wrong counts as a flat margin of -0.75 VDD. A search ends when its window is 1 ps wide, or when its passing end has a margin under 2 mV, which at tens of mV a ps lies within a small part of a ps of the limit. A search that has not ended so within 14 steps is an error. A pulse narrower than its ramps is a triangle whose peak is where the two ramps meet.
+s1 either stays low after a removal or is taken, with nothing between, so the search ends where the first master decides. The constraint bench, with its own steps, found the typical table's 81.4 ps at 0.0186 ns on the failing side of that point (its run on 2026-12-20), so the table gives removal 2 ps later than the search. Setup, hold and recovery end near the same point, because the 10 % push-out of CLK to s1 lies within a few ps of it. After the first slave was widened, the bench found the typical table's setup of a falling D at 1.263 ns on both pins, 297.8 ps, on the failing side, where the search's passing end had a margin of 1.9 mV, and took D from 298.5 ps on (runs of the bench at 297.8, 298.5, 299.5, 301.0 and 304.0 ps, 2026-12-20). Every setup, hold, recovery and removal entry is therefore 2 ps later than the search's passing end, which covers the 2 ps by which the searches' own integration moves a result.
 
-Setup, hold, recovery and removal of a cell of two stages are not simulated again by ``signoff``, since one CLK edge moves only the first stage (the architecture, section 3.3). The constraint bench does so at the Liberty value and 30 % short of it.
+A search point starts where its neighbours put it. The first point of a table, at 0.0186 ns on both pins, searches its whole window: its passing end runs first and gives the reference delays, and its failing end must fail. A point inside the table starts from the plane through its three neighbours already found, (i - 1, j) + (i, j - 1) - (i - 1, j - 1). A point on the first row or column starts from its neighbour moved by a share of the extra ramp, 0.18 of it along the pin's slew and 0.16 along CLK's (later for setup and recovery as the pin slows, earlier as CLK slows, and the other way for hold and removal), and the later ones extrapolate the last step at half its slope. CLK's slew alone sets the reference delays, so the runs of the first row serve the rows below. From its first trial a point steps towards its limit by the margin over the slope on which the point before it closed, aiming 0.5 ps past the limit. Where the margin is too far from zero to tell the distance (a passing margin over half that of the reference run, a failing one beyond 0.25 VDD, and always for removal, whose margin only tells the side), the first step is 2, 6 or 16 ps for a start from three, two or one neighbours, and four times that for removal, whose starts lie a few ps further out. A step that stays on its side is at least doubled. Once a point holds a passing and a failing trial, it takes the false position between them (Illinois) where the margin lies within 0.25 VDD of zero at both, and halves the bracket otherwise. A failure in which an output ends wrong counts as a flat margin of -0.75 VDD. A point ends when its bracket is 2 ps wide, or when its passing end has a margin under 2 mV, which at tens of mV a ps lies within a small part of a ps of the limit. The passing end is the result, so a wider bracket can only make an entry later, never earlier, and 2 ps rather than 1 ps saves about a trial a point. A point that has not ended so within 14 trials, or whose steps reach the end of its window on the wrong side, is an error.
+
+Each table also searches one point between its grid points, the centre of its first cell (0.26748 ns on both pins), which holds the slews of a routed block. STA reads the table there as the mean of the cell's four corners. Where that reading falls short of the limit found at the centre, every entry of the table is raised by the shortfall, on top of GUARD. A uniform raise keeps the cell's reading at or above a limit that bends like a parabola anywhere in the cell, where raising only the far corners would have to raise them by up to four times the shortfall. The result lists each table's centre, reading and shortfall under margins. Removal bends most, because its limit climbs steeply with CLK's slew at first. Its shortfall is 6.0 ps at typ and 4.0 ps at slow, that of setup of a falling D 2.4 ps at typ, and that of hold of a falling D 4.4 ps at slow. The others are zero (``make views`` on 2026-12-20). Before this raise the constraint bench found removal at 0.174 ns on both pins 3.9 ps short at typ. The other cells of a table are not searched between their points.
+
+The tables below come from ``make views`` on 2026-12-20, with the kit flop's value from its Liberty file of the same corner in brackets. The cell needs more setup than the kit flop with fast edges, where its ck also lags CLK by more (161 against 119 ps, the clk_to_q bench at typ), and for a rising D less with slow ones. Its recovery is negative except where RESET_B itself is slow (796 ps at 2.5074 ns on RESET_B and 0.0186 ns on CLK, typ).
+
+.. list-table:: ks_sync2r_1 beside sg13g2_dfrbpq_1, both pins at one slew (ps)
+   :header-rows: 1
+
+   * - entry
+     - corner
+     - 0.0186 ns
+     - 0.51636 ns
+     - 1.263 ns
+     - 2.5074 ns
+   * - setup, D rising
+     - typ
+     - 229.2 (112.5)
+     - 218.2 (185.9)
+     - 211.8 (248.2)
+     - 209.0 (307.0)
+   * - setup, D rising
+     - slow
+     - 392.3 (190.7)
+     - 382.7 (285.2)
+     - 387.5 (388.6)
+     - 400.8 (501.8)
+   * - setup, D falling
+     - typ
+     - 140.9 (112.5)
+     - 226.4 (168.1)
+     - 308.7 (242.9)
+     - 409.7 (333.5)
+   * - setup, D falling
+     - slow
+     - 231.0 (178.5)
+     - 332.9 (234.3)
+     - 459.3 (329.2)
+     - 600.7 (451.6)
+   * - hold, D rising
+     - typ
+     - -96.0 (-58.7)
+     - -119.9 (-140.1)
+     - -134.7 (-199.7)
+     - -151.6 (-259.7)
+   * - hold, D rising
+     - slow
+     - -155.1 (-97.8)
+     - -197.8 (-198.6)
+     - -235.8 (-283.3)
+     - -284.9 (-374.8)
+   * - hold, D falling
+     - typ
+     - -104.4 (-34.2)
+     - -196.8 (-94.2)
+     - -281.4 (-161.9)
+     - -383.6 (-236.1)
+   * - hold, D falling
+     - slow
+     - -167.4 (-48.9)
+     - -282.2 (-107.0)
+     - -409.2 (-175.4)
+     - -555.0 (-256.8)
+   * - recovery
+     - typ
+     - -11.5 (119.8)
+     - -52.8 (191.0)
+     - -34.0 (269.8)
+     - 12.0 (374.8)
+   * - recovery
+     - slow
+     - -16.1 (203.0)
+     - -75.0 (292.8)
+     - -62.4 (410.2)
+     - -5.2 (560.8)
+   * - removal
+     - typ
+     - 73.9 (-100.3)
+     - 125.3 (-178.3)
+     - 156.1 (-256.3)
+     - 186.7 (-363.0)
+   * - removal
+     - slow
+     - 113.0 (-166.3)
+     - 172.4 (-264.8)
+     - 212.2 (-375.1)
+     - 248.7 (-510.6)
+   * - CLK high
+     - typ
+     - 151.0 (92.6)
+     - 860.7 (852.1)
+     - 2105.1 (2085.0)
+     - 4179.1 (4138.2)
+   * - CLK high
+     - slow
+     - 250.7 (143.9)
+     - 860.7 (852.1)
+     - 2105.1 (2085.0)
+     - 4179.1 (4138.2)
+   * - CLK low
+     - typ
+     - 283.2 (131.1)
+     - 860.7 (852.1)
+     - 2105.1 (2085.0)
+     - 4179.1 (4138.2)
+   * - CLK low
+     - slow
+     - 452.7 (214.4)
+     - 860.7 (852.1)
+     - 2105.1 (2085.0)
+     - 4179.1 (4138.2)
+   * - RESET_B low
+     - typ
+     - 203.3 (111.8)
+     - 860.7 (852.1)
+     - 2105.1 (2085.0)
+     - 4179.1 (4138.2)
+   * - RESET_B low
+     - slow
+     - 329.9 (166.3)
+     - 860.7 (852.1)
+     - 2105.1 (2085.0)
+     - 4179.1 (4138.2)
+
+A table of 2 x 2 at 0.0186 and 1.263 ns, as this cell had before, would give STA the bilinear reading below at 0.51636 ns on both pins. The error is the reading less the measurement. It was short, and so unsafe, in setup of a falling D (16.7 ps at typ, 9.1 ps at slow) and in removal (13.0 and 15.2 ps), and on the safe side elsewhere, by up to 45.5 ps in recovery.
+
+.. list-table:: At 0.51636 ns on both pins, measured and read from a 2 x 2 table at 0.0186 and 1.263 ns (ps)
+   :header-rows: 1
+
+   * - entry
+     - corner
+     - measured
+     - 2 x 2 table
+     - error
+   * - setup, D rising
+     - typ
+     - 218.2
+     - 222.1
+     - +3.9
+   * - setup, D rising
+     - slow
+     - 382.7
+     - 390.0
+     - +7.4
+   * - setup, D falling
+     - typ
+     - 226.4
+     - 209.7
+     - -16.7
+   * - setup, D falling
+     - slow
+     - 332.9
+     - 323.8
+     - -9.1
+   * - hold, D rising
+     - typ
+     - -119.9
+     - -111.0
+     - +8.9
+   * - hold, D rising
+     - slow
+     - -197.8
+     - -186.8
+     - +11.0
+   * - hold, D falling
+     - typ
+     - -196.8
+     - -176.0
+     - +20.9
+   * - hold, D falling
+     - slow
+     - -282.2
+     - -266.1
+     - +16.0
+   * - recovery
+     - typ
+     - -52.8
+     - -7.2
+     - +45.5
+   * - recovery
+     - slow
+     - -75.0
+     - -31.3
+     - +43.7
+   * - removal
+     - typ
+     - 125.3
+     - 112.3
+     - -13.0
+   * - removal
+     - slow
+     - 172.4
+     - 157.2
+     - -15.2
+
+Constraint bench
+----------------
+
+Setup, hold, recovery and removal of a cell of two stages are not simulated again by ``signoff``, since one CLK edge moves only the first stage (the architecture, section 3.3). The constraint bench (benches/constraints.py) does so. ``signoff run`` runs it at each corner on the extracted netlist, and it reads the tables from lib/. Each of its nine cases is applied at three points of its table, two grid points and one between them.
+
+.. list-table:: Points
+   :header-rows: 1
+
+   * - point
+     - pin slew
+     - CLK slew
+     - value
+   * - fast
+     - 0.0186 ns
+     - 0.0186 ns
+     - the entry
+   * - between
+     - 0.174 ns
+     - 0.174 ns
+     - bilinear between the four entries around it, as OpenSTA reads the table
+   * - slow
+     - 2.5074 ns
+     - 2.5074 ns
+     - the entry
+
+A test asks ``sta`` for its own setup, hold, recovery, removal and pulse width checks at 0.174 ns on a Liberty file of the same tables, and they agree with the bench's value within 2e-6 ns. A pulse width check agrees only with a propagated clock. With an ideal clock OpenSTA reads the width at a slew of 0.
+
+The cases are setup and hold of a rising and of a falling D, recovery and removal of RESET_B, CLK's high and low pulses and RESET_B's low pulse. Each point runs at the value, 30 % short of it and, except for removal, 1 ns further from CLK. At the value s1 must be right after the first edge and Q after the last. Thirty percent short, s1 must be wrong, or CLK to s1 (RESET_B to s1 for the clear pulse) must be more than 1 % later than 1 ns further. Removal is disturbed where s1 rises above 10 % of VDD. Setup and hold runs start from a reset and a CLK cycle that loads s1, and the clear pulse starts from two cycles that load s1 and Q with 1. Edges that only set the cell up or pass s1 on to Q are fast at every point, so that a slow point does not wait through ramps that test nothing.
+
+A pulse narrower than one full ramp of its slew is refused. The run 30 % short is made only where its pulse still reaches both rails and where the width does not lean on an entry of one full ramp, which the characteriser gives where the cell takes a narrower pulse. Elsewhere only the run at the value is made, and the point still counts. This leaves the short run at the fast point of each pulse, and it is left out at every slow point and at every point between, where the width is read between an entry of the cell's own and one of a full ramp.
+
+The bench's runs have a largest step of 19.9937 ps. Against a 2 ps step it moved six limits on the extracted cell by at most 2 ps, at a sixth of the cost. On the extracted netlist of ``make`` (the bench run outside signoff with the Liberty files of ``make views``, 2026-12-20) it makes 27 points with no miss at typ and at slow, in 21.9 and 24.4 CPU s.
+
+tests/cases/constraints/schematic.py writes the schematic's Liberty file from the characteriser's searches on the schematic netlist and records the bench's ngspice output on it, which the tests read back. On the schematic, removal at 0.0186 ns is 5.9 ps, and the table's raise of 6.0 ps leaves the run 30 % short working, so that point is a miss there. The extracted cell's entry is 73.9 ps at typ and 113.0 ps at slow, and its run 30 % short fails as it should.
 
 Leakage
 -------
@@ -167,31 +428,47 @@ The bench takes 65.2 CPU s at the typical corner and 68.1 CPU s at the slow one 
 Budget
 ------
 
-``make benchmark`` characterises every cell at every corner from scratch and prints the ngspice processes, transients and CPU seconds of each and of the library.
+``make benchmark`` characterises every cell at every corner from scratch and prints the ngspice processes, transients, transients a search point and CPU seconds of each and of the library.
 
-.. list-table:: make benchmark, ks_sync2r_1
+.. list-table:: make benchmark, ks_sync2r_1, before and after the 4 x 4 grids
    :header-rows: 1
 
    * - corner
-     - processes
      - transients
+     - a search point
      - CPU s
      - delay grid
      - searches
      - leakage
-   * - typ_1p20V_25C
-     - 18
-     - 440
+   * - typ_1p20V_25C, before
+     - 444
+     - 11.6
+     - 192.8
+     - 63.2
      - 124.6
-     - 39.6
-     - 81.4
-     - 3.5
-   * - slow_1p08V_125C
-     - 18
+     - 5.0
+   * - slow_1p08V_125C, before
      - 436
-     - 177.0
-     - 43.4
-     - 128.9
-     - 4.7
+     - 11.4
+     - 205.2
+     - 59.4
+     - 141.0
+     - 4.8
+   * - typ_1p20V_25C
+     - 625
+     - 4.76
+     - 277.3
+     - 91.6
+     - 181.4
+     - 4.3
+   * - slow_1p08V_125C
+     - 660
+     - 5.04
+     - 339.5
+     - 83.3
+     - 251.3
+     - 4.9
 
-The figures come from ``taskset -c 4,5 make benchmark`` on 2026-12-20, two cores of eight. A transient of the searches has 150 (0.0186 ns) to 370 (1.263 ns) time points at about 1 ms each, of which the evaluation of the kit's PSP models takes nine tenths. The slow corner's runs are longer, since every settling time is 1.7 times the typical one. The architecture, section 7, allows 200 runs of 0.5 s, 100 CPU s, a cell and corner. The typical corner takes 1.25 times that and the slow corner 1.77 times. Both corners together come to 603 such runs.
+The figures come from ``taskset -c 0,1 make benchmark`` on 2026-12-20, run on this tree and then on the tree before the 4 x 4 grids (commit 59d6fb2) one after the other, while little else ran on the machine's other six cores. Both corners take 616.8 CPU s against 398.0 CPU s before, 1.55 times as much, over the 500 CPU s of the architecture, section 7. The tree before took 311.8 CPU s in an earlier run that day and 276.0 CPU s in CI on the day it was written, so a CPU second on this machine varies by a third from run to run, while the counts of transients do not. The architecture's 500 CPU s were written against 302 CPU s measured for the tree before, and at the ratio measured here the cell would take 468 CPU s against that base.
+
+There are 126 search points a corner, the 120 entries of the tables and pulse rows and the centres of the six tables' first cells, at 4.76 (typ) and 5.04 (slow) transients a point, against 11.5 before. A transient costs more than before, because a point at 2.5074 ns lasts longer. Eleven runs of setup of a falling D cost 2.4, 3.7, 4.8 and 7.2 CPU s at 0.0186, 0.51636, 1.263 and 2.5074 ns on both pins, one core, typ. Seven of a table's 16 entries have a pin or CLK at 2.5074 ns. The delay grid costs half as much again as before, because the run at the lightest load now holds a window for every input power state (68 windows against 25).

@@ -214,15 +214,15 @@ ks_sync2r_1, resized for speed and characterised at typ_1p20V_25C and slow_1p08V
    * - 22
      - Constraint tables were 2 x 2 at 0.0186 and 1.263 ns. A straight line between those slews on the kit flop's own tables is 48 ps short in setup and 39 ps in recovery at 0.516 ns, and nothing measured the cell between its points.
      - medium
-     - The kit's 4 x 4 axes, and a bench point between grid points (sections 3.2 and 3.3).
+     - The kit's 4 x 4 axes, and a bench point between grid points (sections 3.2 and 3.3). Each table also searches the centre of its first cell and is raised by the shortfall of its reading there.
      - The constraint bench's point between grid points, and a second simulation at 0.51636 ns.
-     - Not built yet. It comes with the Liberty on the kit's axes.
+     - In place. Before the raise the bench found removal at 0.174 ns 3.9 ps short at typ. It now makes 27 points with no miss at typ and slow (the bench run outside signoff on the extracted netlist, 2026-12-20). test_setup_against_clk_to_q_hold_between_grid_points holds setup of a falling D at 0.51636 ns against clk_to_q's capture search. From the new measurement, a 2 x 2 table would have been 16.7 ps short in setup of a falling D and 13.0 ps in removal at 0.51636 ns (typ).
    * - 23
      - The CLK high and RESET_B low widths at 1.263 ns were pulses that reach 62 % and 28 % of the swing, and no bench applied CLK's low pulse.
      - medium
      - A pulse reaches both rails, and the bench applies every pulse width (sections 3.2 and 3.3).
      - The constraint bench's pulse points.
-     - Not built yet. It comes with the Liberty on the kit's axes.
+     - In place. No width is narrower than one full ramp (0.8607, 2.1051 and 4.1791 ns at 0.51636, 1.263 and 2.5074 ns, where the cell takes a narrower pulse). The bench applies CLK's high and low pulses and RESET_B's low pulse at three points each, with no miss at typ and slow.
    * - 24
      - At 1.32 V with slow CLK slews, a falling s1 starts to move before ck is high while the last master's PMOS is still on. The keeper held it in every run, but the code comment gave a reason that does not hold.
      - medium
@@ -254,13 +254,13 @@ Review of the change
      - high
      - Where a width is one full ramp, only the run at the value is made, and the bench covers the 4.18 ns ramp (section 3.3).
      - The constraint bench's pulse points and their unit tests.
-     - Not built yet. It comes with the Liberty on the kit's axes.
+     - In place. The run 30 % short is made only where it reaches both rails and the width does not lean on a full-ramp entry, which also covers the point between grid points. The bench builds waveforms for values up to 8 ns. tests/test_constraints.py tests both rules on either side of their limits.
    * - 27
      - 4 x 4 constraint and pulse grids make 120 search points a corner, and at 6 transients a point the cell takes about 570 CPU s. With the resolution bench, three cells and the block flow came to 59.9 minutes on 2 cores before the block's own sign-off.
      - high
      - 500 CPU s at about 5 transients a point, and a three-cell sum in section 7 (section 7).
      - ``make benchmark`` and CI's printed stage times.
-     - Not built yet. It comes with the Liberty on the kit's axes. The resolution bench takes 65.2 and 68.1 CPU s at typ and slow on 2 cores, over the 60 CPU s a corner of its work item (characterisation notes).
+     - Measured, not met. The searches take 4.76 (typ) and 5.04 (slow) transients a point over 126 points a corner, against 11.5 over 36 before. ``taskset -c 0,1 make benchmark`` gave 616.8 CPU s for both corners against 398.0 CPU s for the tree before, run one after the other on 2026-12-20, 1.55 times as much, where a CPU second varied by a third between runs of the same tree that day. The points at 2.5074 ns cost three times a point at 0.0186 ns, and the delay grid's lightest run now holds every input power state (characterisation notes, Budget). The resolution bench takes 65.2 and 68.1 CPU s at typ and slow on 2 cores, over the 60 CPU s a corner of its work item.
    * - 28
      - The race figure was first defined as ck's time less s1's and called negative when s1 is early, the opposite sign, so a safe cell gave -42.5 ps and failed a row of at least 0.
      - medium

@@ -378,20 +378,20 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.392251, 0.191826, 0.0329366, -0.133396", \
-            "0.581951, 0.3825, 0.224266, 0.0579334", \
-            "0.745548, 0.547068, 0.387475, 0.221755", \
-            "0.924233, 0.725269, 0.566547, 0.400826" \
+            "0.392264, 0.192918, 0.0329115, -0.132585", \
+            "0.58201, 0.382665, 0.22447, 0.0589737", \
+            "0.745551, 0.547042, 0.387492, 0.221995", \
+            "0.924312, 0.725802, 0.566252, 0.400756" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.230782, 0.115297, 0.039412, -0.0357506", \
-            "0.44558, 0.329379, 0.252751, 0.176665", \
-            "0.648893, 0.528334, 0.450714, 0.37337", \
-            "0.871116, 0.74496, 0.666339, 0.588005" \
+            "0.230959, 0.119594, 0.0467399, -0.0235966", \
+            "0.446964, 0.332934, 0.260606, 0.188964", \
+            "0.649906, 0.531658, 0.459331, 0.385739", \
+            "0.872284, 0.748326, 0.673625, 0.600749" \
           );
         }
       }
@@ -402,20 +402,20 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.15502, -0.00407985, 0.125694, 0.258764", \
-            "-0.345478, -0.194538, -0.0653437, 0.0677263", \
-            "-0.506842, -0.357407, -0.228792, -0.0957219", \
-            "-0.67971, -0.532968, -0.405752, -0.274079" \
+            "-0.155085, -0.0073086, 0.118729, 0.247777", \
+            "-0.344029, -0.197795, -0.0717571, 0.0572906", \
+            "-0.507064, -0.359991, -0.235798, -0.106751", \
+            "-0.679172, -0.536024, -0.411831, -0.28491" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.172659, -0.0729127, -0.00493199, 0.0608756", \
-            "-0.389647, -0.286109, -0.217174, -0.150415", \
-            "-0.589077, -0.483047, -0.413555, -0.3458", \
-            "-0.804094, -0.695537, -0.626514, -0.55944" \
+            "-0.167406, -0.0684223, -0.000184405, 0.0656805", \
+            "-0.385019, -0.282168, -0.212843, -0.146137", \
+            "-0.584728, -0.478563, -0.409238, -0.341434", \
+            "-0.798537, -0.691162, -0.621836, -0.555037" \
           );
         }
       }
@@ -492,10 +492,10 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.016757, -0.247129, -0.449753, -0.647742", \
-            "0.151931, -0.075067, -0.267084, -0.466728", \
-            "0.384834, 0.135281, -0.062372, -0.261484", \
-            "0.847084, 0.450757, 0.209891, -0.00521211" \
+            "-0.0160719, -0.247035, -0.44968, -0.647789", \
+            "0.151868, -0.0750487, -0.267091, -0.465201", \
+            "0.384906, 0.135322, -0.0623707, -0.26048", \
+            "0.847142, 0.450755, 0.209855, -0.00519585" \
           );
         }
       }
@@ -506,10 +506,10 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.108466, 0.320334, 0.503235, 0.687152", \
-            "-0.039974, 0.168394, 0.352295, 0.545712", \
-            "-0.167054, 0.034314, 0.207715, 0.391632", \
-            "-0.292454, -0.0970859, 0.0708151, 0.244732" \
+            "0.112966, 0.324702, 0.507504, 0.691339", \
+            "-0.0363617, 0.172374, 0.357176, 0.550011", \
+            "-0.163358, 0.0393783, 0.21218, 0.396015", \
+            "-0.288688, -0.0929517, 0.0748503, 0.248685" \
           );
         }
       }

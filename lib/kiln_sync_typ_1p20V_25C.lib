@@ -255,7 +255,7 @@ library (kiln_sync_typ_1p20V_25C) {
         fall_constraint (mpw_CONSTRAINT_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.282659, 0.8607, 2.1051, 4.1791" \
+            "0.283226, 0.8607, 2.1051, 4.1791" \
           );
         }
       }
@@ -378,20 +378,20 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.22919, 0.0744123, -0.0348369, -0.140906", \
-            "0.373497, 0.21818, 0.109621, 0.00355137", \
-            "0.475165, 0.320357, 0.211268, 0.105975", \
-            "0.577263, 0.423074, 0.313985, 0.208188" \
+            "0.229196, 0.0738861, -0.0347726, -0.140949", \
+            "0.373508, 0.218198, 0.110125, 0.00394785", \
+            "0.47518, 0.31987, 0.211797, 0.10562", \
+            "0.577268, 0.423216, 0.315142, 0.208965" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.138147, 0.0483515, -0.0048821, -0.0527294", \
-            "0.312323, 0.220745, 0.166562, 0.117696", \
-            "0.449307, 0.354653, 0.299802, 0.250279", \
-            "0.600979, 0.502182, 0.446927, 0.396977" \
+            "0.140905, 0.0541192, 0.00417702, -0.0396433", \
+            "0.314905, 0.226434, 0.176491, 0.130664", \
+            "0.452384, 0.360288, 0.30871, 0.262883", \
+            "0.603825, 0.507775, 0.456197, 0.409731" \
           );
         }
       }
@@ -402,20 +402,20 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0958148, 0.0270853, 0.115684, 0.203384", \
-            "-0.239103, -0.117391, -0.0283044, 0.0593956", \
-            "-0.338592, -0.217524, -0.129122, -0.0424757", \
-            "-0.433953, -0.317224, -0.229769, -0.143123" \
+            "-0.0959743, 0.0239444, 0.110061, 0.194463", \
+            "-0.239831, -0.119912, -0.0337958, 0.0506067", \
+            "-0.33881, -0.220776, -0.13466, -0.0502576", \
+            "-0.433199, -0.320433, -0.235996, -0.151593" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.104356, -0.0254467, 0.0217355, 0.0640539", \
-            "-0.277348, -0.196856, -0.14925, -0.105962", \
-            "-0.410915, -0.329183, -0.281031, -0.237743", \
-            "-0.556514, -0.474307, -0.427199, -0.383911" \
+            "-0.104356, -0.0236204, 0.0219316, 0.0643915", \
+            "-0.277569, -0.196833, -0.149281, -0.105667", \
+            "-0.410905, -0.32898, -0.281428, -0.237815", \
+            "-0.556533, -0.473547, -0.427257, -0.383643" \
           );
         }
       }
@@ -492,10 +492,10 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0122092, -0.200266, -0.332579, -0.45368", \
-            "0.132404, -0.0528049, -0.180552, -0.306326", \
-            "0.342253, 0.102864, -0.0339836, -0.161329", \
-            "0.796067, 0.358361, 0.153803, 0.0119935" \
+            "-0.0115029, -0.20039, -0.332398, -0.454122", \
+            "0.132392, -0.0527502, -0.180555, -0.306438", \
+            "0.342207, 0.102876, -0.0339779, -0.16133", \
+            "0.796071, 0.35836, 0.153802, 0.0119987" \
           );
         }
       }
@@ -506,10 +506,10 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.067434, 0.238802, 0.359828, 0.475683", \
-            "-0.045006, 0.118862, 0.240888, 0.366743", \
-            "-0.120336, 0.037532, 0.150058, 0.264413", \
-            "-0.188361, -0.035493, 0.073033, 0.180888" \
+            "0.0739346, 0.24467, 0.366722, 0.481932", \
+            "-0.0383934, 0.125342, 0.247394, 0.372604", \
+            "-0.11364, 0.0440966, 0.156148, 0.270358", \
+            "-0.182345, -0.0296084, 0.0794436, 0.186653" \
           );
         }
       }

@@ -425,8 +425,9 @@ def test_corners_from_the_locked_limits():
 
 def test_benchmark_prints_each_and_all(tmp_path, capsys):
     paths = []
-    # 12 searches of 50 transients over 120 points
-    by_process = {search.name: [50, 1.0] for search in decks.SEARCHES} | {"grid0": [5, 10.0]}
+    # 6 tables of 85 transients and 6 pulse rows of 20 over 126 points
+    by_process = {search.name: [20 if search.kind in decks.PULSES else 85, 1.0] for search in decks.SEARCHES}
+    by_process["grid0"] = [5, 10.0]
     for corner, spent in (("typ_1p20V_25C", 150.0), ("slow_1p08V_125C", 160.0)):
         path = tmp_path / f"{corner}.json"
         path.write_text(json.dumps({"cell": CELL, "corner": corner, "effort": {
@@ -530,9 +531,14 @@ def test_recorded_corner_assembles():
     # [constrained slew][CLK slew], the second search point being D at 0.0186 ns and CLK at 0.51636 ns
     setup = [value + decks.GUARD for value in searched["setup_rise"]]
     table = constraints["D", "setup_rising"]["rise"]
+    assert result["margins"]["setup_rise"]["shortfall"] == 0
     assert table[0] == pytest.approx(setup[0:4]) and table[3] == pytest.approx(setup[12:16])
     removal = searched["removal"]
-    assert constraints["RESET_B", "removal_rising"]["rise"][0][1] == pytest.approx(removal[1] + decks.GUARD)
+    shortfall = result["margins"]["removal"]["shortfall"]
+    assert shortfall > 0
+    rows = constraints["RESET_B", "removal_rising"]["rise"]
+    assert rows[0][0] == pytest.approx(removal[0] + decks.GUARD + shortfall)
+    assert rows[3][1] == pytest.approx(removal[13] + decks.GUARD + shortfall)
     highs = [searched["clock_high_0"], searched["clock_high_1"]]
     assert constraints["CLK", "min_pulse_width"]["rise"] == [max(pair) for pair in zip(*highs)]
     timing = result["timing"][0]

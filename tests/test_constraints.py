@@ -7,6 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy
 import pytest
 
 from conftest import built
@@ -25,17 +26,29 @@ constraints = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(constraints)
 
 CASE = {case.name: case for case in constraints.CASES}
+FAST = constraints.FAST
 
-# the values of tests/cases/constraints/schematic_typ.lib, each table different from the others
+# the values of tests/cases/constraints/schematic_typ.lib, the characteriser's searches on the schematic
 GOOD = {
-    "setup_rise": [[0.193, 0.45], [0.46, 0.202]],
-    "setup_fall": [[0.117, 0.38], [0.39, 0.294]],
-    "hold_rise": [[-0.068, -0.02], [-0.03, -0.1375]],
-    "hold_fall": [[-0.0716, -0.01], [-0.04, -0.2625]],
-    "recovery": [[0.0227, 0.21], [0.22, 0.0459]],
-    "removal": [[0.0066, 0.11], [0.12, 0.0592]],
-    "clk_high": [0.12, 0.5],
+    "setup_rise": [[0.196461, 0.0688013, -0.0092025, -0.080847], [0.325314, 0.197654, 0.11965, 0.0480058],
+                  [0.40964, 0.281979, 0.203976, 0.133117], [0.49135, 0.364698, 0.286694, 0.214334]],
+    "setup_fall": [[0.11831, 0.0555139, 0.0276437, 0.0104186], [0.272601, 0.2076, 0.17973, 0.160184],
+                  [0.38764, 0.318593, 0.290723, 0.269337], [0.515375, 0.442663, 0.413077, 0.392914]],
+    "hold_rise": [[-0.0685838, 0.0213543, 0.0762022, 0.12825], [-0.196111, -0.108085, -0.0520345, 1.299e-05],
+                 [-0.277678, -0.19135, -0.135299, -0.0832517], [-0.35147, -0.269953, -0.213902, -0.161855]],
+    "hold_fall": [[-0.0712959, -0.0217182, 0.00084602, 0.0181495], [-0.223843, -0.173377, -0.149582, -0.132278],
+                 [-0.331005, -0.282117, -0.258322, -0.241018], [-0.451272, -0.403171, -0.380579, -0.363275]],
+    "recovery": [[0.022864, -0.118682, -0.210985, -0.297645], [0.162966, 0.00807311, -0.0819912, -0.166212],
+                [0.417782, 0.158408, 0.0528276, -0.0367221], [0.912729, 0.465023, 0.258989, 0.134538]],
+    "removal": [[0.0138874, 0.154624, 0.245175, 0.325135], [-0.0844406, 0.0462954, 0.129847, 0.210807],
+               [-0.149187, -0.0224506, 0.0581014, 0.136061], [-0.213641, -0.0879056, -0.00735362, 0.0686064]],
+    "clk_high": [0.10378, 0.8607, 2.1051, 4.1791],
+    "clk_low": [0.206095, 0.8607, 2.1051, 4.1791],
+    "reset_low": [0.185762, 0.8607, 2.1051, 4.1791],
 }
+
+# 0.174 ns between the first two grid points
+SHARE = (0.174 - 0.0186) / (0.51636 - 0.0186)
 
 
 def read(name):
@@ -64,23 +77,105 @@ def verdicts(log, case, **values):
     return constraints.outcome(CASE[case], edited(log, **values), picked, VDD)
 
 
+def corner(top_left, top_right, bottom_left, bottom_right):
+    """A 4 x 4 table holding the given 2 x 2 around 0.174 ns and values far off elsewhere."""
+    table = [[9.0] * 4 for _ in range(4)]
+    table[0][:2], table[1][:2] = [top_left, top_right], [bottom_left, bottom_right]
+    return table
+
+
 # Liberty
 def test_every_case_reads_its_own_table():
     assert constraints.tables(CASES / "schematic_typ.lib") == GOOD
 
 
-@pytest.mark.parametrize("table", [[[0.1, 0.9], [0.8, 0.2]], [[0.2, 0.8], [0.9, 0.1]]], ids=["rising", "falling"])
-def test_points_are_the_diagonal(table):
+@pytest.mark.parametrize("table", [
+    [[0.1, 0.2, 0.3, 0.9], [0.4, 0.5, 0.6, 0.7], [0.2, 0.3, 0.4, 0.5], [0.8, 0.7, 0.6, 0.55]],
+    [[0.55, 0.6, 0.7, 0.8], [0.5, 0.4, 0.3, 0.2], [0.7, 0.6, 0.5, 0.4], [0.9, 0.3, 0.2, 0.1]],
+], ids=["rising", "falling"])
+def test_grid_points_are_the_ends_of_the_diagonal(table):
     found = dict(GOOD, setup_fall=table)
     picked = constraints.values(found, CASE["setup_fall"])
-    assert picked == {"fast": table[0][0], "slow": table[1][1]}
-    assert constraints.values(found, CASE["setup_fall"], {("setup_fall", "slow")}) == {"slow": table[1][1]}
+    assert picked["fast"] == table[0][0] and picked["slow"] == table[3][3]
+    assert constraints.values(found, CASE["setup_fall"], {("setup_fall", "slow")}) == {"slow": table[3][3]}
 
 
-def test_pulse_points_are_the_row():
-    found = dict(GOOD, clk_high=[0.3, 0.7])
-    assert constraints.values(found, CASE["clk_high"]) == {"fast": 0.3, "slow": 0.7}
+def test_pulse_points_are_the_ends_of_the_row():
+    found = dict(GOOD, clk_high=[0.3, 0.9, 2.2, 4.5])
+    picked = constraints.values(found, CASE["clk_high"])
+    assert picked["fast"] == 0.3 and picked["slow"] == 4.5
+    assert picked["between"] == pytest.approx(0.3 + 0.6 * SHARE)
     assert constraints.values(found, CASE["clk_high"], {("clk_high", "fast")}) == {"fast": 0.3}
+
+
+# the four neighbours around 0.174 ns, rising and falling along each axis (pin slew down, CLK slew across)
+@pytest.mark.parametrize("neighbours", [(0.1, 0.3, 0.5, 0.9), (0.3, 0.1, 0.9, 0.5), (0.5, 0.9, 0.1, 0.3),
+                                        (0.9, 0.5, 0.3, 0.1)],
+                         ids=["pin_rising_clk_rising", "pin_rising_clk_falling", "pin_falling_clk_rising",
+                              "pin_falling_clk_falling"])
+def test_between_point_is_bilinear(neighbours):
+    top_left, top_right, bottom_left, bottom_right = neighbours
+    expected = (top_left + (bottom_left - top_left) * SHARE + (top_right - top_left) * SHARE
+                + (bottom_right - bottom_left - top_right + top_left) * SHARE**2)
+    found = dict(GOOD, recovery=corner(*neighbours))
+    assert constraints.values(found, CASE["recovery"])["between"] == pytest.approx(expected, abs=1e-12)
+
+    # each grid point gives its own entry
+    assert constraints.interpolated(corner(*neighbours), 0.0186, 0.0186) == top_left
+    assert constraints.interpolated(corner(*neighbours), 0.51636, 0.0186) == pytest.approx(bottom_left)
+    assert constraints.interpolated(corner(*neighbours), 0.0186, 0.51636) == pytest.approx(top_right)
+
+
+@pytest.mark.parametrize("row", [[0.2, 0.8606, 2.105, 4.179], [0.95, 0.8606, 2.105, 4.179]], ids=["rising", "falling"])
+def test_between_point_of_a_row_is_linear(row):
+    assert constraints.interpolated(row, 0.174) == pytest.approx(row[0] + (row[1] - row[0]) * SHARE, abs=1e-12)
+
+
+def test_between_point_of_the_recorded_table():
+    # by hand: setup_fall's 0.11831 and 0.0555139 at a 0.0186 ns D slew, 0.272601 and 0.2076 at 0.51636 ns,
+    # rising along D's slew and falling along CLK's; removal's 0.0138874 and 0.154624, then -0.0844406 and
+    # 0.0462954, the other way round
+    assert constraints.values(GOOD, CASE["setup_fall"])["between"] == pytest.approx(0.146659, abs=1e-6)
+    assert constraints.values(GOOD, CASE["removal"])["between"] == pytest.approx(0.026152, abs=1e-6)
+
+
+# OpenSTA's own checks at 0.174 ns on every input, the clock propagated so that its pulse width sees the slew
+STA_SCRIPT = """read_liberty {liberty}
+read_verilog {netlist}
+link_design top
+create_clock -name clk -period 10 [get_ports clk]
+set_propagated_clock [all_clocks]
+set_input_transition 0.174 [all_inputs]
+set_input_delay 0 -clock clk [get_ports {{d rb}}]
+report_checks -path_delay max -rise_to [get_pins cell/D] -digits 6
+report_checks -path_delay max -fall_to [get_pins cell/D] -digits 6
+report_checks -path_delay min -rise_to [get_pins cell/D] -digits 6
+report_checks -path_delay min -fall_to [get_pins cell/D] -digits 6
+report_checks -path_delay max -rise_to [get_pins cell/RESET_B] -digits 6
+report_checks -path_delay min -rise_to [get_pins cell/RESET_B] -digits 6
+report_check_types -min_pulse_width -verbose -digits 6
+"""
+
+
+def test_between_point_as_opensta_reads_it(tmp_path):
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (clk, d, rb);\n  input clk, d, rb;\n"
+                       "  ks_sync2r_1 cell (.CLK(clk), .D(d), .RESET_B(rb));\nendmodule\n")
+    script = tmp_path / "checks.tcl"
+    script.write_text(STA_SCRIPT.format(liberty=CASES / "schematic_typ.lib", netlist=netlist))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0 and "warning" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
+
+    # setup and recovery come off the required time, hold and removal add to it
+    checks = [float(number) for number in re.findall(r"^\s*(-?[\d.]+)\s+-?[\d.]+\s+library \w+ time$",
+                                                     done.stdout, re.M)]
+    width = float(re.search(r"^\s*([\d.]+)\s+required pulse width \(low\)$", done.stdout, re.M)[1])
+    between = {name: constraints.values(GOOD, case)["between"] for name, case in CASE.items()}
+    expected = [-between["setup_rise"], -between["setup_fall"], between["hold_rise"], between["hold_fall"],
+                -between["recovery"], between["removal"]]
+    assert checks == pytest.approx(expected, abs=2e-6)
+    assert width == pytest.approx(between["clk_low"], abs=2e-6)
 
 
 def test_missing_table_raises():
@@ -88,56 +183,84 @@ def test_missing_table_raises():
         constraints.tables(CASES / "missing_removal.lib")
 
 
-def test_missing_pulse_width_raises(tmp_path):
+@pytest.mark.parametrize("start, end, message", [
+    ("      timing () {\n        related_pin : \"CLK\";\n        timing_type : min_pulse_width;", "    pin (D)",
+     "min_pulse_width arcs of CLK"),
+    ("      timing () {\n        related_pin : \"RESET_B\";\n        timing_type : min_pulse_width;", "  }\n}",
+     "min_pulse_width arcs of RESET_B"),
+], ids=["clk", "reset"])
+def test_missing_pulse_width_raises(tmp_path, start, end, message):
     text = read("schematic_typ.lib")
-    start = text.index("      timing () {\n        related_pin : \"CLK\";\n        timing_type : min_pulse_width;")
-    end = text.index("    pin (D)")
+    first = text.index(start)
     path = tmp_path / "kiln_sync_typ_1p20V_25C.lib"
-    path.write_text(text[:start] + "    }\n" + text[end:])
-    assert "min_pulse_width" not in path.read_text()
-    with pytest.raises(BenchError, match="min_pulse_width arcs of CLK"):
+    path.write_text(text[:first] + "    }\n" + text[text.index(end, first):])
+    with pytest.raises(BenchError, match=message):
         constraints.tables(path)
 
 
-SETUP_RISE = 'values ("0.1930, 0.4500", "0.4600, 0.2020");'
+AXIS = '("0.0186, 0.51636, 1.263, 2.5074")'
+SETUP_ROWS = ['"0.196461, 0.0688013, -0.0092025, -0.080847"', '"0.325314, 0.197654, 0.11965, 0.0480058"',
+              '"0.40964, 0.281979, 0.203976, 0.133117"', '"0.49135, 0.364698, 0.286694, 0.214334"']
+
+
+def values_group(rows, end=");"):
+    return "values ( \\\n" + ", \\\n".join(f"            {row}" for row in rows) + f" \\\n          {end}"
+
+
+SETUP_RISE = values_group(SETUP_ROWS)
 TEMPLATE = "variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;"
-CLK_HIGH = 'values ("0.1200, 0.5000");'
+CLK_HIGH = values_group(['"0.10378, 0.8607, 2.1051, 4.1791"'])
+RESET_LOW = '"0.185762, 0.8607, 2.1051, 4.1791"'
 PULSE_TEMPLATE = "variable_1 : constrained_pin_transition;\n    index_1"
 
 
 @pytest.mark.parametrize("old, new", [
-    ("fall_constraint (CONSTRAINT_2x2) {\n          index_1", "fall_power (CONSTRAINT_2x2) {\n          index_1"),
+    ("fall_constraint (CONSTRAINT_4x4) {\n          index_1", "fall_power (CONSTRAINT_4x4) {\n          index_1"),
     ("cell (ks_sync2r_1)", "cell (ks_sync3r_1)"),
     ('timing_type : hold_rising;', 'timing_type : setup_rising;'),
     ('"CLK";\n        timing_type : recovery_rising;', '"D";\n        timing_type : recovery_rising;'),
     (TEMPLATE, "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;"),
-    ("lu_table_template (CONSTRAINT_2x2)", "lu_table_template (CONSTRAINT_4x4)"),
-    ('index_2 ("0.0186, 1.263");\n          values ("0.1930', 'index_2 ("0.0186, 2.5074");\n          values ("0.1930'),
-    (SETUP_RISE, 'values ("0.1930, 0.4500, 0.5", "0.4600, 0.2020, 0.5");'),
-    (SETUP_RISE, 'values ("0.1930, 0.4500");'),
-    (SETUP_RISE, 'values ("nan, 0.4500", "0.4600, 0.2020");'),
+    ("lu_table_template (CONSTRAINT_4x4)", "lu_table_template (CONSTRAINT_2x2)"),
+    (f"index_2 {AXIS};\n          {SETUP_RISE}", f'index_2 ("0.0186, 0.51636, 1.263, 2.6");\n          {SETUP_RISE}'),
+    (f"index_1 {AXIS};\n          index_2 {AXIS};\n          {SETUP_RISE}",
+     f'index_1 ("0.0186, 1.263");\n          index_2 {AXIS};\n          {SETUP_RISE}'),
+    (SETUP_RISE, values_group(['"0.1965, 0.0686"', '"0.3252, 0.1981"'])),
+    (SETUP_RISE, values_group([row.replace('"', ', 0.5"').replace(', 0.5"', '"', 1) for row in SETUP_ROWS])),
+    (SETUP_RISE, values_group(SETUP_ROWS[:3])),
+    (SETUP_RISE, SETUP_RISE.replace("0.197654", "nan")),
     (SETUP_RISE, ""),
-    (SETUP_RISE, 'values ("0.1930, 0.4500", "0.4600, 0.2020";'),
+    (SETUP_RISE, values_group(SETUP_ROWS, end=";")),
     ('time_unit : "1ns";', 'time_unit : "1ps";'),
-    ("rise_constraint (mpw_CONSTRAINT_2)", "rise_power (mpw_CONSTRAINT_2)"),
+    ("rise_constraint (mpw_CONSTRAINT_4)", "rise_power (mpw_CONSTRAINT_4)"),
     ('"CLK";\n        timing_type : min_pulse_width;', '"D";\n        timing_type : min_pulse_width;'),
+    ('"RESET_B";\n        timing_type : min_pulse_width;', '"CLK";\n        timing_type : min_pulse_width;'),
     (PULSE_TEMPLATE, "variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n    index_1"),
     (PULSE_TEMPLATE, "variable_1 : related_pin_transition;\n    index_1"),
-    ('index_1 ("0.0186, 1.263");\n          values ("0.1200', 'index_1 ("0.0186, 2.5074");\n          values ("0.1200'),
-    (CLK_HIGH, 'values ("0.1200, 0.5000", "0.1200, 0.5000");'),
-    (CLK_HIGH, 'values ("0.1200, 0.5000, 0.6000");'),
-    (CLK_HIGH, 'values ("0.1200, inf");'),
-    (CLK_HIGH, 'values ("0.0000, 0.5000");'),
-    (CLK_HIGH, 'values ("0.1200, -0.5000");'),
+    (f"index_1 {AXIS};\n          {CLK_HIGH}", f'index_1 ("0.0186, 0.51636, 1.263");\n          {CLK_HIGH}'),
+    (CLK_HIGH, values_group(['"0.10378, 0.8607, 2.1051, 4.1791"'] * 2)),
+    (CLK_HIGH, values_group(['"0.10378, 0.8607, 2.1051"'])),
+    (CLK_HIGH, values_group(['"0.10378, 0.8607, 2.1051, inf"'])),
+    (CLK_HIGH, values_group(['"0, 0.8607, 2.1051, 4.1791"'])),
+    (CLK_HIGH, values_group(['"-0.10378, 0.8607, 2.1051, 4.1791"'])),
+    (CLK_HIGH, values_group(['"0.10378, 0.8607, 2.1051, 4.1789"'])),
+    (RESET_LOW, '"0.0309, 0.8607, 2.1051, 4.1791"'),
+    (RESET_LOW, '"0.185762, 0.8605, 2.1051, 4.1791"'),
 ], ids=["no_fall_table", "no_cell", "two_setup_arcs", "not_clk", "swapped_template", "no_template", "other_axis",
-        "three_columns", "one_row", "nan", "no_values", "garbled", "picoseconds", "no_pulse_rise", "pulse_of_d",
-        "pulse_by_clk_slew", "pulse_by_related_pin", "pulse_other_axis", "pulse_two_rows", "pulse_three_columns",
-        "pulse_infinite", "pulse_zero", "pulse_negative"])
+        "two_slews", "two_by_two", "five_columns", "three_rows", "nan", "no_values", "garbled", "picoseconds",
+        "no_pulse_rise", "pulse_of_d", "reset_pulse_by_clk", "pulse_by_clk_slew", "pulse_by_related_pin",
+        "pulse_other_axis", "pulse_two_rows", "pulse_three_columns", "pulse_infinite", "pulse_zero",
+        "pulse_negative", "pulse_under_its_ramp", "reset_under_its_fast_ramp", "reset_under_its_ramp"])
 def test_bad_liberty_raises(tmp_path, old, new):
     path = tmp_path / "kiln_sync_typ_1p20V_25C.lib"
     path.write_text(changed(read("schematic_typ.lib"), old, new))
     with pytest.raises(BenchError):
         constraints.tables(path)
+
+
+def test_pulse_of_exactly_one_ramp_is_read(tmp_path):
+    path = tmp_path / "kiln_sync_typ_1p20V_25C.lib"
+    path.write_text(changed(read("schematic_typ.lib"), RESET_LOW, '"0.031, 0.8606, 2.105, 4.179"'))
+    assert constraints.tables(path)["reset_low"] == [0.031, 0.8606, 2.105, 4.179]
 
 
 def test_missing_liberty_raises(tmp_path):
@@ -176,9 +299,69 @@ def test_offsets(setting, short, far):
     assert constraints.offsets(setting) == pytest.approx({"value": setting, "short": short, "far": far})
 
 
-def test_value_beyond_reach_raises():
+@pytest.mark.parametrize("setting", [-8.01, 8.01])
+def test_value_beyond_reach_raises(setting):
     with pytest.raises(BenchError, match="beyond"):
-        constraints.offsets(-5.0)
+        constraints.offsets(setting)
+
+
+def test_slowest_ramp_within_reach():
+    assert constraints.runs(CASE["clk_high"], 4.179, 2.5074) == {"value": 4.179}
+    assert constraints.runs(CASE["clk_low"], constraints.LIMIT, 2.5074) == \
+        pytest.approx({"value": 8.0, "short": 5.6, "far": 9.0})
+
+
+@pytest.mark.parametrize("name", ["clk_high", "clk_low", "reset_low"])
+@pytest.mark.parametrize("slew", constraints.SLEWS + (0.174,))
+def test_pulse_narrower_than_its_ramp_is_refused(name, slew):
+    length = round(slew / 0.6, 4)
+    with pytest.raises(BenchError, match="narrower than one full ramp"):
+        constraints.runs(CASE[name], length - 0.0001, slew)
+    with pytest.raises(BenchError, match="narrower"):
+        constraints.pulse(1.0, length - 0.0001, length, VDD)
+    assert constraints.runs(CASE[name], length, slew) == {"value": length}
+
+
+# the run 30 % short is made only where it reaches both rails: 0.7 of the value at least one full ramp
+@pytest.mark.parametrize("name", ["clk_high", "clk_low", "reset_low"])
+@pytest.mark.parametrize("slew", constraints.SLEWS + (0.174,))
+def test_short_run_only_where_it_reaches_both_rails(name, slew):
+    length = slew / 0.6
+    assert list(constraints.runs(CASE[name], length / 0.7 + 0.0002, slew)) == ["value", "short", "far"]
+    assert list(constraints.runs(CASE[name], length / 0.7 - 0.0002, slew)) == ["value"]
+
+
+# nor where the width leans on an entry of one full ramp, which the characteriser gives where the cell takes less
+@pytest.mark.parametrize("name", ["clk_high", "clk_low", "reset_low"])
+def test_short_run_not_where_the_width_leans_on_a_full_ramp(name):
+    assert list(constraints.runs(CASE[name], 0.6, 0.174, True)) == ["value"]
+    assert list(constraints.runs(CASE[name], 0.6, 0.174, False)) == ["value", "short", "far"]
+
+
+@pytest.mark.parametrize("above, leans", [(0.0001, True), (0.0002, False)])
+@pytest.mark.parametrize("slew", [0.174, 2.5074])
+def test_width_leans_on_a_full_ramp_within_a_tenth_of_a_ps(above, leans, slew):
+    ramps = [round(value / 0.6, 4) for value in constraints.SLEWS]
+    row = [ramps[0] + 0.1] + [ramp + above for ramp in ramps[1:]]
+    assert constraints.floored(row, slew) is leans
+
+
+def test_width_at_a_grid_point_leans_on_that_entry_alone():
+    ramps = [round(value / 0.6, 4) for value in constraints.SLEWS]
+    row = [ramps[0] + 0.1, ramps[1], ramps[2] + 0.5, ramps[3]]
+    assert constraints.floored(row, 0.0186) is False
+    assert constraints.floored(row, 1.263) is False
+    assert constraints.floored(row, 0.51636) is True
+    assert constraints.floored(row, 2.5074) is True
+
+
+def test_short_runs_of_the_recorded_pulses():
+    made = {(name, label): list(constraints.runs(CASE[name], setting, constraints.POINTS[label][0]))
+            for name in ("clk_high", "clk_low", "reset_low")
+            for label, setting in constraints.values(GOOD, CASE[name]).items()}
+    assert [key for key, runs in made.items() if len(runs) == 3] == \
+        [("clk_high", "fast"), ("clk_low", "fast"), ("reset_low", "fast")]
+    assert all(runs == ["value"] for key, runs in made.items() if key[1] != "fast")
 
 
 def ramps(corners):
@@ -205,50 +388,62 @@ def parsed(deck):
     return sources, lines
 
 
+def reads(measured):
+    """{reading: time (ns)} of a run's find lines."""
+    return {re.search(r"meas tran (\w+) ", line)[1].split("_")[-1]: float(re.search(r"at=([\d.]+)n", line)[1])
+            for line in measured if " at=" in line and "find" in line}
+
+
 @pytest.mark.parametrize("label", constraints.POINTS)
 @pytest.mark.parametrize("name", [name for name, case in CASE.items() if not case.pulse])
 @pytest.mark.parametrize("setting", [0.3, -0.3])
 def test_edges_sit_at_their_offsets(name, label, setting):
     case = CASE[name]
-    pin_slew, clock_slew = (constraints.SLEWS[index] for index in constraints.POINTS[label])
-    runs = constraints.runs(case, setting)
+    pin_slew, clock_slew = constraints.POINTS[label]
+    runs = constraints.runs(case, setting, pin_slew)
     deck = constraints.deck(case, {label: (pin_slew, clock_slew, runs)}, VDD, "header.spice", "netlist.spice")
     sources, lines = parsed(deck)
     assert len(sources) == len(runs) == (2 if name == "removal" else 3)
+    assert all(line.endswith(f"n 0 {constraints.STEP}p") for line in deck.splitlines() if line.startswith("tran"))
 
     for (run, offset), (source, measured) in zip(runs.items(), zip(sources.values(), lines.values())):
         every = [time for corners in source.values() for time, _ in corners]
         assert all(abs(time * 1e4 - round(time * 1e4)) < 1e-6 for time in every)
 
+        # E1 at the point's CLK slew, the loading edges, CLK's fall after E1 and the last edge fast
         clock = ramps(source["clk"])
-        assert all(end - start == pytest.approx(clock_slew / 0.6) for start, end, _ in clock)
         rising = [(start + end) / 2 for start, end, up in clock if up]
-        assert len(rising) == (3 if case.first else 2)
+        assert len(rising) == case.loads + 2
         edge, last = rising[-2:]
+        lengths = [end - start for start, end, _ in clock]
+        assert lengths.pop(-3) == pytest.approx(clock_slew / 0.6)
+        assert lengths == pytest.approx([FAST] * len(lengths))
+        fall, second = clock[-2:]
+        assert fall[0] >= clock[-3][1] + constraints.HIGH - 1e-9 and second[0] >= fall[1] + constraints.LOW - 1e-9
 
         moved = ramps(source["rb" if case.pin == "RESET_B" else "d"])
         start, end, up = moved[-1]
         assert up == case.rising and end - start == pytest.approx(pin_slew / 0.6)
         assert (start + end) / 2 - edge == pytest.approx(-offset if case.before else offset, abs=1e-4)
 
-        # what comes before E1 has settled by the edge: the reset, E0 and its CLK fall, the hold run's D fall
+        # what comes before E1 has settled by the edge: the reset, the loading edge and its CLK fall, D's turn
         earlier = [ramp for ramp in ramps(source["rb"]) + ramps(source["d"]) + clock
                    if ramp != moved[-1] and ramp[1] <= edge - clock_slew / 1.2]
-        assert len(earlier) == (case.pin == "D") + (name == "hold_rise") + 2 * case.first
+        assert len(earlier) == (case.pin == "D") + case.turn + 2 * case.loads
+        assert all(ramp[1] - ramp[0] == pytest.approx(FAST) for ramp in earlier)
         assert all(ramp[1] + constraints.SETTLE <= start + 1e-9 for ramp in earlier)
 
-        reads = {re.search(r"meas tran \w+_(\w+) ", line)[1]: float(re.search(r"at=([\d.]+)n", line)[1])
-                 for line in measured if " at=" in line and "find" in line}
-        assert reads["start"] < edge - clock_slew / 2 and edge < reads["s1"] < last - clock_slew / 2
-        assert reads["q"] > last + clock_slew / 2
+        found = reads(measured)
+        assert found["start"] < edge - clock_slew / 1.2 and edge < found["s1"] < last - FAST / 2
+        assert found["q"] > last + FAST / 2
 
 
 @pytest.mark.parametrize("name", ["setup_fall", "hold_rise"])
 def test_edge_one_fits_the_earliest_run_in_either_order(name):
     case = CASE[name]
     shifts = {"early": -1.3, "late": 0.4}
-    forward = constraints.waveforms(case, 1.263, 0.0186, shifts, VDD)
-    backward = constraints.waveforms(case, 1.263, 0.0186, dict(reversed(shifts.items())), VDD)
+    forward = constraints.waveforms(case, 2.5074, 0.0186, shifts, VDD)
+    backward = constraints.waveforms(case, 2.5074, 0.0186, dict(reversed(shifts.items())), VDD)
     assert forward[1] == backward[1]
     assert forward[0]["early"] == backward[0]["early"]
     start = ramps(forward[0]["early"]["d"])[-1][0]
@@ -257,19 +452,20 @@ def test_edge_one_fits_the_earliest_run_in_either_order(name):
 
 
 def test_no_step_lands_near_a_corner():
-    # in units of 5e-18 s: corners on a 0.1 ps grid, a restart of 0.2 + 0.4 + 0.8 + 1.6 ps scaled to the step
+    # in units of 5e-18 s: corners on a 0.1 ps grid, a restart of 0.1 + 0.2 + 0.4 + 0.8 steps
     step = round(constraints.STEP * 2e5)
     assert step == pytest.approx(constraints.STEP * 2e5, abs=1e-6)
+    gaps = numpy.arange(1, 199900, dtype=numpy.int64) * 20000
     for restart in (0, 3 * step // 2):
-        nearest = min(min((gap * 20000 - restart) % step, -(gap * 20000 - restart) % step) for gap in range(1, 199900))
-        assert nearest >= 1
+        remainder = (gaps - restart) % step
+        assert numpy.minimum(remainder, step - remainder).min() >= 1
 
-    # no gap between corners reaches 19.99 ns, even at the largest values
+    # no gap between corners reaches 19.99 ns, even at the largest values and slews
     for case in constraints.CASES:
-        for limit in (constraints.LIMIT, 0.01) if case.pulse else (constraints.LIMIT, -constraints.LIMIT):
-            runs = constraints.runs(case, limit)
+        for limit in (constraints.LIMIT, 2.5074 / 0.6) if case.pulse else (constraints.LIMIT, -constraints.LIMIT):
+            runs = constraints.runs(case, limit, 2.5074)
             shifts = {name: -offset if case.before else offset for name, offset in runs.items()}
-            sources, times = constraints.waveforms(case, 1.263, 1.263, shifts, VDD)
+            sources, times = constraints.waveforms(case, 2.5074, 2.5074, shifts, VDD)
             for source in sources.values():
                 corners = sorted({time for points in source.values() for time, _ in points} | {times["stop"]})
                 assert max(later - earlier for earlier, later in zip(corners, corners[1:])) < 19.99
@@ -284,70 +480,46 @@ def crossings(corners, threshold):
     return found
 
 
-def level(corners, time):
-    for (start, low), (end, high) in zip(corners, corners[1:]):
-        if start <= time <= end:
-            return low + (high - low) * (time - start) / (end - start)
-    return corners[-1][1]
-
-
 def on_grid(corners):
     times = [time for time, _ in corners]
     return all(abs(time * 1e4 - round(time * 1e4)) < 1e-6 for time in times) and times == sorted(set(times))
 
 
-# a slow CLK edge at E1 = 1.668 ns, the peak on and off the 0.1 ps grid
-@pytest.mark.parametrize("width", [0.3634, 0.3633, 1.3])
-def test_narrow_pulse_is_the_lower_ramp(width):
-    length = 1.263 / 0.6
-    corners = constraints.pulse(1.668, width, length, VDD)
-    assert on_grid(corners)
-    passes = crossings(corners, VDD / 2)
-    assert [rising for _, rising in passes] == [True, False]
-    assert [time for time, _ in passes] == pytest.approx([1.668, 1.668 + width], abs=1e-4)
-    (start, low), (end, high) = corners[:2]
-    assert (high - low) / (end - start) == pytest.approx(VDD / length)
-    (start, high), (end, low) = corners[-2:]
-    assert (high - low) / (end - start) == pytest.approx(VDD / length)
-
-    # a triangle peaking halfway between the 50 % points, below the rail
-    peak = 1.668 + width / 2
-    assert all(abs(time - peak) <= 1e-4 for time, _ in corners[1:-1])
-    assert max(high for _, high in corners) == pytest.approx(VDD * (0.5 + width / (2 * length)), abs=1e-4)
-    for tick in range(-12000, 30000, 7):
-        time = 1.668 + tick / 1e4
-        rise = VDD * (time - 1.668) / length + VDD / 2
-        fall = VDD * (1.668 + width - time) / length + VDD / 2
-        assert level(corners, time) == pytest.approx(min(max(min(rise, fall), 0), VDD), abs=1e-4)
-
-
-def test_wide_pulse_reaches_the_rail():
+@pytest.mark.parametrize("high", [True, False])
+def test_wide_pulse_reaches_the_rail(high):
     length = 0.0186 / 0.6
-    corners = constraints.pulse(0.631, 0.1492, length, VDD)
+    corners = constraints.pulse(0.631, 0.1492, length, VDD, high)
     expected = [(0.631 - length / 2, 0), (0.631 + length / 2, VDD),
                 (0.7802 - length / 2, VDD), (0.7802 + length / 2, 0)]
+    if not high:
+        expected = [(time, VDD - level) for time, level in expected]
     assert [number for corner in corners for number in corner] == \
         pytest.approx([number for corner in expected for number in corner])
 
 
-def test_pulse_as_wide_as_its_ramps_peaks_once():
-    length = 0.0186 / 0.6
-    corners = constraints.pulse(0.631, length, length, VDD)
-    expected = [(0.631 - length / 2, 0), (0.631 + length / 2, VDD), (0.631 + 1.5 * length, 0)]
+@pytest.mark.parametrize("slew", constraints.SLEWS + (0.174,))
+def test_pulse_as_wide_as_its_ramps_peaks_once(slew):
+    length = round(slew / 0.6, 4)
+    corners = constraints.pulse(3.0, length, length, VDD)
+    expected = [(3.0 - length / 2, 0), (3.0 + length / 2, VDD), (3.0 + 1.5 * length, 0)]
+    assert on_grid(corners)
     assert [number for corner in corners for number in corner] == \
         pytest.approx([number for corner in expected for number in corner])
+
+
+def pulse_runs(name, label):
+    case = CASE[name]
+    slew = constraints.POINTS[label][0]
+    runs = constraints.runs(case, constraints.values(GOOD, case)[label], slew)
+    deck = constraints.deck(case, {label: (slew, slew, runs)}, VDD, "header.spice", "netlist.spice")
+    sources, lines = parsed(deck)
+    assert len(sources) == len(runs) == (3 if label == "fast" else 1)
+    return case, slew / 0.6, runs, sources, lines
 
 
 @pytest.mark.parametrize("label", constraints.POINTS)
-def test_pulse_runs(label):
-    case = CASE["clk_high"]
-    slew = constraints.SLEWS[constraints.POINTS[label][0]]
-    length = slew / 0.6
-    runs = constraints.runs(case, constraints.values(GOOD, case)[label])
-    deck = constraints.deck(case, {label: (slew, slew, runs)}, VDD, "header.spice", "netlist.spice")
-    sources, lines = parsed(deck)
-    assert len(sources) == len(runs) == 3
-
+def test_high_pulse_runs(label):
+    case, length, runs, sources, lines = pulse_runs("clk_high", label)
     edges = set()
     for (run, width), (source, measured) in zip(runs.items(), zip(sources.values(), lines.values())):
         assert source["d"] == [(0, VDD)]
@@ -356,73 +528,144 @@ def test_pulse_runs(label):
         clock = source["clk"]
         assert on_grid(clock) and clock[0] == (0, 0)
 
-        # E1's rise and the pulse's fall 50 % points, then E2, every edge at the point's slew
+        # E1's rise and the pulse's fall 50 % points at the point's slew, then the last edge, fast
         passes = crossings(clock, VDD / 2)
         assert [rising for _, rising in passes] == [True, False, True]
         edge, fall, last = (time for time, _ in passes)
         assert fall - edge == pytest.approx(width, abs=1e-4)
         edges.add((round(edge, 4), round(last, 4)))
-        for (start, low), (end, high) in zip(clock, clock[1:]):
-            assert abs(high - low) < 1e-4 or abs(high - low) / (end - start) == pytest.approx(VDD / length, rel=1e-4)
+        assert [end - start for start, end, _ in ramps(clock)] == pytest.approx([length, length, FAST])
         assert reset[0][1] + constraints.SETTLE <= clock[1][0] + 1e-9
 
-        reads = {re.search(r"meas tran \w+_(\w+) ", line)[1]: float(re.search(r"at=([\d.]+)n", line)[1])
-                 for line in measured if " at=" in line and "find" in line}
-        assert reads["start"] < edge - length / 2
-        assert fall + length / 2 + constraints.LOW - constraints.EARLY <= reads["s1"] < last - length / 2
-        assert reads["q"] > last + length / 2
+        found = reads(measured)
+        assert found["start"] < edge - length / 2
+        assert fall + length / 2 + constraints.LOW - constraints.EARLY - 1e-9 <= found["s1"] < last - FAST / 2
+        assert found["q"] > last + FAST / 2
 
-    # E1 and E2 the same in every run, the low phase after the widest pulse as long as the other cases'
+    # E1 and the last edge the same in every run, the low phase after the widest pulse as long as the other cases'
     assert len(edges) == 1
     (edge, last), = edges
-    assert last - edge == pytest.approx(max(runs.values()) + length + constraints.LOW, abs=1e-4)
+    assert last - edge == pytest.approx(max(runs.values()) + length / 2 + constraints.LOW + FAST / 2, abs=1e-4)
+
+
+@pytest.mark.parametrize("label", constraints.POINTS)
+def test_low_pulse_runs(label):
+    case, length, runs, sources, lines = pulse_runs("clk_low", label)
+    edges = set()
+    for (run, width), (source, measured) in zip(runs.items(), zip(sources.values(), lines.values())):
+        clock = source["clk"]
+        assert on_grid(clock) and clock[0] == (0, 0)
+        assert ramps(source["rb"])[0][2] and len(ramps(source["rb"])) == 1
+
+        # E0 loads D = 0 and D rises while CLK is high; CLK falls once, for the pulse, before E1
+        passes = crossings(clock, VDD / 2)
+        assert [rising for _, rising in passes] == [True, False, True, False, True]
+        loading, fall, edge, after, last = (time for time, _ in passes)
+        assert edge - fall == pytest.approx(width, abs=1e-4)
+        edges.add((round(edge, 4), round(last, 4)))
+        assert [end - start for start, end, _ in ramps(clock)] == pytest.approx([FAST, length, length, FAST, FAST])
+        (turn_start, turn_end, up), = ramps(source["d"])
+        assert source["d"][0] == (0, 0) and up
+        assert turn_start >= loading + FAST / 2 + constraints.SETTLE - 1e-9
+        assert turn_end + constraints.SETTLE <= fall - length / 2 + 1e-9
+
+        found = reads(measured)
+        assert fall - length / 2 < found["start"] < edge - length / 2
+        assert after + FAST / 2 + constraints.LOW - constraints.EARLY - 1e-9 <= found["s1"] < last - FAST / 2
+        assert found["q"] > last + FAST / 2
+    assert len(edges) == 1
+
+
+@pytest.mark.parametrize("label", constraints.POINTS)
+def test_reset_pulse_runs(label):
+    case, length, runs, sources, lines = pulse_runs("reset_low", label)
+    edges = set()
+    for (run, width), (source, measured) in zip(runs.items(), zip(sources.values(), lines.values())):
+        reset = source["rb"]
+        assert on_grid(reset) and reset[0] == (0, 0)
+
+        # two clocked edges load s1 = Q = 1, D falls after the second, then the clear pulse with CLK low
+        passes = crossings(reset, VDD / 2)
+        assert [rising for _, rising in passes] == [True, False, True]
+        release, edge, end = (time for time, _ in passes)
+        assert end - edge == pytest.approx(width, abs=1e-4)
+        assert [finish - start for start, finish, _ in ramps(reset)] == pytest.approx([FAST, length, length])
+        clock = crossings(source["clk"], VDD / 2)
+        assert [rising for _, rising in clock] == [True, False, True, False, True]
+        *loading, last = (time for time, _ in clock)
+        (turn_start, turn_end, up), = ramps(source["d"])
+        assert source["d"][0] == (0, VDD) and not up
+        assert loading[2] + FAST / 2 + constraints.SETTLE <= turn_start + 1e-9
+        assert max(loading[3] + FAST / 2, turn_end) + constraints.SETTLE <= edge - length / 2 + 1e-9
+        assert last - FAST / 2 >= end + length / 2 + constraints.LOW - 1e-9
+        edges.add((round(edge, 4), round(last, 4)))
+
+        # s1 and Q before the pulse and before the last edge, Q again after it
+        found = reads(measured)
+        assert found["start"] == found["qstart"] < edge - length / 2
+        assert end + length / 2 < found["s1"] == found["qmid"] < last - FAST / 2
+        assert found["q"] > last + FAST / 2
+    assert len(edges) == 1
 
 
 # log parsing
 def test_recorded_points():
-    for case in ("setup_rise", "hold_rise", "removal"):
-        found = verdicts(read(f"{case}_typ.out"), case)
-        assert [miss for miss, _ in found.values()] == [False, False], found
-    miss, line = verdicts(read("setup_rise_too_small.out"), "setup_rise")["fast"]
+    for case in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "reset_low"):
+        found = verdicts(read(f"schematic/{case}.out"), case)
+        assert [miss for miss, _ in found.values()] == [False, False, False], found
+
+    # On the schematic, removal at 0.0186 ns is 6 ps, and the table's 6 ps raise at the centre of its first
+    # cell leaves the run 30 % short working. The extracted cell's entry, 73 ps, does not show this.
+    found = verdicts(read("schematic/removal.out"), "removal")
+    assert [miss for miss, _ in found.values()] == [True, False, False]
+    assert "value 0.0139 ns: miss (not disturbed 30 % short)" in found["fast"][1]
+    miss, line = verdicts(read("schematic_misses/setup_too_small.out"), "setup_rise")["fast"]
     assert miss and "not right at the value" in line
-    miss, line = verdicts(read("setup_rise_too_large.out"), "setup_rise")["fast"]
+    miss, line = verdicts(read("schematic_misses/setup_too_large.out"), "setup_rise")["fast"]
     assert miss and "not disturbed" in line
 
 
 @pytest.mark.parametrize("log, case, name, level, miss", [
-    ("setup_rise_typ.out", "setup_rise", "fast_value_s1", 1.0801, False),
-    ("setup_rise_typ.out", "setup_rise", "fast_value_s1", 1.0799, True),
-    ("setup_rise_typ.out", "setup_rise", "slow_value_q", 1.0801, False),
-    ("setup_rise_typ.out", "setup_rise", "slow_value_q", 1.0799, True),
-    ("hold_rise_typ.out", "hold_rise", "fast_value_s1", 0.1199, False),
-    ("hold_rise_typ.out", "hold_rise", "fast_value_s1", 0.1201, True),
-    ("hold_rise_typ.out", "hold_rise", "slow_value_q", 0.1199, False),
-    ("hold_rise_typ.out", "hold_rise", "slow_value_q", 0.1201, True),
-    ("removal_typ.out", "removal", "fast_value_s1", 0.1201, True),
+    ("setup_rise", "setup_rise", "fast_value_s1", 1.0801, False),
+    ("setup_rise", "setup_rise", "fast_value_s1", 1.0799, True),
+    ("setup_rise", "setup_rise", "between_value_q", 1.0801, False),
+    ("setup_rise", "setup_rise", "between_value_q", 1.0799, True),
+    ("setup_rise", "setup_rise", "slow_value_q", 1.0799, True),
+    ("hold_rise", "hold_rise", "fast_value_s1", 0.1199, False),
+    ("hold_rise", "hold_rise", "fast_value_s1", 0.1201, True),
+    ("hold_rise", "hold_rise", "slow_value_q", 0.1199, False),
+    ("hold_rise", "hold_rise", "slow_value_q", 0.1201, True),
+    ("removal", "removal", "slow_value_s1", 0.1199, False),
+    ("removal", "removal", "slow_value_s1", 0.1201, True),
+    ("reset_low", "reset_low", "fast_value_qmid", 0.1199, False),
+    ("reset_low", "reset_low", "fast_value_qmid", 0.1201, True),
+    ("reset_low", "reset_low", "slow_value_qmid", 0.1201, True),
+    ("reset_low", "reset_low", "between_value_q", 0.1201, True),
 ])
 def test_right_within_a_tenth_of_the_rail(log, case, name, level, miss):
     label = name.split("_")[0]
-    assert verdicts(read(log), case, **{name: level})[label][0] is miss
+    assert verdicts(read(f"schematic/{log}.out"), case, **{name: level})[label][0] is miss
 
 
 @pytest.mark.parametrize("level, miss", [(1.0799, False), (1.0801, True)])
 def test_short_run_right_within_a_tenth_of_the_rail(level, miss):
     # the delay is no later than 1 ns further, so only the level disturbs
-    log = read("setup_rise_typ.out")
+    log = read("schematic/setup_rise.out")
     far = value(log, "fast_far_delay")
     assert verdicts(log, "setup_rise", fast_short_s1=level, fast_short_delay=far)["fast"][0] is miss
 
 
+@pytest.mark.parametrize("label", ["fast", "between", "slow"])
 @pytest.mark.parametrize("ratio, miss", [(1.0101, False), (1.0099, True), (0.95, True)])
-def test_push_out_beyond_one_percent(ratio, miss):
-    log = read("setup_rise_typ.out")
-    far = value(log, "fast_far_delay")
-    found = verdicts(log, "setup_rise", fast_short_s1=VDD, fast_short_delay=f"{far * ratio:.6e}")
-    assert found["fast"][0] is miss
+def test_push_out_beyond_one_percent(label, ratio, miss):
+    log = read("schematic/setup_rise.out")
+    far = value(log, f"{label}_far_delay")
+    found = verdicts(log, "setup_rise", **{f"{label}_short_s1": VDD, f"{label}_short_delay": f"{far * ratio:.6e}"})
+    assert found[label][0] is miss
 
 
 def test_push_out_compares_short_with_far_in_that_order():
-    log = read("hold_rise_typ.out")
+    log = read("schematic/hold_rise.out")
     short, far = value(log, "fast_short_delay"), value(log, "fast_far_delay")
     assert short > 1.01 * far and verdicts(log, "hold_rise")["fast"][0] is False
     assert verdicts(log, "hold_rise", fast_short_delay=far, fast_far_delay=short)["fast"][0] is True
@@ -430,7 +673,7 @@ def test_push_out_compares_short_with_far_in_that_order():
 
 @pytest.mark.parametrize("peak, miss", [(0.1201, False), (0.1199, True)])
 def test_removal_peak_above_a_tenth_of_vdd(peak, miss):
-    found = verdicts(read("removal_typ.out"), "removal", slow_short_s1=0.0, slow_short_peak=peak)
+    found = verdicts(read("schematic/removal.out"), "removal", slow_short_s1=0.0, slow_short_peak=peak)
     assert found["slow"][0] is miss
 
 
@@ -439,55 +682,86 @@ def test_removal_peak_above_a_tenth_of_vdd(peak, miss):
     ("fast_value_s1", "result fast_value_s1"),
     ("fast_value_s1", "result fast_value_s1 1.19941 V"),
     ("fast_value_s1", "result fast_value_s1 nan"),
-    ("fast_short_delay", ""),
+    ("between_short_delay", ""),
     ("slow_far_q", "result slow_far_q 1.2\nresult slow_far_q 1.2"),
     ("fast_far_delay", "Error: measure  fast_far_delay  trig(TARG) : out of interval\nresult fast_far_delay 1e-10"),
     ("fast_far_delay", "doAnalyses: TRAN:  Timestep too small; time = 2.1e-09\nresult fast_far_delay 1e-10"),
 ], ids=["cut", "no_value", "trailing", "nan", "missing", "twice", "failed_measure", "timestep"])
 def test_bad_log_raises(name, lines):
     replacement = lines + "\n" if lines else ""
-    log, count = re.subn(rf"^result {name} \S+\n", replacement, read("setup_rise_typ.out"), flags=re.M)
+    log, count = re.subn(rf"^result {name} \S+\n", replacement, read("schematic/setup_rise.out"), flags=re.M)
     assert count == 1
     with pytest.raises(BenchError):
         verdicts(log, "setup_rise")
 
 
 def test_recorded_pulse_points():
-    found = verdicts(read("clk_high_typ.out"), "clk_high")
-    assert [miss for miss, _ in found.values()] == [False, False], found
-    assert found["slow"][1].startswith("clk_high at 1.263 ns, value 0.5000 ns: met")
+    for case in ("clk_high", "clk_low", "reset_low"):
+        found = verdicts(read(f"schematic/{case}.out"), case)
+        assert [miss for miss, _ in found.values()] == [False, False, False], found
+        for label in ("between", "slow"):
+            line = found[label][1]
+            assert line.startswith(f"{case} at {constraints.POINTS[label][0]} ns, value ")
+            assert line.endswith("; no run 30 % short, which would be under one full ramp "
+                                 f"({constraints.POINTS[label][0] / 0.6:.4f} ns) and not reach both rails")
+        assert "no run 30 % short" not in found["fast"][1]
 
 
-@pytest.mark.parametrize("values, miss, reason", [
-    ({"slow_value_s1": 0.6}, True, "miss (not right at the value)"),
-    ({"slow_value_q": 0.0}, True, "miss (not right at the value)"),
-    ({"slow_short_delay": "3.53983E-10"}, True, "miss (not disturbed 30 % short)"),
-    ({"slow_short_s1": 0.0, "slow_short_delay": "3.53983E-10"}, False, "met:"),
-], ids=["s1_at_the_value", "q_at_the_value", "not_pushed_out", "not_right_short"])
-def test_pulse_verdicts(values, miss, reason):
-    log = read("clk_high_typ.out")
-    assert value(log, "slow_far_delay") == 3.53983e-10
-    found = verdicts(log, "clk_high", **values)
-    assert found["slow"][0] is miss and f"ns: {reason}" in found["slow"][1]
-    assert found["fast"][0] is False
+def test_value_only_pulse_needs_only_the_value():
+    log = read("schematic/clk_high.out")
+    assert "result slow_short_s1 " not in log and "result slow_far_s1 " not in log
+    for values in ({"slow_value_s1": 0.6}, {"slow_value_q": 0.0}):
+        miss, line = verdicts(log, "clk_high", **values)["slow"]
+        assert miss and ": miss (not right at the value): " in line and "no run 30 % short" in line
 
 
+@pytest.mark.parametrize("case, values, miss, reason", [
+    ("clk_high", {"fast_value_s1": 0.6}, True, "miss (not right at the value)"),
+    ("clk_high", {"fast_value_q": 0.0}, True, "miss (not right at the value)"),
+    ("clk_high", {"fast_short_s1": VDD, "fast_short_q": VDD, "fast_short_delay": "1.5E-10"}, True,
+     "miss (not disturbed 30 % short)"),
+    ("clk_high", {"fast_short_s1": 0.0, "fast_short_delay": "1.5E-10"}, False, "met:"),
+    ("clk_low", {"fast_value_s1": 0.0}, True, "miss (not right at the value)"),
+    ("clk_low", {"fast_short_s1": VDD, "fast_short_q": VDD, "fast_short_delay": "1.5E-10"}, True,
+     "miss (not disturbed 30 % short)"),
+    ("reset_low", {"fast_value_qmid": VDD}, True, "miss (not right at the value)"),
+    ("reset_low", {"fast_short_s1": 0.0, "fast_short_qmid": 0.0, "fast_short_q": 0.0,
+                   "fast_short_delay": "1.5E-10"}, True, "miss (not disturbed 30 % short)"),
+    ("reset_low", {"fast_short_s1": 0.0, "fast_short_q": 0.0}, False, "met:"),
+], ids=["s1_at_the_value", "q_at_the_value", "not_pushed_out", "not_right_short", "low_s1_at_the_value",
+        "low_not_pushed_out", "reset_q_before_the_last_edge", "reset_not_pushed_out", "reset_q_not_cleared_short"])
+def test_pulse_verdicts(case, values, miss, reason):
+    log = read(f"schematic/{case}.out")
+    if "fast_short_delay" in values:
+        values["fast_far_delay"] = values["fast_short_delay"]
+    found = verdicts(log, case, **values)
+    assert found["fast"][0] is miss and f"ns: {reason}" in found["fast"][1]
+
+
+@pytest.mark.parametrize("case", ["clk_high", "clk_low"])
 @pytest.mark.parametrize("ratio, miss", [(1.0101, False), (1.0099, True)])
-def test_pulse_push_out_beyond_one_percent(ratio, miss):
-    log = read("clk_high_typ.out")
+def test_pulse_push_out_beyond_one_percent(case, ratio, miss):
+    log = read(f"schematic/{case}.out")
     far = value(log, "fast_far_delay")
-    found = verdicts(log, "clk_high", fast_short_s1=VDD, fast_short_delay=f"{far * ratio:.6e}")
+    found = verdicts(log, case, fast_short_s1=VDD, fast_short_delay=f"{far * ratio:.6e}")
     assert found["fast"][0] is miss
 
 
 def test_run_not_starting_from_reset_raises():
     with pytest.raises(BenchError, match="before E1"):
-        verdicts(read("setup_rise_typ.out"), "setup_rise", slow_far_start=0.6)
+        verdicts(read("schematic/setup_rise.out"), "setup_rise", slow_far_start=0.6)
+
+
+def test_clear_not_starting_from_ones_raises():
+    with pytest.raises(BenchError, match="Q is 0.600 V before the pulse"):
+        verdicts(read("schematic/reset_low.out"), "reset_low", between_value_qstart=0.6)
+    with pytest.raises(BenchError, match="before E1"):
+        verdicts(read("schematic/reset_low.out"), "reset_low", fast_short_start=0.0)
 
 
 def test_far_run_that_misses_raises():
     with pytest.raises(BenchError, match="1 ns further"):
-        verdicts(read("setup_rise_typ.out"), "setup_rise", fast_far_s1=0.0)
+        verdicts(read("schematic/setup_rise.out"), "setup_rise", between_far_s1=0.0)
 
 
 # ngspice
@@ -517,10 +791,16 @@ def recorded(folder):
     return simulate
 
 
-@pytest.mark.parametrize("liberty, case, reason", [("setup_too_small.lib", "setup_rise", "not right at the value"),
-                                                   ("setup_too_large.lib", "setup_rise", "not disturbed 30 % short"),
-                                                   ("clk_high_too_small.lib", "clk_high", "not right at the value")])
-def test_recorded_miss(monkeypatch, schematic, tmp_path, liberty, case, reason):
+# each a change of schematic_typ.lib: the first three far off, then setup of a falling D at 2.5074 ns 10 ps short,
+# as searches that started from .ic gave it, and removal without its raise at the centre of the first cell
+@pytest.mark.parametrize("liberty, case, label, reason", [
+    ("setup_too_small.lib", "setup_rise", "fast", "not right at the value"),
+    ("setup_too_large.lib", "setup_rise", "fast", "not disturbed 30 % short"),
+    ("clk_high_too_small.lib", "clk_high", "fast", "not right at the value"),
+    ("setup_fall_short.lib", "setup_fall", "slow", "not right at the value"),
+    ("removal_unraised.lib", "removal", "between", "not right at the value"),
+])
+def test_recorded_miss(monkeypatch, schematic, tmp_path, liberty, case, label, reason):
     folder = tmp_path / "recorded"
     folder.mkdir()
     shutil.copy(CASES / "schematic_misses" / liberty.replace(".lib", ".out"), folder / f"{case}.out")
@@ -528,7 +808,7 @@ def test_recorded_miss(monkeypatch, schematic, tmp_path, liberty, case, reason):
     header_file = tmp_path / "typ.spice"
     header_file.write_text("* not read\n")
     points, misses, lines = constraints.measure(CASES / liberty, header_file, schematic, VDD, tmp_path / "run",
-                                                {(case, "fast")})
+                                                {(case, label)})
     assert (points, misses) == (1, 1)
     assert reason in lines[0]
 
@@ -544,8 +824,32 @@ def test_bench_on_the_recorded_schematic(schematic, monkeypatch, capsys, tmp_pat
     replayed(monkeypatch, tmp_path, schematic, CASES / "schematic")
     assert constraints.main() == 0
     captured = capsys.readouterr()
-    assert captured.out == "sync2r_points = 14\nsync2r_misses = 0\n"
-    assert sum(line.split(": ")[1].startswith("met") for line in captured.err.splitlines() if " at " in line) == 14
+    assert captured.out == "sync2r_points = 27\nsync2r_misses = 1\n"
+    lines = [line for line in captured.err.splitlines() if " at " in line]
+    missed = [line.split(": ")[0] for line in lines if line.split(": ")[1].startswith("miss")]
+    assert len(lines) == 27
+    assert missed == ["removal at 0.0186 ns, value 0.0139 ns"]
+    assert sum("no run 30 % short" in line for line in lines) == 6
+    assert re.search(r"^constraints: [\d.]+ CPU s in [\d.]+ s$", captured.err, re.M)
+
+
+# the recorded runs miss one point, and each edit adds a miss or takes one away
+@pytest.mark.parametrize("edits, misses", [
+    ({"setup_fall": {"between_value_s1": VDD}}, 2),
+    ({"setup_fall": {"between_value_s1": VDD}, "reset_low": {"slow_value_qmid": VDD}}, 3),
+    ({"clk_low": {"between_value_q": 0.0}, "removal": {"slow_short_s1": 0.0, "slow_short_peak": 0.0},
+      "hold_fall": {"fast_value_s1": 0.0}}, 4),
+    ({"removal": {"fast_short_s1": VDD, "fast_short_peak": VDD}}, 0),
+], ids=["one_more", "two_more", "three_more", "none"])
+def test_points_and_misses_counted(schematic, monkeypatch, capsys, tmp_path, edits, misses):
+    runs = tmp_path / "recorded"
+    shutil.copytree(CASES / "schematic", runs)
+    for case, values in edits.items():
+        (runs / f"{case}.out").write_text(edited((runs / f"{case}.out").read_text(), **values))
+    replayed(monkeypatch, tmp_path, schematic, runs)
+    assert constraints.main() == 0
+    captured = capsys.readouterr()
+    assert captured.out == f"sync2r_points = 27\nsync2r_misses = {misses}\n"
 
 
 def test_recorded_run_missing(schematic, monkeypatch, capsys, tmp_path):
@@ -554,10 +858,10 @@ def test_recorded_run_missing(schematic, monkeypatch, capsys, tmp_path):
     assert "no recorded run" in capsys.readouterr().err
 
 
-def capture(case, offsets, header_file, netlist, folder):
-    """Whether s1 and Q are right at each offset (ns), D and CLK at clk_to_q's 0.174 ns."""
+def capture(case, offsets, header_file, netlist, folder, slew=0.174):
+    """Whether s1 and Q are right at each offset (ns), D and CLK at the slew, clk_to_q's 0.174 ns unless given."""
     runs = {f"run{index}": offset for index, offset in enumerate(offsets)}
-    deck = constraints.deck(case, {"point": (0.174, 0.174, runs)}, VDD, header_file, netlist)
+    deck = constraints.deck(case, {"point": (slew, slew, runs)}, VDD, header_file, netlist)
     found = results(clk_to_q.simulate(deck, folder), [f"point_{run}_{what}" for run in runs for what in ("s1", "q")])
     return [all(constraints.right(found[f"point_{run}_{what}"], case.expected, VDD) for what in ("s1", "q"))
             for run in runs]
@@ -566,8 +870,9 @@ def capture(case, offsets, header_file, netlist, folder):
 def test_setup_against_clk_to_q_hold(kit_models, extracted, tmp_path):
     # clk_to_q finds the capture point of a single D edge after a clocked load of the old value, at the same
     # slews, and the setup runs must capture D at minus that offset. Falling D starts from a clocked s1 = 1 as
-    # there and agrees within 1 ps. Rising D starts from the reset, which leaves the master's feedback node z1
-    # at 1.16 V rather than 0.83 V, so D may come up to 10 ps later (7 ps on the extracted netlist).
+    # there and agrees within 2 ps, the bench's 20 ps largest step wanting D about 1 ps earlier than clk_to_q's
+    # 2 ps step. Rising D starts from the reset, which leaves the master's feedback node z1 at 1.16 V rather than
+    # 0.83 V, so D may come up to 10 ps later (7 ps on the extracted netlist).
     header_file = header(tmp_path, "typ", kit_models)
 
     def hold(direction):
@@ -584,6 +889,24 @@ def test_setup_against_clk_to_q_hold(kit_models, extracted, tmp_path):
 
     with ThreadPoolExecutor(2) as pool:
         rising, falling = pool.map(setup, [("setup_rise", [-rise + 0.001, -rise - 0.010]),
-                                           ("setup_fall", [-fall + 0.001, -fall - 0.001])])
+                                           ("setup_fall", [-fall + 0.002, -fall - 0.001])])
     assert rising == [True, False]
     assert falling == [True, False]
+
+
+def test_setup_against_clk_to_q_hold_between_grid_points(kit_models, extracted, monkeypatch, tmp_path):
+    # clk_to_q's search takes its ramp from the module, set here to that of 0.51636 ns for this one search, and
+    # searches a narrower window. Falling D agrees within 2 ps, as at 0.174 ns.
+    header_file = header(tmp_path, "typ", kit_models)
+    monkeypatch.setattr(clk_to_q, "RAMP", round(0.51636 / 0.6, 4))
+    window = {"span": 0.4, "steps": 12, "centre": -0.2}
+    deck = clk_to_q.hold_deck(clk_to_q.CELL, "fall", VDD, header_file, extracted, **window)
+    fall = clk_to_q.hold(clk_to_q.simulate(deck, tmp_path / "hold_fall"), VDD, "fall", **window) * 1e9
+    assert -0.6 < fall < 0
+    offsets = [-fall + 0.002, -fall - 0.001]
+    assert capture(CASE["setup_fall"], offsets, header_file, extracted, tmp_path / "setup_fall", 0.51636) == \
+        [True, False]
+
+    # the characterised entry lies a few ps on the safe side, at the search's push-out of 10 % and 2 ps more
+    characterised = constraints.tables(ROOT / "lib" / "kiln_sync_typ_1p20V_25C.lib")["setup_fall"][1][1]
+    assert 0 < characterised + fall < 0.02

@@ -46,33 +46,64 @@ def point(**given):
 def test_tables_are_the_kits_axes():
     assert decks.CONSTRAINT_SLEWS == (0.0186, 0.51636, 1.263, 2.5074)
     points = decks.grid_points(SEARCH["setup_rise"])
-    assert len(points) == 16
+    assert len(points) == 17
     assert points[1] == (0, 1, 0.0186, 0.51636)
     assert points[4] == (1, 0, 0.51636, 0.0186)
     assert decks.grid_points(SEARCH["clock_low_0"]) == [(k, k, slew, slew) for k, slew in enumerate(decks.CONSTRAINT_SLEWS)]
 
 
-def test_every_corner_searches_120_points():
+def test_every_corner_searches_120_entries_and_six_centres():
     count = sum(len(decks.grid_points(search)) for search in decks.SEARCHES)
     tables = sum(search.kind not in decks.PULSES for search in decks.SEARCHES)
-    assert (count, tables) == (120, 6)
+    assert (count, tables) == (126, 6)
+    assert decks.grid_points(SEARCH["removal"])[-1] == (4, 4, pytest.approx(0.26748), pytest.approx(0.26748))
 
 
 def test_tables_fill_row_by_row():
     setup = values("setup_rise")
-    table = run.square(setup)
-    assert table[1][0] == pytest.approx(setup[4] + decks.GUARD)
-    assert table[0][1] == pytest.approx(setup[1] + decks.GUARD)
-    assert table[3][2] == pytest.approx(setup[14] + decks.GUARD)
+    table, found = run.square(setup)
+    raised = decks.GUARD + found["shortfall"]
+    assert table[1][0] == pytest.approx(setup[4] + raised)
+    assert table[0][1] == pytest.approx(setup[1] + raised)
+    assert table[3][2] == pytest.approx(setup[14] + raised)
 
 
-@pytest.mark.parametrize("count", [15, 17])
+@pytest.mark.parametrize("count", [16, 18])
 def test_table_of_the_wrong_size_refused(count):
     with pytest.raises(MeasureError, match="4 x 4"):
         run.square([0.1] * count)
 
 
+# the first cell's corners read 0.1, 0.2, 0.3 and 0.4 ns, so STA gives 0.25 ns at its centre
+@pytest.mark.parametrize("centre, shortfall", [(0.2501, 0.0001), (0.2499, 0.0), (0.25, 0.0), (0.26, 0.01)])
+def test_first_cell_raised_by_its_shortfall_at_the_centre(centre, shortfall):
+    limits = [0.1, 0.2, 0.5, 0.6, 0.3, 0.4, 0.7, 0.8] + [0.9] * 8 + [centre]
+    table, found = run.square(limits)
+    assert found["reading"] == pytest.approx(0.25)
+    assert found["shortfall"] == pytest.approx(shortfall, abs=1e-12)
+    assert table[0][0] == pytest.approx(0.1 + decks.GUARD + shortfall)
+    assert table[1][1] == pytest.approx(0.4 + decks.GUARD + shortfall)
+    assert table[3][3] == pytest.approx(0.9 + decks.GUARD + shortfall)
+    reading = (table[0][0] + table[0][1] + table[1][0] + table[1][1]) / 4
+    assert reading >= centre + decks.GUARD - 1e-12
+
+
+def test_recorded_removal_is_raised_at_the_centre():
+    removal = values("removal")
+    corners = (removal[0] + removal[1] + removal[4] + removal[5]) / 4
+    table, found = run.square(removal)
+    assert removal[16] > corners
+    assert found["shortfall"] == pytest.approx(removal[16] - corners)
+    assert table[0][0] == pytest.approx(removal[0] + decks.GUARD + found["shortfall"])
+    assert table[3][3] == pytest.approx(removal[15] + decks.GUARD + found["shortfall"])
+
+
 # predictions
+
+
+def test_centre_starts_from_the_first_cell():
+    assert decks.predict(SEARCH["setup_fall"], decks.CONSTRAINT_SLEWS, 4, 4) == (
+        "(r0_0 + r0_1 + r1_0 + r1_1) / 4", decks.REACH[0])
 
 
 def test_interior_point_starts_from_three_neighbours():
@@ -105,7 +136,7 @@ def test_points_that_search_their_window(name, row, column):
 def test_deck_uses_the_prediction_and_shares_reference_runs():
     text, plans = planned("setup_rise")
     assert "let x = r0_1 + r1_0 - r0_0" in text
-    assert len(re.findall(r"_wide ", text)) == 4
+    assert len(re.findall(r"_wide ", text)) == 5
     assert text.count("let drefs1 = keeps1_3") == 3
 
 

@@ -73,11 +73,11 @@ module ks_sync2r_1 (Q, CLK, D, RESET_B);
     (negedge RESET_B => (Q : 1'b0)) = (0.39593, 0.39593);
     // D is asynchronous by design, so a violated setup or hold makes no unknown:
     // s1 takes delayed_D as it stands when delayed_CLK rises, the old value or the new one
-    $setuphold (posedge CLK, posedge D, 0.22919, -0.0958148, , , , delayed_CLK, delayed_D);
-    $setuphold (posedge CLK, negedge D, 0.138147, -0.104356, , , , delayed_CLK, delayed_D);
-    $recrem (posedge RESET_B, posedge CLK, -0.0122092, 0.067434, notifier, , , delayed_RESET_B, delayed_CLK);
+    $setuphold (posedge CLK, posedge D, 0.229196, -0.0959743, , , , delayed_CLK, delayed_D);
+    $setuphold (posedge CLK, negedge D, 0.140905, -0.104356, , , , delayed_CLK, delayed_D);
+    $recrem (posedge RESET_B, posedge CLK, -0.0115029, 0.0739346, notifier, , , delayed_RESET_B, delayed_CLK);
     $width (posedge CLK, 0.150987, 0, notifier);
-    $width (negedge CLK, 0.282659, 0, notifier);
+    $width (negedge CLK, 0.283226, 0, notifier);
     $width (negedge RESET_B, 0.203337, 0, notifier);
   endspecify
 endmodule

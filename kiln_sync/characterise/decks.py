@@ -37,21 +37,26 @@ ALTER_LIMIT = 3000
 
 # searches: trials of one point after its first, and the bracket that ends it (ns)
 STEPS = 14
-CLOSE = 0.001
+CLOSE = 0.002
 FLAT = 1.5
 
 # A point starts from its neighbours' limits and steps towards its own by the margin over the slope that the point
 # before it closed on, OVER past the root; a step that stays on its side is at least doubled. Where the margin is
 # too far from zero to tell the distance (a passing margin over half that of the reference run, a failing one
 # beyond the straight part), the first step is REACH ns for a prediction from three neighbours, from two along an
-# axis and from one. Removal's margin only tells the side. The margin's slope near a limit runs from about 20 mV
-# a ps (setup of a rising D) to 170 mV a ps (falling D), V/ns.
+# axis and from one, four times that for removal, whose margin only tells the side and whose predictions lie a
+# few ps further out. The margin's slope near a limit runs from about 20 mV a ps (setup of a rising D) to 170 mV a
+# ps (falling D), V/ns.
 SLOPE = 20.0
 OVER = 0.0005
 REACH = (0.002, 0.006, 0.016)
+REMOVAL_REACH = 4
 
-PIN_SHARE = 0.15
-CLOCK_SHARE = -0.08
+# neighbours along one axis: a table's first step in pin slew moves setup and recovery later by about this share
+# of the extra ramp, and hold and removal earlier; a first step in CLK slew moves them the other way by about as
+# much. Further steps extrapolate the last one at half its slope, since the tables flatten.
+PIN_SHARE = 0.18
+CLOCK_SHARE = -0.16
 DAMPING = 0.5
 
 # a passing end whose margin is this small (V) lies within a small part of a ps of the limit, since s1 crosses
@@ -322,7 +327,8 @@ class Search:
     ends: dict
 
 
-# .ic levels: slave 1 and slave 2 hold while CLK is low; with CLK high the masters hold and the slaves follow them
+# .ic levels, and for setup and hold the levels that the reset and the loading cycle leave instead: slave 1 and
+# slave 2 hold while CLK is low; with CLK high the masters hold and the slaves follow them
 def _held(s1, q, m1=None, m2=None):
     levels = {"t1": 1 - s1, "s1": s1, "t2": 1 - q, "s2": q}
     if m1 is not None:
@@ -353,6 +359,7 @@ SEARCHES = (
 
 # setup and recovery move their pin before CLK by x, hold and removal after it; pulses are x wide
 BEFORE = ("setup", "recovery")
+LOADED = ("setup", "hold")
 TOP = 0.0001
 AFTER = ("hold", "removal")
 PULSES = ("high", "low", "reset")
@@ -392,10 +399,11 @@ def layout(search, corner, pin_slew, clock_slew):
     rest = QUIET * corner.slower + settle(corner, SEARCH_LOAD)
     start, moved = dict(search.start), 1 - search.start[search.pin]
     pulse, width, middle = "", 0.0, 0.0
-    # Setup and hold start with a CLK cycle that loads s1 from D, because the master's feedback stack holds a
-    # floating node whose level after a clocked cycle moves a rising D's capture by 4 to 7 ps against .ic alone.
-    # The loading cycle and D's turn before the edge have the fastest ramps, whatever the point's slews.
-    loaded = search.kind in ("setup", "hold")
+    # Setup and hold start from a reset and a CLK cycle that loads s1 from D, with no .ic. The master's feedback
+    # stack holds a floating node that .ic leaves at a level that a clocked cycle does not undo, which moved a
+    # falling D's setup at 2.5074 ns on both pins by 10 ps against a start from a reset. The reset, the loading
+    # cycle and D's turn before the edge have the fastest ramps, whatever the point's slews.
+    loaded = search.kind in LOADED
     quick = ramp(SLEWS[0])
     early = LEAD + quick / 2
     after = early + quick / 2 + QUIET * corner.slower + quick if loaded else LEAD
@@ -441,6 +449,8 @@ def layout(search, corner, pin_slew, clock_slew):
     if loaded:
         fall = early + quick / 2 + QUIET * corner.slower + quick / 2
         sources["CLK"] = _edge(early, 1, quick) + _edge(fall, 0, quick) + sources["CLK"]
+        start["RESET_B"] = 0
+        sources["RESET_B"] = _edge(LEAD / 2, 1, quick)
     stop = read + 0.05
     for pin in PINS:
         points = [(0.0, 0.0, start[pin])] + sources.get(pin, [])
@@ -505,11 +515,16 @@ def _trial(search, corner, plan, tag, reference_run):
 
 def grid_points(search, slews=None):
     """(row, column, pin slew, CLK slew) of each point in search order: the diagonal for a pulse width, else the
-    table row by row, index_1 the pin's slew and index_2 CLK's."""
+    table row by row, index_1 the pin's slew and index_2 CLK's, and then the centre of its first cell, where STA
+    reads the table between its points at the slews of a routed block (row and column one past the table's)."""
     slews = CONSTRAINT_SLEWS if slews is None else slews
     if search.kind in PULSES:
         return [(k, k, slew, slew) for k, slew in enumerate(slews)]
-    return [(i, j, pin, clock) for i, pin in enumerate(slews) for j, clock in enumerate(slews)]
+    points = [(i, j, pin, clock) for i, pin in enumerate(slews) for j, clock in enumerate(slews)]
+    if len(slews) > 1:
+        centre = (slews[0] + slews[1]) / 2
+        points.append((len(slews), len(slews), centre, centre))
+    return points
 
 
 def predict(search, slews, row, column):
@@ -517,6 +532,8 @@ def predict(search, slews, row, column):
     out from it (ns); None for a point that searches its whole window."""
     if search.kind in PULSES or (row, column) == (0, 0):
         return None
+    if row == len(slews):
+        return "(r0_0 + r0_1 + r1_0 + r1_1) / 4", REACH[0]
     if row and column:
         return f"r{row - 1}_{column} + r{row}_{column - 1} - r{row - 1}_{column - 1}", REACH[0]
     sign = 1 if search.kind in BEFORE else -1
@@ -542,15 +559,16 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None):
     steps out from there until it holds a passing and a failing x, then closes to CLOSE ns by false position
     (Illinois). The first point of a table, and the first of a pulse row, bracket their whole window instead.
     A reference run far on the safe side gives the delays that the margin pushes out; CLK's slew alone sets
-    them, so the first row's runs serve the rows below. A pulse that works at one full ramp is that wide."""
+    them, so the first row's runs serve the rows below, and the centre of the first cell runs its own. A pulse
+    that works at one full ramp is that wide."""
     slews = CONSTRAINT_SLEWS if slews is None else slews
     points = grid_points(search, slews)
     probes = [probe for probe, _ in search.probes]
     pulse = search.kind in PULSES
     names = ["g", "x", "xpass", "xfail", "gpass", "gfail", "gwide", "havepass", "havefail", "floor", "steps", "h",
              "side", "wpass", "wfail", "xlow", "xhigh", "slope", "move", *(f"dref{probe}" for probe in probes)]
-    names += [f"keep{probe}_{slot}" for probe in probes for slot in range(len(slews))]
-    names += [f"top_{slot}" for slot in range(len(slews))]
+    names += [f"keep{probe}_{slot}" for probe in probes for slot in range(len(slews) + 1)]
+    names += [f"top_{slot}" for slot in range(len(slews) + 1)]
     names += [f"r{row}_{column}" for row, column, _, _ in points]
     control, plans = ["setplot const", *(f"let {name} = 0" for name in names)], {}
     reach = LINEAR * corner.vdd
@@ -561,13 +579,15 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None):
         plans[tag] = plan
         low, high = window(search.kind, (ramp(pin_slew), ramp(clock_slew)))
         guess, reach_step = predict(search, slews, row, column) or (None, REACH[2])
+        if search.kind == "removal":
+            reach_step *= REMOVAL_REACH
         slot = column
         control += [f"let xlow = {low:.6f}", f"let xhigh = {high:.6f}", "let steps = 0", "let floor = 0",
                     "let havepass = 0", "let havefail = 0", "let xpass = xhigh", "let gpass = -1", "let xfail = xlow",
                     "let gfail = 1"]
 
         # reference delays, from a run at the passing end of the window
-        if guess is None or (probes and (row == 0 or pulse)):
+        if guess is None or (probes and (row in (0, len(slews)) or pulse)):
             control += ["let x = xhigh"] + _trial(search, corner, plan, tag, bool(probes))
             control += ["let gwide = g", f'echo "result {tag}_wide $&gwide"', f"let top_{slot} = gwide"]
             control += [f"let keep{probe}_{slot} = dref{probe}" for probe in probes]
@@ -628,7 +648,7 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None):
         control += [f'echo "result {tag}_{name} $&{vector}"' for name, vector in
                     (("pass", "xpass"), ("fail", "xfail"), ("steps", "steps"), ("margin", "gpass"),
                      ("failing", "gfail"), ("floor", "floor"))]
-    initial = dict(search.initial)
+    initial = {} if search.kind in LOADED else dict(search.initial)
     first = {pin: [(a, level * corner.vdd) for a, b, level in plans[f"{search.name}0"].sources[pin] if not b] for pin in PINS}
     title = f"{search.name} search, {cell}"
     return _deck(title, cell, corner, header_path, netlist, SEARCH_LOAD, first, initial, control, SEARCH_OPTIONS), plans

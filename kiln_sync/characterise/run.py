@@ -113,11 +113,17 @@ def searched(planned, found):
 
 
 def square(values):
-    """A constraint table from its search's limits, row by row, each GUARD further on the safe side."""
+    """A constraint table from its search's limits and the limit at the centre of its first cell, row by row, and
+    what the centre gave. Every entry lies GUARD further on the safe side, and further by the shortfall, the
+    amount by which the table's bilinear reading at that centre, the mean of the cell's corners, falls short of
+    the limit there."""
     size = len(decks.CONSTRAINT_SLEWS)
-    if len(values) != size * size:
-        raise MeasureError(f"{len(values)} limits do not fill a {size} x {size} table")
-    return [[value + decks.GUARD for value in values[size * i:size * (i + 1)]] for i in range(size)]
+    if len(values) != size * size + 1:
+        raise MeasureError(f"{len(values)} limits are not a {size} x {size} table and the centre of its first cell")
+    reading = (values[0] + values[1] + values[size] + values[size + 1]) / 4
+    shortfall = max(0.0, values[-1] - reading)
+    rows = [[value + decks.GUARD + shortfall for value in values[size * i:size * (i + 1)]] for i in range(size)]
+    return rows, {"centre": values[-1], "reading": reading, "shortfall": shortfall}
 
 
 def assemble(cell, corner, area, planned, found):
@@ -159,8 +165,11 @@ def assemble(cell, corner, area, planned, found):
 
     values = searched(planned, found)
 
+    margins = {}
+
     def guarded(name):
-        return square(values[name])
+        rows, margins[name] = square(values[name])
+        return rows
 
     def worst(*names):
         return measure.worst_each(*(values[name] for name in names))
@@ -193,6 +202,7 @@ def assemble(cell, corner, area, planned, found):
             {"pin": "RESET_B", "related": "RESET_B", "type": "min_pulse_width",
              "fall": worst("reset_clock_low", "reset_clock_high")},
         ],
+        "margins": margins,
         "leakage": [{"when": name, "value": watts} for name, watts in rows],
         "cell_leakage": mean,
     }

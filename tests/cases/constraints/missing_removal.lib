@@ -1,72 +1,113 @@
+/* schematic_typ.lib without its removal arc, written by tests/cases/constraints/schematic.py */
 library (kiln_sync_typ_1p20V_25C) {
+  delay_model : table_lookup;
   time_unit : "1ns";
-  lu_table_template (CONSTRAINT_2x2) {
+  lu_table_template (CONSTRAINT_4x4) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 1.263");
-    index_2 ("0.0186, 1.263");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
-  lu_table_template (mpw_CONSTRAINT_2) {
+  lu_table_template (mpw_CONSTRAINT_4) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 1.263");
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   cell (ks_sync2r_1) {
     pin (CLK) {
-      direction : input;
       clock : true;
+      direction : "input";
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.0186, 1.263");
-          values ("0.1200, 0.5000");
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.10378, 0.8607, 2.1051, 4.1791" \
+          );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.0186, 1.263");
-          values ("0.3000, 0.6200");
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.206095, 0.8607, 2.1051, 4.1791" \
+          );
         }
       }
     }
     pin (D) {
-      direction : input;
+      direction : "input";
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
-          values ("0.1930, 0.4500", "0.4600, 0.2020");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.196461, 0.0688013, -0.0092025, -0.080847", \
+            "0.325314, 0.197654, 0.11965, 0.0480058", \
+            "0.40964, 0.281979, 0.203976, 0.133117", \
+            "0.49135, 0.364698, 0.286694, 0.214334" \
+          );
         }
-        fall_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
-          values ("0.1170, 0.3800", "0.3900, 0.2940");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.11831, 0.0555139, 0.0276437, 0.0104186", \
+            "0.272601, 0.2076, 0.17973, 0.160184", \
+            "0.38764, 0.318593, 0.290723, 0.269337", \
+            "0.515375, 0.442663, 0.413077, 0.392914" \
+          );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
-          values ("-0.0680, -0.0200", "-0.0300, -0.1375");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0685838, 0.0213543, 0.0762022, 0.12825", \
+            "-0.196111, -0.108085, -0.0520345, 1.299e-05", \
+            "-0.277678, -0.19135, -0.135299, -0.0832517", \
+            "-0.35147, -0.269953, -0.213902, -0.161855" \
+          );
         }
-        fall_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
-          values ("-0.0716, -0.0100", "-0.0400, -0.2625");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0712959, -0.0217182, 0.00084602, 0.0181495", \
+            "-0.223843, -0.173377, -0.149582, -0.132278", \
+            "-0.331005, -0.282117, -0.258322, -0.241018", \
+            "-0.451272, -0.403171, -0.380579, -0.363275" \
+          );
         }
       }
     }
     pin (RESET_B) {
-      direction : input;
+      direction : "input";
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (CONSTRAINT_2x2) {
-          index_1 ("0.0186, 1.263");
-          index_2 ("0.0186, 1.263");
-          values ("0.0227, 0.2100", "0.2200, 0.0459");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.022864, -0.118682, -0.210985, -0.297645", \
+            "0.162966, 0.00807311, -0.0819912, -0.166212", \
+            "0.417782, 0.158408, 0.0528276, -0.0367221", \
+            "0.912729, 0.465023, 0.258989, 0.134538" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.185762, 0.8607, 2.1051, 4.1791" \
+          );
         }
       }
     }

@@ -15,7 +15,7 @@ The first call creates a virtual environment in .venv and installs the dependenc
 |---|---|
 | `make` | builds build/gds/NAME.gds and the views build/cells/NAME/NAME.cdl, .lef and .v of every cell in CELLS, extracts each cell with `signoff extract` and characterises it into build/lib/kiln_sync_CORNER.lib for every corner in CORNERS |
 | `make views` | copies the Liberty files and the views just built into lib/ and cells/, to be committed after a change of the generator or characteriser |
-| `make benchmark` | characterises every cell at every corner again from scratch and prints the ngspice processes, transients and CPU seconds of each and of the library |
+| `make benchmark` | characterises every cell at every corner again from scratch and prints the ngspice processes, transients, transients a search point and CPU seconds of each and of the library |
 | `make build/gds/NAME.gds` | builds the layout of one cell and nothing else |
 | `make test` | builds the layout, views and extracted netlist of each cell as `make` does, without Liberty, then runs the unit tests with pytest, the pin-access check of every cell among them; the tests read what make built and build none of it again |
 | `make signoff` | builds the library and runs `signoff run signoff/kiln_sync.toml` |
