@@ -331,7 +331,7 @@ The cases are setup and hold of a rising and of a falling D, recovery and remova
 
 A pulse narrower than one full ramp of its slew is refused. The run 30 % short is made only where its pulse still reaches both rails and where the width does not lean on an entry of one full ramp, which the characteriser gives where the cell takes a narrower pulse. Elsewhere only the run at the value is made, and the point still counts. This leaves the short run at the fast point of each pulse, and it is left out at every slow point and at every point between, where the width is read between an entry of the cell's own and one of a full ramp.
 
-The bench's runs have a largest step of 19.9937 ps. Against a 2 ps step it moved six limits on the extracted cell by at most 2 ps, at a sixth of the cost. On the extracted netlist of ``make`` (the bench run outside signoff with the Liberty files of ``make views``, 2026-12-20) it makes 27 points with no miss at typ and at slow, in 21.9 and 24.4 CPU s.
+The bench's runs have a largest step of 19.9937 ps. Against a 2 ps step it moved six limits on the extracted cell by at most 2 ps, at a sixth of the cost. In ``signoff run`` in CI (``.ci/run`` at commit c00e1bd, 2026-12-20) it makes 27 points with no miss at typ and at slow, in 24.6 and 21.0 CPU s.
 
 tests/cases/constraints/schematic.py writes the schematic's Liberty file from the characteriser's searches on the schematic netlist and records the bench's ngspice output on it, which the tests read back. On the schematic, removal at 0.0186 ns is 5.9 ps, and the table's raise of 6.0 ps leaves the run 30 % short working, so that point is a miss there. The extracted cell's entry is 73.9 ps at typ and 113.0 ps at slow, and its run 30 % short fails as it should.
 
@@ -469,6 +469,6 @@ Budget
      - 251.3
      - 4.9
 
-The figures come from ``taskset -c 0,1 make benchmark`` on 2026-12-20, run on this tree and then on the tree before the 4 x 4 grids (commit 59d6fb2) one after the other, while little else ran on the machine's other six cores. Both corners take 616.8 CPU s against 398.0 CPU s before, 1.55 times as much, over the 500 CPU s of the architecture, section 7. The tree before took 311.8 CPU s in an earlier run that day and 276.0 CPU s in CI on the day it was written, so a CPU second on this machine varies by a third from run to run, while the counts of transients do not. The architecture's 500 CPU s were written against 302 CPU s measured for the tree before, and at the ratio measured here the cell would take 468 CPU s against that base.
+The figures come from ``taskset -c 0,1 make benchmark`` on 2026-12-20, run on this tree and then on the tree before the 4 x 4 grids (commit 59d6fb2) one after the other, while little else ran on the machine's other six cores. Both corners take 616.8 CPU s against 398.0 CPU s before, 1.55 times as much, over the 500 CPU s of the architecture, section 7. The tree before took 311.8 CPU s in an earlier run that day and 276.0 CPU s in CI on the day it was written, so a CPU second on this machine varies by a third from run to run, while the counts of transients do not. The architecture's 500 CPU s were written against 302 CPU s measured for the tree before, and at the ratio measured here the cell would take 468 CPU s against that base. In CI on a clean clone (``.ci/run`` at commit c00e1bd, 2026-12-20) the two corners took 269.2 and 235.2 CPU s, 504.4 in all.
 
 There are 126 search points a corner, the 120 entries of the tables and pulse rows and the centres of the six tables' first cells, at 4.76 (typ) and 5.04 (slow) transients a point, against 11.5 before. A transient costs more than before, because a point at 2.5074 ns lasts longer. Eleven runs of setup of a falling D cost 2.4, 3.7, 4.8 and 7.2 CPU s at 0.0186, 0.51636, 1.263 and 2.5074 ns on both pins, one core, typ. Seven of a table's 16 entries have a pin or CLK at 2.5074 ns. The delay grid costs half as much again as before, because the run at the lightest load now holds a window for every input power state (68 windows against 25).

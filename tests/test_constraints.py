@@ -132,9 +132,9 @@ def test_between_point_of_a_row_is_linear(row):
 
 
 def test_between_point_of_the_recorded_table():
-    # by hand: setup_fall's 0.11831 and 0.0555139 at a 0.0186 ns D slew, 0.272601 and 0.2076 at 0.51636 ns,
-    # rising along D's slew and falling along CLK's; removal's 0.0138874 and 0.154624, then -0.0844406 and
-    # 0.0462954, the other way round
+    # bilinear at 0.174 ns: setup_fall's 0.11831 and 0.0555139 at a 0.0186 ns D slew, 0.272601 and 0.2076 at
+    # 0.51636 ns, rising along D's slew and falling along CLK's; removal's 0.0138874 and 0.154624, then -0.0844406
+    # and 0.0462954, the other way round
     assert constraints.values(GOOD, CASE["setup_fall"])["between"] == pytest.approx(0.146659, abs=1e-6)
     assert constraints.values(GOOD, CASE["removal"])["between"] == pytest.approx(0.026152, abs=1e-6)
 
