@@ -471,4 +471,4 @@ Budget
 
 The figures come from ``taskset -c 0,1 make benchmark`` on 2026-12-20, run on this tree and then on the tree before the 4 x 4 grids (commit 59d6fb2) one after the other, while little else ran on the machine's other six cores. Both corners take 616.8 CPU s against 398.0 CPU s before, 1.55 times as much, over the 500 CPU s of the architecture, section 7. The tree before took 311.8 CPU s in an earlier run that day and 276.0 CPU s in CI on the day it was written, so a CPU second on this machine varies by a third from run to run, while the counts of transients do not. The architecture's 500 CPU s were written against 302 CPU s measured for the tree before, and at the ratio measured here the cell would take 468 CPU s against that base. In CI on a clean clone (``.ci/run`` at commit c00e1bd, 2026-12-20) the two corners took 269.2 and 235.2 CPU s, 504.4 in all.
 
-There are 126 search points a corner, the 120 entries of the tables and pulse rows and the centres of the six tables' first cells, at 4.76 (typ) and 5.04 (slow) transients a point, against 11.5 before. A transient costs more than before, because a point at 2.5074 ns lasts longer. Eleven runs of setup of a falling D cost 2.4, 3.7, 4.8 and 7.2 CPU s at 0.0186, 0.51636, 1.263 and 2.5074 ns on both pins, one core, typ. Seven of a table's 16 entries have a pin or CLK at 2.5074 ns. The delay grid costs half as much again as before, because the run at the lightest load now holds a window for every input power state (68 windows against 25).
+There are 126 search points a corner, the 120 entries of the tables and pulse rows and the centres of the six tables' first cells, at 4.76 (typ) and 5.04 (slow) transients a point, against 11.5 before. A transient costs more than before, because a point at 2.5074 ns lasts longer. Eleven runs of setup of a falling D cost 2.4, 3.7, 4.8 and 7.2 CPU s at 0.0186, 0.51636, 1.263 and 2.5074 ns on both pins, on one core at typ (a deck of the search's runs at fixed offsets, run outside the repository on the extracted netlist, 2026-12-20). Seven of a table's 16 entries have a pin or CLK at 2.5074 ns. The delay grid costs half as much again as before, because the run at the lightest load now holds a window for every input power state (68 windows against 25).

@@ -165,11 +165,12 @@ def assemble(cell, corner, area, planned, found):
 
     values = searched(planned, found)
 
-    margins = {}
+    squares = {search.name: square(values[search.name]) for search in decks.SEARCHES
+               if search.kind not in decks.PULSES}
+    margins = {name: found for name, (_, found) in squares.items()}
 
     def guarded(name):
-        rows, margins[name] = square(values[name])
-        return rows
+        return squares[name][0]
 
     def worst(*names):
         return measure.worst_each(*(values[name] for name in names))
