@@ -1,6 +1,6 @@
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
-CELLS ?= ks_sync2r_1
+CELLS ?= ks_sync2r_1 ks_rstsync2_1
 CORNERS ?= typ_1p20V_25C slow_1p08V_125C
 
 export PDK = ihp-sg13g2

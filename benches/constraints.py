@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from liberty.parser import parse_liberty  # noqa: E402
 
-from kiln_sync.clk_to_q import BenchError, nets, results, simulate  # noqa: E402
+from kiln_sync import spice  # noqa: E402
+from kiln_sync.spice import BenchError, nets  # noqa: E402
 
 CELL = "ks_sync2r_1"
 PREFIX = "sync2r"
@@ -61,6 +62,15 @@ EARLY = 0.002
 LOW = 1.0
 
 WORKERS = len(os.sched_getaffinity(0))
+TIMEOUT = 1200
+
+
+def simulate(deck, folder):
+    return spice.simulate(deck, folder, BenchError, TIMEOUT)
+
+
+def results(text, names):
+    return spice.named(text, names)
 
 
 @dataclass(frozen=True)

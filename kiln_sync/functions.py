@@ -38,6 +38,7 @@ class Sync(Function):
 
     # gate columns of a stage, left to right
     MASTER = ("TM", "FA", "FB", "MB", "MA")
+    notified = "recovery, removal or pulse width"
     SLAVE = ("TS", "SA", "SB", "SC", "SI")
 
     @property
@@ -55,7 +56,11 @@ class Sync(Function):
         forward = SIZES["regen"] if first else SIZES["forward"] if last else SIZES["latch"]
         feedback = SIZES["regen"] if first else SIZES["latch"]
 
-        transfer(devices, f"{tag}TM", data, m, "ckb", "ck", SIZES["input"] if first else SIZES["transfer"])
+        if data == "VDD":
+            # a master whose data is tied high needs only the pmos of its input gate
+            devices.append(Device(f"MP{tag}TM", "p", m, "ck", "VDD", SIZES["input"][1]))
+        else:
+            transfer(devices, f"{tag}TM", data, m, "ckb", "ck", SIZES["input"] if first else SIZES["transfer"])
 
         # forward gate of the master: nand with the clear input
         wn, wp = forward
@@ -93,18 +98,20 @@ class Sync(Function):
         devices.append(Device(f"MP{tag}SC", "p", f"w{k}", clear, "VDD", SIZES["latch"][1]))
         return s, t
 
-    def circuit(self) -> Circuit:
-        devices = []
-
+    def data(self, devices):
         # two narrow inverters delay D into the first master, so that the cell
         # holds D no longer after CLK than sg13g2_dfrbpq_1 does; the second one's
         # wide nmos loads di, which slows a rising D most
         inverter(devices, "DI", "D", "di", SIZES["input"])
         inverter(devices, "DD", "di", "dd", SIZES["input_buffer"])
+        return "dd"
+
+    def circuit(self) -> Circuit:
+        devices = []
+        data = self.data(devices)
         inverter(devices, "CKB", "CLK", "ckb", SIZES["clock"])
         inverter(devices, "CK", "ckb", "ck", SIZES["clock_buffer"])
 
-        data = "dd"
         last_t = None
         for k in range(1, self.stages + 1):
             data, last_t = self.stage(devices, k, data, first=(k == 1), last=(k == self.stages))
@@ -114,22 +121,28 @@ class Sync(Function):
         inverter(devices, "Q", last_t, "Q", SIZES["output"][self.cell.drive])
         return Circuit(
             name=self.cell.name,
-            ports=("Q", "CLK", "D", self.clear, "VDD", "VSS"),
-            inputs=("CLK", "D", self.clear),
+            ports=("Q", *self.inputs[:-1], self.clear, "VDD", "VSS"),
+            inputs=self.inputs,
             outputs=("Q",),
             devices=tuple(devices),
         )
 
     # layout
 
+    def leading(self):
+        return [pair("DD"), pair("DI")]
+
+    def column(self, tag):
+        return pair(tag)
+
     def columns(self):
         # the second clock inverter sits before the last stage and the first one inside
         # it, beside the slave that CLK opens, so that CLK stays short; with the D
         # inverter at the left end instead of the D buffer, di found no path for any
         # choice of pin bars
-        columns = [pair("DD"), pair("DI")]
+        columns = self.leading()
         for k in range(1, self.stages + 1):
-            master = [pair(f"{k}{tag}") for tag in self.MASTER]
+            master = [self.column(f"{k}{tag}") for tag in self.MASTER]
             slave = [pair(f"{k}{tag}") for tag in self.SLAVE]
             if k == self.stages:
                 columns += [pair("CK")] + master + [pair("CKB")] + slave
@@ -143,12 +156,16 @@ class Sync(Function):
     def model(self, timed):
         # with a specify block the model reads the timing checks' delayed copies of the inputs
         clk, d, clear = ("delayed_CLK", "delayed_D", f"delayed_{self.clear}") if timed else ("CLK", "D", self.clear)
+        if "D" not in self.inputs:
+            d = "1'b1"
         regs = [f"s{k}" for k in range(1, self.stages + 1)]
         sources = [d] + regs[:-1]
+        changing = [source for source in sources if source != "1'b1"]
         kept = [f"      {reg} <= kept({reg}, {source}, {clear});" for reg, source in zip(regs, sources)]
         lines = []
         if timed:
-            lines += ["  reg notifier;", f"  wire delayed_CLK, delayed_D, delayed_{self.clear};"]
+            delayed = ", ".join(f"delayed_{pin}" for pin in self.inputs)
+            lines += ["  reg notifier;", f"  wire {delayed};"]
         lines += [f"  reg {reg};" for reg in regs]
         lines += [
             "  reg clock_high;",
@@ -187,7 +204,7 @@ class Sync(Function):
             "    end",
             "",
             "  // while CLK is unknown, a stage may take any change of its input",
-            f"  always @({' or '.join(sources)})",
+            f"  always @({' or '.join(changing)})",
             f"    if ({clk} !== 1'b0 && {clk} !== 1'b1) begin",
         ]
         lines += kept
@@ -203,7 +220,7 @@ class Sync(Function):
         if timed:
             lines += [
                 "",
-                "  // a violated recovery, removal or pulse width may have left any stage either way",
+                f"  // a violated {self.notified} may have left any stage either way",
                 "  always @(notifier) begin",
             ]
             lines += [f"    {reg} <= 1'bx;" for reg in regs]
@@ -243,7 +260,47 @@ class Sync(Function):
         ]
 
 
-FUNCTIONS = {"sync": Sync}
+class Rstsync(Sync):
+    # the first stage's data is tied high inside the cell, so its master has no input
+    # buffer and keeps only the pmos of its input gate
+    inputs = ("CLK", "RESET_B")
+    notified = "pulse width"
+
+    def data(self, devices):
+        return "VDD"
+
+    def leading(self):
+        return []
+
+    def column(self, tag):
+        return (None, f"MP{tag}") if tag == "1TM" else pair(tag)
+
+    def specify(self, value):
+        clear = self.clear
+        rise = value("Q", "CLK", "rising_edge", "cell_rise", "delay")
+        cleared = value("Q", clear, "clear", "cell_fall", "delay")
+        recovery = value(clear, "CLK", "recovery_rising", "rise_constraint", "check")
+        removal = value(clear, "CLK", "removal_rising", "rise_constraint", "check")
+        high = value("CLK", "CLK", "min_pulse_width", "rise_constraint", "pulse")
+        low = value("CLK", "CLK", "min_pulse_width", "fall_constraint", "pulse")
+        pulse = value(clear, clear, "min_pulse_width", "fall_constraint", "pulse")
+        copied = f"s{self.stages - 1}"
+        return [
+            "",
+            "  specify",
+            f"    (posedge CLK => (Q : {copied})) = ({rise}, {rise});",
+            f"    (negedge {clear} => (Q : 1'b0)) = ({cleared}, {cleared});",
+            f"    // the release of {clear} is asynchronous by design, so a violated recovery or removal makes",
+            "    // no unknown: s1 takes 1 or keeps 0 as delayed_CLK finds the delayed clear",
+            f"    $recrem (posedge {clear}, posedge CLK, {recovery}, {removal}, , , , delayed_{clear}, delayed_CLK);",
+            f"    $width (posedge CLK, {high}, 0, notifier);",
+            f"    $width (negedge CLK, {low}, 0, notifier);",
+            f"    $width (negedge {clear}, {pulse}, 0, notifier);",
+            "  endspecify",
+        ]
+
+
+FUNCTIONS = {"sync": Sync, "rstsync": Rstsync}
 
 
 def of(cell: Cell) -> Function:

@@ -5,6 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+class BenchError(Exception):
+    pass
+
+
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # lines of an ngspice log that void a run
@@ -69,3 +73,20 @@ def simulate(deck, folder, error, timeout, together=False):
         first = next((line.strip() for line in text.splitlines() if ERROR.search(line)), "no error line")
         raise error(f"ngspice exited with {done.returncode} in {folder}: {first[:200]}")
     return text
+
+
+def named(text, names, error=BenchError):
+    """{name: value} of the log's lines 'result NAME VALUE' for the names asked, each exactly once."""
+    found = results(text, error)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"result {missing[0]} is printed 0 times, not once")
+    return {name: found[name] for name in names}
+
+
+def nets(text, cell, error=BenchError):
+    """Every word of a subcircuit's body, its nets among them."""
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text)
+    if not body:
+        raise error(f"the netlist holds no subcircuit {cell}")
+    return set(body[1].split())

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from conftest import built
-from kiln_sync import clk_to_q
-from kiln_sync.clk_to_q import CELL, KIT, BenchError
+from conftest import bench, built
+from kiln_sync.spice import BenchError
+
+clk_to_q = bench("clk_to_q")
+CELL, KIT = clk_to_q.CELL, clk_to_q.KIT
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "clk_to_q"

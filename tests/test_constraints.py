@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import re
 import shutil
@@ -10,9 +9,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from conftest import built
-from kiln_sync import clk_to_q
-from kiln_sync.clk_to_q import BenchError, results
+from conftest import bench, built
+from kiln_sync.spice import BenchError
 from test_clk_to_q import header, kit_models  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,9 +19,9 @@ SCHEMATIC = ROOT / "cells" / "ks_sync2r_1" / "ks_sync2r_1.cdl"
 EXTRACTED = ROOT / "build" / "extracted" / "ks_sync2r_1.spice"
 VDD = 1.2
 
-spec = importlib.util.spec_from_file_location("constraints", ROOT / "benches" / "constraints.py")
-constraints = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(constraints)
+clk_to_q = bench("clk_to_q")
+constraints = bench("constraints")
+results = clk_to_q.results
 
 CASE = {case.name: case for case in constraints.CASES}
 FAST = constraints.FAST

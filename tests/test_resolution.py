@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from conftest import built
-from kiln_sync import resolution
+from conftest import bench, built
 from kiln_sync.characterise import decks
-from kiln_sync.clk_to_q import BenchError
-from kiln_sync.resolution import CELL, KIT, FitError
+from kiln_sync.spice import BenchError
+
+resolution = bench("resolution")
+CELL, KIT, FitError = resolution.CELL, resolution.KIT, resolution.FitError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "resolution"

@@ -6,8 +6,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from kiln_sync import spice
-from kiln_sync.clk_to_q import BenchError, nets
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kiln_sync import spice  # noqa: E402
+from kiln_sync.spice import BenchError, nets  # noqa: E402
 
 CELL = "ks_sync2r_1"
 KIT = "sg13g2_dfrbpq_1"

@@ -4,7 +4,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kiln_sync import spice
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kiln_sync import spice  # noqa: E402
+from kiln_sync.spice import BenchError, nets  # noqa: E402
 
 CELL = "ks_sync2r_1"
 KIT = "sg13g2_dfrbpq_1"
@@ -45,10 +49,6 @@ CLOCK_NODE = {CELL: "xdut.ck", KIT: "xdut.clkpos"}
 WORKERS = min(4, len(os.sched_getaffinity(0)))
 TIMEOUT = 1200
 
-
-
-class BenchError(Exception):
-    pass
 
 
 def prologue(title, vdd, header, netlist):
@@ -192,11 +192,7 @@ quit
 
 def results(text, names):
     """{name: value} of the log's lines 'result NAME VALUE', each name exactly once."""
-    found = spice.results(text, BenchError)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"result {missing[0]} is printed 0 times, not once")
-    return {name: found[name] for name in names}
+    return spice.named(text, names)
 
 
 def timing(text, vdd):
@@ -260,14 +256,6 @@ def figures(ours, kit):
 def simulate(deck, folder):
     """Run a deck in its own folder and return what ngspice wrote."""
     return spice.simulate(deck, folder, BenchError, TIMEOUT)
-
-
-def nets(text, cell):
-    """Every word of a subcircuit's body, its nets among them."""
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text)
-    if not body:
-        raise BenchError(f"the netlist holds no subcircuit {cell}")
-    return set(body[1].split())
 
 
 def measure(header, netlist, vdd, folder):
