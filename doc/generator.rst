@@ -6,6 +6,8 @@ Circuit
 
 Each stage is a master-slave flip-flop with transmission-gate inputs and clocked feedback, as the architecture, section 1.4, gives it. The clear input sits in the master's forward nand and in the slave's feedback. One inverter makes ckb from CLK and a second makes ck from ckb. Every latch is clocked by ck and ckb except the last stage's slave. Its transfer gate's NMOS and its feedback's PMOS take CLK itself, so the slave opens as CLK rises and Q does not wait for ck. Its master's PMOS transfer device stays on until ck rises, and the first stage's slave has opened on the falling ckb, so s1 can reach the last master within one edge. A falling s1 passes that PMOS only and is held by the master's keeper. A rising s1 meets no keeper and must arrive after ck is high, so the clk_to_q bench prints the margin of a rising s1 at the Liberty's largest CLK slew, 2.5074 ns: the time at which s1 has moved 10 % of VDD less the time at which ck reaches VDD - 0.3 V. A row holds it positive at both corners. The same bench checks that Q follows D on the second edge.
 
+ks_rstsync2_1 is the same two stages with the first master's data tied high. That master keeps only the PMOS of its input gate (1TM, 0.3 um), which pulls m1 up while CLK is low, and every other device of both stages, the clock inverters and the output inverter have the sizes of ks_sync2r_1. RESET_B low clears both stages at once, as in ks_sync2r_1. After RESET_B rises, the first rising CLK edge sets s1 and the second sets Q. Released close to a CLK edge, m1b falls while the first master closes, so that master is the latch that resolves, with the same nodes and sizes as in ks_sync2r_1.
+
 D reaches the first master through two narrow inverters. They delay D by about as much as the kit flop's input nand, so the cell takes D no later after CLK than sg13g2_dfrbpq_1 does.
 
 .. list-table:: Device widths
@@ -187,7 +189,7 @@ Each function of the family table is one class in kiln_sync.functions, in the wa
      - the specify block, from a reader of the typical Liberty's tables
      - kiln_sync.views
 
-Only the sync function with a reset has a class so far (``Sync``). Every other function, and sync with a set, is refused with the message that it is not built yet. A stage's device tags appear in its circuit and its columns, both inside the one class, so a new function is added in one place.
+The sync function with a reset (``Sync``) and the reset synchroniser (``Rstsync``) have classes so far. ``Rstsync`` is a ``Sync`` whose first stage takes a data input tied high inside the cell, so it has no D pin, no D inverters and only the PMOS of the first master's input gate, and it writes its own specify block. Every other function, and sync with a set, is refused with the message that it is not built yet. A stage's device tags appear in its circuit and its columns, both inside the one class, so a new function is added in one place.
 
 The generator works from the transistor netlist of the function's class, so the layout is compared with a schematic that was never read from it. Inner wiring is Metal1 and GatPoly, as in the kit's cells, and Metal2 is used only in vertical pieces. Each cell is drawn in the steps below.
 

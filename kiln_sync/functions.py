@@ -208,25 +208,33 @@ class Sync(Function):
             f"    if ({clk} !== 1'b0 && {clk} !== 1'b1) begin",
         ]
         lines += kept
-        lines += [
-            "    end",
+        lines += ["    end"]
+        lines += self.clearing(clear, regs)
+        if timed:
+            lines += self.notifying(clear, regs)
+        lines += ["", f"  assign Q = {regs[-1]};"]
+        return lines
+
+    def clearing(self, clear, regs):
+        lines = [
             "",
-            "  // a low clear empties every stage; an unknown one leaves only a stage that holds 0",
-            f"  always @({clear})",
+            "  // a low clear empties every stage; an unknown one leaves only a stage that holds 0.",
+            "  // The block also runs at time 0, because a clear held low from its declaration makes",
+            "  // no change event in SystemVerilog",
+            "  always begin",
             f"    if ({clear} !== 1'b1) begin",
         ]
         lines += [f"      {reg} <= {clear} === 1'b0 || {reg} === 1'b0 ? 1'b0 : 1'bx;" for reg in regs]
-        lines += ["    end"]
-        if timed:
-            lines += [
-                "",
-                f"  // a violated {self.notified} may have left any stage either way",
-                "  always @(notifier) begin",
-            ]
-            lines += [f"    {reg} <= 1'bx;" for reg in regs]
-            lines += ["  end"]
-        lines += ["", f"  assign Q = {regs[-1]};"]
-        return lines
+        return lines + ["    end", f"    @({clear});", "  end"]
+
+    def notifying(self, clear, regs):
+        lines = [
+            "",
+            f"  // a violated {self.notified} may have left any stage either way, unless the clear holds it low",
+            "  always @(notifier) begin",
+        ]
+        lines += [f"    {reg} <= {clear} === 1'b0 ? 1'b0 : 1'bx;" for reg in regs]
+        return lines + ["  end"]
 
     def specify(self, value):
         clear = self.clear
@@ -288,6 +296,7 @@ class Rstsync(Sync):
         return [
             "",
             "  specify",
+            "    // Q never falls on a CLK edge, so the path repeats cell_rise as the clear path repeats cell_fall",
             f"    (posedge CLK => (Q : {copied})) = ({rise}, {rise});",
             f"    (negedge {clear} => (Q : 1'b0)) = ({cleared}, {cleared});",
             f"    // the release of {clear} is asynchronous by design, so a violated recovery or removal makes",

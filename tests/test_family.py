@@ -10,6 +10,7 @@ from kiln_sync import family
     [
         (("latchpair", 3, None, 1), "stages", "3", "none"),
         (("rstsync", 2, "set", 1), "clear", "set", "reset"),
+        (("rstsync", 4, "reset", 1), "stages", "4", "2, 3"),
         (("sync", 1, "reset", 1), "stages", "1", "2, 3"),
         (("sync", 4, "reset", 1), "stages", "4", "2, 3"),
         (("sync", 2, "reset", 3), "drive", "3", "1, 2"),
@@ -36,6 +37,7 @@ def test_refusal_names_parameter_value_and_allowed(args, parameter, value, allow
         (("sync", "2", "reset", "1"), "ks_sync2r_1"),
         (("sync", 2, "reset", 1), "ks_sync2r_1"),
         (("rstsync", "2", "reset", "1"), "ks_rstsync2_1"),
+        (("rstsync", 3, "reset", 1), "ks_rstsync3_1"),
         (("latchpair", None, None, "1"), "ks_latchpair_1"),
         (("pulsesync", "2", "reset", "1"), "ks_pulsesync_1"),
         (("rstfilt", None, "reset", "1"), "ks_rstfilt_1"),

@@ -50,12 +50,16 @@ module ks_rstsync2_1 (Q, CLK, RESET_B);
       s2 <= kept(s2, s1, RESET_B);
     end
 
-  // a low clear empties every stage; an unknown one leaves only a stage that holds 0
-  always @(RESET_B)
+  // a low clear empties every stage; an unknown one leaves only a stage that holds 0.
+  // The block also runs at time 0, because a clear held low from its declaration makes
+  // no change event in SystemVerilog
+  always begin
     if (RESET_B !== 1'b1) begin
       s1 <= RESET_B === 1'b0 || s1 === 1'b0 ? 1'b0 : 1'bx;
       s2 <= RESET_B === 1'b0 || s2 === 1'b0 ? 1'b0 : 1'bx;
     end
+    @(RESET_B);
+  end
 
   assign Q = s2;
 endmodule

@@ -53,17 +53,21 @@ module ks_sync2r_1 (Q, CLK, D, RESET_B);
       s2 <= kept(s2, s1, delayed_RESET_B);
     end
 
-  // a low clear empties every stage; an unknown one leaves only a stage that holds 0
-  always @(delayed_RESET_B)
+  // a low clear empties every stage; an unknown one leaves only a stage that holds 0.
+  // The block also runs at time 0, because a clear held low from its declaration makes
+  // no change event in SystemVerilog
+  always begin
     if (delayed_RESET_B !== 1'b1) begin
       s1 <= delayed_RESET_B === 1'b0 || s1 === 1'b0 ? 1'b0 : 1'bx;
       s2 <= delayed_RESET_B === 1'b0 || s2 === 1'b0 ? 1'b0 : 1'bx;
     end
+    @(delayed_RESET_B);
+  end
 
-  // a violated recovery, removal or pulse width may have left any stage either way
+  // a violated recovery, removal or pulse width may have left any stage either way, unless the clear holds it low
   always @(notifier) begin
-    s1 <= 1'bx;
-    s2 <= 1'bx;
+    s1 <= delayed_RESET_B === 1'b0 ? 1'b0 : 1'bx;
+    s2 <= delayed_RESET_B === 1'b0 ? 1'b0 : 1'bx;
   end
 
   assign Q = s2;

@@ -44,6 +44,9 @@ module tb_x_ks_sync2r_1;
     second.notifier = 1'b0;
 `endif
 
+    // a reset held from its declaration, which makes no change event under SystemVerilog
+    show("held_in_reset");
+
     // the first edges of the run, CLK having made no change since its declaration
     #5 reset_b = 1'b1;
     d = 1'b1;
@@ -137,6 +140,10 @@ module tb_x_ks_sync2r_1;
     #3 clk = 1'b0;
     reset_b = 1'b0;
     show("reset_after_notifier");
+    ours.notifier = !ours.notifier;
+    first.notifier = !first.notifier;
+    second.notifier = !second.notifier;
+    show("notifier_in_reset");
 `endif
 
     $display("done");

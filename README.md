@@ -23,7 +23,7 @@ The first call creates a virtual environment in .venv and installs the dependenc
 
 | variable | default |
 |---|---|
-| CELLS | ks_sync2r_1 |
+| CELLS | ks_sync2r_1 ks_rstsync2_1 |
 | CORNERS | typ_1p20V_25C slow_1p08V_125C |
 | VENV | .venv |
 | PYTHON | $(VENV)/bin/python |
@@ -41,7 +41,14 @@ The generator can also be called directly:
     python -m kiln_sync.characterise liberty CORNER OUT JSON [JSON ...]
     python -m kiln_sync.characterise benchmark JSON [JSON ...]
 
-`signoff run` runs `python -m kiln_sync.clk_to_q` once a corner as the bench clk_to_q. It simulates ks_sync2r_1 and sg13g2_dfrbpq_1 on their extracted netlists and prints CLK to Q and hold against the kit flop, and the margin by which a rising s1 reaches the last master after its clock. `python -m kiln_sync.resolution` runs in the same way as the bench resolution and prints the resolution time constant of both latches of the first stage of both cells, by the two fits of "kiln-sync architecture", section 3.4. It also runs `.venv/bin/python benches/constraints.py` as the bench constraints, which applies D and the release of RESET_B at each Liberty constraint and 30 % short of it and reads the first stage and Q.
+The benches of the specification are in benches/, and `signoff run` runs each once a corner on the extracted netlists:
+
+| bench | command | measures |
+|---|---|---|
+| clk_to_q | `.venv/bin/python benches/clk_to_q.py` | CLK to Q and hold of ks_sync2r_1 against sg13g2_dfrbpq_1, and the margin by which a rising s1 reaches the last master after its clock |
+| resolution | `.venv/bin/python benches/resolution.py` | the resolution time constant of the first stage of ks_sync2r_1, ks_rstsync2_1 and sg13g2_dfrbpq_1, by the two fits of "kiln-sync architecture", section 3.4 |
+| rstsync | `.venv/bin/python benches/rstsync.py` | RESET_B to Q of ks_rstsync2_1 with CLK stopped, the CLK edge after release on which Q rises and CLK to Q on that edge, against sg13g2_dfrbpq_1 |
+| constraints | `.venv/bin/python benches/constraints.py` | each cell at each Liberty constraint and pulse width and 30 % short of it, reading the first stage and Q |
 
 CI runs `bash .ci/run`. It installs what is missing, rebuilds the library from a clean tree, runs the tests on the layout, views and extracted netlists of that build, runs `signoff run signoff/kiln_sync.toml` whole and prints signoff/pending. It fails when any of these fails, and prints the time of each stage.
 
