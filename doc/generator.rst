@@ -6,7 +6,7 @@ Circuit
 
 Each stage is a master-slave flip-flop with transmission-gate inputs and clocked feedback, as the architecture, section 1.4, gives it. The clear input sits in the master's forward nand and in the slave's feedback. One inverter makes ckb from CLK and a second makes ck from ckb. Every latch is clocked by ck and ckb except the last stage's slave. Its transfer gate's NMOS and its feedback's PMOS take CLK itself, so the slave opens as CLK rises and Q does not wait for ck. Its master's PMOS transfer device stays on until ck rises, and the first stage's slave has opened on the falling ckb, so s1 can reach the last master within one edge. A falling s1 passes that PMOS only and is held by the master's keeper. A rising s1 meets no keeper and must arrive after ck is high, so the clk_to_q bench prints the margin of a rising s1 at the Liberty's largest CLK slew, 2.5074 ns: the time at which s1 has moved 10 % of VDD less the time at which ck reaches VDD - 0.3 V. A row holds it positive at both corners. The same bench checks that Q follows D on the second edge.
 
-ks_rstsync2_1 is the same two stages with the first master's data tied high. That master keeps only the PMOS of its input gate (1TM, 0.3 um), which pulls m1 up while CLK is low, and every other device of both stages, the clock inverters and the output inverter have the sizes of ks_sync2r_1. RESET_B low clears both stages at once, as in ks_sync2r_1. After RESET_B rises, the first rising CLK edge sets s1 and the second sets Q. Released close to a CLK edge, m1b falls while the first master closes, so that master is the latch that resolves, with the same nodes and sizes as in ks_sync2r_1.
+ks_rstsync2_1 is the same two stages with the first master's data tied high. That master keeps only the PMOS of its input gate (1TM, 0.3 um), which pulls m1 up while CLK is low, and every device of both stages, the clock inverters and the output inverter have the sizes of ks_sync2r_1. RESET_B low clears both stages at once, as in ks_sync2r_1, with one difference in the last slave. Its clear PMOS (2SC) pulls t2 up directly, where in ks_sync2r_1 it sits in series with the feedback PMOS that CLK opens. With CLK low, RESET_B to Q then passes one 0.42 um PMOS rather than two, and with CLK high it adds to the master's clear through the open slave. As first drawn, with the clear inside the feedback nand, RESET_B to Q took 376.0 and 396.1 ps with CLK low and high against 339.6 and 365.9 ps for sg13g2_dfrbpq_1 (assert_ratio 1.107 at typ, 1.097 at slow). With t2 pulled up directly it takes 277.0 and 268.9 ps (0.816 at typ, 0.770 at slow), and CLK to Q on the release edge moved from 262.0 to 268.3 ps against the kit pair's 302.1 ps. The figures come from ``signoff sim signoff/kiln_sync.toml rstsync`` on the extracted netlists on 2026-12-20. Widening the clear PMOS of the last master and slave to 0.84 um instead gave 0.911 on the schematic, but no layout of it routed. After RESET_B rises, the first rising CLK edge sets s1 and the second sets Q. Released close to a CLK edge, m1b falls while the first master closes, so that master is the latch that resolves, with the same nodes and sizes as in ks_sync2r_1.
 
 D reaches the first master through two narrow inverters. They delay D by about as much as the kit flop's input nand, so the cell takes D no later after CLK than sg13g2_dfrbpq_1 does.
 

@@ -47,6 +47,10 @@ class Sync(Function):
 
     # circuit
 
+    def cleared(self, k, last):
+        # the node of a slave that its clear pull-up drives: the one inside its feedback nand
+        return f"w{k}"
+
     def stage(self, devices, k, data, first, last):
         # master is open while CLK is low, slave while CLK is high
         clear = self.clear
@@ -95,7 +99,7 @@ class Sync(Function):
         devices.append(Device(f"MN{tag}SC", "n", f"v{k}", clear, "VSS", wn))
         devices.append(Device(f"MP{tag}SA", "p", t, opens, f"w{k}", wp))
         devices.append(Device(f"MP{tag}SB", "p", f"w{k}", s, "VDD", wp))
-        devices.append(Device(f"MP{tag}SC", "p", f"w{k}", clear, "VDD", SIZES["latch"][1]))
+        devices.append(Device(f"MP{tag}SC", "p", self.cleared(k, last), clear, "VDD", SIZES["latch"][1]))
         return s, t
 
     def data(self, devices):
@@ -129,20 +133,14 @@ class Sync(Function):
 
     # layout
 
-    def leading(self):
-        return [pair("DD"), pair("DI")]
-
-    def column(self, tag):
-        return pair(tag)
-
     def columns(self):
         # the second clock inverter sits before the last stage and the first one inside
         # it, beside the slave that CLK opens, so that CLK stays short; with the D
         # inverter at the left end instead of the D buffer, di found no path for any
         # choice of pin bars
-        columns = self.leading()
+        columns = [pair("DD"), pair("DI")]
         for k in range(1, self.stages + 1):
-            master = [self.column(f"{k}{tag}") for tag in self.MASTER]
+            master = [pair(f"{k}{tag}") for tag in self.MASTER]
             slave = [pair(f"{k}{tag}") for tag in self.SLAVE]
             if k == self.stages:
                 columns += [pair("CK")] + master + [pair("CKB")] + slave
@@ -277,11 +275,29 @@ class Rstsync(Sync):
     def data(self, devices):
         return "VDD"
 
-    def leading(self):
-        return []
+    def cleared(self, k, last):
+        # RESET_B to Q is held to the kit flop's, so the last slave's clear pulls t2 up directly
+        # rather than through the pmos that CLK opens
+        return f"t{k}" if last else f"w{k}"
 
-    def column(self, tag):
-        return (None, f"MP{tag}") if tag == "1TM" else pair(tag)
+    def columns(self):
+        # ck's inverter sits inside the first stage and ckb's before the last slave; with
+        # the order of ks_sync2r_1 the cell came out a site wider once the last slave's
+        # clear drove t2
+        columns = []
+        for k in range(1, self.stages + 1):
+            master = [pair(f"{k}{tag}") for tag in self.MASTER]
+            if k == 1:
+                master[self.MASTER.index("TM")] = (None, "MP1TM")
+            slave = [pair(f"{k}{tag}") for tag in self.SLAVE]
+            if k == 1:
+                columns += master + [pair("CK")] + slave
+            elif k == self.stages:
+                columns += master + [pair("CKB")] + slave
+            else:
+                columns += master + slave
+        columns.append(pair("Q"))
+        return columns
 
     def specify(self, value):
         clear = self.clear

@@ -43,7 +43,7 @@ MN2SB u2 s2 v2 VSS sg13_lv_nmos w=0.42u l=0.13u
 MN2SC v2 RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP2SA t2 CLK w2 VDD sg13_lv_pmos w=0.42u l=0.13u
 MP2SB w2 s2 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-MP2SC w2 RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MP2SC t2 RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MNQ Q t2 VSS VSS sg13_lv_nmos w=0.90u l=0.13u
 MPQ Q t2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 .ENDS

@@ -7,7 +7,7 @@ MACRO ks_rstsync2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ks_rstsync2_1 0 0 ;
-  SIZE 22.08 BY 3.78 ;
+  SIZE 21.12 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Q
@@ -16,17 +16,14 @@ MACRO ks_rstsync2_1
     ANTENNADIFFAREA 0.7474 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 21.595 0.5 21.755 0.96 ;
-        RECT 20.345 0.96 21.755 1.12 ;
-        RECT 20.345 1.12 20.505 1.64 ;
-        RECT 20.685 1.12 21.755 1.25 ;
-        RECT 20.345 1.64 20.845 1.8 ;
-        RECT 20.685 1.8 20.845 2.66 ;
-        RECT 20.685 2.66 21.185 2.82 ;
-        RECT 21.025 2.82 21.185 3.07 ;
-        RECT 21.595 3.02 21.755 3.07 ;
-        RECT 21.025 3.07 21.755 3.23 ;
-        RECT 21.595 3.23 21.755 3.28 ;
+        RECT 20.745 0.5 20.905 0.96 ;
+        RECT 19.665 0.96 20.905 1.25 ;
+        RECT 19.665 1.25 19.825 2.66 ;
+        RECT 19.665 2.66 20.335 2.82 ;
+        RECT 20.175 2.82 20.335 3.07 ;
+        RECT 20.745 3.02 20.905 3.07 ;
+        RECT 20.175 3.07 20.905 3.23 ;
+        RECT 20.745 3.23 20.905 3.28 ;
     END
   END Q
   PIN CLK
@@ -36,16 +33,18 @@ MACRO ks_rstsync2_1
       ANTENNAGATEAREA 0.3874 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 16.315 1.3 18.99 1.46 ;
-        RECT 18.83 1.46 18.99 1.64 ;
-        RECT 14.865 1.64 15.125 1.8 ;
-        RECT 18.83 1.64 19.38 1.8 ;
-        RECT 14.915 1.8 15.075 1.98 ;
-        RECT 19.22 1.8 19.38 2.32 ;
-        RECT 14.915 1.98 16.525 2.14 ;
-        RECT 16.365 2.14 16.525 2.32 ;
-        RECT 16.365 2.32 20.165 2.48 ;
-        RECT 18.83 2.48 20.165 2.61 ;
+        RECT 16.595 0.55 18.31 0.71 ;
+        RECT 16.595 0.71 16.755 1.3 ;
+        RECT 18.15 0.71 18.31 0.96 ;
+        RECT 18.15 0.96 18.7 1.12 ;
+        RECT 18.54 1.12 18.7 1.98 ;
+        RECT 15.51 1.3 16.755 1.46 ;
+        RECT 15.51 1.46 15.67 1.64 ;
+        RECT 14.4 1.64 15.67 1.8 ;
+        RECT 17.33 1.98 19.09 2.14 ;
+        RECT 17.33 2.14 17.49 2.32 ;
+        RECT 17.67 2.14 19.09 2.27 ;
+        RECT 16.545 2.32 17.49 2.48 ;
     END
   END CLK
   PIN RESET_B
@@ -55,16 +54,16 @@ MACRO ks_rstsync2_1
       ANTENNAGATEAREA 0.5434 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.525 1.3 16.135 1.46 ;
-        RECT 14.525 1.46 14.685 1.64 ;
-        RECT 15.975 1.46 16.135 1.64 ;
-        RECT 2.235 1.64 2.73 1.8 ;
-        RECT 6.065 1.64 14.685 1.8 ;
-        RECT 15.975 1.64 18.56 1.8 ;
-        RECT 2.57 1.8 2.73 1.98 ;
-        RECT 6.065 1.8 6.225 1.98 ;
-        RECT 13.73 1.8 14.685 1.93 ;
-        RECT 2.57 1.98 6.225 2.14 ;
+        RECT 2.49 1.3 4.175 1.46 ;
+        RECT 4.015 1.46 4.175 1.98 ;
+        RECT 16.99 1.64 17.88 1.8 ;
+        RECT 16.99 1.8 17.15 1.98 ;
+        RECT 4.015 1.98 4.905 2.14 ;
+        RECT 6.67 1.98 17.15 2.14 ;
+        RECT 4.745 2.14 4.905 2.32 ;
+        RECT 6.67 2.14 6.83 2.32 ;
+        RECT 11.605 2.14 12.955 2.27 ;
+        RECT 4.745 2.32 6.83 2.48 ;
     END
   END RESET_B
   PIN VDD
@@ -74,15 +73,15 @@ MACRO ks_rstsync2_1
     PORT
       LAYER Metal1 ;
         RECT 0.19 3.02 0.35 3.56 ;
-        RECT 2 3.02 2.16 3.56 ;
-        RECT 3.25 3.02 3.41 3.56 ;
-        RECT 6.455 3.02 6.615 3.56 ;
-        RECT 8.845 3.02 9.005 3.56 ;
-        RECT 12.455 3.02 12.615 3.56 ;
-        RECT 14.07 3.02 14.23 3.56 ;
-        RECT 18.01 3.02 18.17 3.56 ;
-        RECT 20.685 3.02 20.845 3.56 ;
-        RECT 0 3.56 22.08 4 ;
+        RECT 2.06 3.02 2.22 3.56 ;
+        RECT 3.615 3.02 3.775 3.56 ;
+        RECT 7.83 3.02 7.99 3.56 ;
+        RECT 9.16 3.02 9.32 3.56 ;
+        RECT 11.975 3.02 12.135 3.56 ;
+        RECT 13.825 3.02 13.985 3.56 ;
+        RECT 17.33 3.02 17.49 3.56 ;
+        RECT 19.67 3.02 19.83 3.56 ;
+        RECT 0 3.56 21.12 4 ;
     END
   END VDD
   PIN VSS
@@ -91,196 +90,205 @@ MACRO ks_rstsync2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 22.08 0.22 ;
-        RECT 2 0.22 2.16 0.76 ;
-        RECT 7.785 0.22 7.945 0.76 ;
-        RECT 9.235 0.22 9.395 0.76 ;
-        RECT 12.455 0.22 12.615 0.76 ;
-        RECT 14.525 0.22 14.685 0.76 ;
-        RECT 19.22 0.22 19.38 0.76 ;
-        RECT 21.025 0.22 21.185 0.76 ;
+        RECT 0 -0.22 21.12 0.22 ;
+        RECT 2.06 0.22 2.22 0.76 ;
+        RECT 4.015 0.22 4.175 0.76 ;
+        RECT 9.04 0.22 9.2 0.76 ;
+        RECT 11.975 0.22 12.135 0.76 ;
+        RECT 14.165 0.22 14.325 0.76 ;
+        RECT 18.54 0.22 18.7 0.76 ;
+        RECT 20.175 0.22 20.335 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.845 0.5 1.005 0.525 ;
-      RECT 3.98 0.5 4.14 0.525 ;
+      RECT 3.505 0.5 3.665 0.96 ;
       RECT 4.745 0.5 4.905 0.525 ;
-      RECT 8.725 0.5 8.885 0.525 ;
-      RECT 9.775 0.5 10.135 0.76 ;
-      RECT 10.685 0.5 10.845 0.525 ;
-      RECT 11.365 0.5 11.525 0.525 ;
-      RECT 14.015 0.5 14.175 0.55 ;
-      RECT 15.2 0.5 15.36 0.525 ;
-      RECT 15.975 0.5 16.135 0.525 ;
-      RECT 16.76 0.5 16.92 0.525 ;
-      RECT 20.345 0.5 20.505 0.55 ;
+      RECT 5.705 0.5 5.865 0.525 ;
+      RECT 6.385 0.5 6.545 0.525 ;
+      RECT 10.03 0.5 10.19 0.525 ;
+      RECT 10.82 0.5 10.98 0.525 ;
+      RECT 13.42 0.5 13.58 0.55 ;
+      RECT 14.735 0.5 14.895 0.525 ;
+      RECT 15.51 0.5 15.67 0.525 ;
+      RECT 16.19 0.5 16.35 0.525 ;
+      RECT 19.665 0.5 19.825 0.55 ;
       RECT 0.78 0.525 1.07 0.735 ;
-      RECT 3.915 0.525 4.205 0.735 ;
-      RECT 4.68 0.525 4.97 0.735 ;
-      RECT 5.15 0.525 5.44 0.55 ;
-      RECT 8.375 0.525 8.885 0.55 ;
-      RECT 10.62 0.525 10.91 0.55 ;
-      RECT 11.3 0.525 11.59 0.735 ;
-      RECT 12.795 0.525 13.085 0.55 ;
-      RECT 15.135 0.525 15.425 0.55 ;
-      RECT 15.91 0.525 16.2 0.735 ;
-      RECT 16.695 0.525 16.985 0.55 ;
-      RECT 5.15 0.55 7.575 0.71 ;
-      RECT 8.375 0.55 9.005 0.735 ;
-      RECT 10.315 0.55 10.91 0.735 ;
-      RECT 12.795 0.55 14.175 0.71 ;
-      RECT 14.915 0.55 15.425 0.735 ;
-      RECT 16.695 0.55 18.99 0.71 ;
-      RECT 20.005 0.55 20.505 0.71 ;
-      RECT 5.15 0.71 5.44 0.735 ;
-      RECT 7.415 0.71 7.575 0.96 ;
-      RECT 12.795 0.71 13.085 0.735 ;
-      RECT 14.015 0.71 14.175 0.76 ;
-      RECT 16.695 0.71 16.985 0.735 ;
-      RECT 18.83 0.71 18.99 0.96 ;
-      RECT 20.005 0.71 20.165 1.98 ;
-      RECT 20.345 0.71 20.505 0.76 ;
-      RECT 0.845 0.735 1.005 0.96 ;
-      RECT 3.98 0.735 4.14 0.905 ;
-      RECT 4.745 0.735 4.905 1.64 ;
-      RECT 5.215 0.735 5.375 1.3 ;
-      RECT 8.725 0.735 9.005 0.76 ;
-      RECT 10.315 0.735 10.475 1.3 ;
-      RECT 10.685 0.735 10.845 0.76 ;
-      RECT 11.365 0.735 11.525 0.905 ;
-      RECT 14.915 0.735 15.36 0.76 ;
-      RECT 15.975 0.735 16.135 0.905 ;
-      RECT 16.76 0.735 16.92 0.76 ;
-      RECT 8.845 0.76 9.005 0.96 ;
-      RECT 14.915 0.76 15.075 0.96 ;
-      RECT 11.71 0.935 12 1.3 ;
-      RECT 0.845 0.96 3.41 1.12 ;
-      RECT 7.415 0.96 8.315 1.12 ;
-      RECT 8.845 0.96 9.785 1.12 ;
-      RECT 14.07 0.96 15.075 1.12 ;
-      RECT 18.83 0.96 19.38 1.12 ;
-      RECT 3.25 1.12 3.41 1.3 ;
-      RECT 8.155 1.12 8.315 1.3 ;
-      RECT 9.625 1.12 9.785 1.3 ;
-      RECT 14.07 1.12 14.23 1.3 ;
-      RECT 19.22 1.12 19.38 1.3 ;
-      RECT 0.475 1.3 3.07 1.46 ;
-      RECT 3.25 1.3 3.8 1.46 ;
-      RECT 3.98 1.3 4.56 1.46 ;
-      RECT 5.165 1.3 5.425 1.46 ;
-      RECT 5.67 1.3 7.625 1.46 ;
-      RECT 8.155 1.3 9.445 1.46 ;
-      RECT 9.625 1.3 10.475 1.46 ;
-      RECT 10.92 1.3 14.23 1.46 ;
-      RECT 19.17 1.3 19.43 1.46 ;
-      RECT 0.475 1.46 0.635 2.66 ;
-      RECT 2.91 1.46 3.07 1.64 ;
-      RECT 3.98 1.46 4.14 1.64 ;
-      RECT 5.67 1.46 5.83 1.64 ;
-      RECT 0.845 1.64 1.925 1.8 ;
-      RECT 2.91 1.64 4.14 1.8 ;
-      RECT 4.745 1.64 5.83 1.8 ;
-      RECT 0.845 1.8 1.005 2.32 ;
-      RECT 1.185 1.98 2.16 2.14 ;
-      RECT 6.405 1.98 7.995 2.14 ;
-      RECT 11.365 1.98 13.55 2.14 ;
-      RECT 17.675 1.98 19.04 2.14 ;
-      RECT 19.56 1.98 20.505 2.14 ;
-      RECT 2 2.14 2.16 2.32 ;
-      RECT 11.365 2.14 11.525 3.045 ;
-      RECT 20.345 2.14 20.505 3.07 ;
-      RECT 0.845 2.32 1.395 2.48 ;
-      RECT 2 2.32 5.375 2.48 ;
-      RECT 5.62 2.32 9.005 2.48 ;
-      RECT 11.725 2.32 11.985 2.635 ;
-      RECT 12.405 2.32 12.665 2.48 ;
-      RECT 13.73 2.32 16.135 2.48 ;
-      RECT 1.235 2.48 1.395 2.66 ;
-      RECT 5.15 2.48 5.375 2.635 ;
-      RECT 8.845 2.48 9.005 2.66 ;
-      RECT 12.455 2.48 12.615 2.66 ;
-      RECT 13.73 2.48 13.89 3.07 ;
-      RECT 15.975 2.48 16.135 3.045 ;
-      RECT 5.15 2.635 5.44 2.845 ;
-      RECT 11.71 2.635 12 2.845 ;
-      RECT 12.795 2.635 13.085 2.66 ;
+      RECT 1.59 0.525 1.88 0.55 ;
+      RECT 2.475 0.525 2.765 0.735 ;
+      RECT 4.68 0.525 4.97 0.55 ;
+      RECT 5.64 0.525 5.93 0.735 ;
+      RECT 6.32 0.525 6.61 0.55 ;
+      RECT 9.965 0.525 10.255 0.735 ;
+      RECT 10.755 0.525 11.045 0.55 ;
+      RECT 14.67 0.525 14.96 0.735 ;
+      RECT 15.445 0.525 15.735 0.55 ;
+      RECT 16.125 0.525 16.415 0.735 ;
+      RECT 1.25 0.55 1.88 0.71 ;
+      RECT 4.68 0.55 5.385 0.71 ;
+      RECT 6.32 0.55 8.81 0.71 ;
+      RECT 10.755 0.55 11.37 0.735 ;
+      RECT 12.315 0.55 13.58 0.71 ;
+      RECT 15.14 0.55 15.735 0.735 ;
+      RECT 19.325 0.55 19.825 0.71 ;
+      RECT 1.25 0.71 1.41 1.3 ;
+      RECT 1.59 0.71 1.88 0.735 ;
+      RECT 4.68 0.71 4.97 0.735 ;
+      RECT 5.225 0.71 5.385 0.96 ;
+      RECT 6.32 0.71 6.61 0.735 ;
+      RECT 8.65 0.71 8.81 0.96 ;
+      RECT 12.315 0.71 12.475 0.96 ;
+      RECT 13.42 0.71 13.58 1.275 ;
+      RECT 19.325 0.71 19.485 1.3 ;
+      RECT 19.665 0.71 19.825 0.76 ;
+      RECT 0.845 0.735 1.005 0.905 ;
+      RECT 2.54 0.735 2.7 0.96 ;
+      RECT 4.745 0.735 4.905 0.76 ;
+      RECT 5.705 0.735 5.865 0.905 ;
+      RECT 6.385 0.735 6.545 0.76 ;
+      RECT 10.03 0.735 10.19 0.905 ;
+      RECT 10.82 0.735 10.98 0.76 ;
+      RECT 11.21 0.735 11.37 1.64 ;
+      RECT 14.735 0.735 14.895 0.905 ;
+      RECT 15.14 0.735 15.3 1.3 ;
+      RECT 15.51 0.735 15.67 0.76 ;
+      RECT 16.19 0.735 16.35 0.905 ;
+      RECT 2.06 0.96 4.515 1.12 ;
+      RECT 5.175 0.96 5.435 1.12 ;
+      RECT 8.65 0.96 9.71 1.12 ;
+      RECT 11.605 0.96 12.475 1.12 ;
+      RECT 2.06 1.12 2.22 1.3 ;
+      RECT 4.355 1.12 4.515 1.64 ;
+      RECT 9.55 1.12 9.71 1.3 ;
+      RECT 11.605 1.12 11.765 1.3 ;
+      RECT 13.355 1.275 13.645 1.3 ;
+      RECT 0.795 1.3 1.46 1.46 ;
+      RECT 2.01 1.3 2.27 1.46 ;
+      RECT 4.695 1.3 6.88 1.46 ;
+      RECT 7.1 1.3 9.32 1.46 ;
+      RECT 9.5 1.3 9.76 1.46 ;
+      RECT 10.03 1.3 11.03 1.46 ;
+      RECT 11.555 1.3 11.815 1.46 ;
+      RECT 13.355 1.3 15.3 1.46 ;
+      RECT 16.94 1.3 18.36 1.46 ;
+      RECT 18.88 1.3 19.485 1.46 ;
+      RECT 0.845 1.46 1.005 2.32 ;
+      RECT 5.705 1.46 5.865 1.64 ;
+      RECT 6.67 1.46 6.83 1.64 ;
+      RECT 9.16 1.46 9.32 1.64 ;
+      RECT 10.03 1.46 10.19 1.64 ;
+      RECT 13.355 1.46 13.645 1.485 ;
+      RECT 19.325 1.46 19.485 2.66 ;
+      RECT 1.25 1.64 3.825 1.8 ;
+      RECT 4.355 1.64 5.435 1.8 ;
+      RECT 5.655 1.64 5.915 1.8 ;
+      RECT 6.67 1.64 8.86 1.8 ;
+      RECT 9.16 1.64 10.24 1.8 ;
+      RECT 11.21 1.64 13.005 1.8 ;
+      RECT 1.25 1.8 1.41 1.98 ;
+      RECT 1.2 1.98 1.46 2.14 ;
+      RECT 1.655 1.98 3.145 2.14 ;
+      RECT 1.655 2.14 1.815 2.32 ;
+      RECT 0.475 2.32 1.005 2.48 ;
+      RECT 1.25 2.32 1.815 2.48 ;
+      RECT 2.06 2.32 3.095 2.48 ;
+      RECT 7.495 2.32 8.81 2.48 ;
+      RECT 8.99 2.32 11.42 2.48 ;
+      RECT 13.135 2.32 14.325 2.48 ;
+      RECT 15.09 2.32 15.35 2.48 ;
+      RECT 0.475 2.48 0.635 2.66 ;
+      RECT 1.25 2.48 1.41 3.07 ;
+      RECT 2.06 2.48 2.22 2.66 ;
+      RECT 2.935 2.48 3.095 2.66 ;
+      RECT 8.65 2.48 8.81 2.66 ;
+      RECT 11.21 2.48 11.37 2.66 ;
+      RECT 13.135 2.48 13.295 2.66 ;
+      RECT 14.165 2.48 14.325 3.07 ;
+      RECT 15.14 2.48 15.3 2.66 ;
       RECT 0.425 2.66 0.685 2.82 ;
-      RECT 1.235 2.66 3.75 2.82 ;
-      RECT 5.67 2.66 7.095 2.82 ;
-      RECT 7.735 2.66 7.995 2.82 ;
-      RECT 8.845 2.66 9.395 2.82 ;
-      RECT 9.91 2.66 10.525 2.82 ;
-      RECT 12.455 2.66 13.085 2.82 ;
-      RECT 15.52 2.66 15.78 2.82 ;
-      RECT 17.44 2.66 18.51 2.82 ;
-      RECT 2.57 2.82 2.73 3.28 ;
-      RECT 3.59 2.82 3.75 3.045 ;
-      RECT 5.67 2.82 5.83 3.28 ;
-      RECT 6.935 2.82 7.095 3.07 ;
-      RECT 7.785 2.82 7.945 3.07 ;
-      RECT 9.235 2.82 9.395 3.07 ;
-      RECT 9.91 2.82 10.07 3.045 ;
-      RECT 12.795 2.82 13.085 2.845 ;
-      RECT 15.57 2.82 15.73 3.045 ;
-      RECT 17.44 2.82 17.6 3.28 ;
-      RECT 18.35 2.82 18.51 3.07 ;
-      RECT 12.86 2.845 13.02 3.07 ;
-      RECT 4.745 2.875 4.905 3.045 ;
-      RECT 16.76 2.875 16.92 3.045 ;
-      RECT 0.745 3.02 1.105 3.28 ;
-      RECT 3.98 3.02 4.14 3.045 ;
-      RECT 7.415 3.02 7.575 3.07 ;
-      RECT 8.155 3.02 8.315 3.045 ;
-      RECT 10.585 3.02 10.945 3.28 ;
-      RECT 13.34 3.02 13.5 3.07 ;
-      RECT 15.2 3.02 15.36 3.045 ;
-      RECT 18.83 3.02 18.99 3.07 ;
-      RECT 19.61 3.02 19.77 3.07 ;
-      RECT 3.59 3.045 4.205 3.23 ;
-      RECT 4.68 3.045 4.97 3.255 ;
-      RECT 8.155 3.045 8.665 3.07 ;
-      RECT 9.845 3.045 10.135 3.07 ;
-      RECT 11.3 3.045 11.59 3.255 ;
-      RECT 15.135 3.045 15.73 3.23 ;
-      RECT 15.91 3.045 16.2 3.255 ;
-      RECT 16.695 3.045 16.985 3.255 ;
-      RECT 6.935 3.07 7.575 3.23 ;
-      RECT 7.785 3.07 8.665 3.23 ;
-      RECT 9.235 3.07 10.135 3.23 ;
-      RECT 12.86 3.07 13.89 3.23 ;
-      RECT 18.35 3.07 18.99 3.23 ;
-      RECT 19.61 3.07 20.505 3.23 ;
-      RECT 3.915 3.23 4.205 3.255 ;
-      RECT 7.415 3.23 7.575 3.28 ;
-      RECT 8.155 3.23 8.665 3.255 ;
-      RECT 9.845 3.23 10.135 3.255 ;
-      RECT 13.34 3.23 13.5 3.28 ;
-      RECT 15.135 3.23 15.425 3.255 ;
-      RECT 18.83 3.23 18.99 3.28 ;
-      RECT 19.61 3.23 19.77 3.28 ;
-      RECT 3.98 3.255 4.14 3.28 ;
+      RECT 1.655 2.66 2.22 2.82 ;
+      RECT 2.935 2.66 4.175 2.82 ;
+      RECT 5.175 2.66 5.435 2.82 ;
+      RECT 7.15 2.66 8.33 2.82 ;
+      RECT 8.65 2.66 9.71 2.82 ;
+      RECT 11.21 2.66 13.295 2.82 ;
+      RECT 14.735 2.66 15.3 2.82 ;
+      RECT 16.19 2.66 18.75 2.82 ;
+      RECT 18.93 2.66 19.485 2.82 ;
+      RECT 1.655 2.82 1.815 3.045 ;
+      RECT 4.015 2.82 4.175 3.07 ;
+      RECT 5.225 2.82 5.385 3.07 ;
+      RECT 7.15 2.82 7.31 3.28 ;
+      RECT 8.17 2.82 8.33 3.07 ;
+      RECT 9.55 2.82 9.71 3.07 ;
+      RECT 14.735 2.82 14.895 3.045 ;
+      RECT 16.19 2.82 16.35 3.045 ;
+      RECT 17.67 2.82 17.83 3.07 ;
+      RECT 18.93 2.82 19.09 3.28 ;
+      RECT 6.385 2.875 6.545 3.045 ;
+      RECT 10.82 2.875 10.98 3.045 ;
+      RECT 15.51 2.875 15.67 3.045 ;
+      RECT 0.845 3.02 1.005 3.045 ;
+      RECT 2.935 3.02 3.095 3.045 ;
+      RECT 4.745 3.02 4.905 3.045 ;
+      RECT 5.705 3.02 5.865 3.045 ;
+      RECT 8.65 3.02 8.81 3.07 ;
+      RECT 10.03 3.02 10.19 3.045 ;
+      RECT 12.795 3.02 12.955 3.07 ;
+      RECT 18.15 3.02 18.31 3.07 ;
+      RECT 0.78 3.045 1.07 3.07 ;
+      RECT 1.59 3.045 1.88 3.255 ;
+      RECT 2.475 3.045 3.095 3.255 ;
+      RECT 4.68 3.045 4.97 3.07 ;
+      RECT 5.64 3.045 5.93 3.07 ;
+      RECT 6.32 3.045 6.61 3.255 ;
+      RECT 9.965 3.045 10.255 3.07 ;
+      RECT 10.755 3.045 11.045 3.255 ;
+      RECT 13.355 3.045 13.645 3.07 ;
+      RECT 14.67 3.045 14.96 3.07 ;
+      RECT 15.445 3.045 15.735 3.255 ;
+      RECT 16.125 3.045 16.415 3.255 ;
+      RECT 0.78 3.07 1.41 3.23 ;
+      RECT 4.015 3.07 4.97 3.23 ;
+      RECT 5.225 3.07 5.93 3.23 ;
+      RECT 8.17 3.07 8.81 3.23 ;
+      RECT 9.55 3.07 10.255 3.23 ;
+      RECT 12.795 3.07 13.645 3.23 ;
+      RECT 14.165 3.07 14.96 3.23 ;
+      RECT 17.67 3.07 18.31 3.23 ;
+      RECT 0.78 3.23 1.07 3.255 ;
+      RECT 4.68 3.23 4.97 3.255 ;
+      RECT 5.64 3.23 5.93 3.255 ;
+      RECT 8.65 3.23 8.81 3.28 ;
+      RECT 9.965 3.23 10.255 3.255 ;
+      RECT 12.795 3.23 12.955 3.28 ;
+      RECT 13.355 3.23 13.645 3.255 ;
+      RECT 14.67 3.23 14.96 3.255 ;
+      RECT 18.15 3.23 18.31 3.28 ;
+      RECT 0.845 3.255 1.005 3.28 ;
+      RECT 2.935 3.255 3.095 3.28 ;
       RECT 4.745 3.255 4.905 3.28 ;
-      RECT 8.155 3.255 8.315 3.28 ;
-      RECT 9.91 3.255 10.07 3.28 ;
-      RECT 11.365 3.255 11.525 3.28 ;
-      RECT 15.2 3.255 15.36 3.28 ;
-      RECT 15.975 3.255 16.135 3.28 ;
-      RECT 16.76 3.255 16.92 3.28 ;
+      RECT 5.705 3.255 5.865 3.28 ;
+      RECT 6.385 3.255 6.545 3.28 ;
+      RECT 10.03 3.255 10.19 3.28 ;
+      RECT 10.82 3.255 10.98 3.28 ;
+      RECT 14.735 3.255 14.895 3.28 ;
+      RECT 15.51 3.255 15.67 3.28 ;
+      RECT 16.19 3.255 16.35 3.28 ;
     LAYER Metal2 ;
       RECT 0.825 0.435 1.025 3.345 ;
-      RECT 3.96 0.435 4.16 3.345 ;
+      RECT 1.635 0.435 1.835 3.345 ;
+      RECT 2.52 0.435 2.72 3.345 ;
       RECT 4.725 0.435 4.925 3.345 ;
-      RECT 5.195 0.435 5.395 2.935 ;
-      RECT 8.42 0.435 8.62 3.345 ;
-      RECT 9.89 0.435 10.09 3.345 ;
-      RECT 10.665 0.435 10.865 3.345 ;
-      RECT 11.345 0.435 11.545 3.345 ;
-      RECT 12.84 0.435 13.04 2.935 ;
-      RECT 15.18 0.435 15.38 3.345 ;
-      RECT 15.955 0.435 16.155 3.345 ;
-      RECT 16.74 0.435 16.94 3.345 ;
-      RECT 11.755 0.845 11.955 2.935 ;
+      RECT 5.685 0.435 5.885 3.345 ;
+      RECT 6.365 0.435 6.565 3.345 ;
+      RECT 10.01 0.435 10.21 3.345 ;
+      RECT 10.8 0.435 11 3.345 ;
+      RECT 14.715 0.435 14.915 3.345 ;
+      RECT 15.49 0.435 15.69 3.345 ;
+      RECT 16.17 0.435 16.37 3.345 ;
+      RECT 13.4 1.185 13.6 3.345 ;
   END
 END ks_rstsync2_1
 
