@@ -15,6 +15,8 @@ from kiln_sync.spice import BenchError, nets  # noqa: E402
 CELL = "ks_sync2r_1"
 KIT = "sg13g2_dfrbpq_1"
 PREFIX = "sync2r"
+RSTSYNC = "ks_rstsync2_1"
+RSTSYNC_PREFIX = "rstsync2"
 
 # every run that a fit reads; tstep is off any grid of the sources' corners
 TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18"
@@ -38,6 +40,13 @@ STEPS = 12
 NEAREST = 1e-15
 FARTHEST = 10e-12
 PER_DECADE = 2
+
+# Fit 1 of ks_rstsync2_1 moves the release of RESET_B in place of D. Its metastable point lies 69 (ff) to 144 ps (ss)
+# after CLK, and the loose settings place it within 0.08 ps of the bench's own, so 13 loose steps from a bracket of
+# 2^18 fs and then 9 from a bracket of 2^9 fs reach 1 fs, with fewer runs at the bench's settings.
+RELEASE_BRACKET = (-0.1, 0.162144)
+RELEASE_LOOSE_STEPS = 13
+RELEASE_STEPS = 9
 
 # CLK's edge, and the longest a run waits for a decision after it (ns)
 CLOCK_EDGE = 0.65
@@ -90,10 +99,16 @@ class Latches:
 LATCHES = {
     CELL: Latches(("m1", "m1b"), ("s1", "t1"), "ck"),
     KIT: Latches(("net4", "net6"), ("net5", "net2"), "clkpos"),
+    RSTSYNC: Latches(("m1", "m1b"), ("s1", "t1"), "ck"),
 }
 
-# held at the start of fit 1, with D low: the slave of every stage holds a low output
-HELD = {CELL: {"s1": 0, "t1": 1, "s2": 0, "t2": 1}, KIT: {"net5": 0, "net2": 1}}
+# held at the start of fit 1, with D low: the slave of every stage holds a low output. RESET_B low clears
+# ks_rstsync2_1 at the operating point.
+HELD = {CELL: {"s1": 0, "t1": 1, "s2": 0, "t2": 1}, KIT: {"net5": 0, "net2": 1}, RSTSYNC: {}}
+
+# the cells whose latches fit 2 releases in one balance deck, each with the tag of its figures
+SYNC2R_HELD = ((CELL, "ks"), (KIT, "kit"))
+RSTSYNC_HELD = ((RSTSYNC, RSTSYNC_PREFIX),)
 
 
 def offsets():
@@ -109,15 +124,19 @@ def levels(vdd):
     return [LOWEST * 10 ** (k / PER_DECADE_LEVELS) for k in range(count + 1)] + [top]
 
 
-def held_latches():
+def held_latches(cells=SYNC2R_HELD):
     """(key, cell, latch, CLK high): each cell's master held with CLK high and its slave with CLK low."""
-    return [(f"{tag}_{latch}", cell, latch, latch == "master")
-            for cell, tag in ((CELL, "ks"), (KIT, "kit")) for latch in ("master", "slave")]
+    return [(f"{tag}_{latch}", cell, latch, latch == "master") for cell, tag in cells for latch in ("master", "slave")]
 
 
-def _prologue(title, header, netlist, vdd):
+def _inputs(cell, clock, data):
+    # ks_rstsync2_1 ties its first D inside the cell
+    return f"{clock} rb" if cell == RSTSYNC else f"{clock} {data} rb"
+
+
+def _prologue(title, header, netlist, vdd, reset=None):
     return [title, f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', "",
-            f"vvdd vdd 0 {vdd:g}", f"vrb rb 0 {vdd:g}"]
+            f"vvdd vdd 0 {vdd:g}", f"vrb rb 0 {reset or f'{vdd:g}'}"]
 
 
 def _deck(lines, control):
@@ -128,22 +147,31 @@ def _deck(lines, control):
 
 
 def sweep_deck(cell, vdd, process, header, netlist):
-    """Fit 1 of one cell in one ngspice process: the bisection of D's offset from CLK to 1 fs, then a run at each
-    distance of offsets() on both sides of it, timed from CLK to the decision of the master."""
+    """Fit 1 of one cell in one ngspice process: the bisection of the offset of D's rise (of RESET_B's release in
+    ks_rstsync2_1) from CLK's to 1 fs, then a run at each distance of offsets() on both sides of it, timed from CLK
+    to the decision of the master."""
     a, b = (f"xd.{node}" for node in LATCHES[cell].master)
     threshold = THRESHOLD * vdd
     stop = CLOCK_EDGE + WAIT[process]
-    lines = _prologue(f"resolution fit 1, {cell}", header, netlist, vdd)
-    lines += [f"vclk clk 0 pwl(0 0 {CLOCK_EDGE - RAMP / 2:.6f}n 0 {CLOCK_EDGE + RAMP / 2:.6f}n {vdd:g})",
-              f"vd d 0 pwl(0 0 {stop:.6f}n 0)", f"xd q clk d rb vdd 0 {cell}", f"cq q 0 {LOAD}p",
+    idle = f"pwl(0 0 {stop:.6f}n 0)"
+    released = cell == RSTSYNC
+    if released:
+        source, bracket, loose_steps, tight_steps = "vrb", RELEASE_BRACKET, RELEASE_LOOSE_STEPS, RELEASE_STEPS
+    else:
+        source, bracket, loose_steps, tight_steps = "vd", BRACKET, LOOSE_STEPS, STEPS
+    lines = _prologue(f"resolution fit 1, {cell}", header, netlist, vdd, idle if released else None)
+    lines += [f"vclk clk 0 pwl(0 0 {CLOCK_EDGE - RAMP / 2:.6f}n 0 {CLOCK_EDGE + RAMP / 2:.6f}n {vdd:g})"]
+    lines += [] if released else [f"vd d 0 {idle}"]
+    lines += [f"xd q {_inputs(cell, 'clk', 'd')} vdd 0 {cell}", f"cq q 0 {LOAD}p",
               f"bdiff diff 0 v=v({a})-v({b})",
-              f"bdone done 0 v=v(xd.{LATCHES[cell].clock}) > {0.9 * vdd:g} ? abs(v({a})-v({b})) : 0",
-              ".ic " + " ".join(f"v(xd.{node})={level * vdd:g}" for node, level in HELD[cell].items()),
-              f".options {TOLERANCES}"]
+              f"bdone done 0 v=v(xd.{LATCHES[cell].clock}) > {0.9 * vdd:g} ? abs(v({a})-v({b})) : 0"]
+    if HELD[cell]:
+        lines.append(".ic " + " ".join(f"v(xd.{node})={level * vdd:g}" for node, level in HELD[cell].items()))
+    lines.append(f".options {TOLERANCES}")
 
     def trial(offset, indent):
         steps = ["let wave = 0 * vector(6)", f"let wave[2] = {CLOCK_EDGE - RAMP / 2:.6f}e-9 + {offset}",
-                 f"let wave[4] = wave[2] + {RAMP}e-9", f"let wave[5] = {vdd:g}", "alter @vd[pwl] = wave",
+                 f"let wave[4] = wave[2] + {RAMP}e-9", f"let wave[5] = {vdd:g}", f"alter @{source}[pwl] = wave",
                  f"tran {STEP}p {stop:.6f}n 0 {LONGEST_STEP}p",
                  "let level = v(diff)[length(time) - 1]",
                  f"if abs(level) lt {threshold:g}", "  let const.undecided = const.undecided + 1", "end"]
@@ -154,15 +182,15 @@ def sweep_deck(cell, vdd, process, header, netlist):
                 "  let const.hi = const.mid", "end", "destroy all"]
         return [f"{indent}repeat {count}", *(f"{indent}  {line}" for line in body), f"{indent}end"]
 
-    width = 2**STEPS * 1e-15
+    width = 2**tight_steps * 1e-15
     control = [f"stop when v(done) > {threshold:g}", "setplot const", "let undecided = 0", "let level = 0",
-               "let mid = 0", "let early = 0", "let late = 0", f"let lo = {BRACKET[0]}e-9", f"let hi = {BRACKET[1]}e-9",
-               f"option {LOOSE}", *bisection(LOOSE_STEPS, ""), f"option {TOLERANCES}",
+               "let mid = 0", "let early = 0", "let late = 0", f"let lo = {bracket[0]}e-9", f"let hi = {bracket[1]}e-9",
+               f"option {LOOSE}", *bisection(loose_steps, ""), f"option {TOLERANCES}",
                "let centre = (lo + hi) / 2", f"let lo = centre - {width / 2:g}", f"let hi = centre + {width / 2:g}",
                *trial("lo", ""), "let const.early = level", "destroy all",
                *trial("hi", ""), "let const.late = level", "destroy all",
                'echo "result early_end $&early"', 'echo "result late_end $&late"',
-               "if (early gt 0) & (late lt 0)", *bisection(STEPS, "  "),
+               "if (early gt 0) & (late lt 0)", *bisection(tight_steps, "  "),
                "  let width = hi - lo", "  let centre = (lo + hi) / 2",
                '  echo "result width $&width"', '  echo "result centre $&centre"']
     for k, distance in enumerate(offsets()):
@@ -206,18 +234,19 @@ def delay_deck(vdd, header, netlist):
 
 
 def _held_instance(key, cell, latch, high, vdd):
-    lines = [f"x{key} {key}q {'vdd' if high else '0'} 0 rb vdd 0 {cell}", f"c{key} {key}q 0 {LOAD}p"]
+    lines = [f"x{key} {key}q {_inputs(cell, 'vdd' if high else '0', '0')} vdd 0 {cell}", f"c{key} {key}q 0 {LOAD}p"]
     return lines, [f"x{key}.{node}" for node in getattr(LATCHES[cell], latch)]
 
 
-def balance_deck(vdd, header, netlist):
-    """The balance of each held latch: the level of its first node, forced by a source, at which the source gives no
-    current. Each DC sweep counts the points below the balance, where the latch pulls the node down, and the next
-    sweep spans the step in which the current changes sign."""
-    lines = _prologue("resolution balance", header, netlist, vdd)
+def balance_deck(vdd, header, netlist, cells=SYNC2R_HELD):
+    """The balance of each held latch of the cells: the level of its first node, forced by a source, at which the
+    source gives no current. Each DC sweep counts the points below the balance, where the latch pulls the node down,
+    and the next sweep spans the step in which the current changes sign."""
+    title = "resolution balance" + ("" if cells == SYNC2R_HELD else ", " + ", ".join(cell for cell, tag in cells))
+    lines = _prologue(title, header, netlist, vdd)
     control = ["setplot const", "let lo = 0", "let step = 0", "let below = 0"]
     low, high = (share * vdd for share in BALANCE_RANGE)
-    for key, cell, latch, high_clock in held_latches():
+    for key, cell, latch, high_clock in held_latches(cells):
         instance, (a, b) = _held_instance(key, cell, latch, high_clock, vdd)
         lines += instance + [f"vf{key} {a} 0 {vdd / 2:g}"]
         control += [f"let lo = {low:g}", f"let step = {(high - low) / BALANCE_POINTS:g}"]
@@ -243,7 +272,8 @@ def balance_deck(vdd, header, netlist):
 def release_deck(vdd, process, header, netlist, key, balance):
     """One held latch released from its balance with its first node IMBALANCE above it, and the times at which the
     growth of the difference of its nodes passes each of levels()."""
-    cell, latch, high_clock = next((cell, latch, high) for name, cell, latch, high in held_latches() if name == key)
+    cell, latch, high_clock = next((cell, latch, high) for name, cell, latch, high
+                                   in held_latches(SYNC2R_HELD + RSTSYNC_HELD) if name == key)
     lines = _prologue(f"resolution release, {key}", header, netlist, vdd)
     instance, (a, b) = _held_instance(key, cell, latch, high_clock, vdd)
     level_a, level_b = balance
@@ -323,18 +353,20 @@ def straight(xs, ys):
     return slope, mean_y - slope * mean_x, len(best)
 
 
-def sweep(found, vdd, process):
-    """{side: {tau, window, points}} of fit 1 (s), from the log of a sweep deck. The window T_w is such that the
-    resolution time from the CLK edge is tau ln(T_w / offset) on the side's straight part."""
+def sweep(found, vdd, process, moving="D"):
+    """{side: {tau, window, points}} of fit 1 (s), from the log of a sweep deck that moves the edge named. The
+    window T_w is such that the resolution time from the CLK edge is tau ln(T_w / offset) on the side's straight
+    part."""
     if need(found, "undecided"):
         raise FitError(f"{need(found, 'undecided'):g} runs ended before the master had decided")
     early, late = need(found, "early_end"), need(found, "late_end")
     if not early > 0 or not late < 0:
-        raise FitError("the bisection has not bracketed the metastable point: D at the early end is "
+        raise FitError(f"the bisection has not bracketed the metastable point: {moving} at the early end is "
                        f"{'taken' if early > 0 else 'not taken'}, at the late end {'taken' if late > 0 else 'not taken'}")
     width = need(found, "width")
     if not 0 < width <= 1.01 * NEAREST:
         raise FitError(f"the bisection ended {width:g} s wide, not {NEAREST:g} s")
+    need(found, "centre")
     figures = {}
     for side, sign in (("early", 1), ("late", -1)):
         logs, times = [], []
@@ -349,7 +381,7 @@ def sweep(found, vdd, process):
                 raise FitError(f"the {side} run {distance:g} s from the metastable point decides {times[-1]:g} s after CLK, "
                                "outside its run")
         if any(later >= earlier for earlier, later in zip(times, times[1:])):
-            raise FitError(f"the {side} side does not resolve sooner the farther D is from the metastable point")
+            raise FitError(f"the {side} side does not resolve sooner the farther {moving} is from the metastable point")
         slope, intercept, count = straight(logs, times)
         figures[side] = {"tau": -slope, "window": math.exp(-intercept / slope), "points": count}
     return figures
@@ -368,11 +400,11 @@ def delays(found, vdd):
     return values
 
 
-def balances(found, vdd):
-    """{key: (level of the first node, level of the second)} of each held latch, after every sweep is checked to
-    bracket one change of sign of the forcing current."""
+def balances(found, vdd, cells=SYNC2R_HELD):
+    """{key: (level of the first node, level of the second)} of each held latch of the cells, after every sweep is
+    checked to bracket one change of sign of the forcing current."""
     values = {}
-    for key, cell, latch, high_clock in held_latches():
+    for key, cell, latch, high_clock in held_latches(cells):
         for sweep_ in range(BALANCE_SWEEPS):
             name = f"{key}_{sweep_}"
             if need(found, f"{name}_count") != BALANCE_POINTS + 1:
@@ -403,25 +435,43 @@ def _apart(first, second):
     return max(first, second) / min(first, second) - 1
 
 
+def _ratios(prefix, tag, ours, kit, held):
+    # side by side, and the worse side is kept
+    sides = ("early", "late")
+    master = held[f"{tag}_master"]
+    return {f"{prefix}_tau_ratio": max(ours[side]["tau"] / kit[side]["tau"] for side in sides),
+            f"{prefix}_fit_agreement_pct": 100 * max(_apart(ours[side]["tau"], master) for side in sides),
+            f"{prefix}_slave_tau_ratio": held[f"{tag}_slave"] / held["kit_slave"]}
+
+
+def _fits(tag, found, held):
+    values = {}
+    for side in ("early", "late"):
+        values[f"{tag}_tau_{side}_ps"] = found[side]["tau"] * 1e12
+        values[f"{tag}_window_{side}_fs"] = found[side]["window"] * 1e15
+        values[f"{tag}_points_{side}"] = found[side]["points"]
+    values[f"{tag}_master_tau_fit2_ps"] = held[f"{tag}_master"] * 1e12
+    values[f"{tag}_slave_tau_ps"] = held[f"{tag}_slave"] * 1e12
+    return values
+
+
 def figures(ours, kit, held, delay):
     """The printed figures (ps, fs or a ratio) from fit 1 of both cells, fit 2 of the four held latches and CLK to
     s1. The ratios are taken side by side and the worse side is kept."""
-    sides = ("early", "late")
-    ratio = max(ours[side]["tau"] / kit[side]["tau"] for side in sides)
-    values = {f"{PREFIX}_tau_ratio": ratio,
-              f"{PREFIX}_fit_agreement_pct": 100 * max(_apart(ours[side]["tau"], held["ks_master"]) for side in sides),
-              f"{PREFIX}_slave_tau_ratio": held["ks_slave"] / held["kit_slave"],
-              "kit_fit_agreement_pct": 100 * max(_apart(kit[side]["tau"], held["kit_master"]) for side in sides)}
+    values = _ratios(PREFIX, "ks", ours, kit, held)
+    values["kit_fit_agreement_pct"] = 100 * max(_apart(kit[side]["tau"], held["kit_master"])
+                                                for side in ("early", "late"))
     for tag, found in (("ks", ours), ("kit", kit)):
-        for side in sides:
-            values[f"{tag}_tau_{side}_ps"] = found[side]["tau"] * 1e12
-            values[f"{tag}_window_{side}_fs"] = found[side]["window"] * 1e15
-            values[f"{tag}_points_{side}"] = found[side]["points"]
-        values[f"{tag}_master_tau_fit2_ps"] = held[f"{tag}_master"] * 1e12
-        values[f"{tag}_slave_tau_ps"] = held[f"{tag}_slave"] * 1e12
+        values |= _fits(tag, found, held)
         values[f"{tag}_clk_s1_rise_ps"] = delay[tag][0] * 1e12
         values[f"{tag}_clk_s1_fall_ps"] = delay[tag][1] * 1e12
     return values
+
+
+def rstsync_figures(ours, kit, held):
+    """The printed figures of ks_rstsync2_1 from its fit 1, the kit flop's fit 1 and fit 2 of the held latches of
+    both, taken as figures() takes them."""
+    return _ratios(RSTSYNC_PREFIX, RSTSYNC_PREFIX, ours, kit, held) | _fits(RSTSYNC_PREFIX, ours, held)
 
 
 def mtbf(values, tag, clock, data):
@@ -443,7 +493,8 @@ def mtbf(values, tag, clock, data):
 
 
 def measure(header, netlist, vdd, process, folder):
-    """Every figure, from a header file (models, .temp), a netlist file holding both cells, vdd and the process."""
+    """Every figure, from a header file (models, .temp), a netlist file holding the three cells, vdd and the
+    process."""
     folder = Path(folder)
     if process not in WAIT:
         raise BenchError(f"no wait is set for process {process!r}")
@@ -461,15 +512,23 @@ def measure(header, netlist, vdd, process, folder):
         except BenchError as error:
             raise BenchError(f"{place}: {error}") from None
 
+    def release(found, key):
+        deck = release_deck(vdd, process, header, netlist, key, found[key])
+        return pool.submit(read, growth, deck, f"release_{key}")
+
     with ThreadPoolExecutor(WORKERS) as pool:
         ours = pool.submit(read, sweep, sweep_deck(CELL, vdd, process, header, netlist), f"sweep_{CELL}", process)
         kit = pool.submit(read, sweep, sweep_deck(KIT, vdd, process, header, netlist), f"sweep_{KIT}", process)
+        reset = pool.submit(read, sweep, sweep_deck(RSTSYNC, vdd, process, header, netlist), f"sweep_{RSTSYNC}",
+                            process, "the release of RESET_B")
         delay = pool.submit(read, delays, delay_deck(vdd, header, netlist), "delay")
-        found = read(balances, balance_deck(vdd, header, netlist), "balance")
-        held = {key: pool.submit(read, growth, release_deck(vdd, process, header, netlist, key, found[key]),
-                                 f"release_{key}") for key, *rest in held_latches()}
+        held = {}
+        for cells, name in ((SYNC2R_HELD, "balance"), (RSTSYNC_HELD, f"balance_{RSTSYNC}")):
+            found = read(balances, balance_deck(vdd, header, netlist, cells), name, cells)
+            held |= {key: release(found, key) for key, *rest in held_latches(cells)}
         held = {key: future.result() for key, future in held.items()}
-        return figures(ours.result(), kit.result(), held, delay.result())
+        kit = kit.result()
+        return figures(ours.result(), kit, held, delay.result()) | rstsync_figures(reset.result(), kit, held)
 
 
 def main():

@@ -9,7 +9,7 @@ from kiln_sync.characterise import decks
 from kiln_sync.spice import BenchError
 
 resolution = bench("resolution")
-CELL, KIT, FitError = resolution.CELL, resolution.KIT, resolution.FitError
+CELL, KIT, RSTSYNC, FitError = resolution.CELL, resolution.KIT, resolution.RSTSYNC, resolution.FitError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "resolution"
@@ -22,6 +22,8 @@ RECORDED = {
     (CELL, "late"): (49.6343, 1265260.5661, 7),
     (KIT, "early"): (77.9084, 89359.2084, 8),
     (KIT, "late"): (76.9830, 87644.4384, 6),
+    (RSTSYNC, "early"): (48.1641, 2821433.2762, 5),
+    (RSTSYNC, "late"): (47.7589, 2583221.8863, 6),
 }
 
 # the op figures of each device that the hand calculation reads
@@ -45,9 +47,10 @@ def side(tau, window):
     return {"tau": tau * 1e-12, "window": window * 1e-15, "points": 5}
 
 
-def held(ks_master=50, ks_slave=60, kit_master=78, kit_slave=66):
+def held(ks_master=50, ks_slave=60, kit_master=78, kit_slave=66, rstsync2_master=48, rstsync2_slave=61):
     return {"ks_master": ks_master * 1e-12, "ks_slave": ks_slave * 1e-12, "kit_master": kit_master * 1e-12,
-            "kit_slave": kit_slave * 1e-12}
+            "kit_slave": kit_slave * 1e-12, "rstsync2_master": rstsync2_master * 1e-12,
+            "rstsync2_slave": rstsync2_slave * 1e-12}
 
 
 DELAY = {"ks": (300e-12, 250e-12), "kit": (195e-12, 207e-12)}
@@ -119,7 +122,7 @@ def test_straight_part_of_a_curve():
 
 def test_sweep_of_a_curve():
     xs, ys = bent(CURVED)
-    found = {"undecided": 0, "early_end": 0.49, "late_end": -0.49, "width": 1e-15}
+    found = {"undecided": 0, "early_end": 0.49, "late_end": -0.49, "width": 1e-15, "centre": 0.0}
     for which, level in (("early", 0.49), ("late", -0.49)):
         for k, time in enumerate(ys):
             found |= {f"{which}{k}": time + resolution.CLOCK_EDGE * 1e-9, f"{which}{k}_level": level}
@@ -272,6 +275,138 @@ def test_growth_out_of_order_raises():
 def test_s1_not_following_d_raises(old, new):
     with pytest.raises(FitError, match="does not follow D"):
         resolution.delays(resolution.results(changed(read("delay"), old, new)), VDD)
+
+
+# ks_rstsync2_1, whose fit 1 sweeps the release of RESET_B against CLK
+RELEASE = "the release of RESET_B"
+
+
+def rstsync_growths():
+    return {key: resolution.growth(resolution.results(read(f"release_{key}")), VDD)
+            for key in ("rstsync2_master", "rstsync2_slave", "kit_slave")}
+
+
+def test_rstsync_sweep_moves_reset():
+    deck = resolution.sweep_deck(RSTSYNC, VDD, "tt", "header.spice", "cells.spice")
+    assert f"\nxd q clk rb vdd 0 {RSTSYNC}\n" in deck
+    assert "\nvrb rb 0 pwl(0 0 2.650000n 0)\n" in deck
+    assert "alter @vrb[pwl] = wave" in deck and "@vd[" not in deck and "\nvd " not in deck
+
+
+def test_recorded_rstsync_fit_2():
+    found = resolution.balances(resolution.results(read(f"balance_{RSTSYNC}")), VDD, resolution.RSTSYNC_HELD)
+    assert found["rstsync2_master"] == pytest.approx((0.61577, 0.608513))
+    assert found["rstsync2_slave"] == pytest.approx((0.589742, 0.584442))
+    growths = rstsync_growths()
+    assert growths["rstsync2_master"] * 1e12 == pytest.approx(48.0586, rel=1e-5)
+    assert growths["rstsync2_slave"] * 1e12 == pytest.approx(61.4212, rel=1e-5)
+
+
+def test_recorded_rstsync_figures():
+    ours, kit = (resolution.sweep(resolution.results(sweep_log(cell)), VDD, "tt") for cell in (RSTSYNC, KIT))
+    values = resolution.rstsync_figures(ours, kit, rstsync_growths())
+    assert values["rstsync2_tau_ratio"] == pytest.approx(0.6204, abs=1e-4)
+    assert values["rstsync2_fit_agreement_pct"] == pytest.approx(0.6275, abs=1e-4)
+    assert values["rstsync2_slave_tau_ratio"] == pytest.approx(0.9274, abs=1e-4)
+    assert values["rstsync2_window_early_fs"] == pytest.approx(2821433.2762, rel=1e-5)
+
+
+def test_rstsync_fit_1_against_fit_2():
+    # the sweep of the release and the release from balance are second simulations of each other
+    fit = resolution.sweep(resolution.results(sweep_log(RSTSYNC)), VDD, "tt", RELEASE)
+    growth = resolution.growth(resolution.results(read("release_rstsync2_master")), VDD)
+    for which in ("early", "late"):
+        assert fit[which]["tau"] == pytest.approx(growth, rel=0.02)
+
+
+def test_rstsync_window_against_a_second_run():
+    # one run of the sweep deck's circuit, RESET_B released 200 fs after the recorded metastable point, made apart
+    # from the sweep, resolves when the late side's fit says
+    fit = resolution.sweep(resolution.results(sweep_log(RSTSYNC)), VDD, "tt", RELEASE)["late"]
+    found = resolution.results(read(f"window_{RSTSYNC}"))
+    assert found["level"] < -resolution.THRESHOLD * VDD
+    decided = found["decided"] - resolution.CLOCK_EDGE * 1e-9
+    assert decided == pytest.approx(fit["tau"] * math.log(fit["window"] / 200e-15), rel=0.03)
+
+
+@pytest.mark.parametrize("case, taken", [("never_released", "not taken"), ("always_released", "taken")])
+def test_release_never_bracketed_raises(case, taken):
+    # recorded with the loose bracket moved wholly after, or before, the metastable point
+    found = resolution.results(read(f"sweep_{RSTSYNC}_{case}"))
+    with pytest.raises(FitError, match=re.escape(f"{RELEASE} at the early end is {taken}, at the late end {taken}")):
+        resolution.sweep(found, VDD, "tt", RELEASE)
+
+
+def read_rstsync(name, text):
+    found = resolution.results(text)
+    if name.startswith("sweep"):
+        return resolution.sweep(found, VDD, "tt", RELEASE)
+    if name.startswith("balance"):
+        return resolution.balances(found, VDD, resolution.RSTSYNC_HELD)
+    return resolution.growth(found, VDD)
+
+
+@pytest.mark.parametrize("name, old, new", [
+    (f"sweep_{RSTSYNC}", "result early3 1.19946E-09", "result early3 1.19946E-"),
+    (f"sweep_{RSTSYNC}", "result late5_level -0.48952\n", ""),
+    (f"sweep_{RSTSYNC}", "result centre 9.86695E-11\n", ""),
+    (f"sweep_{RSTSYNC}", "result late_end -0.490782", "result late_end"),
+    (f"balance_{RSTSYNC}", "result rstsync2_slave_2_count 26\n", ""),
+    (f"balance_{RSTSYNC}", "result rstsync2_master_a 0.61577", "result rstsync2_master_a 0.61577.1"),
+    ("release_rstsync2_master", "result level7 2.78225E-10\n", ""),
+    ("release_rstsync2_slave", "result level3 1.47575E-10", "result level3 nan"),
+], ids=["sweep_cut", "sweep_missing_level", "sweep_missing_centre", "sweep_no_value", "balance_missing",
+        "balance_garbled", "release_missing", "release_nan"])
+def test_bad_rstsync_log_raises(name, old, new):
+    assert read_rstsync(name, read(name))
+    with pytest.raises(BenchError):
+        read_rstsync(name, changed(read(name), old, new))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_rstsync_tau_ratio_just_past_limit(swap):
+    ours = {"early": side(78 * 0.9, 2e6), "late": side(77 * 1.001, 2e6)}
+    kit = kit_sides()
+    if swap:
+        ours = dict(zip(("early", "late"), reversed(ours.values())))
+        kit = dict(zip(("early", "late"), reversed(kit.values())))
+    values = resolution.rstsync_figures(ours, kit, held(rstsync2_master=70))
+    assert values["rstsync2_tau_ratio"] == pytest.approx(1.001)
+    assert values["rstsync2_tau_ratio"] > 1.0
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("share", [1.101, 1 / 1.101], ids=["above", "below"])
+def test_rstsync_fit_agreement_just_past_limit(swap, share):
+    # ks_sync2r_1's fit 2 sits far off, and must not enter
+    ours = {"early": side(48 * share, 2e6), "late": side(48 * 1.02, 2e6)}
+    if swap:
+        ours = {"early": ours["late"], "late": ours["early"]}
+    values = resolution.rstsync_figures(ours, kit_sides(), held(ks_master=100, rstsync2_master=48))
+    assert values["rstsync2_fit_agreement_pct"] == pytest.approx(10.1)
+    assert values["rstsync2_fit_agreement_pct"] > 10
+
+
+def test_rstsync_slave_tau_ratio_just_past_limit():
+    ours = {"early": side(48, 2e6), "late": side(48, 2e6)}
+    values = resolution.rstsync_figures(ours, kit_sides(), held(ks_slave=50, rstsync2_slave=66 * 1.001, kit_slave=66))
+    assert values["rstsync2_slave_tau_ratio"] == pytest.approx(1.001)
+    assert values["rstsync2_slave_tau_ratio"] > 1.0
+
+
+def test_measure_from_recorded_runs(monkeypatch, tmp_path):
+    # each deck is answered by the typical run recorded under the folder that measure() gives it
+    monkeypatch.setattr(resolution, "simulate", lambda deck, folder: read(Path(folder).name))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} {' '.join(nets)}\n.ends\n" for cell, nets in (
+        (CELL, ("m1", "m1b", "s1", "t1", "ck")), (RSTSYNC, ("m1", "m1b", "s1", "t1", "ck")),
+        (KIT, ("net4", "net6", "net5", "net2", "clkpos")))))
+    values = resolution.measure(tmp_path / "header.spice", netlist, VDD, "tt", tmp_path)
+    printed = {"sync2r_tau_ratio": 0.6447, "sync2r_fit_agreement_pct": 0.2019, "sync2r_slave_tau_ratio": 0.9293,
+               "kit_fit_agreement_pct": 0.7103, "rstsync2_tau_ratio": 0.6204, "rstsync2_fit_agreement_pct": 0.6275,
+               "rstsync2_slave_tau_ratio": 0.9274, "rstsync2_tau_late_ps": 47.7589, "rstsync2_points_late": 6}
+    assert {name: round(values[name], 4) for name in printed} == printed
+    assert len(values) == 24 + 11
 
 
 def test_main_without_signoff(monkeypatch, capsys):
