@@ -17,7 +17,7 @@ from kiln_sync import spice  # noqa: E402
 from kiln_sync.spice import BenchError, nets  # noqa: E402
 
 CELL = "ks_sync2r_1"
-PREFIX = "sync2r"
+RSTSYNC = "ks_rstsync2_1"
 SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
 LOAD = 0.001
 
@@ -86,10 +86,17 @@ class Case:
     loads: int = 0
     data: int = 1
     turn: bool = False
+    held: bool = False
+    second: bool = False
+    cell: str = CELL
 
     @property
     def pulse(self):
         return self.kind == "min_pulse_width"
+
+    @property
+    def clear(self):
+        return self.pulse and self.pin == "RESET_B"
 
     @property
     def related(self):
@@ -98,7 +105,9 @@ class Case:
 
 # before: the moved edge comes ahead of E1 by the value; rising: the moved edge's direction; start and expected:
 # s1 before E1 and s1 and Q after; loads: clocked edges ahead of E1 taking D's first level; turn: D changes after
-# them. A pulse's E1 is its edge nearest the read, CLK's rise for CLK's pulses and RESET_B's fall for the clear.
+# them, or in a cell without D the reset is released then; held: CLK stays high after the last of them; second:
+# Q is read again after one more CLK edge, where it takes D. A pulse's E1 is its edge nearest the read, CLK's rise
+# for CLK's pulses and RESET_B's fall for the clear.
 CASES = (
     Case("setup_rise", "D", "setup_rising", "rise_constraint", True, True, 0, 1, data=0),
     Case("setup_fall", "D", "setup_rising", "fall_constraint", True, False, 1, 0, loads=1),
@@ -107,9 +116,42 @@ CASES = (
     Case("recovery", "RESET_B", "recovery_rising", "rise_constraint", True, True, 0, 1),
     Case("removal", "RESET_B", "removal_rising", "rise_constraint", False, True, 0, 0),
     Case("clk_high", "CLK", "min_pulse_width", "rise_constraint", False, False, 0, 1),
-    Case("clk_low", "CLK", "min_pulse_width", "fall_constraint", True, False, 0, 1, loads=1, data=0, turn=True),
+    Case("clk_low", "CLK", "min_pulse_width", "fall_constraint", True, False, 0, 1, loads=1, data=0, turn=True,
+         held=True),
     Case("reset_low", "RESET_B", "min_pulse_width", "fall_constraint", False, True, 1, 0, loads=2, turn=True),
 )
+
+# The reset synchroniser's D is tied high inside it. Its CLK low pulse starts from the reset released while CLK
+# is high, which leaves the first master low as a clocked D = 0 does. The clear is applied with CLK held low and
+# with CLK held high, and Q must stay low on the first CLK edge after it and rise on the second.
+RSTSYNC_CASES = (
+    Case("recovery", "RESET_B", "recovery_rising", "rise_constraint", True, True, 0, 1, cell=RSTSYNC),
+    Case("removal", "RESET_B", "removal_rising", "rise_constraint", False, True, 0, 0, cell=RSTSYNC),
+    Case("clk_high", "CLK", "min_pulse_width", "rise_constraint", False, False, 0, 1, cell=RSTSYNC),
+    Case("clk_low", "CLK", "min_pulse_width", "fall_constraint", True, False, 0, 1, loads=1, turn=True, held=True,
+         cell=RSTSYNC),
+    Case("reset_low", "RESET_B", "min_pulse_width", "fall_constraint", False, True, 1, 0, loads=2, second=True,
+         cell=RSTSYNC),
+    Case("reset_low_clk_high", "RESET_B", "min_pulse_width", "fall_constraint", False, True, 1, 0, loads=2,
+         held=True, second=True, cell=RSTSYNC),
+)
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    prefix: str
+    ports: str
+    cases: tuple
+
+    @property
+    def tied(self):
+        return "d" not in self.ports.split()
+
+
+# ports: the instance's nodes ahead of VDD and VSS
+CELLS = {cell.name: cell for cell in (Cell(CELL, "sync2r", "q clk d rb", CASES),
+                                      Cell(RSTSYNC, "rstsync2", "q clk rb", RSTSYNC_CASES))}
 
 
 def quoted(value):
@@ -135,6 +177,8 @@ def floored(row, slew):
 
 def tables(path, cell=CELL):
     """{case name: values (ns), 4 x 4 or a row of 4 for a pulse} of a cell's constraint tables in a Liberty file."""
+    if cell not in CELLS:
+        raise BenchError(f"the bench has no cases for {cell}")
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no Liberty file {path}")
@@ -153,7 +197,7 @@ def tables(path, cell=CELL):
 
     found = {}
     size = len(SLEWS)
-    for case in CASES:
+    for case in CELLS[cell].cases:
         pins = [group for group in cells[0].get_groups("pin") if quoted(group.args[0]) == case.pin]
         arcs = [timing for pin in pins for timing in pin.get_groups("timing")
                 if quoted(timing["related_pin"]) == case.related and quoted(timing["timing_type"]) == case.kind]
@@ -263,11 +307,15 @@ def waveforms(case, pin_slew, clock_slew, shifts, vdd):
     shifts holds each run's moved edge from E1 (50 % to 50 %), for a pulse its other edge."""
     pin_ramp = full_ramp(pin_slew)
     first = pin_ramp if case.pulse else full_ramp(clock_slew)
+    tied = CELLS[case.cell].tied
     common = {"clk": [(0, 0)], "d": [(0, case.data * vdd)], "rb": [(0, 0)]}
+    if tied:
+        del common["d"]
 
-    # reset released unless the case moves it, then the loading edges, D turning after the last while CLK is high
+    # reset released unless the case moves it, then the loading edges, D turning after the last while CLK is high;
+    # a cell without D stays in reset through its loading edge and is released where D would turn
     ready = SETTLE
-    if case.pin != "RESET_B" or case.pulse:
+    if (case.pin != "RESET_B" or case.pulse) and not (tied and case.turn):
         common["rb"] += ramp(RELEASE, 1, FAST, vdd)
         ready += RELEASE + FAST / 2
     for count in range(case.loads):
@@ -277,9 +325,12 @@ def waveforms(case, pin_slew, clock_slew, shifts, vdd):
         ready = down + FAST / 2 + SETTLE
         if count == case.loads - 1 and case.turn:
             turn = round(up + FAST + SETTLE, 4)
-            common["d"] += ramp(turn, 1 - case.data, FAST, vdd)
+            if tied:
+                common["rb"] += ramp(turn, 1, FAST, vdd)
+            else:
+                common["d"] += ramp(turn, 1 - case.data, FAST, vdd)
             ready = max(ready, turn + FAST / 2 + SETTLE)
-        if count < case.loads - 1 or case.name != "clk_low":
+        if count < case.loads - 1 or not case.held:
             common["clk"] += ramp(down, 0, FAST, vdd)
 
     # E1 late enough for the earliest edge, the last edge after the latest one and after CLK's high and low phases
@@ -287,13 +338,22 @@ def waveforms(case, pin_slew, clock_slew, shifts, vdd):
     edge = round(ready + max(lead, first / 2), 4)
     latest = edge + max(0.0, max(shifts.values())) + pin_ramp / 2
     fall = round(edge + first / 2 + HIGH + FAST / 2, 4)
-    if case.pulse and not case.before:
+    if case.clear and case.held:
+        fall = round(latest + SETTLE + FAST / 2, 4)
+    if case.pulse and not case.before and not case.held:
         last = round(latest + LOW + FAST / 2, 4)
     else:
         last = round(max(fall + FAST + LOW, latest + SETTLE + FAST / 2), 4)
     times = {"edge": edge, "start": round(edge - first / 2 - EARLY, 4), "read": round(last - FAST / 2 - EARLY, 4),
              "end": round(last + FAST / 2 + WAIT, 4)}
     times["stop"] = times["end"] + 0.01
+
+    # CLK falls just after Q's read and rises again once the second master has taken s1
+    if case.second:
+        times["after"] = round(times["end"] + EARLY + FAST / 2, 4)
+        times["second"] = round(times["after"] + FAST + LOW, 4)
+        times["next"] = round(times["second"] + FAST / 2 + WAIT, 4)
+        times["stop"] = times["next"] + 0.01
 
     sources = {}
     for name, shift in shifts.items():
@@ -302,14 +362,16 @@ def waveforms(case, pin_slew, clock_slew, shifts, vdd):
             levels["clk"] += pulse(edge, shift, pin_ramp, vdd)
         elif case.name == "clk_low":
             levels["clk"] += pulse(round(edge + shift, 4), -shift, pin_ramp, vdd, high=False)
-        elif case.name == "reset_low":
+        elif case.clear:
             levels["rb"] += pulse(edge, shift, pin_ramp, vdd, high=False)
         else:
             levels["clk"] += ramp(edge, 1, first, vdd)
             levels["d" if case.pin == "D" else "rb"] += ramp(edge + shift, int(case.rising), pin_ramp, vdd)
-        if case.name not in ("clk_high", "reset_low"):
+        if not (case.name == "clk_high" or case.clear and not case.held):
             levels["clk"] += ramp(fall, 0, FAST, vdd)
         levels["clk"] += ramp(last, 1, FAST, vdd)
+        if case.second:
+            levels["clk"] += ramp(times["after"], 0, FAST, vdd) + ramp(times["second"], 1, FAST, vdd)
         sources[name] = levels
     return sources, times
 
@@ -320,9 +382,10 @@ def corners(points):
 
 def readings(case):
     """What each run measures: s1 before E1, s1 before the last edge, Q after it and how s1 moved; for the clear,
-    Q before it and before the last edge too."""
+    Q before it and before the last edge too, and Q after the second edge where the case has one."""
     found = ["start", "s1", "q", "peak" if case.name == "removal" else "delay"]
-    return found + ["qstart", "qmid"] if case.name == "reset_low" else found
+    found += ["qstart", "qmid"] if case.clear else []
+    return found + ["qnext"] if case.second else found
 
 
 def deck(case, points, vdd, header, netlist):
@@ -341,9 +404,11 @@ def deck(case, points, vdd, header, netlist):
             body += f"meas tran {key}_start find v(xdut.s1) at={times['start']:.4f}n\n"
             body += f"meas tran {key}_s1 find v(xdut.s1) at={times['read']:.4f}n\n"
             body += f"meas tran {key}_q find v(q) at={times['end']:.4f}n\n"
-            if case.name == "reset_low":
+            if case.clear:
                 body += f"meas tran {key}_qstart find v(q) at={times['start']:.4f}n\n"
                 body += f"meas tran {key}_qmid find v(q) at={times['read']:.4f}n\n"
+            if case.second:
+                body += f"meas tran {key}_qnext find v(q) at={times['next']:.4f}n\n"
             if case.name == "removal":
                 body += f"meas tran {key}_peak max v(xdut.s1) from={times['edge']:.4f}n to={times['read']:.4f}n\n"
             else:
@@ -356,15 +421,13 @@ def deck(case, points, vdd, header, netlist):
             body += "".join(f'echo "result {key}_{what} $&{key}_{what}"\n' for what in readings(case))
             body += "destroy all\n"
 
-    return f"""constraints, {case.name}, {CELL}
+    sources = "".join(f"v{source} {source} 0 pwl({corners(edges)})\n" for source, edges in first.items())
+    return f"""constraints, {case.name}, {case.cell}
 .include "{Path(header).resolve()}"
 .include "{Path(netlist).resolve()}"
 
 vvdd vdd 0 {vdd}
-vclk clk 0 pwl({corners(first['clk'])})
-vd d 0 pwl({corners(first['d'])})
-vrb rb 0 pwl({corners(first['rb'])})
-xdut q clk d rb vdd 0 {CELL}
+{sources}xdut {CELLS[case.cell].ports} vdd 0 {case.cell}
 cq q 0 {LOAD}p
 
 .control
@@ -393,17 +456,22 @@ def judge(case, found, label, made, vdd):
         if not right(get(name, "start"), case.start, vdd):
             level = get(name, "start")
             raise BenchError(f"{case.name} {label} {name}: s1 is {level:.3f} V before E1, not {case.start}")
-        if case.name == "reset_low" and not right(get(name, "qstart"), 1, vdd):
+        if case.clear and not right(get(name, "qstart"), 1, vdd):
             raise BenchError(f"{case.name} {label} {name}: Q is {get(name, 'qstart'):.3f} V before the pulse, not 1")
 
     # the clear moves both stages at once, every other edge only the first
-    moved = ("s1", "qmid") if case.name == "reset_low" else ("s1",)
+    moved = ("s1", "qmid") if case.clear else ("s1",)
 
+    # where Q is read after a second edge too, it must have taken D there
     def taken(name):
-        return all(right(get(name, what), case.expected, vdd) for what in moved + ("q",))
+        followed = not case.second or right(get(name, "qnext"), case.data, vdd)
+        return followed and all(right(get(name, what), case.expected, vdd) for what in moved + ("q",))
 
     captured = taken("value")
     seen = f"at the value s1 {get('value', 's1'):.3f} V, Q {get('value', 'q'):.3f} V"
+    if case.second:
+        seen = (f"at the value s1 {get('value', 's1'):.3f} V, Q {get('value', 'qmid'):.3f} V, "
+                f"{get('value', 'q'):.3f} V and {get('value', 'qnext'):.3f} V after the next two edges")
     if "short" not in made:
         ramp_time = full_ramp(POINTS[label][0])
         if reaches((1 - SHORT) * made["value"], POINTS[label][0]):
@@ -416,8 +484,11 @@ def judge(case, found, label, made, vdd):
 
     seen += f"; 30 % short s1 {get('short', 's1'):.3f} V"
     disturbed = not all(right(get("short", what), case.expected, vdd) for what in moved)
-    if case.name == "reset_low":
+    if case.clear:
         seen += f", Q {get('short', 'qmid'):.3f} V"
+    if case.second:
+        disturbed |= not taken("short")
+        seen += f", {get('short', 'q'):.3f} V and {get('short', 'qnext'):.3f} V after the next two edges"
     if case.name == "removal":
         disturbed |= get("short", "peak") > RAIL * vdd
         seen += f", peaking at {get('short', 'peak'):.3f} V"
@@ -427,7 +498,7 @@ def judge(case, found, label, made, vdd):
             raise BenchError(f"{case.name} {label}: the run 1 ns further misses what the run at the value takes")
         if not disturbed:
             disturbed = get("short", "delay") > (1 + PUSH_OUT) * far
-            source = "RESET_B" if case.name == "reset_low" else "CLK"
+            source = "RESET_B" if case.clear else "CLK"
             seen += f", {source} to s1 {get('short', 'delay') * 1e12:.1f} ps against {far * 1e12:.1f} ps 1 ns further"
     miss = not captured or not disturbed
     verdict = "miss" if miss else "met"
@@ -446,24 +517,27 @@ def outcome(case, text, picked, vdd, floors=frozenset()):
     return verdicts
 
 
-def measure(liberty, header, netlist, vdd, folder, select=None):
-    """(points, misses, lines) of a cell's constraint tables; select picks (case name, label) pairs."""
-    folder = Path(folder)
-    if "s1" not in nets(Path(netlist).read_text(), CELL):
-        raise BenchError(f"{CELL} has no net s1 to probe")
-    found = tables(liberty)
-
-    # every deck is built before any runs, so that a value the bench refuses stops it first
+def planned(liberty, header, netlist, vdd, select=None, cell=CELL):
+    """{case: (picked, floors, deck)} of a cell's points; select picks (case name, label) pairs."""
+    if "s1" not in nets(Path(netlist).read_text(), cell):
+        raise BenchError(f"{cell} has no net s1 to probe")
+    found = tables(liberty, cell)
     decks = {}
-    for case in CASES:
+    for case in CELLS[cell].cases:
         picked = values(found, case, select)
         floors = frozenset(label for label in picked if case.pulse and floored(found[case.name], POINTS[label][0]))
         if picked:
             points = {label: (*POINTS[label], runs(case, value, POINTS[label][0], label in floors))
                       for label, value in picked.items()}
             decks[case] = picked, floors, deck(case, points, vdd, header, netlist)
+    return decks
 
-    def run(case):
+
+def run(decks, vdd, folder):
+    """(points, misses, lines) of planned decks, each case run in its own folder below folder."""
+    folder = Path(folder)
+
+    def one(case):
         picked, floors, text = decks[case]
         place = folder / case.name
         try:
@@ -471,9 +545,16 @@ def measure(liberty, header, netlist, vdd, folder, select=None):
         except BenchError as error:
             raise BenchError(f"{place}: {error}") from None
 
+    if not decks:
+        return 0, 0, []
     with ThreadPoolExecutor(min(WORKERS, len(decks))) as pool:
-        verdicts = [verdict for found in pool.map(run, decks) for verdict in found.values()]
+        verdicts = [verdict for found in pool.map(one, decks) for verdict in found.values()]
     return len(verdicts), sum(miss for miss, _ in verdicts), [line for _, line in verdicts]
+
+
+def measure(liberty, header, netlist, vdd, folder, select=None, cell=CELL):
+    """(points, misses, lines) of a cell's constraint tables; select picks (case name, label) pairs."""
+    return run(planned(liberty, header, netlist, vdd, select, cell), vdd, folder)
 
 
 def processor_seconds():
@@ -489,16 +570,28 @@ def main():
         if missing:
             raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
         liberty = ROOT / "lib" / f"kiln_sync_{os.environ['SIGNOFF_CORNER']}.lib"
+        vdd = float(os.environ["SIGNOFF_VDD"])
         began, used = time.monotonic(), processor_seconds()
-        points, misses, lines = measure(liberty, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                        float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"])
+
+        # every cell's decks are built before any runs, so that a value the bench refuses stops it first
+        plans = {cell: planned(liberty, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, cell=cell)
+                 for cell in CELLS}
+        measured, costs = {}, {}
+        for cell, decks in plans.items():
+            start, spent = time.monotonic(), processor_seconds()
+            measured[cell] = run(decks, vdd, Path(os.environ["SIGNOFF_DIR"]) / cell)
+            costs[cell] = processor_seconds() - spent, time.monotonic() - start
     except (BenchError, OSError, ValueError) as error:
         print(f"constraints: {error}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line, file=sys.stderr)
-    print(f"{PREFIX}_points = {points}")
-    print(f"{PREFIX}_misses = {misses}")
+    for cell, (_, _, lines) in measured.items():
+        for line in lines:
+            print(f"{cell} {line}", file=sys.stderr)
+    for cell, (points, misses, _) in measured.items():
+        print(f"{CELLS[cell].prefix}_points = {points}")
+        print(f"{CELLS[cell].prefix}_misses = {misses}")
+    for cell, (processor, wall) in costs.items():
+        print(f"constraints: {cell} {processor:.1f} CPU s in {wall:.1f} s", file=sys.stderr)
     print(f"constraints: {processor_seconds() - used:.1f} CPU s in {time.monotonic() - began:.1f} s", file=sys.stderr)
     return 0
 

@@ -16,6 +16,7 @@ from test_clk_to_q import header, kit_models  # noqa: F401
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "constraints"
 SCHEMATIC = ROOT / "cells" / "ks_sync2r_1" / "ks_sync2r_1.cdl"
+RSTSYNC_SCHEMATIC = ROOT / "cells" / "ks_rstsync2_1" / "ks_rstsync2_1.cdl"
 EXTRACTED = ROOT / "build" / "extracted" / "ks_sync2r_1.spice"
 VDD = 1.2
 
@@ -43,6 +44,19 @@ GOOD = {
     "clk_high": [0.10378, 0.8607, 2.1051, 4.1791],
     "clk_low": [0.206095, 0.8607, 2.1051, 4.1791],
     "reset_low": [0.185762, 0.8607, 2.1051, 4.1791],
+}
+
+RSTSYNC_CASE = {case.name: case for case in constraints.RSTSYNC_CASES}
+
+# the ks_rstsync2_1 tables of tests/cases/constraints/rstsync_typ.lib: those of GOOD with removal 10 ps later, both
+# clear cases reading the one RESET_B pulse width
+RSTSYNC_GOOD = {
+    "recovery": GOOD["recovery"],
+    "removal": [[entry + 0.010 for entry in row] for row in GOOD["removal"]],
+    "clk_high": GOOD["clk_high"],
+    "clk_low": GOOD["clk_low"],
+    "reset_low": GOOD["reset_low"],
+    "reset_low_clk_high": GOOD["reset_low"],
 }
 
 # 0.174 ns between the first two grid points
@@ -73,6 +87,12 @@ def verdicts(log, case, **values):
     picked = {label: setting for label, setting in constraints.values(GOOD, CASE[case]).items()
               if f"result {label}_value_s1 " in log}
     return constraints.outcome(CASE[case], edited(log, **values), picked, VDD)
+
+
+def rstsync_verdicts(log, case, **values):
+    picked = {label: setting for label, setting in constraints.values(RSTSYNC_GOOD, RSTSYNC_CASE[case]).items()
+              if f"result {label}_value_s1 " in log}
+    return constraints.outcome(RSTSYNC_CASE[case], edited(log, **values), picked, VDD)
 
 
 def corner(top_left, top_right, bottom_left, bottom_right):
@@ -393,10 +413,11 @@ def reads(measured):
 
 
 @pytest.mark.parametrize("label", constraints.POINTS)
-@pytest.mark.parametrize("name", [name for name, case in CASE.items() if not case.pulse])
+@pytest.mark.parametrize("case", [case for case in constraints.CASES + constraints.RSTSYNC_CASES if not case.pulse],
+                         ids=lambda case: f"{case.cell}-{case.name}")
 @pytest.mark.parametrize("setting", [0.3, -0.3])
-def test_edges_sit_at_their_offsets(name, label, setting):
-    case = CASE[name]
+def test_edges_sit_at_their_offsets(case, label, setting):
+    name = case.name
     pin_slew, clock_slew = constraints.POINTS[label]
     runs = constraints.runs(case, setting, pin_slew)
     deck = constraints.deck(case, {label: (pin_slew, clock_slew, runs)}, VDD, "header.spice", "netlist.spice")
@@ -425,7 +446,7 @@ def test_edges_sit_at_their_offsets(name, label, setting):
         assert (start + end) / 2 - edge == pytest.approx(-offset if case.before else offset, abs=1e-4)
 
         # what comes before E1 has settled by the edge: the reset, the loading edge and its CLK fall, D's turn
-        earlier = [ramp for ramp in ramps(source["rb"]) + ramps(source["d"]) + clock
+        earlier = [ramp for ramp in ramps(source["rb"]) + ramps(source.get("d", [])) + clock
                    if ramp != moved[-1] and ramp[1] <= edge - clock_slew / 1.2]
         assert len(earlier) == (case.pin == "D") + case.turn + 2 * case.loads
         assert all(ramp[1] - ramp[0] == pytest.approx(FAST) for ramp in earlier)
@@ -459,7 +480,7 @@ def test_no_step_lands_near_a_corner():
         assert numpy.minimum(remainder, step - remainder).min() >= 1
 
     # no gap between corners reaches 19.99 ns, even at the largest values and slews
-    for case in constraints.CASES:
+    for case in constraints.CASES + constraints.RSTSYNC_CASES:
         for limit in (constraints.LIMIT, 2.5074 / 0.6) if case.pulse else (constraints.LIMIT, -constraints.LIMIT):
             runs = constraints.runs(case, limit, 2.5074)
             shifts = {name: -offset if case.before else offset for name, offset in runs.items()}
@@ -762,12 +783,312 @@ def test_far_run_that_misses_raises():
         verdicts(read("schematic/setup_rise.out"), "setup_rise", between_far_s1=0.0)
 
 
+# reset synchroniser
+def test_reset_synchroniser_reads_its_own_tables():
+    found = constraints.tables(CASES / "rstsync_typ.lib", constraints.RSTSYNC)
+    assert list(found) == list(RSTSYNC_GOOD)
+    for name, table in RSTSYNC_GOOD.items():
+        rows = table if isinstance(table[0], list) else [table]
+        assert numpy.array(found[name]).reshape(len(rows), -1) == pytest.approx(numpy.array(rows), abs=1e-9), name
+    assert constraints.tables(CASES / "rstsync_typ.lib") == GOOD
+
+
+def rstsync_part(old, new):
+    """rstsync_typ.lib with one change inside the ks_rstsync2_1 group."""
+    text = read("rstsync_typ.lib")
+    start = text.index("cell (ks_rstsync2_1)")
+    return text[:start] + changed(text[start:], old, new)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell (ks_rstsync2_1)", "cell (ks_rstsync3_1)", "holds 0 cells ks_rstsync2_1"),
+    ("timing_type : recovery_rising;", "timing_type : setup_rising;", "0 recovery_rising arcs of RESET_B"),
+    ('"CLK";\n        timing_type : removal_rising;', '"RESET_B";\n        timing_type : removal_rising;',
+     "0 removal_rising arcs of RESET_B"),
+    ('"RESET_B";\n        timing_type : min_pulse_width;', '"CLK";\n        timing_type : min_pulse_width;',
+     "0 min_pulse_width arcs of RESET_B"),
+    ("pin (CLK)", "pin (CK)", "0 min_pulse_width arcs of CLK"),
+    ('"0.185762, 0.8607, 2.1051, 4.1791"', '"0.185762, 0.8605, 2.1051, 4.1791"', "narrower than one full ramp"),
+], ids=["no_cell", "no_recovery", "removal_by_reset", "reset_pulse_by_clk", "no_clk", "reset_under_its_ramp"])
+def test_bad_reset_synchroniser_liberty_raises(tmp_path, old, new, message):
+    path = tmp_path / "kiln_sync_typ_1p20V_25C.lib"
+    path.write_text(rstsync_part(old, new))
+    with pytest.raises(BenchError, match=message):
+        constraints.tables(path, constraints.RSTSYNC)
+    assert constraints.tables(path) == GOOD
+
+
+def test_cell_without_cases_raises():
+    with pytest.raises(BenchError, match="no cases for ks_sync3r_1"):
+        constraints.tables(CASES / "rstsync_typ.lib", "ks_sync3r_1")
+
+
+@pytest.mark.parametrize("case", constraints.RSTSYNC_CASES, ids=lambda case: case.name)
+def test_reset_synchroniser_deck_has_no_d(case):
+    slew = constraints.POINTS["fast"][0]
+    runs = constraints.runs(case, constraints.values(RSTSYNC_GOOD, case)["fast"], slew)
+    deck = constraints.deck(case, {"fast": (slew, slew, runs)}, VDD, "header.spice", "netlist.spice")
+    assert deck.startswith(f"constraints, {case.name}, ks_rstsync2_1\n")
+    assert "\nxdut q clk rb vdd 0 ks_rstsync2_1\n" in deck
+    assert "vclk clk 0 pwl(" in deck and "vrb rb 0 pwl(" in deck
+    assert " d " not in deck and "@vd[" not in deck
+    assert set(parsed(deck)[0]["run0"]) == {"clk", "rb"}
+
+
+def test_synchroniser_deck_keeps_d():
+    case = CASE["setup_rise"]
+    deck = constraints.deck(case, {"fast": (0.0186, 0.0186, {"value": 0.2})}, VDD, "header.spice", "netlist.spice")
+    assert "\nvd d 0 pwl(" in deck and "\nxdut q clk d rb vdd 0 ks_sync2r_1\n" in deck
+
+
+def rstsync_pulse_runs(name, label):
+    case = RSTSYNC_CASE[name]
+    slew = constraints.POINTS[label][0]
+    runs = constraints.runs(case, constraints.values(RSTSYNC_GOOD, case)[label], slew)
+    deck = constraints.deck(case, {label: (slew, slew, runs)}, VDD, "header.spice", "netlist.spice")
+    sources, lines = parsed(deck)
+    assert len(sources) == len(runs) == (3 if label == "fast" else 1)
+    return case, slew / 0.6, runs, sources, lines
+
+
+def level_at(corners, time):
+    """A PWL source's level at a time (ns)."""
+    for (start, low), (end, high) in zip(corners, corners[1:]):
+        if start <= time <= end:
+            return low + (high - low) * (time - start) / (end - start) if end > start else high
+    return corners[-1][1]
+
+
+@pytest.mark.parametrize("label", constraints.POINTS)
+def test_reset_synchroniser_low_pulse_runs(label):
+    case, length, runs, sources, lines = rstsync_pulse_runs("clk_low", label)
+    edges = set()
+    for (run, width), (source, measured) in zip(runs.items(), zip(sources.values(), lines.values())):
+        clock, reset = source["clk"], source["rb"]
+        assert on_grid(clock) and on_grid(reset) and clock[0] == reset[0] == (0, 0)
+
+        # E0 with the reset held, the reset released while CLK is high, CLK falling once, for the pulse, before E1
+        passes = crossings(clock, VDD / 2)
+        assert [rising for _, rising in passes] == [True, False, True, False, True]
+        loading, fall, edge, after, last = (time for time, _ in passes)
+        assert edge - fall == pytest.approx(width, abs=1e-4)
+        edges.add((round(edge, 4), round(last, 4)))
+        (release_start, release_end, up), = ramps(reset)
+        assert up and release_end - release_start == pytest.approx(FAST)
+        assert release_start >= loading + FAST / 2 + constraints.SETTLE - 1e-9
+        assert release_end + constraints.SETTLE <= fall - length / 2 + 1e-9
+
+        found = reads(measured)
+        assert release_end < found["start"] < edge - length / 2
+        assert after + FAST / 2 + constraints.LOW - constraints.EARLY - 1e-9 <= found["s1"] < last - FAST / 2
+        assert found["q"] > last + FAST / 2
+    assert len(edges) == 1
+
+
+@pytest.mark.parametrize("label", constraints.POINTS)
+@pytest.mark.parametrize("name, held", [("reset_low", False), ("reset_low_clk_high", True)])
+def test_reset_synchroniser_clear_runs(name, held, label):
+    case, length, runs, sources, lines = rstsync_pulse_runs(name, label)
+    edges = set()
+    for (run, width), (source, measured) in zip(runs.items(), zip(sources.values(), lines.values())):
+        clock, reset = source["clk"], source["rb"]
+        assert on_grid(clock) and on_grid(reset) and clock[0] == reset[0] == (0, 0)
+
+        # the reset released, two clocked edges load s1 = Q = 1, then the clear with CLK low or high all through
+        passes = crossings(reset, VDD / 2)
+        assert [rising for _, rising in passes] == [True, False, True]
+        release, edge, end = (time for time, _ in passes)
+        assert end - edge == pytest.approx(width, abs=1e-4)
+        assert [finish - start for start, finish, _ in ramps(reset)] == pytest.approx([FAST, length, length])
+        for time in (edge - length / 2, edge, end, end + length / 2):
+            assert level_at(clock, time) == (VDD if held else 0)
+
+        # CLK falls before the clear or, held high, after it; then the first edge after it and the second
+        clock_passes = crossings(clock, VDD / 2)
+        assert [rising for _, rising in clock_passes] == [True, False, True, False, True, False, True]
+        loading, _, reloading, fall, first, after, second = (time for time, _ in clock_passes)
+        assert loading - FAST / 2 >= release + FAST / 2 + constraints.SETTLE - 1e-9
+        assert reloading + FAST + constraints.HIGH + constraints.SETTLE <= edge - length / 2 + 1e-9
+        if held:
+            assert fall - FAST / 2 >= end + length / 2 + constraints.SETTLE - 1e-9
+            assert first - FAST / 2 >= fall + FAST / 2 + constraints.LOW - 1e-9
+        else:
+            assert fall + FAST / 2 + constraints.SETTLE <= edge - length / 2 + 1e-9
+            assert first - FAST / 2 >= end + length / 2 + constraints.LOW - 1e-9
+        assert second - FAST / 2 >= after + FAST / 2 + constraints.LOW - 1e-9
+        edges.add((round(edge, 4), round(first, 4), round(second, 4)))
+
+        # s1 and Q before the pulse and before the first edge after it, Q after that edge and after the second
+        found = reads(measured)
+        assert found["start"] == found["qstart"] < edge - length / 2
+        assert end + length / 2 < found["s1"] == found["qmid"] < first - FAST / 2
+        assert first + FAST / 2 < found["q"] < after - FAST / 2
+        assert found["qnext"] > second + FAST / 2
+        assert max(found.values()) == found["qnext"]
+    assert len(edges) == 1
+
+
+@pytest.mark.parametrize("name", ["reset_low", "reset_low_clk_high"])
+def test_clear_fits_the_widest_run_in_either_order(name):
+    case = RSTSYNC_CASE[name]
+    shifts = {"wide": 1.3, "narrow": 0.2}
+    forward = constraints.waveforms(case, 0.0186, 0.0186, shifts, VDD)
+    backward = constraints.waveforms(case, 0.0186, 0.0186, dict(reversed(shifts.items())), VDD)
+    assert forward[1] == backward[1]
+    assert forward[0]["wide"] == backward[0]["wide"] and forward[0]["narrow"] == backward[0]["narrow"]
+    widest = forward[1]["edge"] + 1.3 + FAST / 2
+    clock = ramps(forward[0]["narrow"]["clk"])
+    after = [start for start, _, _ in clock if start > forward[1]["edge"]]
+    assert min(after) >= widest + (constraints.SETTLE if case.held else constraints.LOW) - 1e-9
+
+
+def test_recorded_reset_synchroniser_points():
+    for name in RSTSYNC_CASE:
+        found = rstsync_verdicts(read(f"rstsync/{name}.out"), name)
+        assert [miss for miss, _ in found.values()] == [False, False, False], found
+        for label in ("between", "slow"):
+            assert ("no run 30 % short" in found[label][1]) is RSTSYNC_CASE[name].pulse
+    line = rstsync_verdicts(read("rstsync/reset_low.out"), "reset_low")["fast"][1]
+    assert re.fullmatch(r"reset_low at 0.0186 ns, value 0.1858 ns: met: at the value s1 -?0.000 V, Q -?0.000 V, "
+                        r"-?0.000 V and 1.200 V after the next two edges; 30 % short s1 1.200 V, Q 1.200 V, "
+                        r"1.200 V and 1.200 V after the next two edges", line)
+
+
+@pytest.mark.parametrize("case, name, level, miss", [
+    ("recovery", "fast_value_s1", 1.0801, False),
+    ("recovery", "fast_value_s1", 1.0799, True),
+    ("recovery", "slow_value_q", 1.0801, False),
+    ("recovery", "slow_value_q", 1.0799, True),
+    ("removal", "fast_value_s1", 0.1199, False),
+    ("removal", "fast_value_s1", 0.1201, True),
+    ("removal", "between_value_q", 0.1199, False),
+    ("removal", "between_value_q", 0.1201, True),
+    ("clk_low", "fast_value_s1", 1.0801, False),
+    ("clk_low", "fast_value_s1", 1.0799, True),
+    ("reset_low", "fast_value_q", 0.1199, False),
+    ("reset_low", "fast_value_q", 0.1201, True),
+    ("reset_low", "fast_value_qnext", 1.0801, False),
+    ("reset_low", "fast_value_qnext", 1.0799, True),
+    ("reset_low", "slow_value_qmid", 0.1199, False),
+    ("reset_low", "slow_value_qmid", 0.1201, True),
+    ("reset_low_clk_high", "fast_value_s1", 0.1199, False),
+    ("reset_low_clk_high", "fast_value_s1", 0.1201, True),
+    ("reset_low_clk_high", "between_value_qmid", 0.1199, False),
+    ("reset_low_clk_high", "between_value_qmid", 0.1201, True),
+    ("reset_low_clk_high", "slow_value_q", 0.1199, False),
+    ("reset_low_clk_high", "slow_value_q", 0.1201, True),
+    ("reset_low_clk_high", "slow_value_qnext", 1.0801, False),
+    ("reset_low_clk_high", "slow_value_qnext", 1.0799, True),
+])
+def test_reset_synchroniser_right_within_a_tenth_of_the_rail(case, name, level, miss):
+    label = name.split("_")[0]
+    assert rstsync_verdicts(read(f"rstsync/{case}.out"), case, **{name: level})[label][0] is miss
+
+
+# Q rising on the first edge after the clear, as where the clear leaves s1 set, is a miss at every point
+@pytest.mark.parametrize("label", constraints.POINTS)
+@pytest.mark.parametrize("case", ["reset_low", "reset_low_clk_high"])
+def test_q_rising_on_the_first_edge_after_the_clear_misses(case, label):
+    miss, line = rstsync_verdicts(read(f"rstsync/{case}.out"), case, **{f"{label}_value_q": VDD})[label]
+    assert miss and ": miss (not right at the value): " in line
+    assert re.search(r"at the value s1 -?0.000 V, Q -?0.000 V, 1.200 V and 1.200 V after the next two edges", line)
+
+
+# a release never taken: s1 stays low after recovery or the CLK low pulse, or Q after the clear's second edge
+@pytest.mark.parametrize("case, values", [
+    ("recovery", {"fast_value_s1": 0.0, "fast_value_q": 0.0}),
+    ("clk_high", {"fast_value_s1": 0.0, "fast_value_q": 0.0}),
+    ("clk_low", {"slow_value_s1": 0.0, "slow_value_q": 0.0}),
+    ("reset_low", {"fast_value_qnext": 0.0}),
+    ("reset_low_clk_high", {"between_value_qnext": 0.0}),
+])
+def test_release_never_taken_misses(case, values):
+    label = next(iter(values)).split("_")[0]
+    miss, line = rstsync_verdicts(read(f"rstsync/{case}.out"), case, **values)[label]
+    assert miss and ": miss (not right at the value): " in line
+
+
+@pytest.mark.parametrize("values, miss", [
+    ({"fast_short_q": 0.1201}, False),
+    ({"fast_short_q": 0.1199}, True),
+    ({"fast_short_qnext": 1.0799}, False),
+    ({"fast_short_qnext": 1.0801}, True),
+    ({"fast_short_qmid": 0.1201}, False),
+    ({"fast_short_qmid": 0.1199}, True),
+    ({"fast_short_s1": 0.1201}, False),
+    ({"fast_short_s1": 0.1199}, True),
+])
+@pytest.mark.parametrize("case", ["reset_low", "reset_low_clk_high"])
+def test_short_clear_disturbed_on_any_reading(case, values, miss):
+    # the recorded short run cleared and followed as at the value, as late as 1 ns further, then one reading moved
+    log = read(f"rstsync/{case}.out")
+    cleared = {"fast_short_s1": 0.0, "fast_short_qmid": 0.0, "fast_short_q": 0.0, "fast_short_qnext": VDD,
+               "fast_short_delay": value(log, "fast_far_delay")}
+    found = rstsync_verdicts(log, case, **(cleared | values))["fast"]
+    assert found[0] is miss
+    if miss:
+        assert "miss (not disturbed 30 % short)" in found[1]
+
+
+@pytest.mark.parametrize("case", ["recovery", "clk_low", "reset_low", "reset_low_clk_high"])
+@pytest.mark.parametrize("ratio, miss", [(1.0101, False), (1.0099, True)])
+def test_reset_synchroniser_push_out_beyond_one_percent(case, ratio, miss):
+    log = read(f"rstsync/{case}.out")
+    far = value(log, "fast_far_delay")
+    undisturbed = {"fast_short_s1": VDD, "fast_short_q": VDD}
+    if RSTSYNC_CASE[case].clear:
+        undisturbed = {"fast_short_s1": 0.0, "fast_short_qmid": 0.0, "fast_short_q": 0.0, "fast_short_qnext": VDD}
+    found = rstsync_verdicts(log, case, **undisturbed, fast_short_delay=f"{far * ratio:.6e}")
+    assert found["fast"][0] is miss
+
+
+@pytest.mark.parametrize("peak, miss", [(0.1201, False), (0.1199, True)])
+@pytest.mark.parametrize("label", constraints.POINTS)
+def test_reset_synchroniser_removal_peak(label, peak, miss):
+    log = read("rstsync/removal.out")
+    found = rstsync_verdicts(log, "removal", **{f"{label}_short_s1": 0.0, f"{label}_short_peak": peak})
+    assert found[label][0] is miss
+
+
+@pytest.mark.parametrize("case, name, lines", [
+    ("reset_low", "fast_value_qnext", ""),
+    ("reset_low", "fast_value_qnext", "result fast_value_qnext 1.2 V"),
+    ("reset_low", "fast_value_qnext", "result fast_value_qnext"),
+    ("reset_low", "fast_far_qnext", "result fast_far_qnext 1.2\nresult fast_far_qnext 1.2"),
+    ("reset_low_clk_high", "between_value_qmid", ""),
+    ("reset_low_clk_high", "slow_value_qnext", "result slow_value_qnext nan"),
+    ("recovery", "slow_short_delay", "result slow_short_delay 2.1e-1O"),
+    ("removal", "between_short_peak", ""),
+    ("clk_low", "fast_value_s1", "Error: measure  fast_value_s1  (FIND) : out of interval\nresult fast_value_s1 1.2"),
+], ids=["no_qnext", "trailing", "no_value", "twice", "no_qmid", "nan", "garbled", "no_peak", "failed_measure"])
+def test_bad_reset_synchroniser_log_raises(case, name, lines):
+    replacement = lines + "\n" if lines else ""
+    log, count = re.subn(rf"^result {name} \S+\n", replacement, read(f"rstsync/{case}.out"), flags=re.M)
+    assert count == 1
+    with pytest.raises(BenchError):
+        rstsync_verdicts(log, case)
+
+
+def test_reset_synchroniser_run_not_starting_right_raises():
+    with pytest.raises(BenchError, match="Q is 0.600 V before the pulse"):
+        rstsync_verdicts(read("rstsync/reset_low_clk_high.out"), "reset_low_clk_high", fast_short_qstart=0.6)
+    with pytest.raises(BenchError, match="s1 is 1.200 V before E1, not 0"):
+        rstsync_verdicts(read("rstsync/clk_low.out"), "clk_low", between_value_start=VDD)
+
+
+def test_reset_synchroniser_far_run_that_misses_raises():
+    with pytest.raises(BenchError, match="1 ns further"):
+        rstsync_verdicts(read("rstsync/reset_low.out"), "reset_low", fast_far_qnext=0.0)
+    with pytest.raises(BenchError, match="1 ns further"):
+        rstsync_verdicts(read("rstsync/reset_low_clk_high.out"), "reset_low_clk_high", fast_far_q=VDD)
+
+
 # ngspice
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     # the kit's devices are subcircuits, so the CDL's M lines become X lines
-    path = tmp_path_factory.mktemp("schematic") / "ks_sync2r_1.spice"
-    path.write_text(re.sub(r"(?m)^M", "XM", SCHEMATIC.read_text()))
+    path = tmp_path_factory.mktemp("schematic") / "cells.spice"
+    path.write_text(re.sub(r"(?m)^M", "XM", SCHEMATIC.read_text() + RSTSYNC_SCHEMATIC.read_text()))
     return path
 
 
@@ -776,17 +1097,23 @@ def extracted():
     return built(EXTRACTED)
 
 
-# The bench runs live in `signoff run` on the extracted cell at both corners. These take its decks through
-# ngspice output recorded on the schematic at typ_1p20V_25C (tests/cases/constraints/schematic*), so that
-# measure and main are read end to end without simulating again.
-def recorded(folder):
+# The bench runs live in `signoff run` on the extracted cells at both corners. These take its decks through
+# ngspice output recorded on the schematics at typ_1p20V_25C (tests/cases/constraints/schematic* and rstsync*),
+# so that measure and main are read end to end without simulating again. main runs each cell's cases in a folder
+# of the cell's name, and folders maps it to that cell's recordings.
+def recorded(folders):
     def simulate(text, place):
-        path = folder / f"{Path(place).name}.out"
+        place = Path(place)
+        folder = folders[place.parent.name] if isinstance(folders, dict) else folders
+        path = folder / f"{place.name}.out"
         if not path.is_file():
             raise BenchError(f"no recorded run {path}")
         return path.read_text()
 
     return simulate
+
+
+RECORDED = {constraints.CELL: CASES / "schematic", constraints.RSTSYNC: CASES / "rstsync"}
 
 
 # each a change of schematic_typ.lib: the first three far off, then setup of a falling D at 2.5074 ns 10 ps short,
@@ -811,49 +1138,98 @@ def test_recorded_miss(monkeypatch, schematic, tmp_path, liberty, case, label, r
     assert reason in lines[0]
 
 
-def replayed(monkeypatch, folder, schematic, runs):
+# each a change of rstsync_typ.lib: removal as ks_sync2r_1's, a clear of 160 ps at 0.0186 ns, which clears s1 but
+# leaves Q high, and recovery far off
+@pytest.mark.parametrize("liberty, case, label, reason, seen", [
+    ("rstsync_removal_unraised.lib", "removal", "between", "not right at the value", "s1 1.200 V"),
+    ("rstsync_clear_short.lib", "reset_low", "fast", "not right at the value",
+     "s1 0.000 V, Q 1.200 V, 0.000 V and 1.200 V after the next two edges"),
+    ("rstsync_recovery_too_large.lib", "recovery", "fast", "not disturbed 30 % short", "CLK to s1"),
+])
+def test_recorded_reset_synchroniser_miss(monkeypatch, schematic, tmp_path, liberty, case, label, reason, seen):
+    folder = tmp_path / "recorded"
+    folder.mkdir()
+    shutil.copy(CASES / "rstsync_misses" / liberty.replace(".lib", ".out"), folder / f"{case}.out")
+    monkeypatch.setattr(constraints, "simulate", recorded(folder))
+    header_file = tmp_path / "typ.spice"
+    header_file.write_text("* not read\n")
+    points, misses, lines = constraints.measure(CASES / liberty, header_file, schematic, VDD, tmp_path / "run",
+                                                {(case, label)}, constraints.RSTSYNC)
+    assert (points, misses) == (1, 1)
+    assert reason in lines[0] and seen in lines[0]
+
+
+def replayed(monkeypatch, folder, schematic, runs, liberty=CASES / "rstsync_typ.lib"):
     header_file = folder / "typ.spice"
     header_file.write_text("* not read\n")
-    signoff_environment(monkeypatch, folder, CASES / "schematic_typ.lib", schematic, header_file)
+    signoff_environment(monkeypatch, folder, liberty, schematic, header_file)
     monkeypatch.setattr(constraints, "simulate", recorded(runs))
 
 
 def test_bench_on_the_recorded_schematic(schematic, monkeypatch, capsys, tmp_path):
-    replayed(monkeypatch, tmp_path, schematic, CASES / "schematic")
+    replayed(monkeypatch, tmp_path, schematic, RECORDED)
     assert constraints.main() == 0
     captured = capsys.readouterr()
-    assert captured.out == "sync2r_points = 27\nsync2r_misses = 1\n"
+    assert captured.out == "sync2r_points = 27\nsync2r_misses = 1\nrstsync2_points = 18\nrstsync2_misses = 0\n"
     lines = [line for line in captured.err.splitlines() if " at " in line]
     missed = [line.split(": ")[0] for line in lines if line.split(": ")[1].startswith("miss")]
-    assert len(lines) == 27
-    assert missed == ["removal at 0.0186 ns, value 0.0139 ns"]
-    assert sum("no run 30 % short" in line for line in lines) == 6
-    assert re.search(r"^constraints: [\d.]+ CPU s in [\d.]+ s$", captured.err, re.M)
+    assert [line.split()[0] for line in lines] == ["ks_sync2r_1"] * 27 + ["ks_rstsync2_1"] * 18
+    assert missed == ["ks_sync2r_1 removal at 0.0186 ns, value 0.0139 ns"]
+    assert sum("no run 30 % short" in line for line in lines[:27]) == 6
+    assert sum("no run 30 % short" in line for line in lines[27:]) == 8
+    for cell in ("ks_sync2r_1", "ks_rstsync2_1", ""):
+        assert re.search(rf"^constraints: {cell}{' ' if cell else ''}[\d.]+ CPU s in [\d.]+ s$", captured.err, re.M)
 
 
-# the recorded runs miss one point, and each edit adds a miss or takes one away
-@pytest.mark.parametrize("edits, misses", [
-    ({"setup_fall": {"between_value_s1": VDD}}, 2),
-    ({"setup_fall": {"between_value_s1": VDD}, "reset_low": {"slow_value_qmid": VDD}}, 3),
+# the recorded runs miss one point of ks_sync2r_1 and none of ks_rstsync2_1, and each edit adds a miss or takes
+# one away
+@pytest.mark.parametrize("edits, misses, rstsync_edits, rstsync_misses", [
+    ({"setup_fall": {"between_value_s1": VDD}}, 2, {}, 0),
+    ({"setup_fall": {"between_value_s1": VDD}, "reset_low": {"slow_value_qmid": VDD}}, 3, {}, 0),
     ({"clk_low": {"between_value_q": 0.0}, "removal": {"slow_short_s1": 0.0, "slow_short_peak": 0.0},
-      "hold_fall": {"fast_value_s1": 0.0}}, 4),
-    ({"removal": {"fast_short_s1": VDD, "fast_short_peak": VDD}}, 0),
-], ids=["one_more", "two_more", "three_more", "none"])
-def test_points_and_misses_counted(schematic, monkeypatch, capsys, tmp_path, edits, misses):
-    runs = tmp_path / "recorded"
-    shutil.copytree(CASES / "schematic", runs)
-    for case, values in edits.items():
-        (runs / f"{case}.out").write_text(edited((runs / f"{case}.out").read_text(), **values))
+      "hold_fall": {"fast_value_s1": 0.0}}, 4, {}, 0),
+    ({"removal": {"fast_short_s1": VDD, "fast_short_peak": VDD}}, 0, {}, 0),
+    ({}, 1, {"reset_low_clk_high": {"fast_value_q": VDD}}, 1),
+    ({}, 1, {"reset_low": {"between_value_qnext": 0.0}, "removal": {"slow_value_s1": VDD}}, 2),
+], ids=["one_more", "two_more", "three_more", "none", "rstsync_one", "rstsync_two"])
+def test_points_and_misses_counted(schematic, monkeypatch, capsys, tmp_path, edits, misses, rstsync_edits,
+                                   rstsync_misses):
+    runs = {cell: tmp_path / "recorded" / cell for cell in RECORDED}
+    for cell, changes in ((constraints.CELL, edits), (constraints.RSTSYNC, rstsync_edits)):
+        shutil.copytree(RECORDED[cell], runs[cell])
+        for case, values in changes.items():
+            (runs[cell] / f"{case}.out").write_text(edited((runs[cell] / f"{case}.out").read_text(), **values))
     replayed(monkeypatch, tmp_path, schematic, runs)
     assert constraints.main() == 0
     captured = capsys.readouterr()
-    assert captured.out == f"sync2r_points = 27\nsync2r_misses = {misses}\n"
+    assert captured.out == (f"sync2r_points = 27\nsync2r_misses = {misses}\n"
+                            f"rstsync2_points = 18\nrstsync2_misses = {rstsync_misses}\n")
 
 
-def test_recorded_run_missing(schematic, monkeypatch, capsys, tmp_path):
-    replayed(monkeypatch, tmp_path, schematic, tmp_path / "none")
+@pytest.mark.parametrize("cell", RECORDED)
+def test_recorded_run_missing(schematic, monkeypatch, capsys, tmp_path, cell):
+    replayed(monkeypatch, tmp_path, schematic, dict(RECORDED, **{cell: tmp_path / "none"}))
     assert constraints.main() == 1
-    assert "no recorded run" in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no recorded run" in captured.err and f"/{cell}/" in captured.err
+
+
+def test_main_fails_without_the_reset_synchroniser(schematic, monkeypatch, capsys, tmp_path):
+    # a Liberty file that holds ks_sync2r_1 alone, and a netlist without ks_rstsync2_1
+    for name in ("liberty", "netlist"):
+        (tmp_path / name).mkdir()
+    replayed(monkeypatch, tmp_path / "liberty", schematic, RECORDED, CASES / "schematic_typ.lib")
+    assert constraints.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "holds 0 cells ks_rstsync2_1, not one" in captured.err
+    assert not (tmp_path / "liberty" / "run").exists()
+
+    netlist = tmp_path / "ks_sync2r_1.spice"
+    netlist.write_text(re.sub(r"(?m)^M", "XM", SCHEMATIC.read_text()))
+    replayed(monkeypatch, tmp_path / "netlist", netlist, RECORDED)
+    assert constraints.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no subcircuit ks_rstsync2_1" in captured.err
 
 
 def capture(case, offsets, header_file, netlist, folder, slew=0.174):
