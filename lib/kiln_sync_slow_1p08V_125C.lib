@@ -609,4 +609,308 @@ library (kiln_sync_slow_1p08V_125C) {
       next_state : "IQ1";
     }
   }
+  cell (ks_rstsync2_1) {
+    area : 79.8336;
+    cell_leakage_power : 2777.59;
+    leakage_power () {
+      value : 1883.67;
+      when : "!CLK&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 3149.76;
+      when : "!CLK&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 3215.97;
+      when : "!CLK&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 2474.91;
+      when : "CLK&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 2738.4;
+      when : "CLK&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 2869.85;
+      when : "CLK&RESET_B&Q";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ2";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.138075, 0.329843, 0.629842, 0.94109, 1.45851", \
+            "0.202743, 0.393504, 0.693604, 1.0052, 1.5231", \
+            "0.3528, 0.55418, 0.85442, 1.16622, 1.68359", \
+            "0.46612, 0.68974, 0.99199, 1.30268, 1.82118", \
+            "0.59781, 0.86875, 1.17074, 1.48261, 2.0013" \
+          );
+        }
+        rise_transition (TIMING_DELAY_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.044244, 0.271336, 0.694965, 1.14221, 1.88303", \
+            "0.043482, 0.270844, 0.694936, 1.14248, 1.88199", \
+            "0.0611, 0.27536, 0.6931, 1.14233, 1.8827", \
+            "0.08422, 0.28544, 0.69874, 1.14448, 1.88266", \
+            "0.11901, 0.31217, 0.7034, 1.14454, 1.88665" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.17433, 0.33135, 0.53668, 0.74933, 1.10252", \
+            "0.24632, 0.4032, 0.60857, 0.82138, 1.17522", \
+            "0.44672, 0.61107, 0.81626, 1.0292, 1.3842", \
+            "0.62647, 0.816, 1.02131, 1.234, 1.5885", \
+            "0.8689, 1.0939, 1.2993, 1.5118, 1.8662" \
+          );
+        }
+        fall_transition (TIMING_DELAY_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0489, 0.18495, 0.447, 0.73299, 1.20925", \
+            "0.04898, 0.18492, 0.44712, 0.73307, 1.20996", \
+            "0.06332, 0.1863, 0.44706, 0.73291, 1.2114", \
+            "0.09006, 0.19654, 0.4485, 0.7332, 1.2119", \
+            "0.1309, 0.2124, 0.4529, 0.7351, 1.2093" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0207765, 0.0210146, 0.0209893, 0.020907, 0.0211179", \
+            "0.0201892, 0.0203543, 0.0203919, 0.0202983, 0.0205123", \
+            "0.0202852, 0.0202803, 0.0203154, 0.0202475, 0.0204698", \
+            "0.0214051, 0.0212642, 0.0211357, 0.0210757, 0.0213661", \
+            "0.0243588, 0.023885, 0.0239144, 0.0236599, 0.0236976" \
+          );
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (POWER_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0385994, 0.0389619, 0.0390835, 0.0391422, 0.0392245", \
+            "0.0378535, 0.0381806, 0.038309, 0.0383785, 0.0384945", \
+            "0.0377764, 0.0379049, 0.0380441, 0.0381143, 0.0382168", \
+            "0.0386083, 0.0384748, 0.0385858, 0.0386517, 0.0387219", \
+            "0.0413259, 0.0407692, 0.0407945, 0.0408405, 0.0408915" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00666346;
+      rise_capacitance : 0.00666966;
+      fall_capacitance : 0.00665727;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.234401, 0.8607, 2.1051, 4.1791" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.442395, 0.8607, 2.1051, 4.1791" \
+          );
+        }
+      }
+      internal_power () {
+        when : "RESET_B&Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0117853, 0.0114286, 0.0116156, 0.0123651, 0.0143189" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0198775, 0.0195429, 0.0197397, 0.0204551, 0.0222705" \
+          );
+        }
+      }
+      internal_power () {
+        when : "RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0200996, 0.0197422, 0.0200191, 0.0208881, 0.023004" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0300129, 0.029704, 0.0300384, 0.0308614, 0.0329259" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0168107, 0.0164612, 0.0165932, 0.0172903, 0.0191716" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.022801, 0.0224823, 0.0225858, 0.0232122, 0.024961" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0162319, 0.0158773, 0.016076, 0.0168479, 0.0188315" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0242305, 0.0239097, 0.0241213, 0.0248429, 0.0267191" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0124319;
+      rise_capacitance : 0.0126192;
+      fall_capacitance : 0.0122446;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.00736062, -0.225089, -0.421054, -0.619034", \
+            "0.172787, -0.0528664, -0.238781, -0.432205", \
+            "0.424513, 0.18192, -0.0108064, -0.206881", \
+            "0.863349, 0.508732, 0.283534, 0.0731743" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.126973, 0.329709, 0.505761, 0.683971", \
+            "-0.0373552, 0.166381, 0.347433, 0.539643", \
+            "-0.198101, 0.00163477, 0.171687, 0.355897", \
+            "-0.366556, -0.17182, -0.00576823, 0.169442" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.256063, 0.8607, 2.1051, 4.1791" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00427781, -0.0042808, -0.00427017, -0.00427957, -0.00430948" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0208151, 0.0204544, 0.0202742, 0.0203996, 0.0210232" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000914774, -0.00116946, -0.00127229, -0.0011563, -0.000677723" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0291847, 0.0285713, 0.0284748, 0.0289535, 0.0307324" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00259629, -0.00272513, -0.00277123, -0.00271793, -0.0024936" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0249999, 0.0245129, 0.0243745, 0.0246765, 0.0258778" \
+          );
+        }
+      }
+    }
+    ff (IQ1,IQN1) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "1";
+    }
+    ff (IQ2,IQN2) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "IQ1";
+    }
+  }
 }

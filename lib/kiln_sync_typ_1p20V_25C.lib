@@ -609,4 +609,308 @@ library (kiln_sync_typ_1p20V_25C) {
       next_state : "IQ1";
     }
   }
+  cell (ks_rstsync2_1) {
+    area : 79.8336;
+    cell_leakage_power : 519.981;
+    leakage_power () {
+      value : 430.311;
+      when : "!CLK&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 586.698;
+      when : "!CLK&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 561.094;
+      when : "!CLK&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 482.05;
+      when : "CLK&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 509.937;
+      when : "CLK&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 493.121;
+      when : "CLK&RESET_B&Q";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ2";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.085019, 0.207022, 0.398222, 0.597278, 0.92778", \
+            "0.146704, 0.268076, 0.45949, 0.658135, 0.9898", \
+            "0.247501, 0.38293, 0.57548, 0.77464, 1.10564", \
+            "0.31396, 0.47034, 0.66275, 0.862, 1.19248", \
+            "0.3803, 0.57403, 0.76725, 0.96529, 1.2963" \
+          );
+        }
+        rise_transition (TIMING_DELAY_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.027289, 0.174732, 0.44753, 0.738484, 1.21904", \
+            "0.028597, 0.174702, 0.447394, 0.736132, 1.22169", \
+            "0.046203, 0.180861, 0.4495, 0.7402, 1.22239", \
+            "0.06313, 0.19169, 0.45449, 0.73994, 1.22218", \
+            "0.0887, 0.218, 0.45828, 0.74291, 1.22498" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.11094, 0.20781, 0.33122, 0.45849, 0.66928", \
+            "0.18011, 0.27665, 0.40018, 0.52778, 0.73987", \
+            "0.33367, 0.44491, 0.56841, 0.69608, 0.90888", \
+            "0.45616, 0.58455, 0.70833, 0.83594, 1.0484", \
+            "0.62, 0.7673, 0.8911, 1.0182, 1.2309" \
+          );
+        }
+        fall_transition (TIMING_DELAY_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03029, 0.11286, 0.27062, 0.44337, 0.73278", \
+            "0.03038, 0.1128, 0.2709, 0.44365, 0.73217", \
+            "0.04975, 0.11793, 0.27163, 0.44372, 0.73299", \
+            "0.0701, 0.12571, 0.27378, 0.44386, 0.73239", \
+            "0.0987, 0.1355, 0.276, 0.446, 0.7343" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0255398, 0.0257825, 0.0258046, 0.0258734, 0.0258317", \
+            "0.0247155, 0.0248316, 0.0249179, 0.0249132, 0.0249483", \
+            "0.0262127, 0.0260114, 0.0258744, 0.0260074, 0.0256439", \
+            "0.0296645, 0.029034, 0.0290458, 0.0286435, 0.0282857", \
+            "0.0375741, 0.0362015, 0.0359884, 0.0359894, 0.0357977" \
+          );
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (POWER_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0476052, 0.0480229, 0.0481599, 0.0482565, 0.0484039", \
+            "0.0468443, 0.0471631, 0.0473221, 0.0474367, 0.0476924", \
+            "0.0480578, 0.047866, 0.0479957, 0.0480679, 0.0481946", \
+            "0.0515679, 0.0508276, 0.0508633, 0.0509127, 0.0509792", \
+            "0.0599183, 0.0583934, 0.0582525, 0.0582568, 0.0582844" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00682982;
+      rise_capacitance : 0.00684198;
+      fall_capacitance : 0.00681766;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.141278, 0.8607, 2.1051, 4.1791" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.273821, 0.8607, 2.1051, 4.1791" \
+          );
+        }
+      }
+      internal_power () {
+        when : "RESET_B&Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0144979, 0.0140844, 0.0151341, 0.0173633, 0.0226525" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0246637, 0.0243412, 0.025513, 0.0277588, 0.0330347" \
+          );
+        }
+      }
+      internal_power () {
+        when : "RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0248263, 0.0244478, 0.0256809, 0.0280843, 0.0336339" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0371087, 0.0368809, 0.0383016, 0.0407917, 0.0464997" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!RESET_B&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.02069, 0.0202757, 0.0212151, 0.0233577, 0.0285722" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0281897, 0.0278669, 0.0288593, 0.0310231, 0.0362092" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0200047, 0.0196027, 0.0206767, 0.0229351, 0.0282862" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0299874, 0.0296963, 0.0308913, 0.0331912, 0.0385812" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0126935;
+      rise_capacitance : 0.0128848;
+      fall_capacitance : 0.0125022;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.00165099, -0.184003, -0.314975, -0.435622", \
+            "0.152979, -0.0290059, -0.154176, -0.274824", \
+            "0.363193, 0.142848, 0.00874317, -0.117437", \
+            "0.818833, 0.397903, 0.212484, 0.0726922" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0799373, 0.244674, 0.360725, 0.473935", \
+            "-0.0503907, 0.110346, 0.231397, 0.358607", \
+            "-0.152636, 0.00409925, 0.116151, 0.231361", \
+            "-0.255841, -0.102105, 0.00794628, 0.119156" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.161889, 0.8607, 2.1051, 4.1791" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00543088, -0.00543564, -0.00544738, -0.00547607, -0.00550527" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0258358, 0.0253912, 0.025478, 0.0262132, 0.0283384" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK&!Q";
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00129827, -0.00165985, -0.00155538, -0.000959933, 0.000686205" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0359242, 0.0353188, 0.0359751, 0.0382889, 0.04405" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00336458, -0.00354774, -0.00350138, -0.003218, -0.00240953" \
+          );
+        }
+        fall_power (passive_POWER_5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.03088, 0.030355, 0.0307266, 0.032251, 0.0361942" \
+          );
+        }
+      }
+    }
+    ff (IQ1,IQN1) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "1";
+    }
+    ff (IQ2,IQN2) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "IQ1";
+    }
+  }
 }

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import built
 from kiln_sync import circuits, views
-from kiln_sync.characterise import decks, measure, run
+from kiln_sync.characterise import decks, measure, profiles, run
 from kiln_sync.characterise.__main__ import main
 from kiln_sync.characterise.measure import MeasureError
 
@@ -16,6 +16,7 @@ CASES = ROOT / "tests" / "cases" / "characterise"
 SCHEMATIC = ROOT / "cells" / "ks_sync2r_1" / "ks_sync2r_1.cdl"
 CELL = "ks_sync2r_1"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
+SYNC = profiles.of(CELL)
 
 # recorded cases hold the result lines of every run of ks_sync2r_1 at the typical corner
 TYPICAL = decks.Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -37,12 +38,12 @@ def grid_plan(slew=decks.SLEWS[0]):
 
 
 def leaking():
-    return measure.leakage(measure.results(recorded("typ/leakage.out")), TYPICAL.vdd)[2]
+    return measure.leakage(SYNC, measure.results(recorded("typ/leakage.out")), TYPICAL.vdd)[2]
 
 
 def figures_of(text, tag="g0", slew=decks.SLEWS[0]):
     load, events = grid_plan(slew)[tag]
-    return measure.run_figures(measure.results(text), tag, load, events, TYPICAL.vdd, leaking())
+    return measure.run_figures(SYNC, measure.results(text), tag, load, events, TYPICAL.vdd, leaking())
 
 
 # parsing
@@ -71,22 +72,22 @@ def test_missing_result():
 
 def test_recorded_grid_row():
     figures = figures_of(recorded("typ/grid0.out"))
-    kept = measure.kept_sides(TYPICAL)
-    picked = measure.arcs(figures, kept)
+    kept = measure.kept_sides(SYNC, TYPICAL)
+    picked = measure.arcs(SYNC, figures, kept)
     assert picked["CLK", "rise"][0] == pytest.approx(80.7e-12, abs=0.5e-12)
     assert picked["CLK", "fall"][0] == pytest.approx(109.7e-12, abs=0.5e-12)
     assert picked["RESET_B", "fall"][0] == pytest.approx(210.9e-12, abs=0.5e-12)
     # RESET_B to Q is slower with CLK high, the side kept at heavier loads
     assert picked["RESET_B", "fall"][3][2] == 1
-    measure.check_sides(figures, kept)
-    pins = measure.capacitances(figures, TYPICAL.vdd)
-    assert set(pins) == {(pin, edge) for pin in decks.PINS for edge in ("rise", "fall")}
+    measure.check_sides(SYNC, figures, kept)
+    pins = measure.capacitances(SYNC, figures, TYPICAL.vdd)
+    assert set(pins) == {(pin, edge) for pin in SYNC.inputs for edge in ("rise", "fall")}
 
 
 def test_heavier_loads_share_the_rows_energy():
     text = recorded("typ/grid0.out")
-    kept = measure.kept_sides(TYPICAL)
-    energies = [measure.arcs(figures_of(text, tag), kept)["CLK", "rise"][2] for tag in ("g0", "g4")]
+    kept = measure.kept_sides(SYNC, TYPICAL)
+    energies = [measure.arcs(SYNC, figures_of(text, tag), kept)["CLK", "rise"][2] for tag in ("g0", "g4")]
     assert energies[1] == pytest.approx(energies[0], rel=0.05)
 
 
@@ -128,7 +129,7 @@ def test_arc_timing_from_the_slower_side_energy_from_the_kept_ones(order, faster
     figures = [(moving, {"delay": faster, "transition": 30e-12, "energy": 3.4e-14}),
                (equal, {"delay": 101e-12, "transition": 31e-12, "energy": 2.2e-14}),
                (left, {"delay": 90e-12, "transition": 29e-12, "energy": 5e-14})][::order]
-    delay, transition, energy, _ = measure.arcs(figures, {measure.side(moving), measure.side(equal)})["CLK", "rise"]
+    delay, transition, energy, _ = measure.arcs(SYNC, figures, {SYNC.side(moving), SYNC.side(equal)})["CLK", "rise"]
     assert (delay, transition) == ((101e-12, 31e-12) if faster < 101e-12 else (faster, 30e-12))
     assert energy == 3.4e-14
 
@@ -136,7 +137,7 @@ def test_arc_timing_from_the_slower_side_energy_from_the_kept_ones(order, faster
 def test_arc_without_a_kept_side():
     figures = [(_event("CLK", 1, data=1), {"delay": 101e-12, "transition": 31e-12, "energy": 2.2e-14})]
     with pytest.raises(MeasureError, match="kept"):
-        measure.arcs(figures, {measure.side(_event("CLK", 1, data=0, moves_s1=True))})
+        measure.arcs(SYNC, figures, {SYNC.side(_event("CLK", 1, data=0, moves_s1=True))})
 
 
 @pytest.mark.parametrize("excess, fails", [(0.0049, False), (0.0051, True)])
@@ -146,9 +147,9 @@ def test_side_left_out_limit(excess, fails):
     figures = [(kept, {"delay": 400e-12}), (left, {"delay": 400e-12 * (1 + excess)})]
     if fails:
         with pytest.raises(MeasureError, match="slower"):
-            measure.check_sides(figures, {measure.side(kept)})
+            measure.check_sides(SYNC, figures, {SYNC.side(kept)})
     else:
-        measure.check_sides(figures, {measure.side(kept)})
+        measure.check_sides(SYNC, figures, {SYNC.side(kept)})
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -181,7 +182,7 @@ def test_capacitance_of_d_against_device_sizes():
     for kind, width in (("nmos", wn), ("pmos", wp)):
         oxide = permittivity / value(kind, "toxo")
         farads += width * 1e-6 * oxide * (length + 2 * value(kind, "lov"))
-    pins = measure.capacitances(figures_of(recorded("typ/grid0.out")), TYPICAL.vdd)
+    pins = measure.capacitances(SYNC, figures_of(recorded("typ/grid0.out")), TYPICAL.vdd)
     for edge in ("rise", "fall"):
         assert pins["D", edge] == pytest.approx(farads, rel=0.25)
 
@@ -198,25 +199,28 @@ def test_capacitance_of_d_against_device_sizes():
     ("D", 1, {"CLK": 0, "RESET_B": 0}, [0]),
 ])
 def test_levels_of_s1_that_leave_q_still(pin, level, levels, held):
-    assert decks.stage_levels(pin, level, levels) == held
+    assert SYNC.stage_levels(pin, level, levels) == held
 
 
-def test_every_state_in_the_full_run():
+@pytest.mark.parametrize("cell", [CELL, "ks_rstsync2_1"])
+def test_every_state_in_the_full_run(cell):
     """A window of each input power state and edge with each level of s1 that the state allows, at every slew."""
+    profile = profiles.of(cell)
     for slew in decks.SLEWS:
-        _, events = grid_plan(slew)["g0"]
-        for pin, states in decks.POWER_STATES.items():
+        _, plan = decks.grid_deck(cell, TYPICAL, "header.spice", "netlist.spice", slew)
+        _, events = plan["g0"]
+        for pin, states in profile.power_states.items():
             for levels in states:
                 for level in (1, 0):
                     held = {event.before["s1"] for event in events if event.pin == pin and event.level == level
                             and event.before["Q"] == event.after["Q"]
                             and all(event.before[name] == value for name, value in levels.items())}
-                    assert held == set(decks.stage_levels(pin, level, levels)), (slew, pin, levels, level)
+                    assert held == set(profile.stage_levels(pin, level, levels)), (slew, pin, levels, level)
 
 
 def test_recorded_state_energies():
-    energies = measure.state_energies(figures_of(recorded("typ/grid0.out")))
-    assert list(energies) == [(pin, decks.when(levels), edge) for pin, states in decks.POWER_STATES.items()
+    energies = measure.state_energies(SYNC, figures_of(recorded("typ/grid0.out")))
+    assert list(energies) == [(pin, SYNC.when(levels), edge) for pin, states in SYNC.power_states.items()
                               for levels in states for edge in ("rise", "fall")]
     # a CLK rise that moves s1 costs more than one that moves nothing, and D costs more where it moves the master
     assert energies["CLK", "D&RESET_B&!Q", "rise"] > 1.3 * energies["CLK", "!D&RESET_B&!Q", "rise"]
@@ -234,26 +238,26 @@ def test_missing_state_window(pin, level, levels, s1):
                if not (event.pin == pin and event.level == level and event.before["s1"] == s1
                        and all(event.before[name] == value for name, value in levels.items()))]
     edge = "rise" if level else "fall"
-    state = re.escape(decks.when(levels))
+    state = re.escape(SYNC.when(levels))
     with pytest.raises(MeasureError, match=rf"no {edge} of {pin} in state {state} with s1 at {s1}"):
-        measure.state_energies(figures)
+        measure.state_energies(SYNC, figures)
 
 
 def test_short_run_holds_no_states():
     with pytest.raises(MeasureError, match="no .* in state"):
-        measure.state_energies(figures_of(recorded("typ/grid0.out"), "g1"))
+        measure.state_energies(SYNC, figures_of(recorded("typ/grid0.out"), "g1"))
 
 
 def test_states_in_the_kits_order_then_their_mean():
     energies = {}
-    for pin, states in decks.POWER_STATES.items():
+    for pin, states in SYNC.power_states.items():
         for k, levels in enumerate(states):
-            energies[pin, decks.when(levels), "rise"] = [0.01 * k, 0.02 + k]
-            energies[pin, decks.when(levels), "fall"] = [0.03, -0.01 * k]
-    entries = run.input_power(energies)
-    for pin, states in decks.POWER_STATES.items():
+            energies[pin, SYNC.when(levels), "rise"] = [0.01 * k, 0.02 + k]
+            energies[pin, SYNC.when(levels), "fall"] = [0.03, -0.01 * k]
+    entries = run.input_power(SYNC, energies)
+    for pin, states in SYNC.power_states.items():
         mine = [entry for entry in entries if entry["pin"] == pin]
-        assert [entry["when"] for entry in mine] == [decks.when(levels) for levels in states] + [None]
+        assert [entry["when"] for entry in mine] == [SYNC.when(levels) for levels in states] + [None]
         count = len(states)
         assert mine[-1]["rise_power"] == pytest.approx([0.01 * (count - 1) / 2, 0.02 + (count - 1) / 2])
         assert mine[-1]["fall_power"] == pytest.approx([0.03, -0.01 * (count - 1) / 2])
@@ -274,7 +278,7 @@ def test_d_energy_with_clk_high_against_a_deck_of_its_own(extracted, tmp_path):
     r = decks.ramp(slew)
     header = tmp_path / "header.spice"
     header.write_text(decks.header(TYPICAL))
-    held = decks.held_nodes({"CLK": 1, "D": 0, "RESET_B": 1, "s1": 0, "Q": 0})
+    held = SYNC.held_nodes({"CLK": 1, "D": 0, "RESET_B": 1, "s1": 0, "Q": 0})
     deck = "\n".join([
         "D with CLK high", f'.include "{header}"', f'.include "{extracted}"',
         f"vvdd vdd 0 {vdd}", f"vclk clk 0 {vdd}", f"vrb rb 0 {vdd}",
@@ -287,7 +291,7 @@ def test_d_energy_with_clk_high_against_a_deck_of_its_own(extracted, tmp_path):
         "meas tran fall integ i(vvdd) from=4n to=6.5n",
         *decks._echo(["rest", "rise", "fall"]), "quit", ".endc", ".end"]) + "\n"
     found = measure.results(run.simulate(deck, tmp_path / "d")[0])
-    energies = measure.state_energies(figures_of(recorded("typ/grid1.out"), slew=slew))
+    energies = measure.state_energies(SYNC, figures_of(recorded("typ/grid1.out"), slew=slew))
     for edge in ("rise", "fall"):
         alone = -vdd * (found[edge] - found["rest"] * 2.5e-9)
         assert energies["D", "CLK", edge] == pytest.approx(alone, rel=0.15)
@@ -354,11 +358,11 @@ def test_bend_along_one_axis_is_not_apart():
 
 def recorded_rise_power():
     table = [[None] * len(decks.LOADS) for _ in decks.SLEWS]
-    kept = measure.kept_sides(TYPICAL)
+    kept = measure.kept_sides(SYNC, TYPICAL)
     for i, slew in enumerate(decks.SLEWS):
         text = recorded(f"typ/grid{i}.out")
         for j in range(len(decks.LOADS)):
-            table[i][j] = measure.arcs(figures_of(text, f"g{j}", slew), kept)["CLK", "rise"][2] * 1e12
+            table[i][j] = measure.arcs(SYNC, figures_of(text, f"g{j}", slew), kept)["CLK", "rise"][2] * 1e12
     return table
 
 
@@ -403,7 +407,7 @@ def test_alter_line_limit():
 
 
 def test_recorded_leakage():
-    rows, mean, each = measure.leakage(measure.results(recorded("typ/leakage.out")), TYPICAL.vdd)
+    rows, mean, each = measure.leakage(SYNC, measure.results(recorded("typ/leakage.out")), TYPICAL.vdd)
     assert len(rows) == 12 and len(each) == 20
     assert min(value for _, value in rows) <= mean <= max(value for _, value in rows)
 
@@ -412,7 +416,7 @@ def test_recorded_leakage():
 def test_leakage_refused(name, value, problem):
     text = changed(recorded("typ/leakage.out"), name, value)
     with pytest.raises(MeasureError, match=problem):
-        measure.leakage(measure.results(text), TYPICAL.vdd)
+        measure.leakage(SYNC, measure.results(text), TYPICAL.vdd)
 
 
 # the command
@@ -426,7 +430,7 @@ def test_corners_from_the_locked_limits():
 def test_benchmark_prints_each_and_all(tmp_path, capsys):
     paths = []
     # 6 tables of 85 transients and 6 pulse rows of 20 over 126 points
-    by_process = {search.name: [20 if search.kind in decks.PULSES else 85, 1.0] for search in decks.SEARCHES}
+    by_process = {search.name: [20 if search.kind in decks.PULSES else 85, 1.0] for search in SYNC.searches}
     by_process["grid0"] = [5, 10.0]
     for corner, spent in (("typ_1p20V_25C", 150.0), ("slow_1p08V_125C", 160.0)):
         path = tmp_path / f"{corner}.json"
@@ -437,6 +441,26 @@ def test_benchmark_prints_each_and_all(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[1].split()[4] == "5.00"
     assert lines[-1].split()[1:] == ["36", "800", "310.0", "620"]
+
+
+def test_benchmark_prints_each_cell_beside_the_other(tmp_path, capsys):
+    """Transients a search point from each cell's own searches, and each cell's corners added up."""
+    paths = []
+    # ks_rstsync2_1: 2 tables of 85 transients and 6 pulse rows of 20 over 58 points
+    for cell, processes, transients in (("ks_sync2r_1", 18, 600), ("ks_rstsync2_1", 14, 300)):
+        by_process = {search.name: [20 if search.kind in decks.PULSES else 85, 1.0]
+                      for search in profiles.of(cell).searches}
+        for corner, spent in (("typ_1p20V_25C", 150.0), ("slow_1p08V_125C", 160.0)):
+            path = tmp_path / f"{cell}_{corner}.json"
+            path.write_text(json.dumps({"cell": cell, "corner": corner, "effort": {
+                "processes": processes, "transients": transients, "cpu_seconds": spent, "by_process": by_process}}))
+            paths.append(path)
+    assert main(["benchmark", *map(str, paths)]) == 0
+    lines = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert [line[4] for line in lines[1:5]] == ["5.00", "5.00", f"{290 / 58:.2f}", f"{290 / 58:.2f}"]
+    assert lines[5] == ["ks_sync2r_1", "all", "corners", "36", "1200", "310.0", "620"]
+    assert lines[6] == ["ks_rstsync2_1", "all", "corners", "28", "600", "310.0", "620"]
+    assert lines[7][1:] == ["64", "1800", "620.0", "1240"]
 
 
 def test_committed_liberty_against_the_clk_to_q_bench():
@@ -455,7 +479,7 @@ def test_committed_liberty_against_the_clk_to_q_bench():
 def test_search_sources_run_forward(corner):
     """Every source's corners come in time order at both ends and the middle of every search window."""
     found = run.corners(ROOT / "signoff" / "kiln_sync.limits.toml")[corner]
-    for search in decks.SEARCHES:
+    for search in SYNC.searches:
         for _, _, pin_slew, clock_slew in decks.grid_points(search):
             plan = decks.layout(search, found, pin_slew, clock_slew)
             fail, wide = decks.window(search.kind, (decks.ramp(pin_slew), decks.ramp(clock_slew)))
@@ -469,7 +493,7 @@ def test_search_sources_run_forward(corner):
 @pytest.mark.parametrize("name", ["setup_rise", "setup_fall", "hold_rise", "hold_fall"])
 def test_loading_cycle_takes_the_starting_s1(name):
     """Setup and hold runs clock s1's starting level in from D before the edge under test."""
-    search = next(s for s in decks.SEARCHES if s.name == name)
+    search = next(s for s in SYNC.searches if s.name == name)
     plan = decks.layout(search, TYPICAL, 0.0186, 0.0186)
     clock = [(a, level) for a, _, level in plan.sources["CLK"]]
     first_rise = next(a for (a, level), (_, before) in zip(clock[1:], clock) if level == 1 and before == 0)
@@ -552,9 +576,159 @@ def test_recorded_corner_assembles():
             if key in entry and entry.get("when", "") is not None:
                 axes = (decks.SLEWS, decks.LOADS) if "related" in entry else (decks.SLEWS,)
                 assert measure.apart(entry[key], *axes) == [], (entry["pin"], entry.get("when"), key)
-    for pin, states in decks.POWER_STATES.items():
+    for pin, states in SYNC.power_states.items():
         rows = [entry for entry in result["power"] if entry["pin"] == pin]
-        assert [row["when"] for row in rows] == [decks.when(levels) for levels in states] + [None]
+        assert [row["when"] for row in rows] == [SYNC.when(levels) for levels in states] + [None]
         for key in ("rise_power", "fall_power"):
             mean = [sum(column) / len(states) for column in zip(*(row[key] for row in rows[:-1]))]
             assert rows[-1][key] == pytest.approx(mean)
+
+
+# the reset synchroniser, from the recorded runs of ks_rstsync2_1 at the typical corner
+
+RSTSYNC = profiles.of("ks_rstsync2_1")
+
+
+def rstsync_found(name):
+    return measure.results(recorded(f"ks_rstsync2_1_typ/{name}.out"))
+
+
+def rstsync_figures(tag="g0", slew=decks.SLEWS[0]):
+    _, plan = decks.grid_deck(RSTSYNC.name, TYPICAL, "header.spice", "netlist.spice", slew)
+    load, events = plan[tag]
+    leaks = measure.leakage(RSTSYNC, rstsync_found("leakage"), TYPICAL.vdd)[2]
+    found = rstsync_found(f"grid{decks.SLEWS.index(slew)}")
+    return measure.run_figures(RSTSYNC, found, tag, load, events, TYPICAL.vdd, leaks)
+
+
+def test_rstsync_q_rises_on_the_second_clk_rise_after_release():
+    state = {"CLK": 0, "RESET_B": 0, "s1": 0, "Q": 0}
+    seen = []
+    for pin, level in (("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0)):
+        state = RSTSYNC.logic(state, pin, level)
+        seen.append((state["s1"], state["Q"]))
+    assert seen == [(0, 0), (1, 0), (1, 0), (1, 1), (1, 1), (1, 1), (0, 0)]
+
+
+def test_rstsync_states_hold_no_q_without_s1():
+    states = RSTSYNC.states()
+    assert len(states) == 8 and all(set(state) == {"CLK", "RESET_B", "s1", "Q"} for state in states)
+    assert [(state["s1"], state["Q"]) for state in states if state["RESET_B"]] == [(0, 0), (1, 0), (1, 1)] * 2
+
+
+def test_rstsync_power_states_are_the_kits_without_d():
+    found = {pin: [RSTSYNC.when(levels) for levels in states] for pin, states in RSTSYNC.power_states.items()}
+    assert found == {"CLK": ["RESET_B&Q", "RESET_B&!Q", "!RESET_B&!Q"], "RESET_B": ["CLK&!Q", "!CLK&!Q"]}
+
+
+@pytest.mark.parametrize("cell", [CELL, "ks_rstsync2_1"])
+def test_instances_follow_the_schematic_ports(cell):
+    ports = re.search(rf"^\.SUBCKT {cell} (.*)$", (ROOT / "cells" / cell / f"{cell}.cdl").read_text(), re.M)[1].split()
+    nodes = [decks.NODE[port] for port in ports]
+    deck, _ = decks.grid_deck(cell, TYPICAL, "header.spice", "netlist.spice", decks.SLEWS[0])
+    assert f"\nxdut {' '.join(nodes)} {cell}\n" in deck
+    leakage = decks.leakage_deck(cell, TYPICAL, "header.spice", "netlist.spice")
+    assert f"\nx3 {' '.join(node + '3' if node != '0' else node for node in nodes)} {cell}\n" in leakage
+    assert ("vd d 0" in deck) == ("D" in ports)
+
+
+def test_rstsync_clock_never_moves_q_down():
+    for run_steps in (RSTSYNC.full_run, RSTSYNC.short_run):
+        events = decks.sequence(RSTSYNC, run_steps, TYPICAL, decks.SLEWS[0], decks.LOADS[0])[0]
+        assert not [event for event in events if event.pin == "CLK" and event.moves and not event.after["Q"]]
+        assert [event.pin for event in events if event.moves][:2] == ["CLK", "RESET_B"]
+
+
+def test_recorded_rstsync_grid_row():
+    figures = rstsync_figures()
+    kept = measure.kept_sides(RSTSYNC, TYPICAL)
+    picked = measure.arcs(RSTSYNC, figures, kept)
+    assert set(picked) == {("CLK", "rise"), ("RESET_B", "fall")}
+    assert picked["CLK", "rise"][0] == pytest.approx(85.0e-12, abs=0.5e-12)
+    assert picked["RESET_B", "fall"][0] == pytest.approx(110.9e-12, abs=0.5e-12)
+    # RESET_B to Q is slower with CLK low, the side kept at heavier loads
+    assert picked["RESET_B", "fall"][3][2] == 0
+    measure.check_sides(RSTSYNC, figures, kept)
+    assert set(measure.capacitances(RSTSYNC, figures, TYPICAL.vdd)) == {
+        (pin, edge) for pin in ("CLK", "RESET_B") for edge in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("excess, fails", [(0.0049, False), (0.0051, True)])
+def test_rstsync_clear_left_out_no_slower_than_kept(excess, fails):
+    """The clear with CLK high, left out at heavier loads, against the slowest clear with CLK low."""
+    figures = rstsync_figures()
+    kept = measure.kept_sides(RSTSYNC, TYPICAL)
+    clears = [(event, values) for event, values in figures if event.pin == "RESET_B" and event.moves]
+    slowest = max(values["delay"] for event, values in clears if RSTSYNC.side(event) in kept)
+    changed = [(event, dict(values, delay=slowest * (1 + excess)) if (event, values) in clears
+                and RSTSYNC.side(event) not in kept else values) for event, values in figures]
+    if fails:
+        with pytest.raises(MeasureError, match=r"side state \('RESET_B', 0, 1, True\)"):
+            measure.check_sides(RSTSYNC, changed, kept)
+    else:
+        measure.check_sides(RSTSYNC, changed, kept)
+
+
+def test_recorded_rstsync_corner_assembles():
+    planned = run.jobs(RSTSYNC.name, TYPICAL, "header.spice", "netlist.spice")
+    found = {name: rstsync_found(name) for name in planned}
+    result = run.assemble(RSTSYNC.name, TYPICAL, 83.46, planned, found)
+
+    # Q only rises from CLK
+    clocked, cleared = result["timing"]
+    assert (clocked["related"], clocked["type"], cleared["related"], cleared["type"]) == (
+        "CLK", "rising_edge", "RESET_B", "clear")
+    assert set(clocked) == {"pin", "related", "type", "sense", "cell_rise", "rise_transition"}
+    assert set(cleared) == {"pin", "related", "type", "sense", "cell_fall", "fall_transition"}
+    assert clocked["cell_rise"][1][1] == pytest.approx(0.2681, abs=0.0005)
+    assert set(result["power"][0]) == {"pin", "related", "rise_power"}
+
+    searched = run.searched(planned, found)
+    constraints = {(entry["pin"], entry["type"]): entry for entry in result["constraints"]}
+    assert list(constraints) == [("RESET_B", "recovery_rising"), ("RESET_B", "removal_rising"),
+                                 ("CLK", "min_pulse_width"), ("RESET_B", "min_pulse_width")]
+    shortfall = result["margins"]["removal"]["shortfall"]
+    assert constraints["RESET_B", "removal_rising"]["rise"][0][0] == pytest.approx(
+        searched["removal"][0] + decks.GUARD + shortfall)
+    pulses = [searched["reset_clock_low"], searched["reset_clock_high"]]
+    assert constraints["RESET_B", "min_pulse_width"]["fall"] == [max(pair) for pair in zip(*pulses)]
+    assert set(constraints["CLK", "min_pulse_width"]) == {"pin", "related", "type", "rise", "fall"}
+    assert [entry["when"] for entry in result["leakage"]] == [
+        "!CLK&!RESET_B&!Q", "!CLK&RESET_B&!Q", "!CLK&RESET_B&Q", "CLK&!RESET_B&!Q", "CLK&RESET_B&!Q", "CLK&RESET_B&Q"]
+    assert [(entry["pin"], entry["when"]) for entry in result["power"][2:]] == [
+        ("CLK", "RESET_B&Q"), ("CLK", "RESET_B&!Q"), ("CLK", "!RESET_B&!Q"), ("CLK", None),
+        ("RESET_B", "CLK&!Q"), ("RESET_B", "!CLK&!Q"), ("RESET_B", None)]
+
+
+STOPPED = ('doAnalyses: TRAN:  Timestep too small; time = 5.706e-09, timestep = 2.23339e-23: '
+           'trouble with node "vrb#branch"')
+
+
+@pytest.mark.parametrize("again", [False, True])
+def test_search_stopped_at_its_end_runs_once_more(tmp_path, monkeypatch, again):
+    """The recorded runs of ks_rstsync2_1 through the whole characterisation, with the removal search aborted by
+    ngspice as it did at slow_1p08V_125C: it runs again with every stop 1 fs later, and a second abort fails."""
+    decks_run = {}
+
+    def simulate(deck, folder):
+        name = Path(folder).name
+        decks_run[name] = deck
+        text = recorded(f"ks_rstsync2_1_typ/{name.removesuffix('_later')}.out")
+        if name == "removal" or (again and name == "removal_later"):
+            text += f"{STOPPED}\ntran simulation(s) aborted\n"
+        return text, 1.0
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    if again:
+        with pytest.raises(MeasureError, match=r"removal: ngspice: doAnalyses: TRAN:  Timestep too small"):
+            run.characterise(RSTSYNC.name, TYPICAL, "netlist.spice", tmp_path, 83.46, 1)
+        return
+    result = run.characterise(RSTSYNC.name, TYPICAL, "netlist.spice", tmp_path, 83.46, 1)
+    assert result["later"] == ["removal"]
+    assert result["effort"]["processes"] == 15 and result["effort"]["by_process"]["removal"][1] == 2.0
+    stops = [[float(line.split()[2][:-1]) for line in decks_run[name].splitlines() if line.strip().startswith("tran ")]
+             for name in ("removal", "removal_later")]
+    assert len(stops[0]) == len(stops[1]) > 17
+    assert all(later - first == pytest.approx(run.LATER, abs=1e-9) for first, later in zip(*stops))
+    changed = set(decks_run["removal"].splitlines()) ^ set(decks_run["removal_later"].splitlines())
+    assert changed and all(line.strip().startswith("tran ") for line in changed)

@@ -254,9 +254,10 @@ def test_unequal_axes_refused():
         liberty.liberty([result("typ_1p20V_25C"), other], "typ_1p20V_25C")
 
 
-def test_function_other_than_sync_refused():
-    with pytest.raises(ValueError, match="function 'rstsync'"):
-        liberty.liberty([result("typ_1p20V_25C", "ks_rstsync2_1")], "typ_1p20V_25C")
+@pytest.mark.parametrize("name, function", [("ks_latchpair_1", "latchpair"), ("ks_sync2s_1", "sync")])
+def test_function_without_a_profile_refused(name, function):
+    with pytest.raises(ValueError, match=f"function '{function}'"):
+        liberty.liberty([result("typ_1p20V_25C", name)], "typ_1p20V_25C")
 
 
 def test_six_digits():
@@ -285,3 +286,111 @@ def test_rise_and_fall_kept_apart(order):
     assert checked.get_group("fall_constraint").get_array("values")[1][0] == setups[fall]
     pin = cell.get_group("pin", "D")
     assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (loads[rise], loads[fall])
+
+
+# results of the same command on the extracted ks_rstsync2_1
+
+def rstsync(corner="typ_1p20V_25C"):
+    return json.loads((CASES / f"ks_rstsync2_1_{corner}.json").read_text())
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_both_cells_in_one_library_read_by_opensta_and_yosys(tmp_path, corner):
+    path = liberty.write([result(corner), rstsync(corner)], corner, None, tmp_path / f"kiln_sync_{corner}.lib")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell kiln_sync_{corner}/ks_rstsync2_1\n")
+    run = subprocess.run(
+        ["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=120
+    )
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    for arc in ("Reg Clk to Q", "Reg Set/Clr", "recovery", "removal", "width"):
+        assert arc in run.stdout
+    assert "setup" not in run.stdout and "hold" not in run.stdout
+
+    blackbox = tmp_path / "cells.v"
+    run = subprocess.run(
+        ["yosys", "-p", f"read_liberty -lib {path}; write_verilog -blackboxes -noattr {blackbox}"],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "Imported 2 cell types" in run.stdout
+    assert "module ks_rstsync2_1(CLK, Q, RESET_B);" in blackbox.read_text()
+
+
+def test_rstsync_states_in_stage_order():
+    cell = cell_group(read(liberty.liberty([result("typ_1p20V_25C"), rstsync()], "typ_1p20V_25C")), "ks_rstsync2_1")
+    flops = cell.get_groups("ff")
+    assert [(*group.args, group["next_state"].value) for group in flops] == [
+        ("IQ1", "IQN1", "1"), ("IQ2", "IQN2", "IQ1")]
+    for group in flops:
+        assert (group["clocked_on"].value, group["clear"].value) == ("CLK", "!RESET_B")
+    assert cell.get_group("pin", "Q")["function"] == "IQ2"
+
+
+def test_rstsync_arcs_and_pins():
+    data = rstsync()
+    cell = cell_group(read(liberty.liberty([data], "typ_1p20V_25C")), "ks_rstsync2_1")
+    assert [group.args[0] for group in cell.get_groups("pin")] == ["Q", "CLK", "RESET_B"]
+    clocked = timing(cell, "Q", "CLK", "rising_edge")
+    assert [group.group_name for group in clocked.groups] == ["cell_rise", "rise_transition"]
+    assert clocked.get_group("cell_rise").get_array("values")[1][1] == pytest.approx(
+        data["timing"][0]["cell_rise"][1][1], rel=1e-5)
+    assert [group.group_name for group in timing(cell, "Q", "RESET_B", "clear").groups] == [
+        "cell_fall", "fall_transition"]
+    powers = {group["related_pin"]: group for group in cell.get_group("pin", "Q").get_groups("internal_power")}
+    assert powers["CLK"].get_group("fall_power").args == ["scalar"]
+    assert powers["CLK"].get_group("rise_power").args == ["POWER_5x5"]
+    assert powers["RESET_B"].get_group("rise_power").args == ["scalar"]
+    checks = [(group["related_pin"], group["timing_type"], [table.group_name for table in group.groups])
+              for pin in ("CLK", "RESET_B") for group in cell.get_group("pin", pin).get_groups("timing")]
+    assert checks == [("CLK", "min_pulse_width", ["rise_constraint", "fall_constraint"]),
+                      ("CLK", "recovery_rising", ["rise_constraint"]), ("CLK", "removal_rising", ["rise_constraint"]),
+                      ("RESET_B", "min_pulse_width", ["fall_constraint"])]
+    assert _states(cell.get_group("pin", "CLK")) == ["RESET_B&Q", "RESET_B&!Q", "!RESET_B&!Q", None]
+    assert _states(cell.get_group("pin", "RESET_B")) == ["CLK&!Q", "!CLK&!Q", None]
+    assert len(cell.get_groups("leakage_power")) == 6
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_rstsync_clock_pulses_kept_apart(order):
+    widths = (0.153, 0.281)
+    high, low = order
+    data = rstsync()
+    pulse = next(entry for entry in data["constraints"] if entry["pin"] == "CLK")
+    pulse["rise"][0], pulse["fall"][0] = widths[high], widths[low]
+    cell = cell_group(read(liberty.liberty([data], "typ_1p20V_25C")), "ks_rstsync2_1")
+    group = timing(cell, "CLK", "CLK", "min_pulse_width")
+    assert group.get_group("rise_constraint").get_array("values")[0][0] == widths[high]
+    assert group.get_group("fall_constraint").get_array("values")[0][0] == widths[low]
+
+
+def _rise_transition_missing(data):
+    del data["timing"][0]["rise_transition"]
+
+
+def _falling_edge(data):
+    data["timing"][0]["type"] = "falling_edge"
+
+
+def _recovery_missing(data):
+    data["constraints"] = [entry for entry in data["constraints"] if entry["type"] != "recovery_rising"]
+
+
+def _state_with_d(data):
+    next(entry for entry in data["power"] if entry.get("when") == "RESET_B&Q")["when"] = "D&RESET_B&Q"
+
+
+@pytest.mark.parametrize(
+    "spoil, key",
+    [(_rise_transition_missing, r"timing\[Q from CLK\]\.rise_transition is missing"),
+     (_falling_edge, r"timing\[Q from CLK\]\.type is 'falling_edge', not rising_edge"),
+     (_recovery_missing, r"constraints\[RESET_B recovery_rising\] is missing"),
+     (_state_with_d, r"power\[CLK 0\]\.when names D, which the cell does not have")],
+)
+def test_broken_rstsync_result_refused(spoil, key):
+    data = rstsync()
+    spoil(data)
+    with pytest.raises(ValueError, match=rf"ks_rstsync2_1 at typ_1p20V_25C: {key}"):
+        liberty.liberty([result("typ_1p20V_25C"), data], "typ_1p20V_25C")

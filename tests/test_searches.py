@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kiln_sync.characterise import decks, measure, run
+from kiln_sync.characterise import decks, measure, profiles, run
 from kiln_sync.characterise.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,7 +11,8 @@ CASES = ROOT / "tests" / "cases" / "characterise"
 SCHEMATIC = ROOT / "cells" / "ks_sync2r_1" / "ks_sync2r_1.cdl"
 CELL = "ks_sync2r_1"
 TYPICAL = decks.Corner("typ_1p20V_25C", "tt", 1.2, 25)
-SEARCH = {search.name: search for search in decks.SEARCHES}
+SYNC = profiles.of(CELL)
+SEARCH = {search.name: search for search in SYNC.searches}
 
 
 def recorded(name):
@@ -26,12 +27,7 @@ def planned(name, corner=TYPICAL):
 def values(name):
     found = recorded(name)
     _, plans = planned(name)
-    pulse = SEARCH[name].kind in decks.PULSES
-    return [measure.search_value(found, tag, narrowest(name, plan) if pulse else None) for tag, plan in plans.items()]
-
-
-def narrowest(name, plan):
-    return decks.window(SEARCH[name].kind, (plan.ramp, plan.ramp))[0]
+    return [measure.search_value(found, tag, plan.floor) for tag, plan in plans.items()]
 
 
 def point(**given):
@@ -53,8 +49,8 @@ def test_tables_are_the_kits_axes():
 
 
 def test_every_corner_searches_120_entries_and_six_centres():
-    count = sum(len(decks.grid_points(search)) for search in decks.SEARCHES)
-    tables = sum(search.kind not in decks.PULSES for search in decks.SEARCHES)
+    count = sum(len(decks.grid_points(search)) for search in SYNC.searches)
+    tables = sum(search.kind not in decks.PULSES for search in SYNC.searches)
     assert (count, tables) == (126, 6)
     assert decks.grid_points(SEARCH["removal"])[-1] == (4, 4, pytest.approx(0.26748), pytest.approx(0.26748))
 
@@ -230,3 +226,180 @@ def test_live_search_that_does_not_converge(schematic, tmp_path, monkeypatch):
     assert seconds > 0
     with pytest.raises(MeasureError, match="wide"):
         measure.search_value(measure.results(output), next(iter(plans)))
+
+
+# the clear pulse of the reset synchroniser must leave both stages cleared (second review of the plan, case 2)
+
+RSTSYNC = profiles.of("ks_rstsync2_1")
+CLEAR = {search.name: search for search in RSTSYNC.searches if search.kind == "reset"}
+
+
+def rstsync_text(name):
+    return (CASES / "ks_rstsync2_1_typ" / f"{name}.out").read_text()
+
+
+def rstsync_values(text, name):
+    _, plans = decks.search_deck(CLEAR[name], RSTSYNC.name, TYPICAL, "header.spice", "netlist.spice")
+    return run.searched({name: (None, plans)}, {name: measure.results(text)})[name]
+
+
+def test_rstsync_searches_58_points():
+    assert [search.name for search in RSTSYNC.searches] == [
+        "recovery", "removal", "clock_high_0", "clock_high_1", "clock_low_0", "clock_low_1", "reset_clock_low",
+        "reset_clock_high"]
+    assert sum(len(decks.grid_points(search)) for search in RSTSYNC.searches) == 58
+    assert {search.name: search for search in RSTSYNC.searches}["removal"] == SEARCH["removal"].__class__(
+        "removal", "removal", "RESET_B", {"CLK": 0, "RESET_B": 0}, SEARCH["removal"].initial, (), {"s1": 0})
+
+
+def clock_edges(plan, x):
+    """(start, end, level) of each ramp of CLK at x."""
+    points = [(a + b * x, level) for a, b, level in plan.sources["CLK"]]
+    return [(start, end, level) for (start, before), (end, level) in zip(points, points[1:]) if level != before]
+
+
+@pytest.mark.parametrize("name", list(CLEAR))
+@pytest.mark.parametrize("slew", decks.CONSTRAINT_SLEWS)
+def test_clear_pulse_checked_through_two_clk_rises(name, slew):
+    """s1, s2 and Q low before CLK moves after the pulse, Q still low and s1 high after the first rise, Q high after
+    the second, with CLK held low (a rise, a fall and a rise) and held high (a fall first)."""
+    plan = decks.layout(CLEAR[name], TYPICAL, slew, slew)
+    assert [(when, levels) for when, _, levels in plan.checks] == [
+        ("mid", {"s1": 0, "s2": 0, "Q": 0}), ("mid1", {"s1": 1, "s2": 0, "Q": 0}), ("end", {"s1": 1, "s2": 1, "Q": 1})]
+    low, wide = decks.window("reset", (plan.ramp, plan.ramp))
+    release = plan.reference + wide + plan.ramp / 2
+    edges = clock_edges(plan, wide)
+    levels = [level for _, _, level in edges]
+    assert levels == ([0, 1, 0, 1] if CLEAR[name].start["CLK"] else [1, 0, 1])
+    rises = [edge for edge in edges if edge[2]]
+    (mid, first, end) = [at for _, at, _ in plan.checks]
+    assert release < mid < edges[0][0]
+    assert rises[0][1] < first < edges[edges.index(rises[0]) + 1][0]
+    assert rises[1][1] < end < plan.stop
+    # the read after each rise leaves CLK to Q at the slow corner's settling
+    assert first - rises[0][1] > decks.QUIET and end - rises[1][1] > decks.QUIET
+
+
+def test_sync_clear_pulse_checked_before_and_after_one_rise():
+    plan = decks.layout(SEARCH["reset_clock_high"], TYPICAL, 0.0186, 0.0186)
+    assert [(when, levels) for when, _, levels in plan.checks] == [
+        ("mid", {"s1": 0, "Q": 0}), ("end", {"s1": 0, "Q": 0})]
+    assert [level for _, _, level in clock_edges(plan, 0.3)] == [0, 1]
+
+
+def test_clear_pulse_deck_judges_every_check():
+    text, plans = decks.search_deck(CLEAR["reset_clock_low"], RSTSYNC.name, TYPICAL, "header.spice", "netlist.spice")
+    condition = next(line for line in text.splitlines() if line.startswith("if ((mids1"))
+    for term in ("(mids1 < 0.12)", "(mids2 < 0.12)", "(midQ < 0.12)", "(mid1s1 > 1.08)", "(mid1Q < 0.12)",
+                 "(endQ > 1.08)"):
+        assert term in condition
+    for tag in plans:
+        assert f'echo "result {tag}_seen_mid1_Q $&seenmid1Q"' in text
+    assert "seen" not in planned("reset_clock_low")[0]
+
+
+@pytest.mark.parametrize("name", list(CLEAR))
+def test_recorded_clear_pulse_leaves_both_stages_cleared(name):
+    widths = rstsync_values(rstsync_text(name), name)
+    ramps = [decks.ramp(slew) for slew in decks.CONSTRAINT_SLEWS]
+    assert all(width >= ramp for width, ramp in zip(widths, ramps))
+    assert 0.15 < widths[0] < 0.25
+
+
+# s1 back high after the pulse, so that Q rises on the first CLK rise; Q still low at the first, or the second
+@pytest.mark.parametrize("changes", [
+    {"mid_s1": 0.98, "mid1_Q": 0.99, "end_Q": 0.99},
+    {"mid1_Q": 0.99},
+    {"mid_Q": 0.95},
+    {"end_Q": 0.01},
+    {"mid1_s1": 0.02},
+])
+@pytest.mark.parametrize("name", list(CLEAR))
+def test_clear_pulse_with_a_stage_left_refused(name, changes):
+    text = rstsync_text(name)
+    for check, share in changes.items():
+        text = re.sub(rf"^result ({name}0_seen_{check}) \S+$", rf"result \1 {share}", text, flags=re.M)
+    with pytest.raises(MeasureError, match="at the passing end"):
+        rstsync_values(text, name)
+
+
+@pytest.mark.parametrize("check, share, fails", [("mid_s1", 0.0999, False), ("mid_s1", 0.1001, True),
+                                                 ("end_Q", 0.9001, False), ("end_Q", 0.8999, True)])
+def test_clear_pulse_level_limits(check, share, fails):
+    text = re.sub(rf"^result (reset_clock_high0_seen_{check}) \S+$", rf"result \1 {share}",
+                  rstsync_text("reset_clock_high"), flags=re.M)
+    if fails:
+        with pytest.raises(MeasureError, match=check.split("_")[1]):
+            rstsync_values(text, "reset_clock_high")
+    else:
+        rstsync_values(text, "reset_clock_high")
+
+
+@pytest.mark.parametrize("name", list(CLEAR))
+def test_clear_pulse_just_past_its_limit_on_each_side(name):
+    """The recorded pulse alone at its search's failing end, at most a few ps short of the limit, clears both stages but
+    pushes s1 or Q out by more than 10 %, which its deck refuses, and passes at the search's passing end. One full
+    ramp leaves both stages set, which the deck and the reading both refuse."""
+    found = measure.results(rstsync_text(f"{name}_ends"))
+    search = measure.results(rstsync_text(name))
+    _, plans = decks.search_deck(CLEAR[name], RSTSYNC.name, TYPICAL, "header.spice", "netlist.spice")
+    checks = plans[f"{name}0"].checks
+    flat = -decks.FLAT * TYPICAL.vdd / 2
+    width = search[f"{name}0_pass"] - search[f"{name}0_fail"]
+    assert 0 < width <= decks.CLOSE or 0 < search[f"{name}0_margin"] <= decks.ROOT
+    assert flat < found["narrower_g"] < 0 < found["wider_g"]
+    measure.levels_held(found, "narrower", checks)
+    measure.levels_held(found, "wider", checks)
+    assert found["shortest_g"] == pytest.approx(flat)
+    with pytest.raises(MeasureError, match="at the passing end (s1|s2|Q) is 1 VDD at mid, not 0"):
+        measure.levels_held(found, "shortest", checks)
+
+
+def test_garbled_clear_pulse_output_refused():
+    text = re.sub(r"^(result reset_clock_low0_seen_mid1_Q) \S+$", r"\1 0.0x1", rstsync_text("reset_clock_low"),
+                  flags=re.M)
+    with pytest.raises(MeasureError, match="garbled"):
+        rstsync_values(text, "reset_clock_low")
+
+
+@pytest.mark.parametrize("line", ["reset_clock_low0_seen_mid1_Q", "reset_clock_low2_seen_end_s1"])
+def test_missing_clear_pulse_level_refused(line):
+    text = re.sub(rf"^result {line} \S+\n", "", rstsync_text("reset_clock_low"), flags=re.M)
+    with pytest.raises(MeasureError, match=f"result {line} is missing"):
+        rstsync_values(text, "reset_clock_low")
+
+
+def test_clear_pulse_without_a_passing_run_refused():
+    text = re.sub(r"^(result reset_clock_low0_seen_\w+) \S+$", r"\1 -1", rstsync_text("reset_clock_low"), flags=re.M)
+    with pytest.raises(MeasureError, match="no run of the search passed"):
+        rstsync_values(text, "reset_clock_low")
+
+
+# a drawn cell: s1, s2 and Q follow the clear's fall, then s1 comes back high just after the check at the pulse's
+# end (1.552 ns at 0.0186 ns and typ), so that only the first CLK rise (from 1.572 ns) shows it: Q and s2 rise there
+DRAWN = """.subckt ks_rstsync2_1 Q CLK RESET_B VDD VSS
+rclk CLK VSS 1meg
+rrb RESET_B VSS 1meg
+vs1 s1 VSS pwl(0 1.2 0.3n 1.2 0.33n 0 1.555n 0 1.565n 1.2)
+vs2 s2 VSS pwl(0 1.2 0.3n 1.2 0.33n 0 1.65n 0 1.68n 1.2)
+vq Q VSS pwl(0 1.2 0.3n 1.2 0.33n 0 1.65n 0 1.68n 1.2)
+rt1 t1 VSS 1meg
+rt2 t2 VSS 1meg
+.ends
+"""
+
+
+def test_live_clear_pulse_where_q_rises_on_the_first_edge(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "drawn.spice"
+    header.write_text("* no devices\n")
+    netlist.write_text(DRAWN)
+    search = CLEAR["reset_clock_low"]
+    text, plans = decks.search_deck(search, RSTSYNC.name, TYPICAL, header, netlist, (0.0186,))
+    ((tag, plan),) = plans.items()
+    assert plan.checks[0][1] < 1.555 and 1.565 < clock_edges(plan, 0.3)[0][0] < 1.65 < plan.checks[1][1]
+    found = measure.results(run.simulate(text, tmp_path / "search")[0])
+    assert found[f"{tag}_wide"] == pytest.approx(-decks.FLAT * TYPICAL.vdd / 2)
+    with pytest.raises(MeasureError, match="does not work"):
+        run.searched({search.name: (None, plans)}, {search.name: found})
+    with pytest.raises(MeasureError, match="no run of the search passed"):
+        measure.levels_held(found, tag, plan.checks)

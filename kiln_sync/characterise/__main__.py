@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from kiln_sync import views
-from kiln_sync.characterise import decks, liberty, run
+from kiln_sync.characterise import decks, liberty, profiles, run
 from kiln_sync.characterise.measure import MeasureError
 
 
@@ -24,23 +24,34 @@ def _liberty(args):
     liberty.write(results, args.corner, None, args.out)
 
 
-def _searching(effort):
+def _searching(cell, effort):
     """Transients a search point, from the searches' processes."""
-    spent = sum(effort["by_process"][search.name][0] for search in decks.SEARCHES)
-    return spent / sum(len(decks.grid_points(search)) for search in decks.SEARCHES)
+    searches = profiles.of(cell).searches
+    spent = sum(effort["by_process"][search.name][0] for search in searches)
+    return spent / sum(len(decks.grid_points(search)) for search in searches)
 
 
 def _benchmark(args):
     rows = [json.loads(path.read_text()) for path in args.results]
     print(f"{'cell':<16} {'corner':<18} {'processes':>9} {'transients':>10} {'a point':>8} {'cpu s':>8} "
           f"{'runs of 0.5 s':>13}")
-    totals = [0, 0, 0.0]
+    totals = {}
     for row in rows:
         effort = row["effort"]
         print(f"{row['cell']:<16} {row['corner']:<18} {effort['processes']:>9} {effort['transients']:>10} "
-              f"{_searching(effort):>8.2f} {effort['cpu_seconds']:>8.1f} {effort['cpu_seconds'] / 0.5:>13.0f}")
-        totals = [totals[0] + effort["processes"], totals[1] + effort["transients"], totals[2] + effort["cpu_seconds"]]
-    print(f"{'library':<16} {'':<18} {totals[0]:>9} {totals[1]:>10} {'':>8} {totals[2]:>8.1f} {totals[2] / 0.5:>13.0f}")
+              f"{_searching(row['cell'], effort):>8.2f} {effort['cpu_seconds']:>8.1f} "
+              f"{effort['cpu_seconds'] / 0.5:>13.0f}")
+        for name in (row["cell"], "library"):
+            total = totals.setdefault(name, [0, 0, 0.0])
+            totals[name] = [total[0] + effort["processes"], total[1] + effort["transients"],
+                            total[2] + effort["cpu_seconds"]]
+
+    # each cell at all its corners, then the library
+    cells = [name for name in totals if name != "library"]
+    for name in (cells if len(cells) > 1 else []) + ["library"]:
+        processes, transients, spent = totals[name]
+        label = "all corners" if name != "library" else ""
+        print(f"{name:<16} {label:<18} {processes:>9} {transients:>10} {'':>8} {spent:>8.1f} {spent / 0.5:>13.0f}")
 
 
 def main(argv=None):

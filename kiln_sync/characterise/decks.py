@@ -1,7 +1,8 @@
-import itertools
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from kiln_sync.characterise import profiles
 
 SLEWS = (0.0186, 0.174, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.039, 0.108, 0.18, 0.3)
@@ -76,10 +77,9 @@ DISTURBANCE = 0.10
 # and removal tables give each limit this much further on the safe side (ns).
 GUARD = 0.002
 
-PINS = ("CLK", "D", "RESET_B")
 SOURCE = {"CLK": "vclk", "D": "vd", "RESET_B": "vrb"}
-NODE = {"CLK": "clk", "D": "d", "RESET_B": "rb"}
-PROBE = {"s1": "xdut.s1", "Q": "q"}
+NODE = {"Q": "q", "CLK": "clk", "D": "d", "RESET_B": "rb", "VDD": "vdd", "VSS": "0"}
+PROBE = {"s1": "xdut.s1", "s2": "xdut.s2", "Q": "q"}
 
 SECTIONS = {
     "cornerMOSlv.lib": "mos_{}",
@@ -131,11 +131,17 @@ def _pwl(points):
     return " ".join(f"{time:.6f}n {level:g}" for time, level in points)
 
 
-def _deck(title, cell, corner, header_path, netlist, load, sources, initial, control, options=OPTIONS):
+def instance(profile, name, suffix=""):
+    """The cell's instance line, its ports on the deck's nodes, the supplies' with a suffix of their own."""
+    nodes = [NODE[port] + (suffix if port != "VSS" else "") for port in profile.ports]
+    return f"{name} {' '.join(nodes)} {profile.name}"
+
+
+def _deck(title, profile, corner, header_path, netlist, load, sources, initial, control, options=OPTIONS):
     lines = [title, f'.include "{Path(header_path).resolve()}"', f'.include "{Path(netlist).resolve()}"', "",
              f"vvdd vdd 0 {corner.vdd:g}"]
     lines += [f"{SOURCE[pin]} {NODE[pin]} 0 pwl({_pwl(points)})" for pin, points in sources.items()]
-    lines += [f"xdut q clk d rb vdd 0 {cell}", f"cq q 0 {load:g}p", f".options {options}"]
+    lines += [instance(profile, "xdut"), f"cq q 0 {load:g}p", f".options {options}"]
     lines += [f".ic v(xdut.{node})={level * corner.vdd:g}" for node, level in initial.items()]
     lines += ["", ".control", "set num_threads=1", *control, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -170,82 +176,20 @@ class Event:
         return self.before["Q"] != self.after["Q"]
 
 
-def logic(state, pin, level):
-    """Pins and stages after one edge of a two-stage synchroniser with reset."""
-    state = dict(state, **{pin: level})
-    if not state["RESET_B"]:
-        state.update(s1=0, Q=0)
-    elif pin == "CLK" and level:
-        state.update(Q=state["s1"], s1=state["D"])
-    return state
-
-
-# every grid run starts with s1 = 1 and Q = 0, CLK low and RESET_B high; the first step only sets D
-START = {"s1": 1, "Q": 0}
-
-# slave 1 holds s1 and slave 2 holds Q while CLK is low; both masters follow their inputs
-GRID_IC = {"t1": 0, "s1": 1, "t2": 1, "s2": 0}
-
-# at the lightest load: the short run's windows, then Q falling from CLK with D equal to s1, RESET_B to Q with CLK
-# low, and a window of every input power state below and edge with s1 low and with s1 high, wherever the state
-# leaves Q still with either. No shorter run holds them all.
-FULL_RUN = (("D", 0), ("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0),
-            ("RESET_B", 1), ("RESET_B", 0), ("CLK", 0), ("RESET_B", 1), ("RESET_B", 0), ("RESET_B", 1), ("CLK", 1),
-            ("RESET_B", 0), ("CLK", 0), ("RESET_B", 1), ("CLK", 1), ("D", 0), ("RESET_B", 0), ("RESET_B", 1),
-            ("RESET_B", 0), ("CLK", 0), ("RESET_B", 1), ("RESET_B", 0), ("D", 1), ("RESET_B", 1), ("CLK", 1),
-            ("D", 0), ("CLK", 0), ("RESET_B", 0), ("D", 1), ("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("RESET_B", 0),
-            ("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("D", 0), ("D", 1), ("D", 0), ("CLK", 0), ("D", 1),
-            ("D", 0), ("CLK", 1), ("D", 1), ("CLK", 0), ("D", 0), ("CLK", 1), ("D", 1), ("D", 0), ("CLK", 0),
-            ("CLK", 1), ("D", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1),
-            ("CLK", 0), ("RESET_B", 0), ("CLK", 1), ("CLK", 0), ("D", 0), ("CLK", 1))
-
-# at the other loads: both edges of Q with D moving s1, a rise with D equal to s1, and RESET_B to Q with CLK high,
-# the slower side; the run at the lightest load holds every side state to these
-SHORT_RUN = (("D", 0), ("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0))
-
-# input power states, as the levels of the other pins before the edge, in the order of the kit's sg13g2_dfrbpq_1
-POWER_STATES = {
-    "D": ({"CLK": 1}, {"CLK": 0, "RESET_B": 1}, {"CLK": 0, "RESET_B": 0}),
-    "CLK": tuple({"D": data, "RESET_B": reset, "Q": q} for data, reset, q in
-                 ((1, 1, 1), (1, 1, 0), (1, 0, 0), (0, 1, 1), (0, 1, 0), (0, 0, 0))),
-    "RESET_B": tuple({"CLK": clock, "D": data, "Q": 0} for clock, data in ((1, 1), (1, 0), (0, 1), (0, 0))),
-}
-
-
-def when(levels):
-    """A state as Liberty names it, such as !CLK&RESET_B."""
-    return "&".join(("" if levels[pin] else "!") + pin for pin in ("CLK", "D", "RESET_B", "Q") if pin in levels)
-
-
-def stage_levels(pin, level, levels):
-    """The levels of s1 with which an edge of pin to level, from a state, leaves Q where it is."""
-    found = set()
-    for clock, data, reset, s1, q in itertools.product((0, 1), repeat=5):
-        state = {"CLK": clock, "D": data, "RESET_B": reset, "s1": s1, "Q": q}
-        if not reset and (s1 or q):
-            continue
-        if state[pin] == level or any(state[name] != value for name, value in levels.items()):
-            continue
-        if logic(state, pin, level)["Q"] == q:
-            found.add(s1)
-    return sorted(found)
-
-
 def settle(corner, load):
     return (SETTLE + SETTLE_PER_PF * load) * corner.slower
 
 
-def sequence(steps, corner, slew, load):
+def sequence(profile, steps, corner, slew, load):
     """The events of a run, each in a window of its own, the PWL points of each pin (levels 0 and 1) and the end."""
     r = ramp(slew)
-    levels = {"CLK": 0, "D": steps[0][1], "RESET_B": 1}
-    state = dict(levels, **START)
-    points = {pin: [(0.0, level)] for pin, level in levels.items()}
+    state = dict(profile.levels, **profile.start)
+    points = {pin: [(0.0, level)] for pin, level in profile.levels.items()}
     events, start = [], LEAD
-    for pin, level in steps[1:]:
+    for pin, level in steps:
         if state[pin] == level:
             raise DeckError(f"step {pin} to {level} moves nothing")
-        before, state = state, logic(state, pin, level)
+        before, state = state, profile.logic(state, pin, level)
         slot = r + (settle(corner, load) if before["Q"] != state["Q"] else QUIET * corner.slower)
         events.append(Event(pin, level, start + r / 2, start, start + slot, before, state))
         points[pin] += [(start, 1 - level), (start + r, level)]
@@ -279,10 +223,10 @@ def _event_measures(tag, events, vdd):
     return lines, names
 
 
-def _grid_run(j, corner, slew):
+def _grid_run(profile, j, corner, slew):
     """The run of load j at one slew: its events, its sources (V) and the control lines from its transient on."""
-    events, points, stop = sequence(FULL_RUN if j == 0 else SHORT_RUN, corner, slew, LOADS[j])
-    sources = {pin: [(time, level * corner.vdd) for time, level in points[pin]] for pin in PINS}
+    events, points, stop = sequence(profile, profile.full_run if j == 0 else profile.short_run, corner, slew, LOADS[j])
+    sources = {pin: [(time, level * corner.vdd) for time, level in points[pin]] for pin in profile.inputs}
     measures, names = _event_measures(f"g{j}", events, corner.vdd)
     control = [f"tran 1p {stop + 0.05:.6f}n 0 {LONGEST_STEP:g}n", *measures, *_echo(names), "destroy all"]
     return events, sources, control
@@ -290,72 +234,32 @@ def _grid_run(j, corner, slew):
 
 def grid_deck(cell, corner, header_path, netlist, slew):
     """One slew row of the delay grid, a run a load, in one ngspice process; returns the deck and each run's events."""
+    profile = profiles.of(cell)
     control, plan = [], {}
     for j, load in enumerate(LOADS):
-        events, sources, lines = _grid_run(j, corner, slew)
+        events, sources, lines = _grid_run(profile, j, corner, slew)
         plan[f"g{j}"] = (load, events)
         if j == 0:
             first = sources
         else:
             control.append(f"alter @cq[capacitance] = {load * 1e-12:g}")
-            control += [_alter(pin, _pwl(sources[pin])) for pin in PINS]
+            control += [_alter(pin, _pwl(sources[pin])) for pin in profile.inputs]
         control += lines
     title = f"grid, slew {slew:g} ns, {cell}"
-    return _deck(title, cell, corner, header_path, netlist, LOADS[0], first, GRID_IC, control), plan
+    return _deck(title, profile, corner, header_path, netlist, LOADS[0], first, profile.grid_ic, control), plan
 
 
 def point_deck(cell, corner, header_path, netlist, slew, j):
     """The grid's run of load j at one slew again, alone in one ngspice process, with the same events."""
-    events, sources, control = _grid_run(j, corner, slew)
+    profile = profiles.of(cell)
+    events, sources, control = _grid_run(profile, j, corner, slew)
     title = f"grid point, slew {slew:g} ns, load {LOADS[j]:g} pF, {cell}"
-    deck = _deck(title, cell, corner, header_path, netlist, LOADS[j], sources, GRID_IC, control)
+    deck = _deck(title, profile, corner, header_path, netlist, LOADS[j], sources, profile.grid_ic, control)
     return deck, {f"g{j}": (LOADS[j], events)}
 
 
 # searches
 
-
-@dataclass(frozen=True)
-class Search:
-    """A capture search: the pin that moves, where the run starts, and what must follow the reference edge."""
-    name: str
-    kind: str
-    pin: str
-    start: dict
-    initial: dict
-    probes: tuple
-    ends: dict
-
-
-# .ic levels, and for setup and hold the levels that the reset and the loading cycle leave instead: slave 1 and
-# slave 2 hold while CLK is low; with CLK high the masters hold and the slaves follow them
-def _held(s1, q, m1=None, m2=None):
-    levels = {"t1": 1 - s1, "s1": s1, "t2": 1 - q, "s2": q}
-    if m1 is not None:
-        levels |= {"m1": m1, "m1b": 1 - m1, "m2": m2, "m2b": 1 - m2}
-    return levels
-
-
-SEARCHES = (
-    Search("setup_rise", "setup", "D", {"CLK": 0, "D": 0, "RESET_B": 1}, _held(0, 0), (("s1", 1),), {"s1": 1}),
-    Search("setup_fall", "setup", "D", {"CLK": 0, "D": 1, "RESET_B": 1}, _held(1, 0), (("s1", 0),), {"s1": 0}),
-    Search("hold_rise", "hold", "D", {"CLK": 0, "D": 0, "RESET_B": 1}, _held(1, 0), (("s1", 0),), {"s1": 0}),
-    Search("hold_fall", "hold", "D", {"CLK": 0, "D": 1, "RESET_B": 1}, _held(0, 0), (("s1", 1),), {"s1": 1}),
-    Search("recovery", "recovery", "RESET_B", {"CLK": 0, "D": 1, "RESET_B": 0}, _held(0, 0), (("s1", 1),), {"s1": 1}),
-    Search("removal", "removal", "RESET_B", {"CLK": 0, "D": 1, "RESET_B": 0}, _held(0, 0), (), {"s1": 0}),
-    Search("clock_high_0", "high", "CLK", {"CLK": 0, "D": 0, "RESET_B": 1}, _held(1, 0), (("s1", 0), ("Q", 1)),
-           {"s1": 0, "Q": 1}),
-    Search("clock_high_1", "high", "CLK", {"CLK": 0, "D": 1, "RESET_B": 1}, _held(0, 1), (("s1", 1), ("Q", 0)),
-           {"s1": 1, "Q": 0}),
-    Search("clock_low_0", "low", "CLK", {"CLK": 1, "D": 0, "RESET_B": 1}, _held(1, 0, 1, 0), (("s1", 0), ("Q", 1)),
-           {"s1": 0, "Q": 1}),
-    Search("clock_low_1", "low", "CLK", {"CLK": 1, "D": 1, "RESET_B": 1}, _held(0, 1, 0, 1), (("s1", 1), ("Q", 0)),
-           {"s1": 1, "Q": 0}),
-    Search("reset_clock_low", "reset", "RESET_B", {"CLK": 0, "D": 0, "RESET_B": 1}, _held(1, 1),
-           (("s1", 0), ("Q", 0)), {"s1": 0, "Q": 0}),
-    Search("reset_clock_high", "reset", "RESET_B", {"CLK": 1, "D": 0, "RESET_B": 1}, _held(1, 1, 1, 1),
-           (("s1", 0), ("Q", 0)), {"s1": 0, "Q": 0}),
-)
 
 # setup and recovery move their pin before CLK by x, hold and removal after it; pulses are x wide
 BEFORE = ("setup", "recovery")
@@ -378,15 +282,22 @@ def window(kind, ramps):
 
 @dataclass
 class Layout:
-    """Times of one search point in ns: the edge that the outputs follow, the read and the end of the run, and the
-    sources as (a, b, level) points at a + b * x. A pulse narrower than its ramps has its top cut to a peak."""
+    """Times of one search point in ns: the edge that the outputs follow, the read and the end of the run, the
+    sources as (a, b, level) points at a + b * x, and the levels that must hold, as (label, time, levels). A pulse
+    narrower than its ramps has its top cut to a peak."""
+    search: profiles.Search
     reference: float
     read: float
     stop: float
     sources: dict
     pulse: str = ""
     ramp: float = 0.0
-    middle: float = 0.0
+    checks: list = field(default_factory=list)
+
+    @property
+    def floor(self):
+        """The narrowest width of a pulse, one full ramp; None for a constraint."""
+        return window(self.search.kind, (self.ramp, self.ramp))[0] if self.search.kind in PULSES else None
 
 
 def _edge(at, level, r, moved=0.0):
@@ -398,7 +309,7 @@ def layout(search, corner, pin_slew, clock_slew):
     fail, wide = window(search.kind, (r_pin, r_clock))
     rest = QUIET * corner.slower + settle(corner, SEARCH_LOAD)
     start, moved = dict(search.start), 1 - search.start[search.pin]
-    pulse, width, middle = "", 0.0, 0.0
+    pulse, width, checks = "", 0.0, []
     # Setup and hold start from a reset and a CLK cycle that loads s1 from D, with no .ic. The master's feedback
     # stack holds a floating node that .ic leaves at a level that a clocked cycle does not undo, which moved a
     # falling D's setup at 2.5074 ns on both pins by 10 ps against a start from a reset. The reset, the loading
@@ -420,9 +331,9 @@ def layout(search, corner, pin_slew, clock_slew):
             turn = after + quick / 2
             reference = max(turn + quick / 2 + r_pin / 2 - fail + 0.01, turn + quick / 2 + SETUP * corner.slower + r_clock / 2)
             read = max(reference + r_clock / 2, reference + wide + r_pin / 2) + rest
-            start["D"] = 1 - start["D"]
+            start[search.pin] = 1 - start[search.pin]
             sources = {"CLK": _edge(reference, 1, r_clock),
-                       "D": _edge(turn, 1 - start["D"], quick) + _edge(reference, moved, r_pin, 1.0)}
+                       search.pin: _edge(turn, 1 - start[search.pin], quick) + _edge(reference, moved, r_pin, 1.0)}
     elif search.kind == "high":
         reference = LEAD + r_clock / 2
         read = reference + wide + r_clock / 2 + rest
@@ -434,28 +345,31 @@ def layout(search, corner, pin_slew, clock_slew):
         sources = {"CLK": _edge(reference, 0, r_clock, -1.0) + _edge(reference, 1, r_clock)}
         pulse, width = "CLK", r_clock
     else:
-        # the pulse, then with CLK low a rising edge, with CLK high a falling and a rising one
+        # the pulse, then a CLK rise for each set of levels in between, checked just before CLK moves towards it:
+        # with CLK low the first rise alone, otherwise a fall and a rise
         reference = LEAD + r_pin / 2
         after = reference + wide + r_pin + rest
-        sources = {"RESET_B": _edge(reference, 0, r_pin) + _edge(reference, 1, r_pin, 1.0)}
-        if start["CLK"]:
-            sources["CLK"] = _edge(after, 0, r_clock) + _edge(after + r_clock + rest, 1, r_clock)
-            read = after + 2 * (r_clock + rest)
-        else:
-            sources["CLK"] = _edge(after, 1, r_clock)
-            read = after + r_clock / 2 + rest
-        pulse, width = "RESET_B", r_pin
-        middle = after - r_clock / 2 - 0.02
+        sources = {search.pin: _edge(reference, 0, r_pin) + _edge(reference, 1, r_pin, 1.0), "CLK": []}
+        at = after
+        for k, levels in enumerate(search.between):
+            checks.append(("mid" if k == 0 else f"mid{k}", at - r_clock / 2 - 0.02, levels))
+            if k or start["CLK"]:
+                sources["CLK"] += _edge(at, 0, r_clock)
+                at = at + r_clock + rest
+            sources["CLK"] += _edge(at, 1, r_clock)
+            last, at = at, at + r_clock + rest
+        read = after + 2 * len(search.between) * (r_clock + rest) if start["CLK"] else last + r_clock / 2 + rest
+        pulse, width = search.pin, r_pin
     if loaded:
         fall = early + quick / 2 + QUIET * corner.slower + quick / 2
         sources["CLK"] = _edge(early, 1, quick) + _edge(fall, 0, quick) + sources["CLK"]
         start["RESET_B"] = 0
         sources["RESET_B"] = _edge(LEAD / 2, 1, quick)
     stop = read + 0.05
-    for pin in PINS:
+    for pin in start:
         points = [(0.0, 0.0, start[pin])] + sources.get(pin, [])
         sources[pin] = points + [(stop + 0.1, 0.0, points[-1][2])]
-    return Layout(reference, read, stop, sources, pulse, width, middle)
+    return Layout(search, reference, read, stop, sources, pulse, width, checks + [("end", read, search.ends)])
 
 
 def _times(name, points):
@@ -474,7 +388,7 @@ def _trial(search, corner, plan, tag, reference_run):
     """Control lines of one run at x: sources, the transient and the margin g (V, positive when the cell works)."""
     vdd, half = corner.vdd, corner.vdd / 2
     lines = []
-    for pin in PINS:
+    for pin in search.start:
         points = [(a, b, level * vdd) for a, b, level in plan.sources[pin]]
         lets, words = _times(f"t{NODE[pin]}", points)
         lines += lets
@@ -498,19 +412,28 @@ def _trial(search, corner, plan, tag, reference_run):
     if search.kind == "removal":
         lines.append(f"meas tran peak max v(xdut.s1) from={plan.reference - plan.ramp:.6f}n to={plan.read:.6f}n")
         terms.append(f"{DISTURBANCE * vdd:g} - peak")
-    # a pulse on RESET_B must leave both stages cleared before CLK moves again, and after it
+    # a pulse on RESET_B must leave both stages cleared before CLK moves again, and right after each CLK rise
     right = []
-    for when, at in (("mid", plan.middle), ("end", plan.read)):
-        for probe, level in search.ends.items():
-            if at:
-                lines.append(f"meas tran {when}{probe} find v({PROBE[probe]}) at={at:.6f}n")
-                right.append(f"({when}{probe} > {(1 - DISTURBANCE) * vdd:g})" if level else f"({when}{probe} < {DISTURBANCE * vdd:g})")
+    for when, at, levels in plan.checks:
+        for probe, level in levels.items():
+            lines.append(f"meas tran {when}{probe} find v({PROBE[probe]}) at={at:.6f}n")
+            right.append(f"({when}{probe} > {(1 - DISTURBANCE) * vdd:g})" if level else f"({when}{probe} < {DISTURBANCE * vdd:g})")
     lines.append(f"let margin = {terms[0]}")
     for term in terms[1:]:
         lines += [f"if {term} < margin", f"  let margin = {term}", "end"]
     lines += [f"if ({' & '.join(right)}) = 0", f"  let margin = {-FLAT * half:g}", "end"]
+    if search.reread:
+        lines.append("if margin > 0")
+        lines += [f"  let const.{_seen(when, probe)} = {when}{probe} / {vdd:g}" for when, _, levels in plan.checks
+                  for probe in levels]
+        lines.append("end")
     lines += ["let const.g = margin", "destroy all"]
     return lines
+
+
+def _seen(when, probe):
+    """The vector that keeps a level of the last passing run, as a share of VDD."""
+    return f"seen{when}{probe}"
 
 
 def grid_points(search, slews=None):
@@ -554,13 +477,13 @@ def _judged(search, corner, plan, tag):
         "else", "  let xfail = x", "  let gfail = g", "  let havefail = 1", "end"]
 
 
-def search_deck(search, cell, corner, header_path, netlist, slews=None):
+def search_deck(search, cell, corner, header_path, netlist, slews=None, later=0.0):
     """Every point of one search inside one ngspice process. A point starts where its neighbours' limits put it,
     steps out from there until it holds a passing and a failing x, then closes to CLOSE ns by false position
     (Illinois). The first point of a table, and the first of a pulse row, bracket their whole window instead.
     A reference run far on the safe side gives the delays that the margin pushes out; CLK's slew alone sets
     them, so the first row's runs serve the rows below, and the centre of the first cell runs its own. A pulse
-    that works at one full ramp is that wide."""
+    that works at one full ramp is that wide. later moves the stop of every transient (ns)."""
     slews = CONSTRAINT_SLEWS if slews is None else slews
     points = grid_points(search, slews)
     probes = [probe for probe, _ in search.probes]
@@ -570,12 +493,18 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None):
     names += [f"keep{probe}_{slot}" for probe in probes for slot in range(len(slews) + 1)]
     names += [f"top_{slot}" for slot in range(len(slews) + 1)]
     names += [f"r{row}_{column}" for row, column, _, _ in points]
+    seen = []
+    if search.reread:
+        checks = layout(search, corner, points[0][2], points[0][3]).checks
+        seen = [(when, probe) for when, _, levels in checks for probe in levels]
+        names += [_seen(when, probe) for when, probe in seen]
     control, plans = ["setplot const", *(f"let {name} = 0" for name in names)], {}
     reach = LINEAR * corner.vdd
     control.append(f"let slope = {SLOPE / corner.slower:g}")
     for row, column, pin_slew, clock_slew in points:
         tag = f"{search.name}{len(plans)}"
         plan = layout(search, corner, pin_slew, clock_slew)
+        plan.stop += later
         plans[tag] = plan
         low, high = window(search.kind, (ramp(pin_slew), ramp(clock_slew)))
         guess, reach_step = predict(search, slews, row, column) or (None, REACH[2])
@@ -585,6 +514,7 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None):
         control += [f"let xlow = {low:.6f}", f"let xhigh = {high:.6f}", "let steps = 0", "let floor = 0",
                     "let havepass = 0", "let havefail = 0", "let xpass = xhigh", "let gpass = -1", "let xfail = xlow",
                     "let gfail = 1"]
+        control += [f"let {_seen(when, probe)} = -1" for when, probe in seen]
 
         # reference delays, from a run at the passing end of the window
         if guess is None or (probes and (row in (0, len(slews)) or pulse)):
@@ -648,50 +578,30 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None):
         control += [f'echo "result {tag}_{name} $&{vector}"' for name, vector in
                     (("pass", "xpass"), ("fail", "xfail"), ("steps", "steps"), ("margin", "gpass"),
                      ("failing", "gfail"), ("floor", "floor"))]
+        control += [f'echo "result {tag}_seen_{when}_{probe} $&{_seen(when, probe)}"' for when, probe in seen]
     initial = {} if search.kind in LOADED else dict(search.initial)
-    first = {pin: [(a, level * corner.vdd) for a, b, level in plans[f"{search.name}0"].sources[pin] if not b] for pin in PINS}
+    first = {pin: [(a, level * corner.vdd) for a, b, level in plans[f"{search.name}0"].sources[pin] if not b]
+             for pin in search.start}
     title = f"{search.name} search, {cell}"
-    return _deck(title, cell, corner, header_path, netlist, SEARCH_LOAD, first, initial, control, SEARCH_OPTIONS), plans
+    profile = profiles.of(cell)
+    return _deck(title, profile, corner, header_path, netlist, SEARCH_LOAD, first, initial, control,
+                 SEARCH_OPTIONS), plans
 
 
 # leakage
 
 
-def leakage_states():
-    """Every state that the cell can hold: (CLK, D, RESET_B, s1, Q), with both stages cleared while RESET_B is low."""
-    states = []
-    for clock in (0, 1):
-        for data in (0, 1):
-            states.append({"CLK": clock, "D": data, "RESET_B": 0, "s1": 0, "Q": 0})
-            for s1 in (0, 1):
-                for q in (0, 1):
-                    states.append({"CLK": clock, "D": data, "RESET_B": 1, "s1": s1, "Q": q})
-    return states
-
-
-def held_nodes(state):
-    """Levels of the latch nodes in a state: with CLK low the masters follow their inputs, with CLK high they hold
-    what the slaves show; RESET_B low forces each master's inverted node high."""
-    s1, q = state["s1"], state["Q"]
-    m1, m2 = (s1, q) if state["CLK"] else (state["D"], s1)
-    if not state["RESET_B"]:
-        m1 = 0 if state["CLK"] else state["D"]
-        m2 = 0
-    m1b = 1 if not state["RESET_B"] else 1 - m1
-    m2b = 1 if not state["RESET_B"] else 1 - m2
-    return {"m1": m1, "m1b": m1b, "t1": 1 - s1, "s1": s1, "m2": m2, "m2b": m2b, "t2": 1 - q, "s2": q}
-
-
 def leakage_deck(cell, corner, header_path, netlist):
     """One operating point of a copy of the cell in each state, each with supplies of its own."""
+    profile = profiles.of(cell)
     vdd = corner.vdd
     lines = [f"leakage, {cell}", f'.include "{Path(header_path).resolve()}"', f'.include "{Path(netlist).resolve()}"', ""]
     control = []
-    for k, state in enumerate(leakage_states()):
+    for k, state in enumerate(profile.states()):
         lines += [f"vvdd{k} vdd{k} 0 {vdd:g}"]
-        lines += [f"v{NODE[pin]}{k} {NODE[pin]}{k} 0 {state[pin] * vdd:g}" for pin in PINS]
-        lines += [f"x{k} q{k} clk{k} d{k} rb{k} vdd{k} 0 {cell}", f"cq{k} q{k} 0 {SEARCH_LOAD:g}p"]
-        lines += [f".nodeset v(x{k}.{node})={level * vdd:g}" for node, level in held_nodes(state).items()]
+        lines += [f"v{NODE[pin]}{k} {NODE[pin]}{k} 0 {state[pin] * vdd:g}" for pin in profile.inputs]
+        lines += [instance(profile, f"x{k}", str(k)), f"cq{k} q{k} 0 {SEARCH_LOAD:g}p"]
+        lines += [f".nodeset v(x{k}.{node})={level * vdd:g}" for node, level in profile.held_nodes(state).items()]
         control += [f"let leak{k} = -{vdd:g} * i(vvdd{k})", f"let q{k} = v(q{k})", f"let s{k} = v(x{k}.s1)"]
         control += _echo([f"leak{k}", f"q{k}", f"s{k}"])
     lines += [f".options {OPTIONS}", "", ".control", "set num_threads=1", "op", *control, "quit", ".endc", ".end"]

@@ -4,53 +4,13 @@ from pathlib import Path
 
 from liberty.parser import LibertyParser
 
-from kiln_sync import family
-from kiln_sync.characterise import decks
+from kiln_sync.characterise import profiles
 from kiln_sync.characterise.decks import kit_root
 
 FIRST_LINE = "/* written by kiln_sync.characterise from ngspice runs on extracted netlists */"
 
 # kit attributes that belong to the kit's own release; wire-load ones are left out too
 LEFT_OUT = {"comment", "date", "revision"}
-
-# pins of each model and their roles
-PINS = {
-    ("sync", "reset"): {"Q": "output", "CLK": "clock", "D": "data", "RESET_B": "clear"},
-}
-
-# table keys a delay arc must carry, by timing type
-DELAY_TABLES = {
-    "rising_edge": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
-    "clear": ("cell_fall", "fall_transition"),
-}
-
-# constraint arcs of a cell with an active-low clear: keys and Liberty tables
-CONSTRAINT_TABLES = {
-    "setup_rising": ("rise", "fall"),
-    "hold_rising": ("rise", "fall"),
-    "recovery_rising": ("rise",),
-    "removal_rising": ("rise",),
-}
-PULSE_TABLES = {"clock": ("rise", "fall"), "clear": ("fall",)}
-
-# output arcs, input power states (in the kit's order, written so with the default last) and constraints every
-# result of a sync cell with reset must hold
-ARCS = {
-    ("sync", "reset"): {
-        "timing": [("Q", "CLK"), ("Q", "RESET_B")],
-        "power": [("Q", "CLK"), ("Q", "RESET_B")],
-        "states": {pin: tuple(map(decks.when, states)) for pin, states in decks.POWER_STATES.items()},
-        "constraints": [
-            ("D", "setup_rising"),
-            ("D", "hold_rising"),
-            ("RESET_B", "recovery_rising"),
-            ("RESET_B", "removal_rising"),
-            ("CLK", "min_pulse_width"),
-            ("RESET_B", "min_pulse_width"),
-        ],
-    },
-}
-
 
 def kit_liberty(corner):
     return kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
@@ -277,14 +237,9 @@ def _header(kit_lib, corner, vdd, temp):
 
 def _cell(result, axes):
     name = result.cell
-    cell = family.by_name(name)
-    if cell.function != "sync":
-        raise ValueError(f"{name}: no Liberty for function {cell.function!r} yet")
-    if (cell.function, cell.clear) not in PINS:
-        raise ValueError(f"{name}: no Liberty for function {cell.function!r} with clear {cell.clear!r} yet")
-    pins = PINS[(cell.function, cell.clear)]
-    arcs = ARCS[(cell.function, cell.clear)]
-    role = {value: pin for pin, value in pins.items()}
+    profile = profiles.of(name)
+    pins = profile.roles
+    flops, function = profile.flops()
     data = result.data
     two = (len(axes.slews), len(axes.loads))
     one = (len(axes.slews),)
@@ -311,38 +266,36 @@ def _cell(result, axes):
         lines += [
             f"    pin ({pin}) {{",
             '      direction : "output";',
-            '      function : "IQ";',
+            f'      function : "{function}";',
             f"      min_capacitance : {_number(axes.loads[0])};",
             f"      max_capacitance : {_number(axes.loads[-1])};",
         ]
-        for output, related in arcs["timing"]:
-            if output != pin:
-                continue
+        for related, kind, _, edges in profile.arcs:
             label = f"timing[{pin} from {related}]"
             arc = result.find("timing", lambda entry: (entry.get("pin"), entry.get("related")) == (pin, related), label)
             timing_type = result.text_at(arc, "type", f"{label}.type")
             sense = result.text_at(arc, "sense", f"{label}.sense")
-            if timing_type not in DELAY_TABLES:
-                result.fail(f"{label}.type", f"{timing_type!r} is not one of {', '.join(DELAY_TABLES)}")
+            if timing_type != kind:
+                result.fail(f"{label}.type", f"is {timing_type!r}, not {kind}")
             lines += [
                 "      timing () {",
                 f'        related_pin : "{related}";',
                 f"        timing_sense : {sense};",
                 f"        timing_type : {timing_type};",
             ]
-            for key in DELAY_TABLES[timing_type]:
-                values = result.table_at(arc, key, two, f"{label}.{key}")
-                lines += _table(key, axes.delay, (axes.slews, axes.loads), values, "        ")
+            for edge in edges:
+                for key in (f"cell_{edge}", f"{edge}_transition"):
+                    values = result.table_at(arc, key, two, f"{label}.{key}")
+                    lines += _table(key, axes.delay, (axes.slews, axes.loads), values, "        ")
             lines.append("      }")
-        for output, related in arcs["power"]:
-            if output != pin:
-                continue
+        for related, _, _, edges in profile.arcs:
             label = f"power[{pin} from {related}]"
             arc = result.find("power", lambda entry: (entry.get("pin"), entry.get("related")) == (pin, related), label)
             lines += ["      internal_power () {", f'        related_pin : "{related}";']
-            for key in ("rise_power", "fall_power"):
-                # a clear only ever pulls the output down, so its rise is the kit's scalar 0
-                if key == "rise_power" and pins.get(related) == "clear":
+            for edge in ("rise", "fall"):
+                # an edge that the arc never makes, such as a clear's rise, is the kit's scalar 0
+                key = f"{edge}_power"
+                if edge not in edges:
                     lines += _scalar(key, "        ")
                     continue
                 values = result.table_at(arc, key, two, f"{label}.{key}")
@@ -370,7 +323,7 @@ def _cell(result, axes):
             f"      rise_capacitance : {_number(rise)};",
             f"      fall_capacitance : {_number(fall)};",
         ]
-        for constrained, kind_of in arcs["constraints"]:
+        for constrained, _, kind_of, keys in profile.constraints:
             if constrained != pin:
                 continue
             label = f"constraints[{pin} {kind_of}]"
@@ -382,16 +335,17 @@ def _cell(result, axes):
                 result.fail(f"{label}.related", f"{related!r} is not an input of the cell")
             lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind_of};"]
             if kind_of == "min_pulse_width":
-                for key in PULSE_TABLES[kind]:
+                for key in keys:
                     values = result.table_at(arc, key, single, f"{label}.{key}")
                     lines += _table(f"{key}_constraint", axes.pulse, (axes.constraint_slews,), values, "        ")
             else:
-                for key in CONSTRAINT_TABLES[kind_of]:
+                for key in keys:
                     values = result.table_at(arc, key, square, f"{label}.{key}")
                     indices = (axes.constraint_slews, axes.constraint_slews)
                     lines += _table(f"{key}_constraint", axes.constraint, indices, values, "        ")
             lines.append("      }")
-        for state, arc in _input_power(result, pin, pins, arcs["states"][pin]):
+        states = tuple(map(profile.when, profile.power_states[pin]))
+        for state, arc in _input_power(result, pin, pins, states):
             label = f"power[{pin} {state or 'default'}]"
             lines.append("      internal_power () {")
             if state is not None:
@@ -403,16 +357,12 @@ def _cell(result, axes):
         lines.append("    }")
 
     # state, first stage first
-    clock, clear, data_pin = role["clock"], role["clear"], role["data"]
-    for stage in range(1, cell.stages + 1):
-        last = stage == cell.stages
-        state = "IQ" if last else f"IQ{stage}"
-        inverse = "IQN" if last else f"IQN{stage}"
-        source = data_pin if stage == 1 else f"IQ{stage - 1}"
+    role = {value: pin for pin, value in pins.items()}
+    for state, inverse, source in flops:
         lines += [
             f"    ff ({state},{inverse}) {{",
-            f'      clear : "!{clear}";',
-            f'      clocked_on : "{clock}";',
+            f'      clear : "!{role["clear"]}";',
+            f'      clocked_on : "{role["clock"]}";',
             f'      next_state : "{source}";',
             "    }",
         ]

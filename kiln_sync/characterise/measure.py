@@ -53,16 +53,7 @@ def worst_each(*rows):
 # grid runs
 
 
-def side(event):
-    """What else happens at an edge of Q: the pin, the edge of Q, CLK and D before it, and whether s1 moves."""
-    return (event.pin, event.after["Q"], event.before["CLK"], event.before["D"], event.before["s1"] != event.after["s1"])
-
-
-def state_key(state):
-    return tuple(state[name] for name in ("CLK", "D", "RESET_B", "s1", "Q"))
-
-
-def window_figures(found, name, event, vdd, load, start_q, leaking):
+def window_figures(profile, found, name, event, vdd, load, start_q, leaking):
     """Levels, energy (J) and input charge (C) of one window, after its levels are checked. Leakage is the mean of
     the states before and after (W, from the leakage run); the load's share is what the supply gave it over the
     window, C x VDD x the rise of Q, so that a tail still to come is left out of both."""
@@ -73,7 +64,7 @@ def window_figures(found, name, event, vdd, load, start_q, leaking):
             raise MeasureError(f"{name}: {node} is {level:.4g} V at the end of its window, not {wanted:g} V")
     span = (event.end - event.start) * 1e-9
     supplied = -vdd * need(found, f"{name}_charge")
-    standing = (leaking[state_key(event.before)] + leaking[state_key(event.after)]) / 2 * span
+    standing = (leaking[profile.key(event.before)] + leaking[profile.key(event.after)]) / 2 * span
     end_q = need(found, f"{name}_q")
     charged = load * 1e-12 * vdd * (end_q - start_q) if event.moves and event.after["Q"] else 0.0
     return {"energy": supplied - standing - charged, "input": abs(need(found, f"{name}_input")), "q": end_q}
@@ -91,12 +82,12 @@ def edge_figures(found, name, event, vdd):
     return {"delay": delay, "transition": abs(high - low)}
 
 
-def run_figures(found, tag, load, events, vdd, leaking):
+def run_figures(profile, found, tag, load, events, vdd, leaking):
     """Every window of one run: [(event, figures)]."""
     figures, start_q = [], 0.0
     for k, event in enumerate(events):
         name = f"{tag}e{k}"
-        values = window_figures(found, name, event, vdd, load, start_q, leaking)
+        values = window_figures(profile, found, name, event, vdd, load, start_q, leaking)
         start_q = values["q"]
         if event.moves:
             values |= edge_figures(found, name, event, vdd)
@@ -104,20 +95,21 @@ def run_figures(found, tag, load, events, vdd, leaking):
     return figures
 
 
-def kept_sides(corner):
+def kept_sides(profile, corner):
     """Side states of the edges of Q that the run at every load holds."""
-    events = decks.sequence(decks.SHORT_RUN, corner, decks.SLEWS[0], decks.LOADS[1])[0]
-    return {side(event) for event in events if event.moves}
+    events = decks.sequence(profile, profile.short_run, corner, decks.SLEWS[0], decks.LOADS[1])[0]
+    return {profile.side(event) for event in events if event.moves}
 
 
-def arcs(figures, kept):
+def arcs(profile, figures, kept):
     """{(pin, edge of Q): (delay, transition, energy, side)} of each arc in one run: delay, transition and side of
     the slowest side state, and the largest energy of the side states in kept."""
     grouped = {}
     for event, values in figures:
         if event.moves:
             key = (event.pin, "rise" if event.after["Q"] else "fall")
-            grouped.setdefault(key, []).append((values["delay"], values["transition"], values["energy"], side(event)))
+            grouped.setdefault(key, []).append((values["delay"], values["transition"], values["energy"],
+                                                profile.side(event)))
     picked = {}
     for key, candidates in grouped.items():
         delay, transition, _, state = slowest(candidates)
@@ -128,13 +120,13 @@ def arcs(figures, kept):
     return picked
 
 
-def check_sides(figures, kept):
+def check_sides(profile, figures, kept):
     """The run at the lightest load holds every side state; those left out at heavier loads must be no slower."""
     grouped = {}
     for event, values in figures:
         if event.moves:
             key = (event.pin, "rise" if event.after["Q"] else "fall")
-            grouped.setdefault(key, []).append((values["delay"], side(event)))
+            grouped.setdefault(key, []).append((values["delay"], profile.side(event)))
     for key, candidates in grouped.items():
         inside = [delay for delay, state in candidates if state in kept]
         if not inside:
@@ -152,10 +144,10 @@ def quiet(figures, pin, level):
             and event.before["Q"] == event.after["Q"] and event.before["s1"] == event.after["s1"]]
 
 
-def capacitances(figures, vdd):
+def capacitances(profile, figures, vdd):
     """{(pin, edge): F} of each input's rise and fall where neither s1 nor Q moves, the largest of each."""
     found = {}
-    for pin in decks.PINS:
+    for pin in profile.inputs:
         for level, edge in ((1, "rise"), (0, "fall")):
             windows = quiet(figures, pin, level)
             if not windows:
@@ -164,18 +156,18 @@ def capacitances(figures, vdd):
     return found
 
 
-def state_energies(figures):
+def state_energies(profile, figures):
     """{(pin, when, edge): J} of every input power state: the largest energy of the windows in which the pin takes
     that edge from the state's levels and Q stays. Every level of s1 that the state allows must have a window."""
     found = {}
-    for pin, states in decks.POWER_STATES.items():
+    for pin, states in profile.power_states.items():
         for levels in states:
-            name = decks.when(levels)
+            name = profile.when(levels)
             for level, edge in ((1, "rise"), (0, "fall")):
                 windows = [(event.before["s1"], values["energy"]) for event, values in figures
                            if event.pin == pin and event.level == level and event.before["Q"] == event.after["Q"]
                            and all(event.before[other] == value for other, value in levels.items())]
-                for s1 in decks.stage_levels(pin, level, levels):
+                for s1 in profile.stage_levels(pin, level, levels):
                     if s1 not in {held for held, _ in windows}:
                         raise MeasureError(f"the run has no {edge} of {pin} in state {name} with s1 at {s1}")
                 found[pin, name, edge] = max(energy for _, energy in windows)
@@ -214,6 +206,18 @@ def apart(table, slews, loads=None):
 # searches
 
 
+def levels_held(found, tag, checks):
+    """The levels that the passing end of a search kept, as shares of VDD, against those its checks ask for: below
+    DISTURBANCE where low, above 1 - DISTURBANCE where high."""
+    for when, _, levels in checks:
+        for probe, level in levels.items():
+            share = need(found, f"{tag}_seen_{when}_{probe}")
+            if share < -0.5:
+                raise MeasureError(f"{tag}: no run of the search passed, so it kept no levels")
+            if not (share > 1 - decks.DISTURBANCE if level else share < decks.DISTURBANCE):
+                raise MeasureError(f"{tag}: at the passing end {probe} is {share:.3g} VDD at {when}, not {level}")
+
+
 def search_value(found, tag, floor=None):
     """The passing end (ns) of a search, after its ends and its bracket are checked. A pulse width is never
     narrower than floor, one full ramp, and one that works there needs no failing end."""
@@ -239,26 +243,23 @@ def search_value(found, tag, floor=None):
 # leakage
 
 
-def when(state):
-    return "&".join(("" if state[pin] else "!") + pin for pin in ("CLK", "D", "RESET_B", "Q"))
-
-
-def leakage(found, vdd):
+def leakage(profile, found, vdd):
     """[(when, pW)], each the mean over the states that the pins do not tell apart, the mean of all (pW), and
     {state: W} of every state."""
     groups = {}
     every = []
     each = {}
-    for k, state in enumerate(decks.leakage_states()):
-        for node, name in (("Q", f"q{k}"), ("s1", f"s{k}")):
-            level = need(found, name)
+    for k, state in enumerate(profile.states()):
+        name = profile.when(state)
+        for node, label in (("Q", f"q{k}"), ("s1", f"s{k}")):
+            level = need(found, label)
             if abs(level - state[node] * vdd) > SETTLED["s1"] * vdd:
-                raise MeasureError(f"state {k} ({when(state)}, s1={state['s1']}) is lost: {node} is {level:.4g} V")
+                raise MeasureError(f"state {k} ({name}, s1={state['s1']}) is lost: {node} is {level:.4g} V")
         watts = need(found, f"leak{k}")
         if watts <= 0:
             raise MeasureError(f"state {k} draws {watts:g} W from the supply")
-        groups.setdefault(when(state), []).append(watts)
+        groups.setdefault(name, []).append(watts)
         every.append(watts)
-        each[state_key(state)] = watts
+        each[profile.key(state)] = watts
     rows = [(name, sum(values) / len(values) * 1e12) for name, values in groups.items()]
     return rows, sum(every) / len(every) * 1e12, each

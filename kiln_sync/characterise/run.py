@@ -5,11 +5,17 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kiln_sync.characterise import decks, measure
+from kiln_sync.characterise import decks, measure, profiles
 from kiln_sync.characterise.measure import MeasureError
 
 TIMEOUT = 1800
 LIMITS = Path("signoff/kiln_sync.limits.toml")
+
+# ngspice can abort a transient with "Timestep too small" at its stop time, where its last step has fallen a
+# rounding error short of it (removal of ks_rstsync2_1 at slow_1p08V_125C, at one trial of 330). A search that
+# meets it runs once more with every stop LATER ns later, which leaves every measured time as it was.
+STOPPED = "Timestep too small"
+LATER = 1e-6
 
 
 def corners(path=LIMITS):
@@ -63,7 +69,7 @@ def jobs(cell, corner, header, netlist):
     found = {}
     for slew in reversed(decks.SLEWS):
         found[f"grid{decks.SLEWS.index(slew)}"] = decks.grid_deck(cell, corner, header, netlist, slew)
-    for search in decks.SEARCHES:
+    for search in profiles.of(cell).searches:
         found[search.name] = decks.search_deck(search, cell, corner, header, netlist)
     found["leakage"] = (decks.leakage_deck(cell, corner, header, netlist), None)
     return found
@@ -79,8 +85,22 @@ def characterise(cell, corner, netlist, folder, area, count=None):
 
     with ThreadPoolExecutor(count or workers()) as pool:
         done = dict(zip(planned, pool.map(lambda name: simulate(planned[name][0], folder / name), planned)))
+    efforts = {name: [text.count("Initial Transient Solution"), spent] for name, (text, spent) in done.items()}
+    processes = len(done)
+
+    late = [search for search in profiles.of(cell).searches if STOPPED in done[search.name][0]]
+    if late:
+        planned |= {search.name: decks.search_deck(search, cell, corner, header, netlist, later=LATER)
+                    for search in late}
+        with ThreadPoolExecutor(count or workers()) as pool:
+            names = [search.name for search in late]
+            done |= dict(zip(names, pool.map(lambda name: simulate(planned[name][0], folder / f"{name}_later"),
+                                             names)))
+        for name in names:
+            efforts[name] = [efforts[name][0] + done[name][0].count("Initial Transient Solution"),
+                             efforts[name][1] + done[name][1]]
+        processes += len(late)
     texts = {name: text for name, (text, _) in done.items()}
-    seconds = {name: spent for name, (_, spent) in done.items()}
 
     found = {}
     for name, text in texts.items():
@@ -89,26 +109,31 @@ def characterise(cell, corner, netlist, folder, area, count=None):
         except MeasureError as error:
             raise MeasureError(f"{folder / name}: {error}") from None
     result = assemble(cell, corner, area, planned, found)
-    leaking = measure.leakage(found["leakage"], corner.vdd)[2]
+    leaking = measure.leakage(profiles.of(cell), found["leakage"], corner.vdd)[2]
     again = remeasure(cell, corner, header, netlist, folder, result, leaking, count)
-    texts |= {name: text for name, (text, _) in again.items()}
-    seconds |= {name: spent for name, (_, spent) in again.items()}
-    transients = {name: text.count("Initial Transient Solution") for name, text in texts.items()}
-    result["effort"] = {"processes": len(texts), "transients": sum(transients.values()),
-                        "cpu_seconds": round(sum(seconds.values()), 2),
-                        "by_process": {name: [transients[name], round(seconds[name], 2)] for name in texts}}
+    efforts |= {name: [text.count("Initial Transient Solution"), spent] for name, (text, spent) in again.items()}
+    result["effort"] = {"processes": processes + len(again),
+                        "transients": sum(transients for transients, _ in efforts.values()),
+                        "cpu_seconds": round(sum(spent for _, spent in efforts.values()), 2),
+                        "by_process": {name: [transients, round(spent, 2)]
+                                       for name, (transients, spent) in efforts.items()}}
+    if late:
+        result["later"] = [search.name for search in late]
     return result
 
 
 def searched(planned, found):
-    """{search: [limit (ns)]} in search order; a pulse width is checked against its narrowest, one full ramp."""
+    """{search: [limit (ns)]} of every search in planned, in its order. A pulse width is checked against its
+    narrowest, one full ramp, and the levels that a search keeps against what its checks ask for."""
     values = {}
-    for search in decks.SEARCHES:
-        _, plans = planned[search.name]
-        floors = [decks.window(search.kind, (plan.ramp, plan.ramp))[0] if search.kind in decks.PULSES else None
-                  for plan in plans.values()]
-        values[search.name] = [measure.search_value(found[search.name], tag, floor)
-                               for tag, floor in zip(plans, floors)]
+    for name, (_, plans) in planned.items():
+        if not isinstance(plans, dict) or not all(isinstance(plan, decks.Layout) for plan in plans.values()):
+            continue
+        values[name] = []
+        for tag, plan in plans.items():
+            values[name].append(measure.search_value(found[name], tag, plan.floor))
+            if plan.search.reread:
+                measure.levels_held(found[name], tag, plan.checks)
     return values
 
 
@@ -127,82 +152,69 @@ def square(values):
 
 
 def assemble(cell, corner, area, planned, found):
+    profile = profiles.of(cell)
     vdd = corner.vdd
     size = len(decks.SLEWS), len(decks.LOADS)
-    tables = {name: [[None] * size[1] for _ in range(size[0])] for name in (
-        "cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power",
-        "clear_fall", "clear_transition", "clear_power")}
+    tables = {(related, edge, what): [[None] * size[1] for _ in range(size[0])]
+              for related, _, _, edges in profile.arcs for edge in edges for what in ("delay", "transition", "energy")}
     energies, capacitance = {}, {}
-    rows, mean, leaking = measure.leakage(found["leakage"], vdd)
-    kept = measure.kept_sides(corner)
+    rows, mean, leaking = measure.leakage(profile, found["leakage"], vdd)
+    kept = measure.kept_sides(profile, corner)
     for i, slew in enumerate(decks.SLEWS):
         name = f"grid{i}"
         _, plan = planned[name]
         for j, (tag, (load, events)) in enumerate(plan.items()):
-            figures = measure.run_figures(found[name], tag, load, events, vdd, leaking)
+            figures = measure.run_figures(profile, found[name], tag, load, events, vdd, leaking)
             if j == 0:
-                measure.check_sides(figures, kept)
-                for key, energy in measure.state_energies(figures).items():
+                measure.check_sides(profile, figures, kept)
+                for key, energy in measure.state_energies(profile, figures).items():
                     energies.setdefault(key, []).append(energy * 1e12)
             if (i, j) == (0, 0):
-                for (pin, edge), farads in measure.capacitances(figures, vdd).items():
+                for (pin, edge), farads in measure.capacitances(profile, figures, vdd).items():
                     capacitance.setdefault(pin, {})[edge] = farads * 1e12
-            picked = measure.arcs(figures, kept)
+            picked = measure.arcs(profile, figures, kept)
             for (pin, edge), (delay, transition, energy, _) in picked.items():
-                if pin == "CLK":
-                    tables[f"cell_{edge}"][i][j] = delay * 1e9
-                    tables[f"{edge}_transition"][i][j] = transition * 1e9
-                    tables[f"{edge}_power"][i][j] = energy * 1e12
-                elif pin == "RESET_B" and edge == "fall":
-                    tables["clear_fall"][i][j] = delay * 1e9
-                    tables["clear_transition"][i][j] = transition * 1e9
-                    tables["clear_power"][i][j] = energy * 1e12
-                else:
+                if (pin, edge, "delay") not in tables:
                     raise MeasureError(f"{pin} moves Q to {edge}, which no arc describes")
-    for name, table in tables.items():
+                tables[pin, edge, "delay"][i][j] = delay * 1e9
+                tables[pin, edge, "transition"][i][j] = transition * 1e9
+                tables[pin, edge, "energy"][i][j] = energy * 1e12
+    for (related, edge, what), table in tables.items():
         if any(value is None for row in table for value in row):
-            raise MeasureError(f"table {name} has entries that no run measured")
+            raise MeasureError(f"the {what} table of Q's {edge} from {related} has entries that no run measured")
 
     values = searched(planned, found)
-
-    squares = {search.name: square(values[search.name]) for search in decks.SEARCHES
-               if search.kind not in decks.PULSES}
+    kinds = {search.name: search.kind for search in profile.searches}
+    squares = {name: square(values[name]) for name, kind in kinds.items() if kind not in decks.PULSES}
     margins = {name: found for name, (_, found) in squares.items()}
 
-    def guarded(name):
-        return squares[name][0]
+    def table(names):
+        if all(kinds[name] in decks.PULSES for name in names):
+            return measure.worst_each(*(values[name] for name in names))
+        if len(names) != 1:
+            raise MeasureError(f"a constraint table takes one search, not {', '.join(names)}")
+        return squares[names[0]][0]
 
-    def worst(*names):
-        return measure.worst_each(*(values[name] for name in names))
+    timing, power = [], []
+    for related, kind, sense, edges in profile.arcs:
+        arc = {"pin": "Q", "related": related, "type": kind, "sense": sense}
+        for edge in edges:
+            arc |= {f"cell_{edge}": tables[related, edge, "delay"],
+                    f"{edge}_transition": tables[related, edge, "transition"]}
+        timing.append(arc)
+        power.append({"pin": "Q", "related": related} | {f"{edge}_power": tables[related, edge, "energy"]
+                                                         for edge in edges})
 
     return {
         "cell": cell, "corner": corner.name, "process": corner.process, "vdd": vdd, "temp": corner.temp,
         "area": area,
         "slews": list(decks.SLEWS), "loads": list(decks.LOADS), "constraint_slews": list(decks.CONSTRAINT_SLEWS),
         "capacitance": capacitance,
-        "timing": [
-            {"pin": "Q", "related": "CLK", "type": "rising_edge", "sense": "non_unate",
-             "cell_rise": tables["cell_rise"], "rise_transition": tables["rise_transition"],
-             "cell_fall": tables["cell_fall"], "fall_transition": tables["fall_transition"]},
-            {"pin": "Q", "related": "RESET_B", "type": "clear", "sense": "positive_unate",
-             "cell_fall": tables["clear_fall"], "fall_transition": tables["clear_transition"]},
-        ],
-        "power": [
-            {"pin": "Q", "related": "CLK", "rise_power": tables["rise_power"], "fall_power": tables["fall_power"]},
-            {"pin": "Q", "related": "RESET_B", "fall_power": tables["clear_power"]},
-            *input_power(energies),
-        ],
-        "constraints": [
-            {"pin": "D", "related": "CLK", "type": "setup_rising", "rise": guarded("setup_rise"),
-             "fall": guarded("setup_fall")},
-            {"pin": "D", "related": "CLK", "type": "hold_rising", "rise": guarded("hold_rise"), "fall": guarded("hold_fall")},
-            {"pin": "RESET_B", "related": "CLK", "type": "recovery_rising", "rise": guarded("recovery")},
-            {"pin": "RESET_B", "related": "CLK", "type": "removal_rising", "rise": guarded("removal")},
-            {"pin": "CLK", "related": "CLK", "type": "min_pulse_width", "rise": worst("clock_high_0", "clock_high_1"),
-             "fall": worst("clock_low_0", "clock_low_1")},
-            {"pin": "RESET_B", "related": "RESET_B", "type": "min_pulse_width",
-             "fall": worst("reset_clock_low", "reset_clock_high")},
-        ],
+        "timing": timing,
+        "power": power + input_power(profile, energies),
+        "constraints": [{"pin": pin, "related": related, "type": kind}
+                        | {key: table(names) for key, names in keys.items()}
+                        for pin, related, kind, keys in profile.constraints],
         "margins": margins,
         "leakage": [{"when": name, "value": watts} for name, watts in rows],
         "cell_leakage": mean,
@@ -217,14 +229,14 @@ def default(pin, rows):
     return entry
 
 
-def input_power(energies):
+def input_power(profile, energies):
     """Each input's power entries (pJ by slew) from {(pin, when, edge): [pJ]}: its states in the kit's order, then
     the default."""
     entries = []
-    for pin, states in decks.POWER_STATES.items():
+    for pin, states in profile.power_states.items():
         rows = []
         for levels in states:
-            name = decks.when(levels)
+            name = profile.when(levels)
             rows.append({"pin": pin, "when": name, "rise_power": energies[pin, name, "rise"],
                          "fall_power": energies[pin, name, "fall"]})
         entries += rows + [default(pin, rows)]
@@ -257,18 +269,21 @@ def remeasure(cell, corner, header, netlist, folder, result, leaking, count=None
     for _, _, point in flagged:
         i, j = point[0], point[1] if len(point) > 1 else 0
         runs[i, j] = f"again{i}_{j}"
+    profile = profiles.of(cell)
     planned = {name: decks.point_deck(cell, corner, header, netlist, decks.SLEWS[i], j)
                for (i, j), name in runs.items()}
     with ThreadPoolExecutor(count or workers()) as pool:
         done = dict(zip(planned, pool.map(lambda name: simulate(planned[name][0], Path(folder) / name), planned)))
 
-    kept = measure.kept_sides(corner)
+    kept = measure.kept_sides(profile, corner)
     again = {}
     for (i, j), name in runs.items():
         ((tag, (load, events)),) = planned[name][1].items()
         try:
-            figures = measure.run_figures(measure.results(done[name][0]), tag, load, events, corner.vdd, leaking)
-            again[i, j] = (measure.arcs(figures, kept), measure.state_energies(figures) if j == 0 else {})
+            figures = measure.run_figures(profile, measure.results(done[name][0]), tag, load, events, corner.vdd,
+                                          leaking)
+            again[i, j] = (measure.arcs(profile, figures, kept),
+                           measure.state_energies(profile, figures) if j == 0 else {})
         except MeasureError as error:
             raise MeasureError(f"{Path(folder) / name}: {error}") from None
 

@@ -15,7 +15,7 @@ ROOT = HERE.parents[2]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import constraints  # noqa: E402
-from kiln_sync.characterise import decks, measure, run  # noqa: E402
+from kiln_sync.characterise import decks, measure, profiles, run  # noqa: E402
 
 CELL = "ks_sync2r_1"
 CORNER = decks.Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -61,7 +61,8 @@ def prepared(folder):
 def searched(folder, header, netlist):
     """{table: 4 x 4 values or a row of 4 (ns)} and {table: shortfall at its first cell's centre (ns)} of the
     characteriser's searches."""
-    planned = {search.name: decks.search_deck(search, CELL, CORNER, header, netlist) for search in decks.SEARCHES}
+    planned = {search.name: decks.search_deck(search, CELL, CORNER, header, netlist)
+               for search in profiles.of(CELL).searches}
     with ThreadPoolExecutor(run.workers()) as pool:
         texts = dict(zip(planned, pool.map(lambda name: run.simulate(planned[name][0], folder / name)[0], planned)))
     values = run.searched(planned, {name: measure.results(text) for name, text in texts.items()})
