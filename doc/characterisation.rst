@@ -21,6 +21,36 @@ kiln_sync.characterise measures each cell with ngspice on the netlist that ``sig
 
 Header, units, thresholds and operating conditions are copied from the kit's Liberty file of the same corner. Delays are taken from 50 % to 50 % and transitions from 20 % to 80 % of VDD. An input of slew s is a straight ramp that lasts s / 0.6 from rail to rail, as the kit's slew_derate_from_library of 1 implies.
 
+Cell functions
+--------------
+
+Each function of the family is characterised from a profile of its own, one class a function in kiln_sync/characterise/profiles.py, chosen by the cell's name. A profile gives the pins in the order of the schematic's ports, the logic, the runs of the delay grid, the input power states, the searches, the states of the leakage run, the output arcs and constraint tables, and the ``ff`` groups of the Liberty cell. The decks, the reading of the results and the Liberty writer are common to every profile, and ks_sync2r_1 gives exactly the decks and figures that it gave before the profiles.
+
+.. list-table:: Profiles
+   :header-rows: 1
+
+   * - profile
+     - cells
+     - pins
+     - output arcs
+     - constraint tables
+   * - Sync
+     - ks_sync2r_1
+     - CLK, D, RESET_B
+     - CLK to Q rise and fall, RESET_B to Q fall
+     - setup and hold of D, recovery and removal of RESET_B, CLK high and low, RESET_B low
+   * - Rstsync
+     - ks_rstsync2_1
+     - CLK, RESET_B
+     - CLK to Q rise, RESET_B to Q fall
+     - recovery and removal of RESET_B, CLK high and low, RESET_B low
+
+ks_rstsync2_1 takes a data input tied high in its first stage, so Q rises on the second CLK rise after a release and never falls from CLK. Its Liberty cell has two ``ff`` groups in stage order, the first with next_state "1" and the second with next_state "IQ1", both cleared by !RESET_B. The grid run at the lightest load has 24 windows and the run at the other loads has 3: Q rising from CLK, and the clear with CLK low, which is the slower side (110.9 ps against about 103 ps with CLK high at 0.0186 ns and 0.001 pF, typ). Its input power states are the kit flop's without D, each once (CLK: RESET_B&Q, RESET_B&!Q, !RESET_B&!Q; RESET_B: CLK&!Q, !CLK&!Q), and a default. The leakage run holds its 8 states. Q's internal power from CLK has a rise table and the kit's scalar 0 for its fall.
+
+The recovery and removal searches are those of ks_sync2r_1 without D, with the same guard and centre raise. The CLK pulses are searched from s1 (s1 low, taking the tied-high data) and from Q (s1 high, Q low), and each entry is the larger of the pair. A RESET_B pulse is taken only where it leaves both stages cleared, with CLK held low and with CLK held high. s1, s2 and Q must be low just before CLK moves after the pulse, Q still low with s1 high after the first CLK rise, and s1, s2 and Q high after the second. A width after which s1 comes back high makes Q rise on the first edge and is refused. The levels of each point's passing run are echoed as shares of VDD and checked again when the results are read.
+
+ngspice 45 sometimes aborts a transient with "Timestep too small" at its stop time, where its last step falls a rounding error short of it. It did so once in about 330 trials, in the removal search of an earlier layout of ks_rstsync2_1 at slow_1p08V_125C (0.0186 ns on RESET_B, 2.5074 ns on CLK). A search that meets it runs once more with every transient's stop 1 fs later, and the result lists it under ``later``. Every measured time lies 50 ps or more before the stop, and the 17 removal limits of that run agreed with the first to 1 fs.
+
 Runs
 ----
 

@@ -32,12 +32,17 @@ def test_built_boundary_within_limit(cell):
     area.check(path.read_text(), cell, row)
 
 
-def test_limit_is_point_eight_of_two_kit_flip_flops():
-    assert area.limit_row(LIMITS, "ks_sync2r_1")["max"] == pytest.approx(0.8 * 2 * 12.96 * 3.78, abs=0.05)
+# kit widths from sg13g2_stdcell.lef: sg13g2_dfrbpq_1 12.96 um, sg13g2_tiehi 1.92 um
+@pytest.mark.parametrize(
+    "cell, kit_width", [("ks_sync2r_1", 2 * 12.96), ("ks_rstsync2_1", 2 * 12.96 + 1.92)], ids=["ks_sync2r_1", "ks_rstsync2_1"]
+)
+def test_limit_is_point_eight_of_the_kit_cells(cell, kit_width):
+    assert area.limit_row(LIMITS, cell)["max"] == pytest.approx(0.8 * kit_width * 3.78, abs=0.05)
 
 
 def test_row_found_by_figure():
     assert area.limit_row(LIMITS, "ks_sync2r_1")["name"] == "sync2r_area"
+    assert area.limit_row(LIMITS, "ks_rstsync2_1")["name"] == "rstsync2_area"
     assert area.limit_row(LIMITS, "ks_latchpair_1")["name"] == "latchpair_area"
 
 
@@ -52,12 +57,20 @@ def test_doubled_row_fails():
         area.limit_row({"spec": [row, row]}, "ks_sync2r_1")
 
 
-# 43 and 44 sites of 0.48 um
-def test_43_sites_inside_44_past():
-    row = area.limit_row(LIMITS, "ks_sync2r_1")
-    assert area.check(lef_text(20.64), "ks_sync2r_1", row) == pytest.approx(78.02, abs=0.005)
-    with pytest.raises(ValueError, match=r"79\.83 um2 by its LEF SIZE is past sync2r_area, max 78\.4 um2"):
-        area.check(lef_text(21.12), "ks_sync2r_1", row)
+# the widest boundary in whole sites of 0.48 um that fits each limit, and one site more
+@pytest.mark.parametrize(
+    "cell, inside, area_inside, past",
+    [
+        ("ks_sync2r_1", 20.64, 78.02, r"79\.83 um2 by its LEF SIZE is past sync2r_area, max 78\.4 um2"),
+        ("ks_rstsync2_1", 22.08, 83.46, r"85\.28 um2 by its LEF SIZE is past rstsync2_area, max 84\.19 um2"),
+    ],
+    ids=["ks_sync2r_1", "ks_rstsync2_1"],
+)
+def test_last_site_inside_next_past(cell, inside, area_inside, past):
+    row = area.limit_row(LIMITS, cell)
+    assert area.check(lef_text(inside, name=cell), cell, row) == pytest.approx(area_inside, abs=0.005)
+    with pytest.raises(ValueError, match=past):
+        area.check(lef_text(round(inside + 0.48, 2), name=cell), cell, row)
 
 
 @pytest.mark.parametrize("limit", [None, "78.4", True])

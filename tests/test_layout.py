@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -5,7 +8,11 @@ from kiln_sync import circuits, family, functions, layout, route, row
 from kiln_sync.circuits import Circuit, Device
 from kiln_sync.layout import BREAK, Shape
 
+from conftest import Built, _labelled
+
+ROOT = Path(__file__).resolve().parent.parent
 SYNC2R = family.by_name("ks_sync2r_1")
+CELLS = tomllib.loads((ROOT / "signoff" / "kiln_sync.toml").read_text())["library"]["cells"]
 PITCH = 480
 HEIGHT = 3780
 EDGE = 90
@@ -275,11 +282,35 @@ def test_notch_beside_another_net_refused():
         filled([poly(box) for box in RING] + [poly((6890, 1830, 6930, 1870), "ck")])
 
 
-# built cell
+# built cells
 
-@pytest.fixture(scope="module")
-def drawing(sync2r_drawing):
-    return sync2r_drawing
+def signals(cell):
+    circuit = functions.of(family.by_name(cell)).circuit()
+    return circuit.outputs + circuit.inputs
+
+
+PORTS = [(cell, port) for cell in CELLS for port in signals(cell)]
+
+
+# the layout that the build stage wrote, so that each cell is routed once a run
+def drawn(cell):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        raise FileNotFoundError(f"no layout at {gds}; `make test` builds it first")
+    newest = max(path.stat().st_mtime for path in (ROOT / "kiln_sync").glob("*.py"))
+    if gds.stat().st_mtime < newest:
+        raise RuntimeError(f"{gds} is older than the generator; `make test` builds it again")
+    loaded = db.Layout()
+    loaded.read(str(gds))
+    width, routes = layout.read_routes(gds, cell)
+    found = Built(loaded, loaded.cell(cell), width, {}, routes)
+    found.pin_shapes = _labelled(found, signals(cell) + ("VDD", "VSS"))
+    return found
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def drawing(request):
+    return drawn(request.param)
 
 
 def region(drawing, name):
@@ -294,7 +325,7 @@ def test_every_pin_piece_labelled(drawing):
     assert drawing.pin_shapes[None].is_empty()
 
 
-@pytest.mark.parametrize("port", ["Q", "CLK", "D", "RESET_B"])
+@pytest.mark.parametrize("drawing, port", PORTS, indirect=["drawing"])
 def test_pin_in_one_piece(drawing, port):
     pin = drawing.pin_shapes[port]
     assert pin.merged().count() == 1
@@ -303,7 +334,7 @@ def test_pin_in_one_piece(drawing, port):
 
 # a via slides along every pin for at least one Metal2 track pitch, so one lands
 # on a track at every offset
-@pytest.mark.parametrize("port", ["Q", "CLK", "D", "RESET_B"])
+@pytest.mark.parametrize("drawing, port", PORTS, indirect=["drawing"])
 def test_pin_holds_via_run(drawing, port):
     pin = drawing.pin_shapes[port]
     others = region(drawing, "Metal1") - pin
@@ -319,7 +350,7 @@ def test_metal2_vertical_only(drawing):
 
 def test_no_metal2_on_pins(drawing):
     vias = region(drawing, "Via1")
-    for port in ("Q", "CLK", "D", "RESET_B"):
+    for port in signals(drawing.cell.name):
         assert vias.interacting(drawing.pin_shapes[port]).is_empty(), port
         assert not any(node[0] in (route.M2, route.V1) for node in drawing.routes[port].nodes), port
 

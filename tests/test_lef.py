@@ -1,5 +1,6 @@
 import dataclasses
 import re
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -9,27 +10,57 @@ from kiln_sync import circuits, family, functions, views
 from kiln_sync.circuits import Circuit, Device
 from kiln_sync.row import layers
 
+from conftest import built
+
 ROOT = Path(__file__).resolve().parent.parent
 SYNC2R = family.by_name("ks_sync2r_1")
+CELLS = tomllib.loads((ROOT / "signoff" / "kiln_sync.toml").read_text())["library"]["cells"]
+SUPPLIES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 PINS = {
-    "Q": ("OUTPUT", "SIGNAL"),
-    "CLK": ("INPUT", "SIGNAL"),
-    "D": ("INPUT", "SIGNAL"),
-    "RESET_B": ("INPUT", "SIGNAL"),
-    "VDD": ("INOUT", "POWER"),
-    "VSS": ("INOUT", "GROUND"),
+    "ks_sync2r_1": {
+        "Q": ("OUTPUT", "SIGNAL"),
+        "CLK": ("INPUT", "SIGNAL"),
+        "D": ("INPUT", "SIGNAL"),
+        "RESET_B": ("INPUT", "SIGNAL"),
+    } | SUPPLIES,
+    "ks_rstsync2_1": {
+        "Q": ("OUTPUT", "SIGNAL"),
+        "CLK": ("INPUT", "SIGNAL"),
+        "RESET_B": ("INPUT", "SIGNAL"),
+    } | SUPPLIES,
 }
 
 
-# the layout and LEF that the build stage wrote
-@pytest.fixture(scope="module")
-def gds(sync2r_drawing):
-    return ROOT / "build" / "gds" / "ks_sync2r_1.gds"
+# the layout and LEF that the build stage wrote, each no older than the generator
+def current(path):
+    built(path)
+    newest = max(source.stat().st_mtime for source in (ROOT / "kiln_sync").glob("*.py"))
+    if path.stat().st_mtime < newest:
+        raise RuntimeError(f"{path} is older than the generator; `make test` builds it again")
+    return path
+
+
+def gds_of(cell):
+    return current(ROOT / "build" / "gds" / f"{cell}.gds")
+
+
+def lef_of(cell):
+    return current(ROOT / "build" / "cells" / cell / f"{cell}.lef").read_text()
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def cell(request):
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def text(gds):
-    return (ROOT / "build" / "cells" / "ks_sync2r_1" / "ks_sync2r_1.lef").read_text()
+def gds(cell):
+    return gds_of(cell)
+
+
+@pytest.fixture(scope="module")
+def text(cell):
+    return lef_of(cell)
 
 
 def pins(text):
@@ -40,21 +71,21 @@ def obs(text):
     return re.search(r"^  OBS\n(.*?)^  END\n", text, re.S | re.M).group(1)
 
 
-def test_size_is_boundary(gds, text):
+def test_size_is_boundary(cell, gds, text):
     found = db.Layout()
     found.read(str(gds))
     index = found.find_layer(*layers()["prBoundary"])
-    box = db.Region(found.cell("ks_sync2r_1").shapes(index)).bbox()
+    box = db.Region(found.cell(cell).shapes(index)).bbox()
     size = re.search(r"^  SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M).groups()
     assert (box.left, box.bottom) == (0, 0)
     assert [round(float(value) * 1000) for value in size] == [box.width(), box.height()]
     assert re.search(r"^  SITE CoreSite ;", text, re.M)
 
 
-def test_pins(text):
+def test_pins(cell, text):
     found = pins(text)
-    assert sorted(found) == sorted(PINS)
-    for pin, (direction, use) in PINS.items():
+    assert sorted(found) == sorted(PINS[cell])
+    for pin, (direction, use) in PINS[cell].items():
         assert f"DIRECTION {direction} ;" in found[pin] and f"USE {use} ;" in found[pin], pin
         assert ("SHAPE ABUTMENT ;" in found[pin]) == (use != "SIGNAL"), pin
         assert "LAYER Metal1 ;" in found[pin], pin
@@ -103,17 +134,31 @@ def test_no_pin_net_in_obstruction(text):
                 assert not crossing, f"{pin} {layer} {box} touches OBS {crossing}"
 
 
-# RESET_B gates in cells/ks_sync2r_1/ks_sync2r_1.cdl, w and l in um;
-# 0.13 x (0.54 + 7 x 0.42) = 0.4524 um2
+# RESET_B gates in each cell's CDL, w and l in um, and their area by hand in um2
 RESET_B_GATES = {
-    "MN1MB": (0.54, 0.13),
-    "MP1MB": (0.42, 0.13),
-    "MN1SC": (0.64, 0.13),
-    "MP1SC": (0.42, 0.13),
-    "MN2MB": (0.9, 0.13),
-    "MP2MB": (0.42, 0.13),
-    "MN2SC": (0.42, 0.13),
-    "MP2SC": (0.42, 0.13),
+    # 0.13 x (0.54 + 0.64 + 0.9 + 5 x 0.42) = 0.13 x 4.18
+    "ks_sync2r_1": ({
+        "MN1MB": (0.54, 0.13),
+        "MP1MB": (0.42, 0.13),
+        "MN1SC": (0.64, 0.13),
+        "MP1SC": (0.42, 0.13),
+        "MN2MB": (0.9, 0.13),
+        "MP2MB": (0.42, 0.13),
+        "MN2SC": (0.42, 0.13),
+        "MP2SC": (0.42, 0.13),
+    }, 0.5434),
+    # the same eight gates: the first master's input gate, which the reset synchroniser
+    # loses, never took RESET_B. 0.13 x (0.54 + 0.64 + 0.9 + 5 x 0.42) = 0.13 x 4.18
+    "ks_rstsync2_1": ({
+        "MN1MB": (0.54, 0.13),
+        "MP1MB": (0.42, 0.13),
+        "MN1SC": (0.64, 0.13),
+        "MP1SC": (0.42, 0.13),
+        "MN2MB": (0.9, 0.13),
+        "MP2MB": (0.42, 0.13),
+        "MN2SC": (0.42, 0.13),
+        "MP2SC": (0.42, 0.13),
+    }, 0.5434),
 }
 
 
@@ -121,21 +166,22 @@ def antenna(block):
     return dict(re.findall(r"^ +(ANTENNA\w+) (\S+)", block, re.M))
 
 
-def test_reset_b_gate_area(text):
+def test_reset_b_gate_area(cell, text):
+    gates, area = RESET_B_GATES[cell]
     listed = {}
-    for line in (ROOT / "cells" / "ks_sync2r_1" / "ks_sync2r_1.cdl").read_text().splitlines():
+    for line in (ROOT / "cells" / cell / f"{cell}.cdl").read_text().splitlines():
         fields = line.split()
         if line.startswith("M") and fields[2] == "RESET_B":
             sizes = dict(size.split("=") for size in fields[6:])
             listed[fields[0]] = (float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u")))
-    assert listed == RESET_B_GATES
-    assert sum(w * l for w, l in RESET_B_GATES.values()) == pytest.approx(0.5434)
-    assert antenna(pins(text)["RESET_B"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": "0.5434"}
+    assert listed == gates
+    assert sum(w * l for w, l in gates.values()) == pytest.approx(area)
+    assert antenna(pins(text)["RESET_B"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": f"{area:g}"}
 
 
-def test_antenna_before_port(text):
+def test_antenna_before_port(cell, text):
     found = pins(text)
-    for pin, (direction, use) in PINS.items():
+    for pin, (direction, use) in PINS[cell].items():
         head = found[pin].split("    PORT\n")[0]
         figures = antenna(head)
         assert antenna(found[pin]) == figures, pin
@@ -147,9 +193,9 @@ def test_antenna_before_port(text):
             assert figures.get("ANTENNAGATEAREA") or figures.get("ANTENNADIFFAREA"), pin
 
 
-def test_d_reaches_only_the_input_inverter(text):
+def test_d_reaches_only_the_input_inverter():
     # two gates of 0.3 x 0.13 um
-    assert antenna(pins(text)["D"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": "0.078"}
+    assert antenna(pins(lef_of("ks_sync2r_1"))["D"]) == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": "0.078"}
 
 
 def tiny_gds(path):
@@ -204,11 +250,11 @@ def diffused_d(circ):
     ],
     ids=["input without gate", "output without drain", "input on diffusion"],
 )
-def test_garbled_circuit(gds, change, message):
+def test_garbled_circuit(change, message):
     circ = change(functions.of(SYNC2R).circuit())
     directions = {"Q": "OUTPUT", "CLK": "INPUT", "D": "INPUT", "RESET_B": "INPUT"}
     with pytest.raises(ValueError, match=message):
-        views.lef("ks_sync2r_1", gds, directions, circuit=circ)
+        views.lef("ks_sync2r_1", gds_of("ks_sync2r_1"), directions, circuit=circ)
 
 
 def test_missing_gds(tmp_path):
@@ -245,8 +291,8 @@ def label(found, top, move):
     ],
     ids=["no cell", "no label", "label off metal", "no boundary", "no contacts"],
 )
-def test_garbled_gds(gds, tmp_path, change, message):
-    path = edited(gds, tmp_path / "garbled.gds", change)
+def test_garbled_gds(tmp_path, change, message):
+    path = edited(gds_of("ks_sync2r_1"), tmp_path / "garbled.gds", change)
     with pytest.raises(ValueError, match=message):
         views.write_lef(SYNC2R, path, tmp_path / "out.lef")
     assert not (tmp_path / "out.lef").exists()

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -38,12 +39,24 @@ def fake_openroad(folder, body):
     return program
 
 
-# library cells, as `make` writes them
+# library cells, as `make` writes them, in one run beside the kit flop
+
+@pytest.fixture(scope="module")
+def library():
+    return access.check([ROOT / "build" / "cells" / cell / f"{cell}.lef" for cell in LIBRARY])
+
 
 @pytest.mark.parametrize("cell", LIBRARY)
-def test_library_cell(cell):
-    result = access.check([ROOT / "build" / "cells" / cell / f"{cell}.lef"])
-    assert result.passed, "\n" + result.table(result.failures)
+def test_library_cell(library, cell):
+    rows = [row for row in library.rows if row.cell == cell]
+    assert {(row.offset, row.flip) for row in rows} == EVERYWHERE
+    failures = [row for row in rows if not row.passed]
+    assert not failures, "\n" + library.table(failures)
+
+
+def test_library_is_what_make_builds():
+    cells = re.search(r"^CELLS \?= (.+)$", (ROOT / "Makefile").read_text(), re.M)
+    assert cells and cells.group(1).split() == LIBRARY
 
 
 # crafted and earlier layouts that must fail

@@ -1,6 +1,13 @@
+import re
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from kiln_sync import tracks
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = tomllib.loads((ROOT / "signoff" / "kiln_sync.toml").read_text())["library"]["cells"]
 
 
 def lef(*rects, width="4.8", name="ks_case"):
@@ -67,3 +74,11 @@ def test_garbled(text, message):
 def test_cli_missing_file(tmp_path, capsys):
     assert tracks.main([str(tmp_path / "none.lef"), "ks_case"]) == 2
     assert "kiln_sync.tracks" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_built_cell(cell, capsys):
+    path = ROOT / "build" / "cells" / cell / f"{cell}.lef"
+    assert path.is_file(), f"{path} is not built; make test builds it"
+    assert tracks.main([str(path), cell]) == 0
+    assert len(re.findall(r"^  offset \d (R0|MY): \d+ tracks blocked$", capsys.readouterr().out, re.M)) == 14
