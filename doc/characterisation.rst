@@ -363,6 +363,10 @@ A pulse narrower than one full ramp of its slew is refused. The run 30 % short i
 
 The bench's runs have a largest step of 19.9937 ps. Against a 2 ps step it moved six limits on the extracted cell by at most 2 ps, at a sixth of the cost. In ``signoff run`` in CI (``.ci/run`` at commit c00e1bd, 2026-12-20) it makes 27 points with no miss at typ and at slow, in 24.6 and 21.0 CPU s.
 
+ks_rstsync2_1 has six cases at the same three points: recovery and removal of RESET_B, CLK's high and low pulses, and RESET_B's low pulse with CLK held low and with CLK held high. It has no D, so its CLK low pulse starts from a reset released while CLK is high. Both clear cases start with s1 and Q at 1, and at the value they need s1 and Q low after the pulse, Q still low after the next CLK rise and Q high after the second. A clear that leaves s1 set shows as Q high after the first rise and is a miss. In ``signoff run`` on 2026-12-20 the bench makes 18 points of ks_rstsync2_1 with no miss at typ and at slow. At 0.0186 ns its CLK high pulse of 141.3 ps (typ) leaves s1 and Q at 1.2 V, and 30 % short of it s1 stays at 0 V, so the entry is where s1 needs it although Q alone would take less (signoff/pending, the arcs row of this pulse). The cell's part took 13.1 CPU s at typ.
+
+tests/cases/constraints/rstsync.py writes three Liberty cases of ks_rstsync2_1 that must miss (removal without its raise, a clear of 160 ps that clears s1 but leaves Q high, and recovery at 1.5 ns) and records the bench's output on the schematic, which the tests read back.
+
 tests/cases/constraints/schematic.py writes the schematic's Liberty file from the characteriser's searches on the schematic netlist and records the bench's ngspice output on it, which the tests read back. On the schematic, removal at 0.0186 ns is 5.9 ps, and the table's raise of 6.0 ps leaves the run 30 % short working, so that point is a miss there. The extracted cell's entry is 73.9 ps at typ and 113.0 ps at slow, and its run 30 % short fails as it should.
 
 Leakage
@@ -373,7 +377,7 @@ One operating point holds a copy of the cell in each of its 20 states (CLK, D an
 Resolution time constant
 ------------------------
 
-The resolution bench (kiln_sync/resolution.py) measures the first stage of ks_sync2r_1 and of sg13g2_dfrbpq_1, each on the netlist that ``signoff extract`` writes, and ``signoff run`` runs it once a corner as the bench resolution. A pair of kit flops stands in for the two stages, and the first flop's Q is its s1. Every run that a fit reads has reltol 1e-6, vntol 1e-9, abstol 1e-15 and chgtol 1e-18, a print step of 19.9937 ps and a largest step of 10 ps. D and CLK have the kit's 0.174 ns slew, a ramp of 0.29 ns.
+The resolution bench (benches/resolution.py) measures the first stage of ks_sync2r_1 and of sg13g2_dfrbpq_1, each on the netlist that ``signoff extract`` writes, and ``signoff run`` runs it once a corner as the bench resolution. A pair of kit flops stands in for the two stages, and the first flop's Q is its s1. Every run that a fit reads has reltol 1e-6, vntol 1e-9, abstol 1e-15 and chgtol 1e-18, a print step of 19.9937 ps and a largest step of 10 ps. D and CLK have the kit's 0.174 ns slew, a ramp of 0.29 ns.
 
 Fit 1 sweeps D's offset from the CLK edge, D rising into a master that holds 0. A run ends when the master's inner clock is above 90 % of VDD and m1 and m1b (net4 and net6 in the kit flop) differ by 0.4 VDD, and its resolution time is the time from CLK at half VDD to that difference. The metastable point is found by bisection. Twelve steps with reltol 1e-3 narrow a bracket of 524.288 ps, and twelve more with the bench's settings close a bracket of 4.096 ps around that point, whose two ends are run first and must fall on either side, to 1 fs. The loose settings put the point 0.14 to 0.25 ps from the tight ones. Runs are then made at distances of 1 fs to 10 ps from the point, two a decade, on each side. Each side is fitted apart, over the longest run of neighbouring points between which the slope against the natural log of the distance is within 5 % of the median of those slopes, and four such points at least. tau is minus that slope, and T_w is the distance at which the straight line reaches zero resolution time, so that the resolution time is tau ln(T_w / offset). The D source is changed through a vector, because ngspice writes a number substituted into a command with six digits, which rounds an offset of 0.2 ns to 1 fs.
 
@@ -425,7 +429,39 @@ A hand calculation of tau at the typical corner (tests/test_resolution.py) takes
 
 Before the first slave was widened, it took 78.3 ps at typ and 150.7 ps at slow, 1.18 times the kit slave's at both, by fit 2 of this bench, run outside signoff on the earlier layout's extracted netlist. With the second master's input transfer gate removed from a copy of that netlist it took 64.4 and 126.6 ps, so the open second master's load on s1 was the cause. The slave's inverter and its clocked feedback are now 0.64 um on both sides (generator notes, Circuit).
 
-The mean time between failures of a two-stage synchroniser is taken as 1 / (f_clk f_data sum over the two sides of T_w exp(-S)), where S = (T / 2) / tau_master + (T / 2 - t_s1) / tau_slave. The master holds the value through CLK high and the slave through CLK low, each resolving with its own tau, and s1 must settle a CLK to s1 (t_s1, the larger edge) before the next rising edge. The setup of the second stage is not counted, for either cell. ``kiln_sync.resolution.mtbf`` computes it from the bench's figures above.
+The first stage of ks_rstsync2_1 has the same master and slave, with its data tied high. Its master goes undecided when RESET_B's release meets CLK's rise: with RESET_B low and CLK low, m1 is high and the clear holds m1b high, RESET_B rising lets m1b fall, and CLK rising closes the master. Fit 1 of this cell therefore sweeps the offset of RESET_B's rise from CLK's, with the settings, offsets, threshold and fitting rule of the D sweep. Its search is shorter, 13 steps at reltol 1e-3 from a bracket of 262.144 ps and 9 at the bench's settings from one of 512 fs, because the loose settings put the point 9 to 52 fs from the tight one at typ and slow. The metastable point lies where RESET_B crosses half VDD about 99 ps after CLK at typ and 144 ps at slow. Fit 2 and the slave are measured as for ks_sync2r_1, and the ratios take the kit flop's figures from the same run.
+
+.. list-table:: Resolution, ks_rstsync2_1 against sg13g2_dfrbpq_1
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - master tau, fit 1, early and late (ps)
+     - 51.5, 50.8 against 77.9, 77.0
+     - 95.8, 95.1 against 145.5, 146.3
+   * - master tau, fit 2 (ps)
+     - 51.2
+     - 95.5
+   * - T_w, early and late (ps)
+     - 2416, 2370
+     - 1099, 1007
+   * - slave tau (ps)
+     - 52.9 against 66.2
+     - 99.1 against 127.7
+   * - rstsync2_tau_ratio
+     - 0.661
+     - 0.659
+   * - rstsync2_fit_agreement_pct
+     - 0.89
+     - 0.41
+   * - rstsync2_slave_tau_ratio (no row)
+     - 0.799
+     - 0.776
+
+The figures come from ``signoff run signoff/kiln_sync.toml`` on 2026-12-20. Each side of fit 1 kept 6 of its points. The slave resolves faster than ks_sync2r_1's because ck's inverter sits between the first master and slave in this cell's layout, which changes the wiring on s1 and t1 (generator notes). T_w counts from CLK at half VDD, as for ks_sync2r_1. The bench does not measure CLK to s1 of this cell, so no MTBF is given for it yet.
+
+The mean time between failures of a two-stage synchroniser is taken as 1 / (f_clk f_data sum over the two sides of T_w exp(-S)), where S = (T / 2) / tau_master + (T / 2 - t_s1) / tau_slave. The master holds the value through CLK high and the slave through CLK low, each resolving with its own tau, and s1 must settle a CLK to s1 (t_s1, the larger edge) before the next rising edge. The setup of the second stage is not counted, for either cell. ``mtbf`` of benches/resolution.py computes it from the bench's figures above.
 
 .. list-table:: MTBF at 10 MHz data
    :header-rows: 1
@@ -502,3 +538,39 @@ Budget
 The figures come from ``taskset -c 0,1 make benchmark`` on 2026-12-20, run on this tree and then on the tree before the 4 x 4 grids (commit 59d6fb2) one after the other, while little else ran on the machine's other six cores. Both corners take 616.8 CPU s against 398.0 CPU s before, 1.55 times as much, over the 500 CPU s of the architecture, section 7. The tree before took 311.8 CPU s in an earlier run that day and 276.0 CPU s in CI on the day it was written, so a CPU second on this machine varies by a third from run to run, while the counts of transients do not. The architecture's 500 CPU s were written against 302 CPU s measured for the tree before, and at the ratio measured here the cell would take 468 CPU s against that base. In CI on a clean clone (``.ci/run`` at commit c00e1bd, 2026-12-20) the two corners took 269.2 and 235.2 CPU s, 504.4 in all.
 
 There are 126 search points a corner, the 120 entries of the tables and pulse rows and the centres of the six tables' first cells, at 4.76 (typ) and 5.04 (slow) transients a point, against 11.5 before. A transient costs more than before, because a point at 2.5074 ns lasts longer. Eleven runs of setup of a falling D cost 2.4, 3.7, 4.8 and 7.2 CPU s at 0.0186, 0.51636, 1.263 and 2.5074 ns on both pins, on one core at typ (a deck of the search's runs at fixed offsets, run outside the repository on the extracted netlist, 2026-12-20). Seven of a table's 16 entries have a pin or CLK at 2.5074 ns. The delay grid costs half as much again as before, because the run at the lightest load now holds a window for every input power state (68 windows against 25).
+
+.. list-table:: make benchmark, both cells
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - processes
+     - transients
+     - a search point
+     - CPU s
+   * - ks_sync2r_1
+     - typ_1p20V_25C
+     - 18
+     - 625
+     - 4.76
+     - 281.0
+   * - ks_sync2r_1
+     - slow_1p08V_125C
+     - 18
+     - 660
+     - 5.04
+     - 316.4
+   * - ks_rstsync2_1
+     - typ_1p20V_25C
+     - 14
+     - 319
+     - 5.07
+     - 120.8
+   * - ks_rstsync2_1
+     - slow_1p08V_125C
+     - 14
+     - 319
+     - 5.07
+     - 114.8
+
+The figures come from ``taskset -c 0,1,2,3 make benchmark`` on 2026-12-20, while other runs shared the machine's other cores. ks_rstsync2_1 has 58 search points a corner (two constraint tables of 16 entries and the centre of each first cell, and six pulse rows of 4) and takes 638 transients at both corners, within the 1,600 of the architecture, section 7. ks_sync2r_1 takes 1,285, and its decks and figures are those of the tree before the profiles.

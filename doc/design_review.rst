@@ -94,13 +94,13 @@ A second review of the plan found the four cases below by reading the plan and i
      - high
      - The tau bench must also measure the tau of the first stage's slave and hold it to that of the kit cell's slave. The MTBF must divide each half period by the tau of the latch that holds the value during it.
      - The spec row sync2r_slave_tau_ratio of the tau bench at every corner, and the MTBF figures of the datasheets.
-     - In place for ks_sync2r_1. The resolution bench measures both latches of the first stage, and the row passes at 0.929 (typ) and 0.897 (slow) in ``signoff run`` on 2026-12-20. The characterisation notes give the MTBF with each half period divided by the tau of the latch that holds it, and kiln_sync.resolution.mtbf, tested on this case's 500 MHz example, computes it for the datasheets that come later.
+     - In place for ks_sync2r_1. The resolution bench measures both latches of the first stage, and the row passes at 0.929 (typ) and 0.897 (slow) in ``signoff run`` on 2026-12-20. The characterisation notes give the MTBF with each half period divided by the tau of the latch that holds it, and mtbf of benches/resolution.py, tested on this case's 500 MHz example, computes it for the datasheets that come later.
    * - 2
      - A pulse-width search that watches Q sees only the last stage. In ks_rstsync2_1 with CLK low and s1 and Q high, a RESET_B pulse that just clears the last slave keeps Q low, but s1 can return high. Q then rises on the first CLK edge after release instead of the second.
      - medium
      - A reset or set pulse width must be accepted only when every stage is cleared or set. The search checks s1, s2 and Q after release, with CLK held low and held high, and through the following clock edges.
-     - The pulse-width search of the characteriser and its unit tests.
-     - Not built yet, listed in signoff/pending.
+     - The pulse-width search of the characteriser and its unit tests; the constraint bench's clear cases.
+     - In place for ks_rstsync2_1. The RESET_B pulse search checks s1, s2 and Q before CLK moves after the pulse, after the first CLK rise (Q still low, s1 high) and after the second (Q high), with CLK held low and held high, and the levels of each passing run are read again. tests/test_searches.py refuses a live run of a drawn cell whose s1 comes back high and whose Q rises on the first edge, and a crafted, a garbled and a missing result. The constraint bench applies the clear with CLK held low and held high at the Liberty value and 30 % short and reads Q after the two edges that follow (18 points, no miss, at both corners in ``signoff run`` on 2026-12-20).
    * - 3
      - Among the multi-stage cells, only ks_sync2r_1 has constraint rows, and only it and the latch pair have tau rows. A ks_sync2s_1 written with half its true setup time, or a three-stage cell with 1.3 times the kit's tau, would pass sign-off once drawn.
      - medium
@@ -210,7 +210,7 @@ ks_sync2r_1, resized for speed and characterised at typ_1p20V_25C and slow_1p08V
      - high
      - The model meets unknowns as the kit's does. Only D's setup and hold, asynchronous by design, make no unknown (section 2).
      - tests/test_model.py: ks_sync2r_1 beside two sg13g2_dfrbpq_1 from the kit's model files in one Icarus testbench, with and without -gspecify, with X and Z on RESET_B and CLK, every notifier changed at a CLK edge, Q after exactly two edges and reset with CLK low and high.
-     - In place for ks_sync2r_1. In all 18 cases, as Verilog-2005 and as SystemVerilog, its Q equals the kit pair's (generator notes, Verilog model). The earlier model differed in 9.
+     - In place for ks_sync2r_1 and ks_rstsync2_1. In all 20 cases of ks_sync2r_1, as Verilog-2005 and as SystemVerilog, its Q equals the kit pair's (generator notes, Verilog model). The earlier model differed in 9, and before this release in 2 more: a reset held low from its declaration gave x under SystemVerilog, and a notifier change while RESET_B was low gave x where the kit pair gives 0. ks_rstsync2_1 beside a sg13g2_tiehi and two sg13g2_dfrbpq_1 agrees in 39 cases and differs by design in two kinds, listed in the generator notes.
    * - 22
      - Constraint tables were 2 x 2 at 0.0186 and 1.263 ns. A straight line between those slews on the kit flop's own tables is 48 ps short in setup and 39 ps in recovery at 0.516 ns, and nothing measured the cell between its points.
      - medium
@@ -272,4 +272,60 @@ Review of the change
      - medium
      - Every input that is asynchronous by design makes no unknown, and notifier cases are forced in the tests (section 2).
      - The Icarus tests of the model beside the kit's (tests/test_model.py).
-     - In place for ks_sync2r_1, whose D checks drive no notifier and whose notifier case is forced. The latch pair and the reset synchroniser come with their cells.
+     - In place for ks_sync2r_1, whose D checks drive no notifier and whose notifier case is forced, and for ks_rstsync2_1, whose ``$recrem`` drives no notifier. A release one step before or after a CLK edge leaves Q known there, and x in the kit pair with its notifier forced (tests/test_model.py). The latch pair comes with its cell.
+
+Liberty between grid points and the block plan
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - 30
+     - At typ, D 0.3 ns and CLK 0.9 ns, a falling D at the bilinear setup (125.9 ps) is not captured; capture needs 128.2 ps. A rising D there pushes CLK to s1 out 1.18 times, and a falling D's hold at D 0.9 ns and CLK 0.3 ns 1.23 times. Only the centre of each table's first cell was checked.
+     - high
+     - Every centre and edge midpoint of a table is checked and its cell raised, and the constraint bench has points between grid points (sections 3.2 and 3.3).
+     - The characteriser's checks between grid points, the constraint bench and recorded cases between grid points.
+     - Not built yet. The characteriser still checks the centre of each table's first cell only, for both cells.
+   * - 31
+     - The tables are concave along one slew and convex along the other, so errors cancel at a cell's centre. Setup of a rising D is 16.4 ps short at D 0.267 ns and CLK 0.0186 ns while the centre of that cell is 2.9 ps safe.
+     - high
+     - The 24 edge midpoints are checked too, and the bench has an edge point (sections 3.2 and 3.3).
+     - The characteriser's checks and the bench's edge point.
+     - Not built yet.
+   * - 32
+     - A raise of least total amount puts all of it on one shared entry, leaves the outer edges short and lets a solver pick among equal answers, so a rebuild could move entries by tens of ps.
+     - high
+     - Each short cell's four corners are raised by its largest shortfall, and each entry takes the largest raise asked of it (section 3.2).
+     - Unit tests of the raise rule, and a rebuild giving the same table.
+     - Not built yet.
+   * - 33
+     - Holding CI to 60 minutes on 8 cores was argued from a run on a shared machine, which projects 95 to 115 minutes for ten cells.
+     - high
+     - CI is measured alone on 8 cores, and the second release is drawn only when ten cells fit on measured figures (section 7).
+     - CI's stage times with one cell and with three, on 2 and 8 cores, in the closing notes.
+     - Partly in place. The stage times with two cells on 2 and 8 cores are in the closing note of the ks_rstsync2_1 issue.
+   * - 34
+     - The characterisation budget of 500 CPU s was already exceeded before the checks between grid points, and a CPU second on 8 cores buys about half the work that it buys on 2.
+     - medium
+     - The budget is counted in transients a cell, with the time of a transient printed (section 7).
+     - ``make benchmark``.
+     - In place. ``make benchmark`` prints the transients, transients a search point and CPU seconds of each cell and corner and of each cell over both corners.
+   * - 35
+     - Read literally, the hit skew includes each tap's phase, so the 32 skews spread over 12.1 ns. A hand Elmore figure misses the buffer delays and cannot see a swapped edge.
+     - medium
+     - The skew is taken against each sampler's own tap edge, less the middle of its capture window, for each direction, and checked against an ngspice run of one path (section 4).
+     - The skew bench, its tests and its ngspice comparison.
+     - Not built yet. It comes with the block.
+   * - 36
+     - Quarter tap steps from a tap edge put 64 of 256 hit positions exactly on a tap edge, where zero-delay Icarus decides by event order. A trigger or reset released on a clk edge is the same case.
+     - medium
+     - The sweep is offset by an eighth of a tap step, and exact or near coincidences accept either neighbouring code or latency (section 4).
+     - The block's RTL bench on both netlists.
+     - Not built yet. It comes with the block.

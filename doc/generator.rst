@@ -248,13 +248,65 @@ The block router's Metal2 runs vertically on tracks at x = n x 0.42 um (make_tra
      - 14
      - 58
      - 26
+   * - ks_rstsync2_1
+     - 12
+     - 50
+     - 23
 
-The figures come from ``python -m kiln_sync.tracks build/cells/ks_sync2r_1/ks_sync2r_1.lef ks_sync2r_1`` after ``make`` on 2026-12-20. Before the first slave was widened the cell had 12 pieces and blocked 24 of 57 tracks, and before it was resized for speed 7 pieces and 14 of 49 tracks. The first layout, with 19 horizontal Metal2 wires, blocked 48 tracks at its worst offset by the same count.
+The figures come from ``python -m kiln_sync.tracks build/cells/NAME/NAME.lef NAME`` after ``make`` on 2026-12-20. ks_rstsync2_1 blocks 21 tracks at its best offset and 23 at its worst (offset 5, R0). Before the first slave was widened the cell had 12 pieces and blocked 24 of 57 tracks, and before it was resized for speed 7 pieces and 14 of 49 tracks. The first layout, with 19 horizontal Metal2 wires, blocked 48 tracks at its worst offset by the same count.
 
 Pin access
 ----------
 
 Whether a pin can be reached is judged by OpenROAD's pin_access, with the platform's technology LEF and tracks, by ``python -m kiln_sync.access LEF``, which ``make test`` runs on every cell of the library. It writes the run's settings as Tcl and runs kiln_sync/pin_access.tcl in OpenROAD, which writes the report that kiln_sync.access reads. Each cell and sg13g2_dfrbpq_1 are placed at the seven offsets in both flips. Every signal pin of ours must have at least as many access points as the fewest that a pin of sg13g2_dfrbpq_1 gets at the same offset and flip, which is 3 at every offset and flip in ``python -m kiln_sync.access build/cells/ks_sync2r_1/ks_sync2r_1.lef`` after ``make`` on 2026-12-20. In that run the pins of ks_sync2r_1 got 3 to 10 access points (CLK 3 to 4, D 4 to 6, Q 3 to 10, RESET_B 3 to 6). CLK sits at the kit's minimum in 12 of the 14 placements, Q in 6 and RESET_B in 4. On the layout of 2026-12-19 CLK had 5 to 6. A probe design of 33 ks_sync2r_1 whose outputs feed 429 kit cells, at 70 % utilisation and 12.5 ns in the ORFS ihp-sg13g2 platform, placed the cells 17 times in R0 and 16 times in MX at all seven track offsets, and routed with no DRT-0073 message, every ks_sync2r_1 pin reached and no violation left after 27 iterations of the detailed router (a run outside the repository on 2026-12-20).
+
+ks_rstsync2_1 passes the same check: every pin is reached at all seven offsets in both flips (``python -m kiln_sync.access build/cells/ks_rstsync2_1/ks_rstsync2_1.lef`` on 2026-12-20). Its pins got 3 to 6 access points, against the kit flop's fewest of 3 in every placement.
+
+.. list-table:: Access points, ks_rstsync2_1 against the pin of the same name of sg13g2_dfrbpq_1
+   :header-rows: 1
+
+   * - pin
+     - ks_rstsync2_1
+     - at 3, of 14 placements
+     - sg13g2_dfrbpq_1
+   * - Q
+     - 3 to 6
+     - 4
+     - 3 to 5
+   * - CLK
+     - 3 to 5
+     - 6
+     - 10 to 17
+   * - RESET_B
+     - 3 to 5
+     - 8
+     - 5 to 8
+
+A probe design of 33 reset synchronisers, each on clk with a RESET_B input of its own and feeding an xor and and tree into registered outputs, at 70 % utilisation and 12.5 ns in the ORFS ihp-sg13g2 platform with one core, was built twice, once with ks_rstsync2_1 and once with two sg13g2_dfrbpq_1 and a sg13g2_tiehi in its place (runs outside the repository on 2026-12-20). Both reached 6_final with no DRT-0073 message.
+
+.. list-table:: Probe of 33 reset synchronisers
+   :header-rows: 1
+
+   * - figure
+     - ks_rstsync2_1
+     - two sg13g2_dfrbpq_1 and a sg13g2_tiehi
+   * - detailed-route violations by iteration
+     - 148, 39, 22, 0
+     - 99, 18, 28, 1, then 1 until iteration 27, then 0
+   * - DRT-0073 messages
+     - 0
+     - 0
+   * - area of the 33 synchronisers
+     - 2634.5 um2
+     - 3472.9 um2
+   * - cell area after placement
+     - 8453 um2
+     - 9292 um2
+   * - run time
+     - 487 s
+     - 787 s
+
+The cells were placed 17 times in FS and 16 times in N, at six of the seven track offsets.
 
 Cell sizes
 ----------
@@ -272,10 +324,17 @@ Cell sizes
      - 51
      - 92.53 um2
      - 78.4 um2
+   * - ks_rstsync2_1
+     - 21.12 um
+     - 44
+     - 79.83 um2
+     - 84.19 um2
 
 The figures come from ``make build/gds/ks_sync2r_1.gds`` and ``signoff run signoff/kiln_sync.toml`` (figure ks_sync2r_1.area_um2) on 2026-12-20. The area is that of the cell boundary, 3.78 um high. Two sg13g2_dfrbpq_1 take 97.98 um2. ks_sync2r_1 is past its limit. It was 20.64 um wide before it was resized for speed, and the input inverters, the wider clock, output and last-stage devices and the routing around them took 3.36 um more. The first slave's wider devices and the routing that keeps the clocks apart took 0.48 um more again. Where speed or resolution and area pull apart, they come first, so the area row stays open in signoff/pending.
 
-Routing with bars fails for many choices of windows before one routes (21 of 22 in the last build of ks_sync2r_1), and each failure runs the 80 passes. The choices are therefore routed side by side, one process a core, and the first in order that routes is taken, so the layout is the same on any count of cores. A build of ks_sync2r_1 (``python -m kiln_sync gds``) took 145 s with the choices routed one after another and 77 s with them side by side on two cores (``taskset -c 2-3``). With the first slave widened and the clocks kept apart it takes 98.6 s on two cores (``taskset -c 0,1`` on 2026-12-20), against the 20 s of the architecture, section 7.
+ks_rstsync2_1 is within its limit of 0.80 of two sg13g2_dfrbpq_1 and a sg13g2_tiehi (105.24 um2), at 0.76 of them. Its area row reads the bounding box (94.82 um2), which counts the NWell and pSD past the cell's sides and the outer halves of the rails, so it stands in signoff/pending as a 'tool:' row, and tests/test_area.py holds the LEF boundary to the limit. The cell came out 22.08 um wide with the column order of ks_sync2r_1 and the clear inside the last slave's feedback nand, and 22.56 um once that clear drove t2. With ck's inverter between the first master and slave it is 21.12 um. Of the other orders tried, three with the clock inverters elsewhere and four of the last slave's columns did not route.
+
+Routing with bars fails for many choices of windows before one routes (21 of 22 in the last build of ks_sync2r_1), and each failure runs the 80 passes. The choices are therefore routed side by side, one process a core, and the first in order that routes is taken, so the layout is the same on any count of cores. A build of ks_sync2r_1 (``python -m kiln_sync gds``) took 145 s with the choices routed one after another and 77 s with them side by side on two cores (``taskset -c 2-3``). With the first slave widened and the clocks kept apart it takes 98.6 s on two cores (``taskset -c 0,1`` on 2026-12-20), against the 20 s of the architecture, section 7. ks_rstsync2_1 takes 41.9 s on one core and 20.7 s on two (``taskset -c 7`` and ``taskset -c 6,7`` on 2026-12-20).
 
 Verilog model
 -------------
@@ -354,5 +413,15 @@ The specify path from CLK to Q names the stage that Q copies (``(posedge CLK => 
    * - RESET_B low after that
      - 0
      - 0
+   * - every notifier changed while RESET_B is low
+     - 0
+     - 0
+   * - RESET_B low from its declaration, before any edge
+     - 0
+     - 0
+
+The clear block also runs once at time 0, because a RESET_B held low from its declaration makes no change event under SystemVerilog, and a notifier change leaves a stage at 0 while the clear is low. Before that the model gave x in both of the last two cases (``iverilog -g2012``, and with the notifier in either generation), where the kit pair gives 0.
 
 The two models differ by design in D's checks alone. The kit flop's ``$setuphold`` drives its notifier, so a simulator that runs timing checks makes its Q unknown when D moves inside the window, while ours keeps a known value. The earlier model differed from the kit's in 9 of the 18 cases of the testbench: it gave 1 where the kit gives x in seven, 1 where the kit gives 0 in one (RESET_B x, then one edge) and 0 where the kit gives x in one (CLK from 0 to x and back). The figures come from a run of tests/cases/tb_x_ks_sync2r_1.v with Icarus on the model committed before this change, on 2026-12-20.
+
+ks_rstsync2_1 has the same model with its first stage taking 1, and its specify block names CLK to Q with cell_rise alone, since a CLK edge never makes Q fall. Its ``$recrem`` drives no notifier, because the release of RESET_B is asynchronous by design. A release inside the window leaves s1 at 1 when the delayed RESET_B rises before the delayed CLK, and at 0 when it rises after, so Q rises on the second or the third edge after the release and is never unknown. tests/cases/tb_x_ks_rstsync2_1.v runs it beside a sg13g2_tiehi and two sg13g2_dfrbpq_1 in one testbench, in the same eight ways, through reset and release with CLK low and high, RESET_B and CLK at x and z, and notifiers changed at a CLK edge, while RESET_B is low and at the end of a short clear. In 39 cases its Q equals the kit pair's. It differs by design in two kinds of case. With the kit's notifier changed as its ``$recrem`` would, a release one step before or after a CLK edge makes the kit pair's Q x, while ours is 0 and then rises on the second or third edge. CLK stepping from 1 to x and back to 1 makes the kit's UDP take D as on an edge, so the kit pair gives 1 where ours gives x until the next known edge, which never hides an unknown.

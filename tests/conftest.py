@@ -75,11 +75,10 @@ def _labelled(drawing, ports):
 
 
 # the layout that the build stage wrote, so that the cell is routed once a run
-@pytest.fixture(scope="session")
-def sync2r_drawing():
+def drawn(cell, ports):
     from kiln_sync import layout
 
-    gds = ROOT / "build" / "gds" / "ks_sync2r_1.gds"
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
     if not gds.is_file():
         raise FileNotFoundError(f"no layout at {gds}; `make test` builds it first")
     newest = max(path.stat().st_mtime for path in (ROOT / "kiln_sync").glob("*.py"))
@@ -87,7 +86,7 @@ def sync2r_drawing():
         raise RuntimeError(f"{gds} is older than the generator; `make test` builds it again")
     loaded = db.Layout()
     loaded.read(str(gds))
-    width, routes = layout.read_routes(gds, "ks_sync2r_1")
-    drawing = Built(loaded, loaded.cell("ks_sync2r_1"), width, {}, routes)
-    drawing.pin_shapes = _labelled(drawing, ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"))
-    return drawing
+    width, routes = layout.read_routes(gds, cell)
+    found = Built(loaded, loaded.cell(cell), width, {}, routes)
+    found.pin_shapes = _labelled(found, ports)
+    return found

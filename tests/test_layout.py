@@ -8,7 +8,7 @@ from kiln_sync import circuits, family, functions, layout, route, row
 from kiln_sync.circuits import Circuit, Device
 from kiln_sync.layout import BREAK, Shape
 
-from conftest import Built, _labelled
+from conftest import drawn
 
 ROOT = Path(__file__).resolve().parent.parent
 SYNC2R = family.by_name("ks_sync2r_1")
@@ -293,24 +293,9 @@ PORTS = [(cell, port) for cell in CELLS for port in signals(cell)]
 
 
 # the layout that the build stage wrote, so that each cell is routed once a run
-def drawn(cell):
-    gds = ROOT / "build" / "gds" / f"{cell}.gds"
-    if not gds.is_file():
-        raise FileNotFoundError(f"no layout at {gds}; `make test` builds it first")
-    newest = max(path.stat().st_mtime for path in (ROOT / "kiln_sync").glob("*.py"))
-    if gds.stat().st_mtime < newest:
-        raise RuntimeError(f"{gds} is older than the generator; `make test` builds it again")
-    loaded = db.Layout()
-    loaded.read(str(gds))
-    width, routes = layout.read_routes(gds, cell)
-    found = Built(loaded, loaded.cell(cell), width, {}, routes)
-    found.pin_shapes = _labelled(found, signals(cell) + ("VDD", "VSS"))
-    return found
-
-
 @pytest.fixture(scope="module", params=CELLS)
 def drawing(request):
-    return drawn(request.param)
+    return drawn(request.param, signals(request.param) + ("VDD", "VSS"))
 
 
 def region(drawing, name):
