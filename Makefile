@@ -76,9 +76,11 @@ benchmark: $(foreach cell,$(CELLS),build/extracted/$(cell).spice build/cells/$(c
 		--out build/benchmark/$(corner)/$(cell).json --folder build/benchmark/$(corner)/$(cell) &&)) true
 	$(PYTHON) -m kiln_sync.characterise benchmark $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/benchmark/$(corner)/$(cell).json))
 
-# the tests read the layout, views and extracted netlists built here and build none of them
+# the tests read the layout, views and extracted netlists built here and build none of them;
+# one worker a core of the affinity, each test file on one worker so that its module fixtures run once
+TEST_WORKERS ?= $(shell nproc)
 test: $(STAMP) $(BUILT) $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests
 
 signoff: all
 	signoff run signoff/kiln_sync.toml

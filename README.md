@@ -28,6 +28,7 @@ The first call creates a virtual environment in .venv and installs the dependenc
 | VENV | .venv |
 | PYTHON | $(VENV)/bin/python |
 | PDK_ROOT | /opt/pdk |
+| TEST_WORKERS | the cores that `nproc` gives, one pytest worker each (pytest-xdist) |
 
 The Makefile sets PDK to ihp-sg13g2 for every command that it runs. The committed views in cells/ and the Liberty files in lib/ are generated files. `make` writes them below build/, and sign-off's rebuilt check fails when a committed view differs from the one just built, or a Liberty figure by more than 1 %. The Verilog model takes its specify delays from the committed typical Liberty file.
 
