@@ -15,6 +15,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import constraints  # noqa: E402
 from kiln_sync.characterise import decks  # noqa: E402
+from schematic import rows, saving  # noqa: E402
 
 CELL = "ks_rstsync2_1"
 CORNER = decks.Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -53,11 +54,6 @@ def prepared(folder):
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     os.environ["PDK"] = "ihp-sg13g2"
     return header, netlist
-
-
-def rows(values):
-    values = values if isinstance(values[0], list) else [values]
-    return ", \\\n".join('            "' + ", ".join(f"{value:.6g}" for value in row) + '"' for row in values)
 
 
 def group(tables):
@@ -103,18 +99,6 @@ def changed(tables, table, entry, value):
     else:
         edited[table][entry[0]] = value
     return edited
-
-
-SIMULATE = constraints.simulate
-
-
-def saving(folder):
-    def simulate(text, place):
-        output = SIMULATE(text, place)
-        (folder / f"{Path(place).name}.out").write_text(output)
-        return output
-
-    return simulate
 
 
 def main(scratch):
