@@ -403,3 +403,12 @@ def test_live_clear_pulse_where_q_rises_on_the_first_edge(tmp_path):
         run.searched({search.name: (None, plans)}, {search.name: found})
     with pytest.raises(MeasureError, match="no run of the search passed"):
         measure.levels_held(found, tag, plan.checks)
+
+
+# ngspice reads '>' in a let line as a redirect of its output to a file, not as a comparison
+@pytest.mark.parametrize("cell", ["ks_sync2r_1", "ks_rstsync2_1"])
+def test_no_let_redirects(cell, tmp_path):
+    for search in profiles.of(cell).searches:
+        deck, _ = decks.search_deck(search, cell, TYPICAL, tmp_path / "header.spice", tmp_path / "cell.spice")
+        redirected = [line for line in deck.splitlines() if re.match(r"\s*let\b", line) and ">" in line]
+        assert not redirected, (search.name, redirected[:2])

@@ -528,10 +528,10 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None, later=0.
         if pulse:
             control += ["let x = xlow"] + _judged(search, corner, plan, tag) + ["if havepass", "  let floor = 1", "end"]
             if guess is None:
-                control += ["if floor = 0", "  let xpass = xhigh", "  let gpass = gwide", "  let havepass = gwide > 0",
+                control += ["if floor = 0", "  let xpass = xhigh", "  let gpass = gwide", "  let havepass = gwide gt 0",
                             "end"]
         elif guess is None:
-            control += ["let xpass = xhigh", "let gpass = gwide", "let havepass = gwide > 0", "let x = xlow"]
+            control += ["let xpass = xhigh", "let gpass = gwide", "let havepass = gwide gt 0", "let x = xlow"]
             control += _judged(search, corner, plan, tag)
         else:
             control += [f"let x = {guess}", "if x < xlow", "  let x = xlow", "end", "if x > xhigh", "  let x = xhigh",
