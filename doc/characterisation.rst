@@ -45,11 +45,11 @@ Each function of the family is characterised from a profile of its own, one clas
      - CLK to Q rise, RESET_B to Q fall
      - recovery and removal of RESET_B, CLK high and low, RESET_B low
 
-ks_rstsync2_1 takes a data input tied high in its first stage, so Q rises on the second CLK rise after a release and never falls from CLK. Its Liberty cell has two ``ff`` groups in stage order, the first with next_state "1" and the second with next_state "IQ1", both cleared by !RESET_B. The grid run at the lightest load has 24 windows and the run at the other loads has 3: Q rising from CLK, and the clear with CLK low, which is the slower side (110.9 ps against about 103 ps with CLK high at 0.0186 ns and 0.001 pF, typ). Its input power states are the kit flop's without D, each once (CLK: RESET_B&Q, RESET_B&!Q, !RESET_B&!Q; RESET_B: CLK&!Q, !CLK&!Q), and a default. The leakage run holds its 8 states. Q's internal power from CLK has a rise table and the kit's scalar 0 for its fall.
+ks_rstsync2_1 takes a data input tied high in its first stage, so Q rises on the second CLK rise after a release and never falls from CLK. Its Liberty cell has two ``ff`` groups in stage order, the first with next_state "1" and the second with next_state "IQ1", both cleared by !RESET_B. The grid run at the lightest load has 24 windows and the run at the other loads has 3: Q rising from CLK, and the clear with CLK low, which is the slower side (110.9 ps against about 103 ps with CLK high at 0.0186 ns and 0.001 pF, typ, in ``make`` on 2026-12-20). Its input power states are the kit flop's without D, each once (CLK: RESET_B&Q, RESET_B&!Q, !RESET_B&!Q; RESET_B: CLK&!Q, !CLK&!Q), and a default. The leakage run holds its 8 states. Q's internal power from CLK has a rise table and the kit's scalar 0 for its fall.
 
 The recovery and removal searches are those of ks_sync2r_1 without D, with the same guard and centre raise. The CLK pulses are searched from s1 (s1 low, taking the tied-high data) and from Q (s1 high, Q low), and each entry is the larger of the pair. A RESET_B pulse is taken only where it leaves both stages cleared, with CLK held low and with CLK held high. s1, s2 and Q must be low just before CLK moves after the pulse, Q still low with s1 high after the first CLK rise, and s1, s2 and Q high after the second. A width after which s1 comes back high makes Q rise on the first edge and is refused. The levels of each point's passing run are echoed as shares of VDD and checked again when the results are read.
 
-ngspice 45 sometimes aborts a transient with "Timestep too small" at its stop time, where its last step falls a rounding error short of it. It did so once in about 330 trials, in the removal search of an earlier layout of ks_rstsync2_1 at slow_1p08V_125C (0.0186 ns on RESET_B, 2.5074 ns on CLK). A search that meets it runs once more with every transient's stop 1 fs later, and the result lists it under ``later``. Every measured time lies 50 ps or more before the stop, and the 17 removal limits of that run agreed with the first to 1 fs.
+ngspice 45 sometimes aborts a transient with "Timestep too small" at its stop time, where its last step falls a rounding error short of it. It did so once in about 330 trials, in the removal search of an earlier layout of ks_rstsync2_1 at slow_1p08V_125C (0.0186 ns on RESET_B, 2.5074 ns on CLK), in a characterisation outside CI on 2026-12-20. A search that meets it runs once more with every transient's stop 1 fs later, and the result lists it under ``later``. Every measured time lies 50 ps or more before the stop, and the 17 removal limits of that run agreed with the first to 1 fs.
 
 Runs
 ----

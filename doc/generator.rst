@@ -332,7 +332,7 @@ Cell sizes
 
 The figures come from ``make build/gds/ks_sync2r_1.gds`` and ``signoff run signoff/kiln_sync.toml`` (figure ks_sync2r_1.area_um2) on 2026-12-20. The area is that of the cell boundary, 3.78 um high. Two sg13g2_dfrbpq_1 take 97.98 um2. ks_sync2r_1 is past its limit. It was 20.64 um wide before it was resized for speed, and the input inverters, the wider clock, output and last-stage devices and the routing around them took 3.36 um more. The first slave's wider devices and the routing that keeps the clocks apart took 0.48 um more again. Where speed or resolution and area pull apart, they come first, so the area row stays open in signoff/pending.
 
-ks_rstsync2_1 is within its limit of 0.80 of two sg13g2_dfrbpq_1 and a sg13g2_tiehi (105.24 um2), at 0.76 of them. Its area row reads the bounding box (94.82 um2), which counts the NWell and pSD past the cell's sides and the outer halves of the rails, so it stands in signoff/pending as a 'tool:' row, and tests/test_area.py holds the LEF boundary to the limit. The cell came out 22.08 um wide with the column order of ks_sync2r_1 and the clear inside the last slave's feedback nand, and 22.56 um once that clear drove t2. With ck's inverter between the first master and slave it is 21.12 um. Of the other orders tried, three with the clock inverters elsewhere and four of the last slave's columns did not route.
+ks_rstsync2_1 is within its limit of 0.80 of two sg13g2_dfrbpq_1 and a sg13g2_tiehi (105.24 um2), at 0.76 of them (``make build/gds/ks_rstsync2_1.gds`` and ``signoff run signoff/kiln_sync.toml``, figure ks_rstsync2_1.area_um2, on 2026-12-20). Its area row reads the bounding box (94.82 um2), which counts the NWell and pSD past the cell's sides and the outer halves of the rails, so it stands in signoff/pending as a 'tool:' row, and tests/test_area.py holds the LEF boundary to the limit. The cell came out 22.08 um wide with the column order of ks_sync2r_1 and the clear inside the last slave's feedback nand, and 22.56 um once that clear drove t2. With ck's inverter between the first master and slave it is 21.12 um. Of the other orders tried, three with the clock inverters elsewhere and four of the last slave's columns did not route (layout builds outside the repository on 2026-12-20).
 
 Routing with bars fails for many choices of windows before one routes (21 of 22 in the last build of ks_sync2r_1), and each failure runs the 80 passes. The choices are therefore routed side by side, one process a core, and the first in order that routes is taken, so the layout is the same on any count of cores. A build of ks_sync2r_1 (``python -m kiln_sync gds``) took 145 s with the choices routed one after another and 77 s with them side by side on two cores (``taskset -c 2-3``). With the first slave widened and the clocks kept apart it takes 98.6 s on two cores (``taskset -c 0,1`` on 2026-12-20), against the 20 s of the architecture, section 7. ks_rstsync2_1 takes 41.9 s on one core and 20.7 s on two (``taskset -c 7`` and ``taskset -c 6,7`` on 2026-12-20).
 
