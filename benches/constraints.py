@@ -24,6 +24,10 @@ LOAD = 0.001
 # both slews of a point (ns), the constrained pin's and CLK's, two on the grid and one between grid points
 POINTS = {"fast": (0.0186, 0.0186), "between": (0.174, 0.174), "slow": (2.5074, 2.5074)}
 
+# the four corners of a table, for recovery after CLK has run under reset
+TABLE_CORNERS = {"fast": (0.0186, 0.0186), "slowclk": (0.0186, 2.5074), "slowpin": (2.5074, 0.0186),
+                 "slow": (2.5074, 2.5074)}
+
 # The largest step is 20 ps. Against a 2 ps step it moves the limits of setup, hold, recovery, removal and CLK's
 # high pulse by at most 2 ps on the extracted cell at typ, at a sixth of the cost.
 #
@@ -39,6 +43,18 @@ FAR = 1.0
 # right within 10 % of a rail, disturbed when CLK to s1 is more than 1 % late
 RAIL = 0.1
 PUSH_OUT = 0.01
+
+# recovery after CLK under reset, the tolerance on its value (2 ps or 5 %) and its push-out against a release
+# 6 ns before E1
+SLACK = 0.002
+SLACK_SHARE = 0.05
+PUSH_LIMIT = 1.10
+REFERENCE = 6.0
+
+# A CLK high phase under reset pulls m1 and the floating node z1 of the first master low, and z1 shares that
+# charge with m1 at the next CLK rise, which pushes CLK to s1 out. The phase is one high phase of the read-out
+# block's 80 MHz clock.
+UNDER_RESET = 6.25
 
 # largest value (ns) a run is built for, about twice the full ramp at 2.5074 ns
 LIMIT = 8.0
@@ -88,6 +104,7 @@ class Case:
     turn: bool = False
     held: bool = False
     second: bool = False
+    clocked: bool = False
     cell: str = CELL
 
     @property
@@ -102,18 +119,25 @@ class Case:
     def related(self):
         return self.pin if self.pulse else "CLK"
 
+    @property
+    def points(self):
+        return TABLE_CORNERS if self.clocked else POINTS
+
 
 # before: the moved edge comes ahead of E1 by the value; rising: the moved edge's direction; start and expected:
 # s1 before E1 and s1 and Q after; loads: clocked edges ahead of E1 taking D's first level; turn: D changes after
 # them, or in a cell without D the reset is released then; held: CLK stays high after the last of them; second:
-# Q is read again after one more CLK edge, where it takes D. A pulse's E1 is its edge nearest the read, CLK's rise
-# for CLK's pulses and RESET_B's fall for the clear.
+# Q is read again after one more CLK edge, where it takes D; clocked: the loading edge comes under reset and CLK
+# stays high 6.25 ns. A pulse's E1 is its edge nearest the read, CLK's rise for CLK's pulses and RESET_B's fall for
+# the clear.
 CASES = (
     Case("setup_rise", "D", "setup_rising", "rise_constraint", True, True, 0, 1, data=0),
     Case("setup_fall", "D", "setup_rising", "fall_constraint", True, False, 1, 0, loads=1),
     Case("hold_rise", "D", "hold_rising", "rise_constraint", False, True, 1, 0, loads=1, turn=True),
     Case("hold_fall", "D", "hold_rising", "fall_constraint", False, False, 0, 1),
     Case("recovery", "RESET_B", "recovery_rising", "rise_constraint", True, True, 0, 1),
+    Case("recovery_clocked", "RESET_B", "recovery_rising", "rise_constraint", True, True, 0, 1, loads=1,
+         clocked=True),
     Case("removal", "RESET_B", "removal_rising", "rise_constraint", False, True, 0, 0),
     Case("clk_high", "CLK", "min_pulse_width", "rise_constraint", False, False, 0, 1),
     Case("clk_low", "CLK", "min_pulse_width", "fall_constraint", True, False, 0, 1, loads=1, data=0, turn=True,
@@ -126,6 +150,8 @@ CASES = (
 # with CLK held high, and Q must stay low on the first CLK edge after it and rise on the second.
 RSTSYNC_CASES = (
     Case("recovery", "RESET_B", "recovery_rising", "rise_constraint", True, True, 0, 1, cell=RSTSYNC),
+    Case("recovery_clocked", "RESET_B", "recovery_rising", "rise_constraint", True, True, 0, 1, loads=1,
+         clocked=True, cell=RSTSYNC),
     Case("removal", "RESET_B", "removal_rising", "rise_constraint", False, True, 0, 0, cell=RSTSYNC),
     Case("clk_high", "CLK", "min_pulse_width", "rise_constraint", False, False, 0, 1, cell=RSTSYNC),
     Case("clk_low", "CLK", "min_pulse_width", "fall_constraint", True, False, 0, 1, loads=1, turn=True, held=True,
@@ -256,7 +282,7 @@ def interpolated(table, pin, clock=None):
 def values(found, case, select=None):
     """{label: value (ns)} of a case's table at the points tried."""
     table = found[case.name]
-    return {label: interpolated(table, *(slews[:1] if case.pulse else slews)) for label, slews in POINTS.items()
+    return {label: interpolated(table, *(slews[:1] if case.pulse else slews)) for label, slews in case.points.items()
             if select is None or (case.name, label) in select}
 
 
@@ -267,9 +293,20 @@ def offsets(value):
     return {"value": value, "short": value - SHORT * abs(value), "far": value + FAR}
 
 
+def tolerance(value):
+    """The specification's tolerance (ns) on a constraint value."""
+    return max(SLACK, SLACK_SHARE * abs(value))
+
+
 def runs(case, value, slew, floor=False):
     """{run: offset (ns)} of a point, its pin at the slew; floor says that a pulse width leans on an entry of one
     full ramp."""
+    if case.clocked:
+        moved = value + tolerance(value)
+        if not -LIMIT <= moved < REFERENCE:
+            raise BenchError(f"{case.name}: a release {moved:.4f} ns before E1 is outside the bench's {-LIMIT} to "
+                             f"{REFERENCE} ns")
+        return {"value": moved, "reference": REFERENCE}
     found = offsets(value)
     if case.name == "removal":
         del found["far"]
@@ -321,7 +358,7 @@ def waveforms(case, pin_slew, clock_slew, shifts, vdd):
     for count in range(case.loads):
         up = round(ready + FAST / 2, 4)
         common["clk"] += ramp(up, 1, FAST, vdd)
-        down = round(up + FAST + HIGH, 4)
+        down = round(up + (UNDER_RESET if case.clocked else FAST + HIGH), 4)
         ready = down + FAST / 2 + SETTLE
         if count == case.loads - 1 and case.turn:
             turn = round(up + FAST + SETTLE, 4)
@@ -440,11 +477,21 @@ set num_threads=1
 
 def names(case, picked, floors=frozenset()):
     return [f"{label}_{name}_{what}" for label, value in picked.items()
-            for name in runs(case, value, POINTS[label][0], label in floors) for what in readings(case)]
+            for name in runs(case, value, case.points[label][0], label in floors) for what in readings(case)]
 
 
 def right(level, expected, vdd):
     return abs(level - expected * vdd) <= RAIL * vdd
+
+
+def started(case, found, label, made, vdd):
+    for name in made:
+        level = found[f"{label}_{name}_start"]
+        if not right(level, case.start, vdd):
+            raise BenchError(f"{case.name} {label} {name}: s1 is {level:.3f} V before E1, not {case.start}")
+        if case.clear and not right(found[f"{label}_{name}_qstart"], 1, vdd):
+            level = found[f"{label}_{name}_qstart"]
+            raise BenchError(f"{case.name} {label} {name}: Q is {level:.3f} V before the pulse, not 1")
 
 
 def judge(case, found, label, made, vdd):
@@ -452,12 +499,7 @@ def judge(case, found, label, made, vdd):
     def get(name, what):
         return found[f"{label}_{name}_{what}"]
 
-    for name in made:
-        if not right(get(name, "start"), case.start, vdd):
-            level = get(name, "start")
-            raise BenchError(f"{case.name} {label} {name}: s1 is {level:.3f} V before E1, not {case.start}")
-        if case.clear and not right(get(name, "qstart"), 1, vdd):
-            raise BenchError(f"{case.name} {label} {name}: Q is {get(name, 'qstart'):.3f} V before the pulse, not 1")
+    started(case, found, label, made, vdd)
 
     # the clear moves both stages at once, every other edge only the first
     moved = ("s1", "qmid") if case.clear else ("s1",)
@@ -473,8 +515,8 @@ def judge(case, found, label, made, vdd):
         seen = (f"at the value s1 {get('value', 's1'):.3f} V, Q {get('value', 'qmid'):.3f} V, "
                 f"{get('value', 'q'):.3f} V and {get('value', 'qnext'):.3f} V after the next two edges")
     if "short" not in made:
-        ramp_time = full_ramp(POINTS[label][0])
-        if reaches((1 - SHORT) * made["value"], POINTS[label][0]):
+        ramp_time = full_ramp(case.points[label][0])
+        if reaches((1 - SHORT) * made["value"], case.points[label][0]):
             seen += "; no run 30 % short, since the width leans on a table entry of one full ramp"
         else:
             seen += (f"; no run 30 % short, which would be under one full ramp ({ramp_time:.4f} ns) and not reach "
@@ -506,14 +548,44 @@ def judge(case, found, label, made, vdd):
     return miss, f"{verdict}{reason}: {seen}"
 
 
+def judge_clocked(case, found, label, value, vdd):
+    """(miss, what was seen) of a point of recovery after CLK has run under reset."""
+    def get(name, what):
+        return found[f"{label}_{name}_{what}"]
+
+    def taken(name):
+        return all(right(get(name, what), case.expected, vdd) for what in ("s1", "q"))
+
+    made = runs(case, value, case.points[label][0])
+    started(case, found, label, made, vdd)
+    if not taken("reference"):
+        raise BenchError(f"{case.name} {label}: the run released {REFERENCE:g} ns before E1 misses")
+    captured = taken("value")
+    delay, reference = get("value", "delay"), get("reference", "delay")
+    late = delay > PUSH_LIMIT * reference
+    seen = (f"at the value and {(made['value'] - value) * 1e3:.2f} ps tolerance s1 {get('value', 's1'):.3f} V, "
+            f"Q {get('value', 'q'):.3f} V, CLK to s1 {delay * 1e12:.1f} ps against {reference * 1e12:.1f} ps "
+            f"released {REFERENCE:g} ns before E1, ratio {delay / reference:.4f}")
+    if not captured:
+        return True, f"miss (not right at the value): {seen}"
+    if late:
+        return True, f"miss (CLK to s1 over {PUSH_LIMIT:.2f} times): {seen}"
+    return False, f"met: {seen}"
+
+
 def outcome(case, text, picked, vdd, floors=frozenset()):
     """{label: (miss, line)} of a deck's log, picked holding the value (ns) of each point and floors the labels of
     pulse widths that lean on a full-ramp entry."""
     found = results(text, names(case, picked, floors))
     verdicts = {}
     for label, value in picked.items():
-        miss, seen = judge(case, found, label, runs(case, value, POINTS[label][0], label in floors), vdd)
-        verdicts[label] = miss, f"{case.name} at {POINTS[label][0]} ns, value {value:.4f} ns: {seen}"
+        pin, clock = case.points[label]
+        if case.clocked:
+            miss, seen = judge_clocked(case, found, label, value, vdd)
+            verdicts[label] = miss, f"{case.name} at {pin} ns, CLK {clock} ns, value {value:.4f} ns: {seen}"
+        else:
+            miss, seen = judge(case, found, label, runs(case, value, pin, label in floors), vdd)
+            verdicts[label] = miss, f"{case.name} at {pin} ns, value {value:.4f} ns: {seen}"
     return verdicts
 
 
@@ -525,9 +597,10 @@ def planned(liberty, header, netlist, vdd, select=None, cell=CELL):
     decks = {}
     for case in CELLS[cell].cases:
         picked = values(found, case, select)
-        floors = frozenset(label for label in picked if case.pulse and floored(found[case.name], POINTS[label][0]))
+        floors = frozenset(label for label in picked
+                           if case.pulse and floored(found[case.name], case.points[label][0]))
         if picked:
-            points = {label: (*POINTS[label], runs(case, value, POINTS[label][0], label in floors))
+            points = {label: (*case.points[label], runs(case, value, case.points[label][0], label in floors))
                       for label, value in picked.items()}
             decks[case] = picked, floors, deck(case, points, vdd, header, netlist)
     return decks

@@ -333,7 +333,7 @@ A table of 2 x 2 at 0.0186 and 1.263 ns, as this cell had before, would give STA
 Constraint bench
 ----------------
 
-Setup, hold, recovery and removal of a cell of two stages are not simulated again by ``signoff``, since one CLK edge moves only the first stage (the architecture, section 3.3). The constraint bench (benches/constraints.py) does so. ``signoff run`` runs it at each corner on the extracted netlist, and it reads the tables from lib/. Each of its nine cases is applied at three points of its table, two grid points and one between them.
+Setup, hold, recovery and removal of a cell of two stages are not simulated again by ``signoff``, since one CLK edge moves only the first stage (the architecture, section 3.3). The constraint bench (benches/constraints.py) does so. ``signoff run`` runs it at each corner on the extracted netlist, and it reads the tables from lib/. Nine of its cases are applied at three points of their table, two grid points and one between them. The tenth, recovery after CLK has run under reset, is applied at the four corners of the recovery table (see below).
 
 .. list-table:: Points
    :header-rows: 1
@@ -361,13 +361,86 @@ The cases are setup and hold of a rising and of a falling D, recovery and remova
 
 A pulse narrower than one full ramp of its slew is refused. The run 30 % short is made only where its pulse still reaches both rails and where the width does not lean on an entry of one full ramp, which the characteriser gives where the cell takes a narrower pulse. Elsewhere only the run at the value is made, and the point still counts. This leaves the short run at the fast point of each pulse, and it is left out at every slow point and at every point between, where the width is read between an entry of the cell's own and one of a full ramp.
 
-The bench's runs have a largest step of 19.9937 ps. Against a 2 ps step it moved six limits on the extracted cell by at most 2 ps, at a sixth of the cost. In ``signoff run`` in CI (``.ci/run`` at commit c00e1bd, 2026-12-20) it makes 27 points with no miss at typ and at slow, in 24.6 and 21.0 CPU s.
+The bench's runs have a largest step of 19.9937 ps. Against a 2 ps step it moved six limits on the extracted cell by at most 2 ps, at a sixth of the cost. In ``signoff run`` in CI (``.ci/run`` at commit c00e1bd, 2026-12-20) it made 27 points with no miss at typ and at slow, in 24.6 and 21.0 CPU s, before the tenth case was added.
 
-ks_rstsync2_1 has six cases at the same three points: recovery and removal of RESET_B, CLK's high and low pulses, and RESET_B's low pulse with CLK held low and with CLK held high. It has no D, so its CLK low pulse starts from a reset released while CLK is high. Both clear cases start with s1 and Q at 1, and at the value they need s1 and Q low after the pulse, Q still low after the next CLK rise and Q high after the second. A clear that leaves s1 set shows as Q high after the first rise and is a miss. In ``signoff run`` on 2026-12-20 the bench makes 18 points of ks_rstsync2_1 with no miss at typ and at slow. At 0.0186 ns its CLK high pulse of 141.3 ps (typ) leaves s1 and Q at 1.2 V, and 30 % short of it s1 stays at 0 V, so the entry is where s1 needs it although Q alone would take less (signoff/pending, the arcs row of this pulse). The cell's part took 13.1 CPU s at typ.
+ks_rstsync2_1 has six cases at the same three points, and recovery after CLK has run under reset at the four corners. The six are recovery and removal of RESET_B, CLK's high and low pulses, and RESET_B's low pulse with CLK held low and with CLK held high. It has no D, so its CLK low pulse starts from a reset released while CLK is high. Both clear cases start with s1 and Q at 1, and at the value they need s1 and Q low after the pulse, Q still low after the next CLK rise and Q high after the second. A clear that leaves s1 set shows as Q high after the first rise and is a miss. In ``signoff run`` on 2026-12-20, before recovery after CLK under reset was added, the bench made 18 points of ks_rstsync2_1 with no miss at typ and at slow. At 0.0186 ns its CLK high pulse of 141.3 ps (typ) leaves s1 and Q at 1.2 V, and 30 % short of it s1 stays at 0 V, so the entry is where s1 needs it although Q alone would take less (signoff/pending, the arcs row of this pulse). The cell's part took 13.1 CPU s at typ.
 
 tests/cases/constraints/rstsync.py writes three Liberty cases of ks_rstsync2_1 that must miss (removal without its raise, a clear of 160 ps that clears s1 but leaves Q high, and recovery at 1.5 ns) and records the bench's output on the schematic, which the tests read back.
 
 tests/cases/constraints/schematic.py writes the schematic's Liberty file from the characteriser's searches on the schematic netlist and records the bench's ngspice output on it, which the tests read back. On the schematic, removal at 0.0186 ns is 5.9 ps, and the table's raise of 6.0 ps leaves the run 30 % short working, so that point is a miss there. The extracted cell's entry is 73.9 ps at typ and 113.0 ps at slow, and its run 30 % short fails as it should.
+
+Recovery after CLK has run under reset (the case recovery_clocked of both cells) reads the recovery table. In the first master, z1 lies between the feedback PMOS on ckb and the one on m1b, and it floats while RESET_B holds m1b high and CLK is low. A CLK high phase under reset pulls m1 low through the feedback, and z1 with it. At the next CLK rise z1 shares that charge with m1 while the master decides, so CLK to s1 is later than after a start in which CLK was never high. The case starts with RESET_B low and CLK low, and D high in ks_sync2r_1. CLK then rises, stays high for 6.25 ns between its 50 % points (one high phase of the read-out block's 80 MHz clock) and falls, with fast edges and RESET_B low throughout. RESET_B is released at the point's pin slew once CLK has fallen and settled, E1 is CLK's rise at the point's CLK slew, and the runs go on as in the recovery case.
+
+.. list-table:: Points of recovery_clocked
+   :header-rows: 1
+
+   * - point
+     - pin slew
+     - CLK slew
+   * - fast
+     - 0.0186 ns
+     - 0.0186 ns
+   * - slowclk
+     - 0.0186 ns
+     - 2.5074 ns
+   * - slowpin
+     - 2.5074 ns
+     - 0.0186 ns
+   * - slow
+     - 2.5074 ns
+     - 2.5074 ns
+
+The value of each point is the table's entry. A point has two runs, with E1 at the same time after the same CLK history. The first releases RESET_B before E1 by the value plus the specification's tolerance, which is the larger of 2 ps and 5 % of the value's magnitude. The reference run releases it 6 ns before E1. The point is met where, in the first run, s1 is right after E1, Q is right after the last edge, and CLK to s1 (CLK at half VDD to s1 at half VDD) is at most 1.10 times that of the reference run, the characteriser's push-out criterion. A reference run that does not capture stops the bench. No run 30 % short is made, because the recovery case has one. The points and misses count with the cell's other points, so ks_sync2r_1 has 31 points and ks_rstsync2_1 has 22.
+
+With the committed Liberty files, ``signoff sim signoff/kiln_sync.toml constraints`` on the extracted netlists (2026-12-21) gave the misses below. The other points of the case were met, and no other case missed. The recovery tables were searched from a start in which CLK was never high. With them the spec rows sync2r_constraint_misses and rstsync2_constraint_misses fail. ks_rstsync2_1 met the slow point at typ with a ratio of 1.0995. The bench took 43.8 and 26.2 CPU s for the two cells at typ and 44.8 and 25.1 CPU s at slow. Run alone outside signoff on the netlists and headers of that run (2026-12-21), the case took 6.9 to 8.6 CPU s a cell and corner.
+
+.. list-table:: Misses of recovery_clocked on the extracted cells
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - point
+     - value
+     - CLK to s1
+     - reference
+     - ratio
+   * - ks_sync2r_1
+     - typ_1p20V_25C
+     - slow
+     - 12.0 ps
+     - 687.3 ps
+     - 624.6 ps
+     - 1.1005
+   * - ks_sync2r_1
+     - slow_1p08V_125C
+     - fast
+     - -16.1 ps
+     - 398.3 ps
+     - 358.9 ps
+     - 1.1099
+   * - ks_sync2r_1
+     - slow_1p08V_125C
+     - slow
+     - -5.2 ps
+     - 1019.8 ps
+     - 925.9 ps
+     - 1.1014
+   * - ks_rstsync2_1
+     - slow_1p08V_125C
+     - fast
+     - 7.4 ps
+     - 383.4 ps
+     - 347.6 ps
+     - 1.1030
+   * - ks_rstsync2_1
+     - slow_1p08V_125C
+     - slow
+     - 73.2 ps
+     - 989.2 ps
+     - 899.0 ps
+     - 1.1003
+
+The recorded runs of the case on the schematics at typ (recovery_clocked.out below tests/cases/constraints/schematic and rstsync) miss at fast and slow for ks_sync2r_1, with ratios of 1.1005 and 1.1039, and at slow for ks_rstsync2_1, with 1.1090. The tests keep those misses.
 
 Leakage
 -------

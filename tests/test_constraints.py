@@ -45,6 +45,7 @@ GOOD = {
     "clk_low": [0.206095, 0.8607, 2.1051, 4.1791],
     "reset_low": [0.185762, 0.8607, 2.1051, 4.1791],
 }
+GOOD["recovery_clocked"] = GOOD["recovery"]
 
 RSTSYNC_CASE = {case.name: case for case in constraints.RSTSYNC_CASES}
 
@@ -52,6 +53,7 @@ RSTSYNC_CASE = {case.name: case for case in constraints.RSTSYNC_CASES}
 # clear cases reading the one RESET_B pulse width
 RSTSYNC_GOOD = {
     "recovery": GOOD["recovery"],
+    "recovery_clocked": GOOD["recovery"],
     "removal": [[entry + 0.010 for entry in row] for row in GOOD["removal"]],
     "clk_high": GOOD["clk_high"],
     "clk_low": GOOD["clk_low"],
@@ -189,7 +191,7 @@ def test_between_point_as_opensta_reads_it(tmp_path):
     checks = [float(number) for number in re.findall(r"^\s*(-?[\d.]+)\s+-?[\d.]+\s+library \w+ time$",
                                                      done.stdout, re.M)]
     width = float(re.search(r"^\s*([\d.]+)\s+required pulse width \(low\)$", done.stdout, re.M)[1])
-    between = {name: constraints.values(GOOD, case)["between"] for name, case in CASE.items()}
+    between = {name: constraints.values(GOOD, case)["between"] for name, case in CASE.items() if not case.clocked}
     expected = [-between["setup_rise"], -between["setup_fall"], between["hold_rise"], between["hold_fall"],
                 -between["recovery"], between["removal"]]
     assert checks == pytest.approx(expected, abs=2e-6)
@@ -413,7 +415,8 @@ def reads(measured):
 
 
 @pytest.mark.parametrize("label", constraints.POINTS)
-@pytest.mark.parametrize("case", [case for case in constraints.CASES + constraints.RSTSYNC_CASES if not case.pulse],
+@pytest.mark.parametrize("case", [case for case in constraints.CASES + constraints.RSTSYNC_CASES
+                                  if not case.pulse and not case.clocked],
                          ids=lambda case: f"{case.cell}-{case.name}")
 @pytest.mark.parametrize("setting", [0.3, -0.3])
 def test_edges_sit_at_their_offsets(case, label, setting):
@@ -481,7 +484,12 @@ def test_no_step_lands_near_a_corner():
 
     # no gap between corners reaches 19.99 ns, even at the largest values and slews
     for case in constraints.CASES + constraints.RSTSYNC_CASES:
-        for limit in (constraints.LIMIT, 2.5074 / 0.6) if case.pulse else (constraints.LIMIT, -constraints.LIMIT):
+        limits = (constraints.LIMIT, -constraints.LIMIT)
+        if case.pulse:
+            limits = (constraints.LIMIT, 2.5074 / 0.6)
+        elif case.clocked:
+            limits = (5.7, -8.4)
+        for limit in limits:
             runs = constraints.runs(case, limit, 2.5074)
             shifts = {name: -offset if case.before else offset for name, offset in runs.items()}
             sources, times = constraints.waveforms(case, 2.5074, 2.5074, shifts, VDD)
@@ -783,6 +791,153 @@ def test_far_run_that_misses_raises():
         verdicts(read("schematic/setup_rise.out"), "setup_rise", between_far_s1=0.0)
 
 
+# recovery after CLK has run under reset
+CLOCKED = (CASE["recovery_clocked"], RSTSYNC_CASE["recovery_clocked"])
+
+
+def clocked_verdicts(cell, **values):
+    """Verdicts of the recorded recovery_clocked runs of a cell, some results edited."""
+    if cell == constraints.CELL:
+        return verdicts(read("schematic/recovery_clocked.out"), "recovery_clocked", **values)
+    return rstsync_verdicts(read("rstsync/recovery_clocked.out"), "recovery_clocked", **values)
+
+
+def test_clocked_recovery_points_are_the_table_corners():
+    table = GOOD["recovery"]
+    assert constraints.values(GOOD, CASE["recovery_clocked"]) == {
+        "fast": table[0][0], "slowclk": table[0][3], "slowpin": table[3][0], "slow": table[3][3]}
+
+
+@pytest.mark.parametrize("label", constraints.TABLE_CORNERS)
+@pytest.mark.parametrize("case", CLOCKED, ids=lambda case: case.cell)
+@pytest.mark.parametrize("setting", [0.13, -0.3])
+def test_clocked_recovery_runs(case, label, setting):
+    pin_slew, clock_slew = constraints.TABLE_CORNERS[label]
+    runs = constraints.runs(case, setting, pin_slew)
+    assert runs == pytest.approx({"value": setting + max(0.002, 0.05 * abs(setting)), "reference": 6.0})
+    deck = constraints.deck(case, {label: (pin_slew, clock_slew, runs)}, VDD, "header.spice", "netlist.spice")
+    sources, lines = parsed(deck)
+    assert len(sources) == 2 and sources["run0"]["clk"] == sources["run1"]["clk"]
+
+    edges = set()
+    for (run, offset), (source, measured) in zip(runs.items(), zip(sources.values(), lines.values())):
+        clock, reset = source["clk"], source["rb"]
+        assert on_grid(clock) and on_grid(reset) and clock[0] == reset[0] == (0, 0)
+        assert source.get("d", [(0, VDD)]) == [(0, VDD)]
+
+        # one high phase of 6.25 ns under reset, then E1 at CLK's slew, its fall and the last edge
+        passes = crossings(clock, VDD / 2)
+        assert [rising for _, rising in passes] == [True, False, True, False, True]
+        up, down, edge, fall, last = (time for time, _ in passes)
+        assert down - up == pytest.approx(6.25, abs=1e-9)
+        assert [end - start for start, end, _ in ramps(clock)] == \
+            pytest.approx([FAST, FAST, clock_slew / 0.6, FAST, FAST])
+        edges.add((round(edge, 4), round(last, 4)))
+
+        # RESET_B low all through the phase, released once at the pin's slew after CLK has fallen and settled
+        (release_start, release_end, rising), = ramps(reset)
+        assert rising and release_end - release_start == pytest.approx(pin_slew / 0.6)
+        assert release_start >= down + FAST / 2 + constraints.SETTLE - 1e-9
+        assert (release_start + release_end) / 2 == pytest.approx(edge - offset, abs=1e-4)
+
+        found = reads(measured)
+        assert down < found["start"] < edge - clock_slew / 1.2
+        assert edge < found["s1"] < last - FAST / 2 and found["q"] > last + FAST / 2
+        delay, = (line for line in measured if "_delay " in line)
+        assert f" trig at={edge:.4f}n targ guard val={VDD / 2} rise=1 " in delay
+    assert len(edges) == 1
+
+
+@pytest.mark.parametrize("setting, slack", [
+    (0.04, 0.002), (0.0399, 0.002), (0.0401, 0.002005), (-0.04, 0.002), (-0.0399, 0.002), (-0.0401, 0.002005),
+    (0.0, 0.002), (-0.2976, 0.01488), (0.9127, 0.045635),
+])
+def test_clocked_recovery_tolerance(setting, slack):
+    assert constraints.tolerance(setting) == pytest.approx(slack, abs=1e-12)
+    assert constraints.runs(CLOCKED[0], setting, 0.0186) == \
+        pytest.approx({"value": setting + slack, "reference": 6.0}, abs=1e-12)
+
+
+@pytest.mark.parametrize("setting", [5.72, -8.43])
+def test_clocked_recovery_beyond_reach_raises(setting):
+    with pytest.raises(BenchError, match="outside"):
+        constraints.runs(CLOCKED[0], setting, 0.0186)
+
+
+def test_recorded_clocked_recovery_points():
+    found = clocked_verdicts(constraints.CELL)
+    assert {label: miss for label, (miss, _) in found.items()} == \
+        {"fast": True, "slowclk": False, "slowpin": False, "slow": True}
+    assert found["fast"][1] == (
+        "recovery_clocked at 0.0186 ns, CLK 0.0186 ns, value 0.0229 ns: miss (CLK to s1 over 1.10 times): at the value "
+        "and 2.00 ps tolerance s1 1.200 V, Q 1.200 V, CLK to s1 170.7 ps against 155.2 ps released 6 ns before E1, "
+        "ratio 1.1005")
+    assert found["slowpin"][1].startswith("recovery_clocked at 2.5074 ns, CLK 0.0186 ns, value 0.9127 ns: met: at "
+                                          "the value and 45.64 ps tolerance ")
+    found = clocked_verdicts(constraints.RSTSYNC)
+    assert {label: miss for label, (miss, _) in found.items()} == \
+        {"fast": False, "slowclk": False, "slowpin": False, "slow": True}
+    assert "miss (CLK to s1 over 1.10 times)" in found["slow"][1] and "ratio 1.1090" in found["slow"][1]
+
+
+@pytest.mark.parametrize("label", constraints.TABLE_CORNERS)
+@pytest.mark.parametrize("cell", [constraints.CELL, constraints.RSTSYNC])
+@pytest.mark.parametrize("ratio, miss", [(1.1001, True), (1.0999, False)])
+def test_clocked_recovery_push_out_past_ten_percent(cell, label, ratio, miss):
+    log = read(f"{'schematic' if cell == constraints.CELL else 'rstsync'}/recovery_clocked.out")
+    reference = value(log, f"{label}_reference_delay")
+    found = clocked_verdicts(cell, **{f"{label}_value_delay": f"{reference * ratio:.6e}"})[label]
+    assert found[0] is miss
+    assert ("miss (CLK to s1 over 1.10 times)" in found[1]) is miss
+
+
+def test_clocked_recovery_compares_value_with_reference_in_that_order():
+    log = read("schematic/recovery_clocked.out")
+    late, reference = value(log, "slow_value_delay"), value(log, "slow_reference_delay")
+    assert late > 1.1 * reference and clocked_verdicts(constraints.CELL)["slow"][0] is True
+    swapped = clocked_verdicts(constraints.CELL, slow_value_delay=reference, slow_reference_delay=late)["slow"]
+    assert swapped[0] is False and "ratio 0.9059" in swapped[1]
+
+
+@pytest.mark.parametrize("name, level, miss", [
+    ("slowclk_value_s1", 1.0801, False), ("slowclk_value_s1", 1.0799, True),
+    ("slowpin_value_q", 1.0801, False), ("slowpin_value_q", 1.0799, True),
+])
+def test_clocked_recovery_right_within_a_tenth_of_the_rail(name, level, miss):
+    label = name.split("_")[0]
+    found = clocked_verdicts(constraints.CELL, **{name: level})[label]
+    assert found[0] is miss and ("miss (not right at the value)" in found[1]) is miss
+
+
+@pytest.mark.parametrize("cell", [constraints.CELL, constraints.RSTSYNC])
+@pytest.mark.parametrize("name", ["fast_reference_s1", "slowpin_reference_q"])
+def test_clocked_recovery_reference_that_misses_raises(cell, name):
+    with pytest.raises(BenchError, match="released 6 ns before E1 misses"):
+        clocked_verdicts(cell, **{name: 0.0})
+
+
+def test_clocked_recovery_not_starting_from_reset_raises():
+    with pytest.raises(BenchError, match="slowclk reference: s1 is 0.600 V before E1"):
+        clocked_verdicts(constraints.CELL, slowclk_reference_start=0.6)
+
+
+@pytest.mark.parametrize("name, lines", [
+    ("slowpin_reference_delay", ""),
+    ("fast_value_delay", ""),
+    ("slow_value_q", "result slow_value_q 1.2\nresult slow_value_q 1.2"),
+    ("fast_reference_delay", "result fast_reference_delay 1.55l61E-10"),
+    ("slowclk_value_s1", "result slowclk_value_s1"),
+    ("slow_reference_s1", "result slow_reference_s1 nan"),
+], ids=["no_reference_delay", "no_value_delay", "twice", "garbled", "no_value", "nan"])
+def test_bad_clocked_recovery_log_raises(name, lines):
+    replacement = lines + "\n" if lines else ""
+    for folder, case in zip(("schematic", "rstsync"), CLOCKED):
+        log, count = re.subn(rf"^result {name} \S+\n", replacement, read(f"{folder}/recovery_clocked.out"), flags=re.M)
+        assert count == 1
+        with pytest.raises(BenchError):
+            constraints.outcome(case, log, constraints.values(GOOD, case), VDD)
+
+
 # reset synchroniser
 def test_reset_synchroniser_reads_its_own_tables():
     found = constraints.tables(CASES / "rstsync_typ.lib", constraints.RSTSYNC)
@@ -943,7 +1098,7 @@ def test_clear_fits_the_widest_run_in_either_order(name):
 
 
 def test_recorded_reset_synchroniser_points():
-    for name in RSTSYNC_CASE:
+    for name in (name for name, case in RSTSYNC_CASE.items() if not case.clocked):
         found = rstsync_verdicts(read(f"rstsync/{name}.out"), name)
         assert [miss for miss, _ in found.values()] == [False, False, False], found
         for label in ("between", "slow"):
@@ -1170,28 +1325,37 @@ def test_bench_on_the_recorded_schematic(schematic, monkeypatch, capsys, tmp_pat
     replayed(monkeypatch, tmp_path, schematic, RECORDED)
     assert constraints.main() == 0
     captured = capsys.readouterr()
-    assert captured.out == "sync2r_points = 27\nsync2r_misses = 1\nrstsync2_points = 18\nrstsync2_misses = 0\n"
+    assert captured.out == "sync2r_points = 31\nsync2r_misses = 3\nrstsync2_points = 22\nrstsync2_misses = 1\n"
     lines = [line for line in captured.err.splitlines() if " at " in line]
     missed = [line.split(": ")[0] for line in lines if line.split(": ")[1].startswith("miss")]
-    assert [line.split()[0] for line in lines] == ["ks_sync2r_1"] * 27 + ["ks_rstsync2_1"] * 18
-    assert missed == ["ks_sync2r_1 removal at 0.0186 ns, value 0.0139 ns"]
-    assert sum("no run 30 % short" in line for line in lines[:27]) == 6
-    assert sum("no run 30 % short" in line for line in lines[27:]) == 8
+    assert [line.split()[0] for line in lines] == ["ks_sync2r_1"] * 31 + ["ks_rstsync2_1"] * 22
+    assert missed == ["ks_sync2r_1 recovery_clocked at 0.0186 ns, CLK 0.0186 ns, value 0.0229 ns",
+                      "ks_sync2r_1 recovery_clocked at 2.5074 ns, CLK 2.5074 ns, value 0.1345 ns",
+                      "ks_sync2r_1 removal at 0.0186 ns, value 0.0139 ns",
+                      "ks_rstsync2_1 recovery_clocked at 2.5074 ns, CLK 2.5074 ns, value 0.1345 ns"]
+    assert sum("no run 30 % short" in line for line in lines[:31]) == 6
+    assert sum("no run 30 % short" in line for line in lines[31:]) == 8
     for cell in ("ks_sync2r_1", "ks_rstsync2_1", ""):
         assert re.search(rf"^constraints: {cell}{' ' if cell else ''}[\d.]+ CPU s in [\d.]+ s$", captured.err, re.M)
 
 
-# the recorded runs miss one point of ks_sync2r_1 and none of ks_rstsync2_1, and each edit adds a miss or takes
+# the recorded runs miss three points of ks_sync2r_1 (removal at 0.0186 ns, recovery after CLK under reset at both
+# corners of equal slews) and one of ks_rstsync2_1 (that recovery at 2.5074 ns), and each edit adds a miss or takes
 # one away
 @pytest.mark.parametrize("edits, misses, rstsync_edits, rstsync_misses", [
-    ({"setup_fall": {"between_value_s1": VDD}}, 2, {}, 0),
-    ({"setup_fall": {"between_value_s1": VDD}, "reset_low": {"slow_value_qmid": VDD}}, 3, {}, 0),
+    ({"setup_fall": {"between_value_s1": VDD}}, 4, {}, 1),
+    ({"setup_fall": {"between_value_s1": VDD}, "reset_low": {"slow_value_qmid": VDD}}, 5, {}, 1),
     ({"clk_low": {"between_value_q": 0.0}, "removal": {"slow_short_s1": 0.0, "slow_short_peak": 0.0},
-      "hold_fall": {"fast_value_s1": 0.0}}, 4, {}, 0),
-    ({"removal": {"fast_short_s1": VDD, "fast_short_peak": VDD}}, 0, {}, 0),
-    ({}, 1, {"reset_low_clk_high": {"fast_value_q": VDD}}, 1),
-    ({}, 1, {"reset_low": {"between_value_qnext": 0.0}, "removal": {"slow_value_s1": VDD}}, 2),
-], ids=["one_more", "two_more", "three_more", "none", "rstsync_one", "rstsync_two"])
+      "hold_fall": {"fast_value_s1": 0.0}}, 6, {}, 1),
+    ({"removal": {"fast_short_s1": VDD, "fast_short_peak": VDD}}, 2, {}, 1),
+    ({}, 3, {"reset_low_clk_high": {"fast_value_q": VDD}}, 2),
+    ({}, 3, {"reset_low": {"between_value_qnext": 0.0}, "removal": {"slow_value_s1": VDD}}, 3),
+    ({"recovery_clocked": {"slowpin_value_q": 0.0}}, 4, {"recovery_clocked": {"fast_value_delay": "1.70E-10"}}, 2),
+    ({"recovery_clocked": {"fast_value_delay": "1.55E-10", "slow_value_delay": "4.54E-10"},
+      "removal": {"fast_short_s1": VDD, "fast_short_peak": VDD}}, 0,
+     {"recovery_clocked": {"slow_value_delay": "4.47E-10"}}, 0),
+], ids=["one_more", "two_more", "three_more", "one_fewer", "rstsync_one", "rstsync_two", "clocked_more",
+        "none"])
 def test_points_and_misses_counted(schematic, monkeypatch, capsys, tmp_path, edits, misses, rstsync_edits,
                                    rstsync_misses):
     runs = {cell: tmp_path / "recorded" / cell for cell in RECORDED}
@@ -1202,8 +1366,8 @@ def test_points_and_misses_counted(schematic, monkeypatch, capsys, tmp_path, edi
     replayed(monkeypatch, tmp_path, schematic, runs)
     assert constraints.main() == 0
     captured = capsys.readouterr()
-    assert captured.out == (f"sync2r_points = 27\nsync2r_misses = {misses}\n"
-                            f"rstsync2_points = 18\nrstsync2_misses = {rstsync_misses}\n")
+    assert captured.out == (f"sync2r_points = 31\nsync2r_misses = {misses}\n"
+                            f"rstsync2_points = 22\nrstsync2_misses = {rstsync_misses}\n")
 
 
 @pytest.mark.parametrize("cell", RECORDED)
