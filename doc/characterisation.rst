@@ -106,6 +106,10 @@ Constraints and pulse widths
 
 Setup, hold, recovery and removal are 4 x 4 tables on the kit's constraint axes, 0.0186, 0.51636, 1.263 and 2.5074 ns on both pins (index_1 the constrained pin, index_2 CLK), so that STA interpolates between the same points for this cell as for the kit's flop. Minimum pulse widths are rows at the same four slews. Each entry is found by a search inside one ngspice process, from an operating point set by .ic, with 0.001 pF on Q. Setup and hold runs instead start from a reset and clock s1's starting level in from D with a fast CLK cycle before the edge under test, with no .ic. The master's feedback stack holds a node that floats while the master is open. Its level after a clocked cycle made a rising D's setup and hold 4 to 5 ps larger than from .ic alone (``make`` before and after the cycle was added, 2026-12-20). A cycle after .ic still left a level that a start from a reset does not, which made a falling D's setup at 2.5074 ns on both pins 10 ps shorter at typ and 12 ps at slow (0.395 against 0.405 ns and 0.586 against 0.598 ns, searches of this characteriser with and without .ic, 2026-12-20), and the constraint bench, which starts from a reset, missed that entry.
 
+Recovery and removal hold from two starts, and each entry is the later of their limits. Both starts keep RESET_B low from the operating point. In the idle start CLK stays low until the edge under test. In the clocked start CLK is high for 6.25 ns under the clear, one high phase of the read-out block's 80 MHz clock, and falls 0.4 ns (0.68 ns at slow) before the window, both edges fast. While CLK is high the first master's feedback holds m1 low, and z1, the node between the two PMOS devices of that feedback, which floats while the clear holds m1b high, is pulled down with it. At the next CLK rise z1 shares its charge with m1 as the master decides, which delays CLK to s1. Recovery is searched from the clocked start and removal from the idle one. At every point the other start is then run at the passing end, and where it fails there, the point searches on from that end with the other start. Both starts take the reference delays of the first start's run, where the release lies so far ahead of CLK that m1b has fallen and charged z1 again. At typ_1p20V_25C the reference delays of the clocked and the idle start agree within 0.07 ps (the recovery searches of ``make`` before and after the clocked start was added, 2026-12-21). The result lists the start that set each point under starts.
+
+In ``make views`` on 2026-12-21 the clocked start set every recovery entry of both cells at both corners. The idle start set every removal entry of ks_sync2r_1, and of ks_rstsync2_1 all but three at typ and one at slow, each with RESET_B at 0.0186 or 0.51636 ns and CLK at 1.263 ns or more. A longer high phase makes recovery later still. On the extracted ks_sync2r_1, 400 ns instead of 6.25 ns moved the limit by 0.7 to 1.4 ps at 0.0186 ns and at 2.5074 ns on both pins, at typ and at slow, and 1 ns instead of 6.25 ns by 0.4 to 1.3 ps the other way (a sweep of the release outside the repository, 2026-12-21). At ks_rstsync2_1's typical entry for RESET_B at 2.5074 ns and CLK at 0.0186 ns the push-out hovers at its limit, and the idle start's margin was +0.26 mV at 803.8 ps, -1.19 mV at 816.6 ps and +1.68 mV at 816.8 ps. The entry is 805.8 ps, 13.0 ps earlier than the idle start's own search had put it, and both starts work there.
+
 A pulse reaches both rails, so no width is narrower than one full ramp of its slew (slew / 0.6). The search of a pulse width first applies one full ramp with a top of 0.1 ps, which keeps the source's corners in time order where ngspice would warn of a repeated one. If the cell works there, that is the width, 0.8607, 2.1051 and 4.1791 ns at 0.51636, 1.263 and 2.5074 ns. At the typical and slow corners this holds at those three slews for every pulse, so only the 0.0186 ns entry is searched (``make views`` on 2026-12-20). A width narrower than its ramp is refused when the results are read.
 
 .. list-table:: Criteria
@@ -139,7 +143,7 @@ A search point starts where its neighbours put it. The first point of a table, a
 
 Each table also searches one point between its grid points, the centre of its first cell (0.26748 ns on both pins), which holds the slews of a routed block. STA reads the table there as the mean of the cell's four corners. Where that reading falls short of the limit found at the centre, every entry of the table is raised by the shortfall, on top of GUARD. A uniform raise keeps the cell's reading at or above a limit that bends like a parabola anywhere in the cell, where raising only the far corners would have to raise them by up to four times the shortfall. The result lists each table's centre, reading and shortfall under margins. Removal bends most, because its limit climbs steeply with CLK's slew at first. Its shortfall is 6.0 ps at typ and 4.0 ps at slow, that of setup of a falling D 2.4 ps at typ, and that of hold of a falling D 4.4 ps at slow. The others are zero (``make views`` on 2026-12-20). Before this raise the constraint bench found removal at 0.174 ns on both pins 3.9 ps short at typ. The other cells of a table are not searched between their points.
 
-The tables below come from ``make views`` on 2026-12-20, with the kit flop's value from its Liberty file of the same corner in brackets. The cell needs more setup than the kit flop with fast edges, where its ck also lags CLK by more (161 against 119 ps, the clk_to_q bench at typ), and for a rising D less with slow ones. Its recovery is negative except where RESET_B itself is slow (796 ps at 2.5074 ns on RESET_B and 0.0186 ns on CLK, typ).
+The tables below come from ``make views`` on 2026-12-20, and the recovery rows from ``make views`` on 2026-12-21, with the kit flop's value from its Liberty file of the same corner in brackets. The cell needs more setup than the kit flop with fast edges, where its ck also lags CLK by more (161 against 119 ps, the clk_to_q bench at typ), and for a rising D less with slow ones. Its recovery is negative or a few ps except where RESET_B itself is slow (796 ps at 2.5074 ns on RESET_B and 0.0186 ns on CLK, typ).
 
 .. list-table:: ks_sync2r_1 beside sg13g2_dfrbpq_1, both pins at one slew (ps)
    :header-rows: 1
@@ -200,16 +204,16 @@ The tables below come from ``make views`` on 2026-12-20, with the kit flop's val
      - -555.0 (-256.8)
    * - recovery
      - typ
-     - -11.5 (119.8)
-     - -52.8 (191.0)
-     - -34.0 (269.8)
-     - 12.0 (374.8)
+     - -7.2 (119.8)
+     - -49.2 (191.0)
+     - -30.7 (269.8)
+     - 17.2 (374.8)
    * - recovery
      - slow
-     - -16.1 (203.0)
-     - -75.0 (292.8)
-     - -62.4 (410.2)
-     - -5.2 (560.8)
+     - -7.8 (203.0)
+     - -65.0 (292.8)
+     - -57.1 (410.2)
+     - 1.1 (560.8)
    * - removal
      - typ
      - 73.9 (-100.3)
@@ -259,7 +263,7 @@ The tables below come from ``make views`` on 2026-12-20, with the kit flop's val
      - 2105.1 (2085.0)
      - 4179.1 (4138.2)
 
-A table of 2 x 2 at 0.0186 and 1.263 ns, as this cell had before, would give STA the bilinear reading below at 0.51636 ns on both pins. The error is the reading less the measurement. It was short, and so unsafe, in setup of a falling D (16.7 ps at typ, 9.1 ps at slow) and in removal (13.0 and 15.2 ps), and on the safe side elsewhere, by up to 45.5 ps in recovery.
+A table of 2 x 2 at 0.0186 and 1.263 ns, as this cell had before, would give STA the bilinear reading below at 0.51636 ns on both pins. The error is the reading less the measurement. It was short, and so unsafe, in setup of a falling D (16.7 ps at typ, 9.1 ps at slow) and in removal (13.0 and 15.2 ps), and on the safe side elsewhere, by up to 44.6 ps in recovery.
 
 .. list-table:: At 0.51636 ns on both pins, measured and read from a 2 x 2 table at 0.0186 and 1.263 ns (ps)
    :header-rows: 1
@@ -311,14 +315,14 @@ A table of 2 x 2 at 0.0186 and 1.263 ns, as this cell had before, would give STA
      - +16.0
    * - recovery
      - typ
-     - -52.8
-     - -7.2
-     - +45.5
+     - -49.2
+     - -4.6
+     - +44.6
    * - recovery
      - slow
-     - -75.0
-     - -31.3
-     - +43.7
+     - -65.0
+     - -24.5
+     - +40.5
    * - removal
      - typ
      - 125.3
@@ -361,15 +365,15 @@ The cases are setup and hold of a rising and of a falling D, recovery and remova
 
 A pulse narrower than one full ramp of its slew is refused. The run 30 % short is made only where its pulse still reaches both rails and where the width does not lean on an entry of one full ramp, which the characteriser gives where the cell takes a narrower pulse. Elsewhere only the run at the value is made, and the point still counts. This leaves the short run at the fast point of each pulse, and it is left out at every slow point and at every point between, where the width is read between an entry of the cell's own and one of a full ramp.
 
-The bench's runs have a largest step of 19.9937 ps. Against a 2 ps step it moved six limits on the extracted cell by at most 2 ps, at a sixth of the cost. In ``signoff run`` in CI (``.ci/run`` at commit c00e1bd, 2026-12-20) it made 27 points with no miss at typ and at slow, in 24.6 and 21.0 CPU s, before the tenth case was added.
+The bench's runs have a largest step of 19.9937 ps. Against a 2 ps step it moved six limits on the extracted cell by at most 2 ps, at a sixth of the cost. In ``signoff sim signoff/kiln_sync.toml constraints`` on 2026-12-21 it makes 31 points of ks_sync2r_1 with no miss at typ and at slow, in 39.7 and 41.3 CPU s.
 
-ks_rstsync2_1 has six cases at the same three points, and recovery after CLK has run under reset at the four corners. The six are recovery and removal of RESET_B, CLK's high and low pulses, and RESET_B's low pulse with CLK held low and with CLK held high. It has no D, so its CLK low pulse starts from a reset released while CLK is high. Both clear cases start with s1 and Q at 1, and at the value they need s1 and Q low after the pulse, Q still low after the next CLK rise and Q high after the second. A clear that leaves s1 set shows as Q high after the first rise and is a miss. In ``signoff run`` on 2026-12-20, before recovery after CLK under reset was added, the bench made 18 points of ks_rstsync2_1 with no miss at typ and at slow. At 0.0186 ns its CLK high pulse of 141.3 ps (typ) leaves s1 and Q at 1.2 V, and 30 % short of it s1 stays at 0 V, so the entry is where s1 needs it although Q alone would take less (signoff/pending, the arcs row of this pulse). The cell's part took 13.1 CPU s at typ.
+ks_rstsync2_1 has six cases at the same three points, and recovery after CLK has run under reset at the four corners. The six are recovery and removal of RESET_B, CLK's high and low pulses, and RESET_B's low pulse with CLK held low and with CLK held high. It has no D, so its CLK low pulse starts from a reset released while CLK is high. Both clear cases start with s1 and Q at 1, and at the value they need s1 and Q low after the pulse, Q still low after the next CLK rise and Q high after the second. A clear that leaves s1 set shows as Q high after the first rise and is a miss. In the same run the bench makes 22 points of ks_rstsync2_1 with no miss at typ and at slow. At 0.0186 ns its CLK high pulse of 141.3 ps (typ) leaves s1 and Q at 1.2 V, and 30 % short of it s1 stays at 0 V, so the entry is where s1 needs it although Q alone would take less (signoff/pending, the arcs row of this pulse). The cell's part took 22.9 CPU s at typ and 22.3 CPU s at slow.
 
 tests/cases/constraints/rstsync.py writes three Liberty cases of ks_rstsync2_1 that must miss (removal without its raise, a clear of 160 ps that clears s1 but leaves Q high, and recovery at 1.5 ns) and records the bench's output on the schematic, which the tests read back.
 
 tests/cases/constraints/schematic.py writes the schematic's Liberty file from the characteriser's searches on the schematic netlist and records the bench's ngspice output on it, which the tests read back. On the schematic, removal at 0.0186 ns is 5.9 ps, and the table's raise of 6.0 ps leaves the run 30 % short working, so that point is a miss there. The extracted cell's entry is 73.9 ps at typ and 113.0 ps at slow, and its run 30 % short fails as it should.
 
-Recovery after CLK has run under reset (the case recovery_clocked of both cells) reads the recovery table. In the first master, z1 lies between the feedback PMOS on ckb and the one on m1b, and it floats while RESET_B holds m1b high and CLK is low. A CLK high phase under reset pulls m1 low through the feedback, and z1 with it. At the next CLK rise z1 shares that charge with m1 while the master decides, so CLK to s1 is later than after a start in which CLK was never high. The case starts with RESET_B low and CLK low, and D high in ks_sync2r_1. CLK then rises, stays high for 6.25 ns between its 50 % points (one high phase of the read-out block's 80 MHz clock) and falls, with fast edges and RESET_B low throughout. RESET_B is released at the point's pin slew once CLK has fallen and settled, E1 is CLK's rise at the point's CLK slew, and the runs go on as in the recovery case.
+Recovery after CLK has run under reset (the case recovery_clocked of both cells) reads the recovery table and starts as the characteriser's clocked start does (see Constraints and pulse widths). RESET_B is low and CLK low from the operating point, with D high in ks_sync2r_1. CLK then rises, stays high for 6.25 ns between its 50 % points and falls, with fast edges and RESET_B low throughout. RESET_B is released at the point's pin slew once CLK has fallen and settled, E1 is CLK's rise at the point's CLK slew, and the runs go on as in the recovery case.
 
 .. list-table:: Points of recovery_clocked
    :header-rows: 1
@@ -390,57 +394,9 @@ Recovery after CLK has run under reset (the case recovery_clocked of both cells)
      - 2.5074 ns
      - 2.5074 ns
 
-The value of each point is the table's entry. A point has two runs, with E1 at the same time after the same CLK history. The first releases RESET_B before E1 by the value plus the specification's tolerance, which is the larger of 2 ps and 5 % of the value's magnitude. The reference run releases it 6 ns before E1. The point is met where, in the first run, s1 is right after E1, Q is right after the last edge, and CLK to s1 (CLK at half VDD to s1 at half VDD) is at most 1.10 times that of the reference run, the characteriser's push-out criterion. A reference run that does not capture stops the bench. No run 30 % short is made, because the recovery case has one. The points and misses count with the cell's other points, so ks_sync2r_1 has 31 points and ks_rstsync2_1 has 22.
+The value of each point is the table's entry. A point has two runs, with E1 at the same time after the same CLK history. The first releases RESET_B before E1 by the value plus the specification's tolerance, the larger of 2 ps and 5 % of the value's magnitude. The reference run releases it 6 ns before E1. The point is met where, in the first run, s1 is right after E1, Q is right after the last edge, and CLK to s1 (CLK at half VDD to s1 at half VDD) is at most 1.10 times that of the reference run, the characteriser's push-out criterion. A reference run that does not capture stops the bench. No run 30 % short is made, because the recovery case has one. The points and misses count with the cell's other points. In the run named above every point of the case is met, at ratios of 1.063 to 1.097, and alone outside signoff the case takes 6.9 to 8.6 CPU s a cell and corner (on the same netlists, 2026-12-21).
 
-With the committed Liberty files, ``signoff sim signoff/kiln_sync.toml constraints`` on the extracted netlists (2026-12-21) gave the misses below. The other points of the case were met, and no other case missed. The recovery tables were searched from a start in which CLK was never high. With them the spec rows sync2r_constraint_misses and rstsync2_constraint_misses fail. ks_rstsync2_1 met the slow point at typ with a ratio of 1.0995. The bench took 43.8 and 26.2 CPU s for the two cells at typ and 44.8 and 25.1 CPU s at slow. Run alone outside signoff on the netlists and headers of that run (2026-12-21), the case took 6.9 to 8.6 CPU s a cell and corner.
-
-.. list-table:: Misses of recovery_clocked on the extracted cells
-   :header-rows: 1
-
-   * - cell
-     - corner
-     - point
-     - value
-     - CLK to s1
-     - reference
-     - ratio
-   * - ks_sync2r_1
-     - typ_1p20V_25C
-     - slow
-     - 12.0 ps
-     - 687.3 ps
-     - 624.6 ps
-     - 1.1005
-   * - ks_sync2r_1
-     - slow_1p08V_125C
-     - fast
-     - -16.1 ps
-     - 398.3 ps
-     - 358.9 ps
-     - 1.1099
-   * - ks_sync2r_1
-     - slow_1p08V_125C
-     - slow
-     - -5.2 ps
-     - 1019.8 ps
-     - 925.9 ps
-     - 1.1014
-   * - ks_rstsync2_1
-     - slow_1p08V_125C
-     - fast
-     - 7.4 ps
-     - 383.4 ps
-     - 347.6 ps
-     - 1.1030
-   * - ks_rstsync2_1
-     - slow_1p08V_125C
-     - slow
-     - 73.2 ps
-     - 989.2 ps
-     - 899.0 ps
-     - 1.1003
-
-The recorded runs of the case on the schematics at typ (recovery_clocked.out below tests/cases/constraints/schematic and rstsync) miss at fast and slow for ks_sync2r_1, with ratios of 1.1005 and 1.1039, and at slow for ks_rstsync2_1, with 1.1090. The tests keep those misses.
+schematic_typ.lib, and rstsync_typ.lib after it, hold a recovery table searched from the idle start alone. The recorded runs of this case on them (recovery_clocked.out below tests/cases/constraints/schematic and rstsync) miss at fast and slow for ks_sync2r_1, with ratios of 1.1005 and 1.1039, and at slow for ks_rstsync2_1, with 1.1090, and the tests keep those misses.
 
 Leakage
 -------
@@ -624,26 +580,26 @@ There are 126 search points a corner, the 120 entries of the tables and pulse ro
    * - ks_sync2r_1
      - typ_1p20V_25C
      - 18
-     - 625
-     - 4.76
-     - 281.0
+     - 658
+     - 5.02
+     - 325.4
    * - ks_sync2r_1
      - slow_1p08V_125C
      - 18
-     - 660
-     - 5.04
-     - 316.4
+     - 698
+     - 5.34
+     - 316.6
    * - ks_rstsync2_1
      - typ_1p20V_25C
      - 14
-     - 319
-     - 5.07
-     - 120.8
+     - 354
+     - 5.67
+     - 129.4
    * - ks_rstsync2_1
      - slow_1p08V_125C
      - 14
-     - 319
-     - 5.07
-     - 114.8
+     - 353
+     - 5.66
+     - 170.4
 
-The figures come from ``taskset -c 0,1,2,3 make benchmark`` on 2026-12-20, while other runs shared the machine's other cores. ks_rstsync2_1 has 58 search points a corner (two constraint tables of 16 entries and the centre of each first cell, and six pulse rows of 4) and takes 638 transients at both corners, within the 1,600 of the architecture, section 7. ks_sync2r_1 takes 1,285, and its decks and figures are those of the tree before the profiles.
+The figures come from ``taskset -c 0,1,2,3 make benchmark`` on 2026-12-21, while other runs shared the machine's other cores. ks_rstsync2_1 has 58 search points a corner (two constraint tables of 16 entries and the centre of each first cell, and six pulse rows of 4) and takes 707 transients at both corners, and ks_sync2r_1 takes 1,356, both within the 1,600 of the architecture, section 7. Each recovery and removal point runs one trial from its other start at its passing end, and the clocked start's 6.25 ns under the clear lengthens every recovery trial, so the recovery search of ks_sync2r_1 takes 104 and 111 transients in 56.6 and 60.0 CPU s at typ and slow, against 88 and 90 transients in 21.9 and 28.6 CPU s with the idle start alone (``taskset -c 0,1 make benchmark`` on 2026-12-20).

@@ -329,3 +329,23 @@ Liberty between grid points and the block plan
      - The sweep is offset by an eighth of a tap step, and exact or near coincidences accept either neighbouring code or latency (section 4).
      - The block's RTL bench on both netlists.
      - Not built yet. It comes with the block.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - 37
+     - Recovery after a CLK high phase under reset was up to 4.9 ps later than the tables, searched with CLK never high.
+     - medium
+     - Recovery and removal entries hold from both starts.
+     - Constraint bench case recovery_clocked.
+     - In place.

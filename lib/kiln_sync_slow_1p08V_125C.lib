@@ -492,10 +492,10 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0160719, -0.247035, -0.44968, -0.647789", \
-            "0.151868, -0.0750487, -0.267091, -0.465201", \
-            "0.384906, 0.135322, -0.0623707, -0.26048", \
-            "0.847142, 0.450755, 0.209855, -0.00519585" \
+            "-0.00779214, -0.232649, -0.439724, -0.643502", \
+            "0.15873, -0.0649849, -0.257409, -0.459038", \
+            "0.387409, 0.139609, -0.057131, -0.25514", \
+            "0.847267, 0.45659, 0.215975, 0.00110716" \
           );
         }
       }
@@ -826,10 +826,10 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.00736062, -0.225089, -0.421054, -0.619034", \
-            "0.172787, -0.0528664, -0.238781, -0.432205", \
-            "0.424513, 0.18192, -0.0108064, -0.206881", \
-            "0.863349, 0.508732, 0.283534, 0.0731743" \
+            "0.0137809, -0.211973, -0.414039, -0.615679", \
+            "0.178708, -0.0457207, -0.233009, -0.427508", \
+            "0.427827, 0.185664, -0.00618977, -0.200689", \
+            "0.864009, 0.514136, 0.289416, 0.0794545" \
           );
         }
       }
@@ -840,7 +840,7 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.126973, 0.329709, 0.505761, 0.683971", \
+            "0.126973, 0.329709, 0.505761, 0.685971", \
             "-0.0373552, 0.166381, 0.347433, 0.539643", \
             "-0.198101, 0.00163477, 0.171687, 0.355897", \
             "-0.366556, -0.17182, -0.00576823, 0.169442" \

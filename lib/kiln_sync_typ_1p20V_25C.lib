@@ -492,10 +492,10 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0115029, -0.20039, -0.332398, -0.454122", \
-            "0.132392, -0.0527502, -0.180555, -0.306438", \
-            "0.342207, 0.102876, -0.0339779, -0.16133", \
-            "0.796071, 0.35836, 0.153802, 0.0119987" \
+            "-0.00722178, -0.193138, -0.329903, -0.453234", \
+            "0.134677, -0.049213, -0.176482, -0.302728", \
+            "0.342161, 0.105957, -0.0307459, -0.156991", \
+            "0.796006, 0.360846, 0.158898, 0.0172075" \
           );
         }
       }
@@ -826,10 +826,10 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.00165099, -0.184003, -0.314975, -0.435622", \
-            "0.152979, -0.0290059, -0.154176, -0.274824", \
-            "0.363193, 0.142848, 0.00874317, -0.117437", \
-            "0.818833, 0.397903, 0.212484, 0.0726922" \
+            "0.00632115, -0.177923, -0.312635, -0.433747", \
+            "0.155649, -0.0248074, -0.151333, -0.272445", \
+            "0.364255, 0.14757, 0.0119899, -0.113899", \
+            "0.805794, 0.400155, 0.219243, 0.0780612" \
           );
         }
       }
@@ -840,10 +840,10 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0799373, 0.244674, 0.360725, 0.473935", \
-            "-0.0503907, 0.110346, 0.231397, 0.358607", \
-            "-0.152636, 0.00409925, 0.116151, 0.231361", \
-            "-0.255841, -0.102105, 0.00794628, 0.119156" \
+            "0.0799373, 0.244674, 0.361725, 0.476269", \
+            "-0.0503907, 0.110346, 0.231397, 0.358941", \
+            "-0.152636, 0.00409925, 0.116151, 0.231695", \
+            "-0.255841, -0.102105, 0.00794628, 0.11849" \
           );
         }
       }

@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import re
@@ -480,8 +481,8 @@ def test_search_sources_run_forward(corner):
     """Every source's corners come in time order at both ends and the middle of every search window."""
     found = run.corners(ROOT / "signoff" / "kiln_sync.limits.toml")[corner]
     for search in SYNC.searches:
-        for _, _, pin_slew, clock_slew in decks.grid_points(search):
-            plan = decks.layout(search, found, pin_slew, clock_slew)
+        for (_, _, pin_slew, clock_slew), history in itertools.product(decks.grid_points(search), search.starts):
+            plan = decks.layout(search, found, pin_slew, clock_slew, history)
             fail, wide = decks.window(search.kind, (decks.ramp(pin_slew), decks.ramp(clock_slew)))
             for pin, points in plan.sources.items():
                 for x in (fail, (fail + wide) / 2, wide):
@@ -563,6 +564,7 @@ def test_recorded_corner_assembles():
     rows = constraints["RESET_B", "removal_rising"]["rise"]
     assert rows[0][0] == pytest.approx(removal[0] + decks.GUARD + shortfall)
     assert rows[3][1] == pytest.approx(removal[13] + decks.GUARD + shortfall)
+    assert result["starts"] == {"recovery": ["clocked"] * 17, "removal": ["idle"] * 17}
     highs = [searched["clock_high_0"], searched["clock_high_1"]]
     assert constraints["CLK", "min_pulse_width"]["rise"] == [max(pair) for pair in zip(*highs)]
     timing = result["timing"][0]
@@ -690,6 +692,10 @@ def test_recorded_rstsync_corner_assembles():
     shortfall = result["margins"]["removal"]["shortfall"]
     assert constraints["RESET_B", "removal_rising"]["rise"][0][0] == pytest.approx(
         searched["removal"][0] + decks.GUARD + shortfall)
+    # removal with a fast RESET_B and a slow CLK is set after CLK ran under the clear, every other point with CLK
+    # never high, and recovery after CLK ran under the clear everywhere
+    assert result["starts"]["recovery"] == ["clocked"] * 17
+    assert [index for index, start in enumerate(result["starts"]["removal"]) if start == "clocked"] == [2, 3, 7]
     pulses = [searched["reset_clock_low"], searched["reset_clock_high"]]
     assert constraints["RESET_B", "min_pulse_width"]["fall"] == [max(pair) for pair in zip(*pulses)]
     assert set(constraints["CLK", "min_pulse_width"]) == {"pin", "related", "type", "rise", "fall"}

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from pathlib import Path
 
@@ -249,7 +250,8 @@ def test_rstsync_searches_58_points():
         "reset_clock_high"]
     assert sum(len(decks.grid_points(search)) for search in RSTSYNC.searches) == 58
     assert {search.name: search for search in RSTSYNC.searches}["removal"] == SEARCH["removal"].__class__(
-        "removal", "removal", "RESET_B", {"CLK": 0, "RESET_B": 0}, SEARCH["removal"].initial, (), {"s1": 0})
+        "removal", "removal", "RESET_B", {"CLK": 0, "RESET_B": 0}, SEARCH["removal"].initial, (), {"s1": 0},
+        starts=("idle", "clocked"))
 
 
 def clock_edges(plan, x):
@@ -412,3 +414,103 @@ def test_no_let_redirects(cell, tmp_path):
         deck, _ = decks.search_deck(search, cell, TYPICAL, tmp_path / "header.spice", tmp_path / "cell.spice")
         redirected = [line for line in deck.splitlines() if re.match(r"\s*let\b", line) and ">" in line]
         assert not redirected, (search.name, redirected[:2])
+
+
+# recovery and removal hold after CLK ran under the clear as well as with CLK never high
+
+def edges(plan, pin, x):
+    """(start, end, level) of each ramp of a pin at x."""
+    points = [(a + b * x, level) for a, b, level in plan.sources[pin]]
+    return [(start, end, level) for (start, before), (end, level) in zip(points, points[1:]) if level != before]
+
+
+@pytest.mark.parametrize("name", ["recovery", "removal"])
+@pytest.mark.parametrize("slew", [decks.CONSTRAINT_SLEWS[0], decks.CONSTRAINT_SLEWS[-1]])
+def test_clocked_start_holds_clk_high_under_the_clear(name, slew):
+    search = SEARCH[name]
+    idle = decks.layout(search, TYPICAL, slew, slew, "idle")
+    clocked = decks.layout(search, TYPICAL, slew, slew, "clocked")
+    quick = decks.ramp(decks.SLEWS[0])
+    for x in decks.window(search.kind, (decks.ramp(slew), decks.ramp(slew))):
+        clock, reset = edges(clocked, "CLK", x), edges(clocked, "RESET_B", x)
+        (up, _, high), (down, fall_end, low), last = clock
+        assert (high, low, last[2]) == (1, 0, 1)
+        assert down - up == pytest.approx(decks.UNDER_CLEAR) and fall_end - down == pytest.approx(quick)
+        (release, _, level), = reset
+        assert level == 1 and release >= fall_end + decks.QUIET - 1e-9
+        moved = [time - clocked.reference for start, end, _ in [last, *reset] for time in (start, end)]
+        still = [time - idle.reference for start, end, _ in [edges(idle, "CLK", x)[0], *edges(idle, "RESET_B", x)]
+                 for time in (start, end)]
+        assert moved == pytest.approx(still)
+    assert clocked.reference - idle.reference == pytest.approx(decks.UNDER_CLEAR + quick + decks.QUIET)
+    assert decks.layout(search, TYPICAL, slew, slew) == decks.layout(search, TYPICAL, slew, slew, search.starts[0])
+
+
+def test_clocked_start_refused_where_it_is_not_a_start():
+    with pytest.raises(decks.DeckError, match="no start 'clocked'"):
+        decks.layout(SEARCH["setup_rise"], TYPICAL, 0.0186, 0.0186, "clocked")
+    setup = profiles.Search("setup_rise", "setup", "D", {"CLK": 0, "D": 0, "RESET_B": 1}, profiles.held(0, 0),
+                            (("s1", 1),), {"s1": 1}, starts=("idle", "clocked"))
+    with pytest.raises(decks.DeckError, match="clocked start needs"):
+        decks.layout(setup, TYPICAL, 0.0186, 0.0186, "clocked")
+
+
+def test_recovery_and_removal_search_their_later_start_first():
+    assert SEARCH["recovery"].starts == ("clocked", "idle")
+    assert SEARCH["removal"].starts == ("idle", "clocked")
+    assert all(search.starts == ("idle",) for search in SYNC.searches if search.kind not in ("recovery", "removal"))
+
+
+@pytest.mark.parametrize("name", ["recovery", "removal"])
+def test_other_start_tried_at_every_passing_end(name):
+    text, plans = planned(name)
+    assert len(plans) == 17
+    for tag in plans:
+        assert text.count(f'echo "result {tag}_start1 $&g"') == 1
+        assert text.count(f'echo "result {tag}_set $&set"') == 1
+    assert text.count("let set = 1") == 17 and len(re.findall(r"^let x = xpass$", text, re.M)) == 17
+    assert "_set" not in planned("setup_rise")[0] and "let set" not in planned("setup_rise")[0]
+
+
+def started(**given):
+    found = {"t_set": 0, "t_start1": 0.02}
+    found.update({f"t_{name}": value for name, value in given.items()})
+    return found
+
+
+@pytest.mark.parametrize("given, chosen", [({}, "clocked"), ({"start1": 1e-6}, "clocked"),
+                                           ({"set": 1, "start1": 0.0}, "idle"), ({"set": 1, "start1": -0.9}, "idle")])
+def test_start_that_set_a_point(given, chosen):
+    assert measure.search_start(started(**given), "t", ("clocked", "idle")) == chosen
+
+
+@pytest.mark.parametrize("given, problem", [
+    ({"set": 1}, "failed"), ({"start1": 0.0}, "failed"), ({"start1": -0.02}, "failed"), ({"set": 2}, "not a start"),
+    ({"set": 0.5}, "not a start"), ({"set": -1}, "not a start"),
+])
+def test_start_that_set_a_point_refused(given, problem):
+    with pytest.raises(MeasureError, match=problem):
+        measure.search_start(started(**given), "t", ("clocked", "idle"))
+
+
+@pytest.mark.parametrize("name", ["set", "start1"])
+def test_start_result_missing(name):
+    found = started()
+    del found[f"t_{name}"]
+    with pytest.raises(MeasureError, match="missing"):
+        measure.search_start(found, "t", ("clocked", "idle"))
+
+
+def test_live_recovery_takes_the_later_start_in_either_order(schematic, tmp_path):
+    # on the schematic at 0.0186 ns the clocked start needs RESET_B earlier; searched first it sets the point, and
+    # searched second it is tried at the idle start's passing end, fails there and searches on
+    found = {}
+    for starts in (("clocked", "idle"), ("idle", "clocked")):
+        search = dataclasses.replace(SEARCH["recovery"], starts=starts)
+        text, plans = decks.search_deck(search, CELL, TYPICAL, *schematic, (0.0186,))
+        output, _ = run.simulate(text, tmp_path / "_".join(starts))
+        results = measure.results(output)
+        (tag, plan), = plans.items()
+        found[starts[0]] = measure.search_value(results, tag), measure.search_start(results, tag, starts)
+    assert found["clocked"][1] == found["idle"][1] == "clocked"
+    assert found["clocked"][0] == pytest.approx(found["idle"][0], abs=decks.CLOSE)

@@ -77,7 +77,7 @@ module ks_rstsync2_1 (Q, CLK, RESET_B);
     (negedge RESET_B => (Q : 1'b0)) = (0.27665, 0.27665);
     // the release of RESET_B is asynchronous by design, so a violated recovery or removal makes
     // no unknown: s1 takes 1 or keeps 0 as delayed_CLK finds the delayed clear
-    $recrem (posedge RESET_B, posedge CLK, 0.00165099, 0.0799373, , , , delayed_RESET_B, delayed_CLK);
+    $recrem (posedge RESET_B, posedge CLK, 0.00632115, 0.0799373, , , , delayed_RESET_B, delayed_CLK);
     $width (posedge CLK, 0.141278, 0, notifier);
     $width (negedge CLK, 0.273821, 0, notifier);
     $width (negedge RESET_B, 0.161889, 0, notifier);

@@ -79,7 +79,7 @@ module ks_sync2r_1 (Q, CLK, D, RESET_B);
     // s1 takes delayed_D as it stands when delayed_CLK rises, the old value or the new one
     $setuphold (posedge CLK, posedge D, 0.229196, -0.0959743, , , , delayed_CLK, delayed_D);
     $setuphold (posedge CLK, negedge D, 0.140905, -0.104356, , , , delayed_CLK, delayed_D);
-    $recrem (posedge RESET_B, posedge CLK, -0.0115029, 0.0739346, notifier, , , delayed_RESET_B, delayed_CLK);
+    $recrem (posedge RESET_B, posedge CLK, -0.00722178, 0.0739346, notifier, , , delayed_RESET_B, delayed_CLK);
     $width (posedge CLK, 0.150987, 0, notifier);
     $width (negedge CLK, 0.283226, 0, notifier);
     $width (negedge RESET_B, 0.203337, 0, notifier);

@@ -68,6 +68,9 @@ LINEAR = 0.25
 # ns that D is given to settle into the first master before the edge that captures it, at the typical corner
 SETUP = 0.5
 
+# ns that CLK is high under the clear in a clocked start, one high phase of the read-out block's 80 MHz clock
+UNDER_CLEAR = 6.25
+
 # push-out that sets setup, hold, recovery and pulse widths, and the rise of s1 that sets removal
 PUSH_OUT = 1.10
 DISTURBANCE = 0.10
@@ -304,7 +307,11 @@ def _edge(at, level, r, moved=0.0):
     return [(at - r / 2, moved, 1 - level), (at + r / 2, moved, level)]
 
 
-def layout(search, corner, pin_slew, clock_slew):
+def layout(search, corner, pin_slew, clock_slew, history=None):
+    """The plan of one point from one of the search's starts, the first unless history names another."""
+    history = search.starts[0] if history is None else history
+    if history not in search.starts:
+        raise DeckError(f"{search.name} has no start {history!r}")
     r_pin, r_clock = ramp(pin_slew), ramp(clock_slew)
     fail, wide = window(search.kind, (r_pin, r_clock))
     rest = QUIET * corner.slower + settle(corner, SEARCH_LOAD)
@@ -318,6 +325,14 @@ def layout(search, corner, pin_slew, clock_slew):
     quick = ramp(SLEWS[0])
     early = LEAD + quick / 2
     after = early + quick / 2 + QUIET * corner.slower + quick if loaded else LEAD
+
+    # a clocked start holds CLK high under the clear, then low for a quiet spell before the window
+    clocked = history == "clocked"
+    if clocked:
+        if start.get("CLK") or start.get(search.pin, 1) or search.kind in LOADED + PULSES:
+            raise DeckError(f"{search.name}: a clocked start needs CLK low and the clear held by the searched pin")
+        fall = early + UNDER_CLEAR
+        after = fall + quick / 2 + QUIET * corner.slower
     if search.kind in BEFORE:
         reference = after + max(r_clock / 2, wide + r_pin / 2)
         read = max(reference + r_clock / 2, reference - fail + r_pin / 2) + rest
@@ -365,6 +380,8 @@ def layout(search, corner, pin_slew, clock_slew):
         sources["CLK"] = _edge(early, 1, quick) + _edge(fall, 0, quick) + sources["CLK"]
         start["RESET_B"] = 0
         sources["RESET_B"] = _edge(LEAD / 2, 1, quick)
+    if clocked:
+        sources["CLK"] = _edge(early, 1, quick) + _edge(fall, 0, quick) + sources["CLK"]
     stop = read + 0.05
     for pin in start:
         points = [(0.0, 0.0, start[pin])] + sources.get(pin, [])
@@ -477,19 +494,62 @@ def _judged(search, corner, plan, tag):
         "else", "  let xfail = x", "  let gfail = g", "  let havefail = 1", "end"]
 
 
+def _close(search, corner, plan, tag, reach_step):
+    """Control lines that step out from the trials so far to a passing and a failing x, then close the bracket to
+    CLOSE ns by false position (Illinois, on weights wpass and wfail) where both ends lie on the straight part of
+    the margin, and by halving otherwise."""
+    pulse = search.kind in PULSES
+    reach = LINEAR * corner.vdd
+
+    # steps out to a bracket
+    control = ["let h = 0", f"while ((havepass = 0) | (havefail = 0)) & (steps < {STEPS}) & (floor = 0)"]
+    body = [f"let move = {reach_step:g}"]
+    if search.kind != "removal":
+        body += ["if havepass",
+                 "  if gpass < gwide / 2", f"    let move = gpass / slope + {OVER:g}", "  end",
+                 "else",
+                 f"  if gfail > {-reach:g}", f"    let move = -gfail / slope + {OVER:g}", "  end",
+                 "end"]
+    body += ["if move < h", "  let move = h", "end", "let h = 2 * move",
+             "if havepass", "  let x = xpass - move", "  if x < xlow", "    let x = xlow", "  end",
+             "else", "  let x = xfail + move", "  if x > xhigh", "    let x = xhigh", "  end", "end"]
+    body += _judged(search, corner, plan, tag)
+    body += ["if (havefail = 0) & (x <= xlow)"]
+    body += ["  let floor = 1"] if pulse else ["  let steps = steps + 100"]
+    body += ["end", "if (havepass = 0) & (x >= xhigh)", "  let steps = steps + 100", "end"]
+    control += ["  " + line for line in body] + ["end"]
+
+    # false position
+    control += ["let side = 0", "let wpass = gpass", "let wfail = gfail"]
+    control.append(f"while (steps < {STEPS}) & (xpass - xfail > {CLOSE:g}) & (gpass > {ROOT:g}) & havepass & "
+                   "havefail & (floor = 0)")
+    body = [f"if (gfail > {-reach:g}) & (gpass < {reach:g})",
+            "  let x = (xfail * wpass - xpass * wfail) / (wpass - wfail)",
+            "else", "  let x = (xpass + xfail) / 2", "end"]
+    body += _trial(search, corner, plan, tag, False)
+    body += ["if g > 0", "  let xpass = x", "  let gpass = g", "  let wpass = g", "  if side > 0", "    let wfail = wfail / 2",
+             "  end", "  let side = 1", "else", "  let xfail = x", "  let gfail = g", "  let wfail = g", "  if side < 0",
+             "    let wpass = wpass / 2", "  end", "  let side = -1", "end", "let steps = steps + 1",
+             'echo "step $&steps $&x $&g"']
+    return control + ["  " + line for line in body] + ["end"]
+
+
 def search_deck(search, cell, corner, header_path, netlist, slews=None, later=0.0):
     """Every point of one search inside one ngspice process. A point starts where its neighbours' limits put it,
     steps out from there until it holds a passing and a failing x, then closes to CLOSE ns by false position
     (Illinois). The first point of a table, and the first of a pulse row, bracket their whole window instead.
     A reference run far on the safe side gives the delays that the margin pushes out; CLK's slew alone sets
     them, so the first row's runs serve the rows below, and the centre of the first cell runs its own. A pulse
-    that works at one full ramp is that wide. later moves the stop of every transient (ns)."""
+    that works at one full ramp is that wide. Each further start of the search is tried at the passing end, and
+    where it fails there the point searches on from that end with it, so that the point holds from every start.
+    later moves the stop of every transient (ns)."""
     slews = CONSTRAINT_SLEWS if slews is None else slews
     points = grid_points(search, slews)
     probes = [probe for probe, _ in search.probes]
     pulse = search.kind in PULSES
     names = ["g", "x", "xpass", "xfail", "gpass", "gfail", "gwide", "havepass", "havefail", "floor", "steps", "h",
              "side", "wpass", "wfail", "xlow", "xhigh", "slope", "move", *(f"dref{probe}" for probe in probes)]
+    names += ["set"] if len(search.starts) > 1 else []
     names += [f"keep{probe}_{slot}" for probe in probes for slot in range(len(slews) + 1)]
     names += [f"top_{slot}" for slot in range(len(slews) + 1)]
     names += [f"r{row}_{column}" for row, column, _, _ in points]
@@ -499,13 +559,13 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None, later=0.
         seen = [(when, probe) for when, _, levels in checks for probe in levels]
         names += [_seen(when, probe) for when, probe in seen]
     control, plans = ["setplot const", *(f"let {name} = 0" for name in names)], {}
-    reach = LINEAR * corner.vdd
     control.append(f"let slope = {SLOPE / corner.slower:g}")
     for row, column, pin_slew, clock_slew in points:
         tag = f"{search.name}{len(plans)}"
-        plan = layout(search, corner, pin_slew, clock_slew)
-        plan.stop += later
-        plans[tag] = plan
+        histories = [layout(search, corner, pin_slew, clock_slew, history) for history in search.starts]
+        for plan in histories:
+            plan.stop += later
+        plan = plans[tag] = histories[0]
         low, high = window(search.kind, (ramp(pin_slew), ramp(clock_slew)))
         guess, reach_step = predict(search, slews, row, column) or (None, REACH[2])
         if search.kind == "removal":
@@ -513,10 +573,11 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None, later=0.
         slot = column
         control += [f"let xlow = {low:.6f}", f"let xhigh = {high:.6f}", "let steps = 0", "let floor = 0",
                     "let havepass = 0", "let havefail = 0", "let xpass = xhigh", "let gpass = -1", "let xfail = xlow",
-                    "let gfail = 1"]
+                    "let gfail = 1"] + (["let set = 0"] if len(histories) > 1 else [])
         control += [f"let {_seen(when, probe)} = -1" for when, probe in seen]
 
-        # reference delays, from a run at the passing end of the window
+        # reference delays, from a run at the passing end of the window from the first start; the release lies
+        # so far from CLK there that every start gives the same delays
         if guess is None or (probes and (row in (0, len(slews)) or pulse)):
             control += ["let x = xhigh"] + _trial(search, corner, plan, tag, bool(probes))
             control += ["let gwide = g", f'echo "result {tag}_wide $&gwide"', f"let top_{slot} = gwide"]
@@ -536,48 +597,26 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None, later=0.
         else:
             control += [f"let x = {guess}", "if x < xlow", "  let x = xlow", "end", "if x > xhigh", "  let x = xhigh",
                         "end"] + _judged(search, corner, plan, tag)
+        control += _close(search, corner, plan, tag, reach_step)
 
-        # steps out to a bracket
-        control += ["let h = 0"]
-        control.append(f"while ((havepass = 0) | (havefail = 0)) & (steps < {STEPS}) & (floor = 0)")
-        body = [f"let move = {reach_step:g}"]
-        if search.kind != "removal":
-            body += ["if havepass",
-                     "  if gpass < gwide / 2", f"    let move = gpass / slope + {OVER:g}", "  end",
-                     "else",
-                     f"  if gfail > {-reach:g}", f"    let move = -gfail / slope + {OVER:g}", "  end",
-                     "end"]
-        body += ["if move < h", "  let move = h", "end", "let h = 2 * move",
-                 "if havepass", "  let x = xpass - move", "  if x < xlow", "    let x = xlow", "  end",
-                 "else", "  let x = xfail + move", "  if x > xhigh", "    let x = xhigh", "  end", "end"]
-        body += _judged(search, corner, plan, tag)
-        body += ["if (havefail = 0) & (x <= xlow)"]
-        body += ["  let floor = 1"] if pulse else ["  let steps = steps + 100"]
-        body += ["end", "if (havepass = 0) & (x >= xhigh)", "  let steps = steps + 100", "end"]
-        control += ["  " + line for line in body] + ["end"]
-
-        # false position (Illinois, on weights wpass and wfail) only where both ends lie on the straight part of
-        # the margin, else halves
-        control += ["let side = 0", "let wpass = gpass", "let wfail = gfail"]
-        control.append(f"while (steps < {STEPS}) & (xpass - xfail > {CLOSE:g}) & (gpass > {ROOT:g}) & havepass & "
-                       "havefail & (floor = 0)")
-        body = [f"if (gfail > {-reach:g}) & (gpass < {reach:g})",
-                "  let x = (xfail * wpass - xpass * wfail) / (wpass - wfail)",
-                "else", "  let x = (xpass + xfail) / 2", "end"]
-        body += _trial(search, corner, plan, tag, False)
-        body += ["if g > 0", "  let xpass = x", "  let gpass = g", "  let wpass = g", "  if side > 0", "    let wfail = wfail / 2",
-                 "  end", "  let side = 1", "else", "  let xfail = x", "  let gfail = g", "  let wfail = g", "  if side < 0",
-                 "    let wpass = wpass / 2", "  end", "  let side = -1", "end", "let steps = steps + 1",
-                 'echo "step $&steps $&x $&g"']
-        control += ["  " + line for line in body] + ["end"]
+        # every further start at the passing end; one that fails there becomes the failing end, and the point
+        # searches on with it from the fewest steps
+        for index, other in enumerate(histories[1:], 1):
+            control += ["let x = xpass"] + _trial(search, corner, other, tag, False)
+            control += [f'echo "result {tag}_start{index} $&g"', "if g <= 0"]
+            fallback = ["let xfail = x", "let gfail = g", "let havefail = 1", "let havepass = 0", "let xpass = xhigh",
+                        "let gpass = -1", "let steps = 0", f"let set = {index}"]
+            fallback += _close(search, corner, other, tag, REACH[0])
+            control += ["  " + line for line in fallback] + ["end"]
         control.append(f"let r{row}_{column} = xpass")
 
         # the slope that the next point steps by
+        reach = LINEAR * corner.vdd
         control += [f"if (gfail > {-reach:g}) & (gpass < {reach:g}) & (xpass > xfail) & havepass & havefail",
                     "  let slope = (gpass - gfail) / (xpass - xfail)", "end"]
-        control += [f'echo "result {tag}_{name} $&{vector}"' for name, vector in
-                    (("pass", "xpass"), ("fail", "xfail"), ("steps", "steps"), ("margin", "gpass"),
-                     ("failing", "gfail"), ("floor", "floor"))]
+        outputs = [("pass", "xpass"), ("fail", "xfail"), ("steps", "steps"), ("margin", "gpass"), ("failing", "gfail"),
+                   ("floor", "floor")] + ([("set", "set")] if len(histories) > 1 else [])
+        control += [f'echo "result {tag}_{name} $&{vector}"' for name, vector in outputs]
         control += [f'echo "result {tag}_seen_{when}_{probe} $&{_seen(when, probe)}"' for when, probe in seen]
     initial = {} if search.kind in LOADED else dict(search.initial)
     first = {pin: [(a, level * corner.vdd) for a, b, level in plans[f"{search.name}0"].sources[pin] if not b]

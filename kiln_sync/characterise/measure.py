@@ -240,6 +240,20 @@ def search_value(found, tag, floor=None):
     return passing
 
 
+def search_start(found, tag, starts):
+    """The start that set a point of a search with several: the first, unless a further one failed at the first's
+    passing end and the point searched on with it (the last such)."""
+    chosen = need(found, f"{tag}_set")
+    if chosen not in range(len(starts)):
+        raise MeasureError(f"{tag}: set is {chosen:g}, not a start of {', '.join(starts)}")
+    margins = [need(found, f"{tag}_start{index}") for index in range(1, len(starts))]
+    failed = [index for index, margin in enumerate(margins, 1) if margin <= 0]
+    if chosen != (failed[-1] if failed else 0):
+        raise MeasureError(f"{tag}: set is {chosen:g}, but the starts that failed at the first's passing end are "
+                           f"{failed or 'none'}")
+    return starts[int(chosen)]
+
+
 # leakage
 
 

@@ -8,7 +8,10 @@ from kiln_sync import family, functions
 class Search:
     """A capture search: the pin that moves, where the run starts, and what must follow the reference edge. A clear
     pulse is followed by one CLK rise for each entry of between, the levels that must hold just before that rise.
-    Where reread is set, the levels of the passing end are echoed and checked again when the results are read."""
+    Where reread is set, the levels of the passing end are echoed and checked again when the results are read.
+    starts names the histories that a point must hold from, "idle" with CLK never high before the window and
+    "clocked" with CLK high once under the clear: the first is searched, each other is tried at its passing end
+    and searched on from there where it fails."""
     name: str
     kind: str
     pin: str
@@ -18,6 +21,7 @@ class Search:
     ends: dict
     between: tuple = ()
     reread: bool = False
+    starts: tuple = ("idle",)
 
 
 # .ic levels, and for setup and hold the levels that the reset and the loading cycle leave instead: slave 1 and
@@ -27,6 +31,13 @@ def held(s1, q, m1=None, m2=None):
     if m1 is not None:
         levels |= {"m1": m1, "m1b": 1 - m1, "m2": m2, "m2b": 1 - m2}
     return levels
+
+
+# A CLK high phase under the clear leaves the first master's feedback node z1 low, and z1 shares that charge with m1
+# at the next rise, which delays the master's decision. Recovery is later after such a phase and removal mostly
+# earlier, so each is searched from the start that sets most of its table and tried from the other.
+RECOVERY = ("clocked", "idle")
+REMOVAL = ("idle", "clocked")
 
 
 def _unique(states):
@@ -84,8 +95,9 @@ class Sync:
         Search("hold_rise", "hold", "D", {"CLK": 0, "D": 0, "RESET_B": 1}, held(1, 0), (("s1", 0),), {"s1": 0}),
         Search("hold_fall", "hold", "D", {"CLK": 0, "D": 1, "RESET_B": 1}, held(0, 0), (("s1", 1),), {"s1": 1}),
         Search("recovery", "recovery", "RESET_B", {"CLK": 0, "D": 1, "RESET_B": 0}, held(0, 0), (("s1", 1),),
-               {"s1": 1}),
-        Search("removal", "removal", "RESET_B", {"CLK": 0, "D": 1, "RESET_B": 0}, held(0, 0), (), {"s1": 0}),
+               {"s1": 1}, starts=RECOVERY),
+        Search("removal", "removal", "RESET_B", {"CLK": 0, "D": 1, "RESET_B": 0}, held(0, 0), (), {"s1": 0},
+               starts=REMOVAL),
         Search("clock_high_0", "high", "CLK", {"CLK": 0, "D": 0, "RESET_B": 1}, held(1, 0), (("s1", 0), ("Q", 1)),
                {"s1": 0, "Q": 1}),
         Search("clock_high_1", "high", "CLK", {"CLK": 0, "D": 1, "RESET_B": 1}, held(0, 1), (("s1", 1), ("Q", 0)),
@@ -229,8 +241,9 @@ class Rstsync(Sync):
     risen = {"s1": 1, "s2": 1, "Q": 1}
 
     searches = (
-        Search("recovery", "recovery", "RESET_B", {"CLK": 0, "RESET_B": 0}, held(0, 0), (("s1", 1),), {"s1": 1}),
-        Search("removal", "removal", "RESET_B", {"CLK": 0, "RESET_B": 0}, held(0, 0), (), {"s1": 0}),
+        Search("recovery", "recovery", "RESET_B", {"CLK": 0, "RESET_B": 0}, held(0, 0), (("s1", 1),), {"s1": 1},
+               starts=RECOVERY),
+        Search("removal", "removal", "RESET_B", {"CLK": 0, "RESET_B": 0}, held(0, 0), (), {"s1": 0}, starts=REMOVAL),
         Search("clock_high_0", "high", "CLK", {"CLK": 0, "RESET_B": 1}, held(0, 0), (("s1", 1),), {"s1": 1, "Q": 0}),
         Search("clock_high_1", "high", "CLK", {"CLK": 0, "RESET_B": 1}, held(1, 0), (("Q", 1),), {"s1": 1, "Q": 1}),
         Search("clock_low_0", "low", "CLK", {"CLK": 1, "RESET_B": 1}, held(0, 0, 0, 0), (("s1", 1),),

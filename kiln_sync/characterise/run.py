@@ -137,6 +137,18 @@ def searched(planned, found):
     return values
 
 
+def histories(planned, found):
+    """{search: [start that set each point]} of every search in planned that has more than one start."""
+    chosen = {}
+    for name, (_, plans) in planned.items():
+        if not isinstance(plans, dict) or not all(isinstance(plan, decks.Layout) for plan in plans.values()):
+            continue
+        starts = next(iter(plans.values())).search.starts
+        if len(starts) > 1:
+            chosen[name] = [measure.search_start(found[name], tag, starts) for tag in plans]
+    return chosen
+
+
 def square(values):
     """A constraint table from its search's limits and the limit at the centre of its first cell, row by row, and
     what the centre gave. Every entry lies GUARD further on the safe side, and further by the shortfall, the
@@ -216,6 +228,7 @@ def assemble(cell, corner, area, planned, found):
                         | {key: table(names) for key, names in keys.items()}
                         for pin, related, kind, keys in profile.constraints],
         "margins": margins,
+        "starts": histories(planned, found),
         "leakage": [{"when": name, "value": watts} for name, watts in rows],
         "cell_leakage": mean,
     }
