@@ -49,7 +49,7 @@ The benches of the specification are in benches/, and `signoff run` runs each on
 | clk_to_q | `.venv/bin/python benches/clk_to_q.py` | CLK to Q and hold of ks_sync2r_1 against sg13g2_dfrbpq_1, and the margin by which a rising s1 reaches the last master after its clock |
 | resolution | `.venv/bin/python benches/resolution.py` | the resolution time constant of the first stage of ks_sync2r_1, ks_rstsync2_1 and sg13g2_dfrbpq_1, by the two fits of "kiln-sync architecture", section 3.4 |
 | rstsync | `.venv/bin/python benches/rstsync.py` | RESET_B to Q of ks_rstsync2_1 with CLK stopped, the CLK edge after release on which Q rises and CLK to Q on that edge, against sg13g2_dfrbpq_1 |
-| constraints | `.venv/bin/python benches/constraints.py` | each cell at each Liberty constraint and pulse width and 30 % short of it, reading the first stage and Q |
+| constraints | `.venv/bin/python benches/constraints.py` | each cell at each Liberty constraint and pulse width and 30 % short of it, reading the first stage and Q, and recovery after CLK has run under reset at the Liberty value plus the specification's tolerance |
 
 CI runs `bash .ci/run`. It installs what is missing, rebuilds the library from a clean tree, runs the tests on the layout, views and extracted netlists of that build, runs `signoff run signoff/kiln_sync.toml` whole and prints signoff/pending. It fails when any of these fails, and prints the time of each stage.
 
