@@ -600,7 +600,7 @@ def search_deck(search, cell, corner, header_path, netlist, slews=None, later=0.
         control += _close(search, corner, plan, tag, reach_step)
 
         # every further start at the passing end; one that fails there becomes the failing end, and the point
-        # searches on with it from the fewest steps
+        # searches on with it, its trials counted afresh
         for index, other in enumerate(histories[1:], 1):
             control += ["let x = xpass"] + _trial(search, corner, other, tag, False)
             control += [f'echo "result {tag}_start{index} $&g"', "if g <= 0"]

@@ -122,13 +122,18 @@ def characterise(cell, corner, netlist, folder, area, count=None):
     return result
 
 
+def searches(planned):
+    """(name, {tag: Layout}) of every search among planned decks."""
+    for name, (_, plans) in planned.items():
+        if isinstance(plans, dict) and all(isinstance(plan, decks.Layout) for plan in plans.values()):
+            yield name, plans
+
+
 def searched(planned, found):
     """{search: [limit (ns)]} of every search in planned, in its order. A pulse width is checked against its
     narrowest, one full ramp, and the levels that a search keeps against what its checks ask for."""
     values = {}
-    for name, (_, plans) in planned.items():
-        if not isinstance(plans, dict) or not all(isinstance(plan, decks.Layout) for plan in plans.values()):
-            continue
+    for name, plans in searches(planned):
         values[name] = []
         for tag, plan in plans.items():
             values[name].append(measure.search_value(found[name], tag, plan.floor))
@@ -140,9 +145,7 @@ def searched(planned, found):
 def histories(planned, found):
     """{search: [start that set each point]} of every search in planned that has more than one start."""
     chosen = {}
-    for name, (_, plans) in planned.items():
-        if not isinstance(plans, dict) or not all(isinstance(plan, decks.Layout) for plan in plans.values()):
-            continue
+    for name, plans in searches(planned):
         starts = next(iter(plans.values())).search.starts
         if len(starts) > 1:
             chosen[name] = [measure.search_start(found[name], tag, starts) for tag in plans]
