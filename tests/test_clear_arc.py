@@ -87,3 +87,21 @@ def test_clear_arc_is_the_slower_clock_level(cell, corner, slew, load, tmp_path)
     slower = [max(values[k] for values in figures.values()) for k in (0, 1)]
     assert within(delay, slower[0]), (delay, figures)
     assert within(transition, slower[1]), (transition, figures)
+
+
+@pytest.mark.parametrize("value, simulated, inside", [
+    (104.9e-12, 100e-12, True), (105.1e-12, 100e-12, False), (94.9e-12, 100e-12, False),
+    (21.9e-12, 20e-12, True), (22.1e-12, 20e-12, False), (17.9e-12, 20e-12, False)])
+def test_tolerance_either_side(value, simulated, inside):
+    assert within(value, simulated) == inside
+
+
+@pytest.mark.parametrize("name, level", [("high_before", 0.97), ("low_after", 0.03)])
+def test_q_not_set_or_not_cleared(name, level):
+    corner = CORNERS["typ_1p20V_25C"]
+    found = {f"{side}_{what}": value for side in ("high", "low") for what, value in (
+        ("before", corner.vdd), ("after", 0.0), ("high", 7.1e-9), ("half", 7.12e-9), ("low", 7.14e-9))}
+    clears(found, corner, 0.0186)
+    found[name] = level * corner.vdd
+    with pytest.raises(AssertionError):
+        clears(found, corner, 0.0186)
