@@ -45,7 +45,7 @@ Each function of the family is characterised from a profile of its own, one clas
      - CLK to Q rise, RESET_B to Q fall
      - recovery and removal of RESET_B, CLK high and low, RESET_B low
 
-ks_rstsync2_1 takes a data input tied high in its first stage, so Q rises on the second CLK rise after a release and never falls from CLK. Its Liberty cell has two ``ff`` groups in stage order, the first with next_state "1" and the second with next_state "IQ1", both cleared by !RESET_B. The grid run at the lightest load has 24 windows and the run at the other loads has 3: Q rising from CLK, and the clear with CLK low, which is the slower side (110.9 ps against about 103 ps with CLK high at 0.0186 ns and 0.001 pF, typ, in ``make`` on 2026-12-20). Its input power states are the kit flop's without D, each once (CLK: RESET_B&Q, RESET_B&!Q, !RESET_B&!Q; RESET_B: CLK&!Q, !CLK&!Q), and a default. The leakage run holds its 8 states. Q's internal power from CLK has a rise table and the kit's scalar 0 for its fall.
+ks_rstsync2_1 takes a data input tied high in its first stage, so Q rises on the second CLK rise after a release and never falls from CLK. Its Liberty cell has two ``ff`` groups in stage order, the first with next_state "1" and the second with next_state "IQ1", both cleared by !RESET_B. The grid run at the lightest load has 24 windows and the run at the other loads has 8, the fewest that hold Q rising from CLK and the clear with CLK low and with CLK high. The clear with CLK low has the slower delay at every point. With CLK high its transition is faster at 0.001 pF and slower at 0.039 pF, by up to 18.3 ps at 2.5074 ns (typ: 110.9 against 103.4 ps and 30.3 against 26.9 ps at 0.0186 ns and 0.001 pF, 767.3 against 764.3 ps and 135.5 against 153.8 ps at 2.5074 ns and 0.039 pF, in ``make views`` on 2026-12-21). Its input power states are the kit flop's without D, each once (CLK: RESET_B&Q, RESET_B&!Q, !RESET_B&!Q; RESET_B: CLK&!Q, !CLK&!Q), and a default. The leakage run holds its 8 states. Q's internal power from CLK has a rise table and the kit's scalar 0 for its fall.
 
 The recovery and removal searches are those of ks_sync2r_1 without D, with the same guard and centre raise. The CLK pulses are searched from s1 (s1 low, taking the tied-high data) and from Q (s1 high, Q low), and each entry is the larger of the pair. A RESET_B pulse is taken only where it leaves both stages cleared, with CLK held low and with CLK held high. s1, s2 and Q must be low just before CLK moves after the pulse, Q still low with s1 high after the first CLK rise, and s1, s2 and Q high after the second. A width after which s1 comes back high makes Q rise on the first edge and is refused. The levels of each point's passing run are echoed as shares of VDD and checked again when the results are read.
 
@@ -61,14 +61,16 @@ Delay grid
 
 The tables of CLK to Q and RESET_B to Q are 5 x 5, at 0.0186, 0.174, 0.6408, 1.263 and 2.5074 ns by 0.001, 0.039, 0.108, 0.18 and 0.3 pF. One transient serves one grid point. It starts from an operating point with s1 = 1 and Q = 0 (the two slaves are set by .ic) and applies its edges one to a window. A window that moves Q lasts the input ramp plus 0.4 ns plus 10 ns/pF of load, and any other lasts the ramp plus 0.4 ns, both 1.7 times longer at the slow corner. At the end of every window Q must be within 2 % of its rail and s1 within 10 %, or the run is an error.
 
-At the lightest load the run holds every side state and every input power state (see Energy and capacitance). Q rises and falls on CLK with D equal to s1 and with D moving s1, and RESET_B clears Q with CLK high and with CLK low. At the other loads the run keeps the CLK edges with D moving s1, a rise with D equal to s1, and the clear with CLK high, which is the slower side (213 ps against 202 ps at 0.0186 ns and 0.001 pF, 923 ps against 707 ps at 2.5074 ns, in ``make`` on 2026-12-20). Each delay and transition entry is the slowest side state measured at its point. At the lightest load of each slew, a side state left out at the heavier loads must be no slower than the slowest one kept, by 0.5 % or 0.5 ps, or the characterisation stops.
+At the lightest load the run holds every side state and every input power state (see Energy and capacitance). Q rises and falls on CLK with D equal to s1 and with D moving s1, and RESET_B clears Q with CLK high and with CLK low. The run at the other loads holds every side state too, in 21 windows, the fewest that hold them. Each delay entry is the delay of the slowest side state measured at its point, and each transition entry the slowest transition of any side state at that point, taken apart from the delay. At most points the clear with CLK high has the slower delay and the clear with CLK low the slower transition (typ: 210.9 against 195.3 ps and 43.7 against 47.8 ps at 0.0186 ns and 0.001 pF, 395.9 against 374.9 ps and 124.8 against 136.3 ps at 0.174 ns and 0.039 pF, in ``make views`` on 2026-12-21). Where a profile leaves a side state out of the runs at heavier loads, that state must be no slower at the lightest load of each slew than the slowest one kept, in delay and in transition, by 0.5 % or 0.5 ps, or the characterisation stops. Neither cell leaves one out, because a side state that is faster at the lightest load can be the slower one at 0.039 pF, as ks_rstsync2_1's clear with CLK high is.
+
+tests/test_clear_arc.py holds RESET_B to Q of both Liberty files against a deck of its own on the extracted netlist, which sets Q by two CLK rises and clears it with CLK held high in one instance and low in another, at 0.0186 ns and 0.001 pF, 0.174 ns and 0.039 pF, and 2.5074 ns and 0.039 pF, at typ and slow. The Liberty's cell_fall and fall_transition must each be within 5 % or 2 ps of the slower of the two. At the 12 points the two agree within 0.4 ps in transition and 0.9 ps in delay (the test's run on 2026-12-21).
 
 Energy and capacitance
 ----------------------
 
 The internal energy of a window is what the VDD supply gives over it, less the leakage of the states before and after (from the leakage run), and less C x VDD x the rise of Q where Q rises, so the load's own share and a tail still to come are both left out.
 
-Q's rise_power and fall_power from CLK, and the fall_power from RESET_B, come from the windows of the delay, but an entry does not follow the delay's side state. It is the largest energy of the side states that the run at every load holds: both rises from CLK, the fall from CLK with D moving s1, and the clear with CLK high. The lightest load's further side states therefore never enter an energy table. Before this rule each entry took the energy of the slowest side state. Q rising from CLK with D equal to s1 and with D moving s1 lie within 1 ps of each other, but the second also switches the first stage and costs 12.8 fJ more at typ_1p20V_25C (35.3 against 22.5 fJ at 0.0186 ns and 0.001 pF), so the pick changed from point to point. It left lone entries about 0.0125 pJ off their neighbours, such as 0.0344 pJ at 0.174 ns and 0.001 pF in a row of 0.0218 to 0.0220 pJ, and the fall at 2.5074 ns and 0.001 pF 0.0097 pJ under its row (the grid logs in build/char of ``python -m kiln_sync.characterise run ks_sync2r_1 typ_1p20V_25C`` before this change, 2026-12-20).
+Q's rise_power and fall_power from CLK, and the fall_power from RESET_B, come from the windows of the delay, but an entry does not follow the delay's side state. It is the largest energy of the side states that the run at every load holds, which for both cells is every side state. The clear with CLK high costs the more in both (typ: 54.3 against 48.0 fJ for ks_sync2r_1 and 51.0 against 47.6 fJ for ks_rstsync2_1 at 0.0186 ns and 0.001 pF). Before this rule each entry took the energy of the slowest side state. Q rising from CLK with D equal to s1 and with D moving s1 lie within 1 ps of each other, but the second also switches the first stage and costs 12.8 fJ more at typ_1p20V_25C (35.3 against 22.5 fJ at 0.0186 ns and 0.001 pF), so the pick changed from point to point. It left lone entries about 0.0125 pJ off their neighbours, such as 0.0344 pJ at 0.174 ns and 0.001 pF in a row of 0.0218 to 0.0220 pJ, and the fall at 2.5074 ns and 0.001 pF 0.0097 pJ under its row (the grid logs in build/char of ``python -m kiln_sync.characterise run ks_sync2r_1 typ_1p20V_25C`` before this change, 2026-12-20).
 
 Each input has an energy in every state that the kit's sg13g2_dfrbpq_1 lists, written in the kit's order, and then a default without ``when``.
 
@@ -84,7 +86,7 @@ Each input has an energy in every state that the kit's sg13g2_dfrbpq_1 lists, wr
    * - RESET_B
      - CLK&D&!Q, CLK&!D&!Q, !CLK&D&!Q, !CLK&!D&!Q
 
-The energy of a state at each slew comes from the run at the lightest load. It is the largest over the windows in which the pin takes that edge from the state's levels while Q stays where it is. s1 is not a pin, so where the state leaves Q still with s1 at either level the run holds a window of each, and the larger counts. An edge that moves s1 but not Q counts as well, such as a CLK rise with D and RESET_B high and Q and s1 low, which raises s1, or a RESET_B fall that clears s1. A missing window stops the characterisation. The lightest load's run has 68 windows for this (FULL_RUN in decks.py, against 25 before), the fewest that hold every such window and the side states of the delays. At typ_1p20V_25C the five grid decks took 56.7 CPU s against 35.4 s with the shorter run (each deck alone under ``taskset -c 5``, outside the repository, 2026-12-20).
+The energy of a state at each slew comes from the run at the lightest load. It is the largest over the windows in which the pin takes that edge from the state's levels while Q stays where it is. s1 is not a pin, so where the state leaves Q still with s1 at either level the run holds a window of each, and the larger counts. An edge that moves s1 but not Q counts as well, such as a CLK rise with D and RESET_B high and Q and s1 low, which raises s1, or a RESET_B fall that clears s1. A missing window stops the characterisation. The lightest load's run has 68 windows for this (full_run in profiles.py), the fewest that hold every such window and the side states of the delays. At typ_1p20V_25C the five grid decks of ks_sync2r_1 take 118.8 CPU s, and those of ks_rstsync2_1 40.8 CPU s, against 79.4 and 28.5 CPU s when the runs at the heavier loads held fewer side states (each deck alone under ``taskset -c 5``, outside the repository, 2026-12-21).
 
 The default of each pin is the mean of its states, entry by entry. OpenSTA (power/Power.cc, findInputInternalPower) weighs a group with ``when`` by the duty of its state, and adds a group without one at a duty of 1 on top of them, as it does for the kit's own flop, so its report_power counts an input's energy about twice over.
 
@@ -582,24 +584,24 @@ There are 126 search points a corner, the 120 entries of the tables and pulse ro
      - 18
      - 658
      - 5.02
-     - 325.4
+     - 415.2
    * - ks_sync2r_1
      - slow_1p08V_125C
      - 18
      - 698
      - 5.34
-     - 316.6
+     - 408.7
    * - ks_rstsync2_1
      - typ_1p20V_25C
      - 14
      - 354
      - 5.67
-     - 129.4
+     - 184.6
    * - ks_rstsync2_1
      - slow_1p08V_125C
      - 14
      - 353
      - 5.66
-     - 170.4
+     - 188.7
 
-The figures come from ``taskset -c 0,1,2,3 make benchmark`` on 2026-12-21, while other runs shared the machine's other cores. ks_rstsync2_1 has 58 search points a corner (two constraint tables of 16 entries and the centre of each first cell, and six pulse rows of 4) and takes 707 transients at both corners, and ks_sync2r_1 takes 1,356, both within the 1,600 of the architecture, section 7. Each recovery and removal point runs one trial from its other start at its passing end, and the clocked start's 6.25 ns under the clear lengthens every recovery trial, so the recovery search of ks_sync2r_1 takes 104 and 111 transients in 56.6 and 60.0 CPU s at typ and slow, against 88 and 90 transients in 21.9 and 28.6 CPU s with the idle start alone (``taskset -c 0,1 make benchmark`` on 2026-12-20).
+The figures come from ``taskset -c 0,1,2,3 make benchmark`` on 2026-12-21, while other runs shared the machine's other cores. ks_rstsync2_1 has 58 search points a corner (two constraint tables of 16 entries and the centre of each first cell, and six pulse rows of 4) and takes 707 transients at both corners, and ks_sync2r_1 takes 1,356, both within the 1,600 of the architecture, section 7. Each recovery and removal point runs one trial from its other start at its passing end, and the clocked start's 6.25 ns under the clear lengthens every recovery trial, so the recovery search of ks_sync2r_1 takes 104 and 111 transients in 60.3 and 56.0 CPU s at typ and slow, against 88 and 90 transients in 21.9 and 28.6 CPU s with the idle start alone (``taskset -c 0,1 make benchmark`` on 2026-12-20). The five grid decks of ks_sync2r_1 take 155.5 and 145.9 CPU s, the most of any kind of deck, because the runs at every load hold every side state (see Delay grid).

@@ -349,3 +349,9 @@ Later findings
      - Recovery and removal entries hold from both starts.
      - Constraint bench case recovery_clocked.
      - In place.
+   * - 38
+     - RESET_B to Q fall_transition followed the clear with the slower delay; the other clock level's clear was up to 13.5 % slower.
+     - medium
+     - Each transition entry is the slowest side state's; every load's run holds every side state.
+     - tests/test_clear_arc.py.
+     - In place.

@@ -125,44 +125,44 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.1301, 0.32, 0.62032, 0.9314, 1.4493", \
-            "0.195236, 0.38374, 0.68431, 0.9958, 1.5134", \
-            "0.341307, 0.5388, 0.8389, 1.151, 1.6692", \
-            "0.45005, 0.6681, 0.9699, 1.2809, 1.79929", \
-            "0.57496, 0.83914, 1.1396, 1.4514, 1.9699" \
+            "0.1301, 0.3201, 0.6204, 0.9321, 1.4497", \
+            "0.195236, 0.3838, 0.6844, 0.9958, 1.5141", \
+            "0.341307, 0.5389, 0.839, 1.151, 1.6692", \
+            "0.45005, 0.6682, 0.9699, 1.281, 1.7997", \
+            "0.57496, 0.8393, 1.1396, 1.4517, 1.9699" \
           );
         }
         rise_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0427, 0.27153, 0.69525, 1.1426, 1.882", \
-            "0.041798, 0.27088, 0.69517, 1.1395, 1.8823", \
-            "0.059864, 0.2756, 0.6956, 1.1398, 1.8816", \
-            "0.08317, 0.2832, 0.6993, 1.1407, 1.88421", \
-            "0.11804, 0.30732, 0.7045, 1.1452, 1.8862" \
+            "0.0427, 0.27153, 0.69525, 1.1426, 1.88352", \
+            "0.0418, 0.27088, 0.6955, 1.14229, 1.88304", \
+            "0.06, 0.2757, 0.6956, 1.1418, 1.8837", \
+            "0.084, 0.2836, 0.6993, 1.1431, 1.88421", \
+            "0.11804, 0.3086, 0.7048, 1.1452, 1.887" \
           );
         }
         cell_fall (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.17438, 0.32149, 0.52918, 0.74233, 1.09721", \
-            "0.2487, 0.39601, 0.60373, 0.81693, 1.17231", \
-            "0.42443, 0.57115, 0.77875, 0.99193, 1.3476", \
-            "0.5651, 0.715, 0.9213, 1.1331, 1.488", \
-            "0.7425, 0.8984, 1.1059, 1.3184, 1.6718" \
+            "0.17438, 0.32149, 0.5293, 0.7427, 1.09721", \
+            "0.2487, 0.39601, 0.604, 0.8173, 1.17231", \
+            "0.42443, 0.57115, 0.7789, 0.9929, 1.3479", \
+            "0.5651, 0.7152, 0.9219, 1.1335, 1.4885", \
+            "0.7425, 0.8995, 1.1075, 1.3195, 1.6735" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.03968, 0.18657, 0.45042, 0.73551, 1.21302", \
-            "0.03975, 0.18674, 0.45087, 0.73439, 1.21337", \
-            "0.04081, 0.186, 0.45068, 0.73537, 1.213", \
-            "0.0446, 0.187, 0.447, 0.732, 1.2125", \
-            "0.0522, 0.1906, 0.4495, 0.7323, 1.2076" \
+            "0.0398, 0.1874, 0.4516, 0.7361, 1.2142", \
+            "0.0398, 0.1878, 0.4518, 0.7361, 1.2149", \
+            "0.0409, 0.1871, 0.4519, 0.7354, 1.2134", \
+            "0.045, 0.1883, 0.4478, 0.7331, 1.2128", \
+            "0.0522, 0.192, 0.452, 0.7323, 1.2076" \
           );
         }
       }
@@ -174,22 +174,22 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.33948, 0.52959, 0.738, 0.9507, 1.3024", \
-            "0.40903, 0.59889, 0.8073, 1.02, 1.3726", \
-            "0.6273, 0.8162, 1.0246, 1.2379, 1.5925", \
-            "0.8767, 1.0779, 1.2856, 1.499, 1.8544", \
-            "1.2379, 1.469, 1.6763, 1.8894, 2.2435" \
+            "0.33948, 0.5296, 0.738, 0.9507, 1.3025", \
+            "0.40903, 0.5989, 0.8073, 1.0204, 1.3733", \
+            "0.6273, 0.8163, 1.0246, 1.238, 1.5925", \
+            "0.8767, 1.0778, 1.2857, 1.4993, 1.8537", \
+            "1.2379, 1.469, 1.6763, 1.8892, 2.2435" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.06922, 0.20505, 0.4526, 0.7355, 1.2137", \
-            "0.06919, 0.20479, 0.4524, 0.7357, 1.2134", \
-            "0.0704, 0.2043, 0.4522, 0.7358, 1.2127", \
-            "0.0891, 0.2075, 0.452, 0.7356, 1.2117", \
-            "0.1248, 0.2187, 0.4537, 0.7341, 1.2107" \
+            "0.0772, 0.22151, 0.4651, 0.7448, 1.2191", \
+            "0.0772, 0.2215, 0.4652, 0.7446, 1.2193", \
+            "0.079, 0.2213, 0.4652, 0.745, 1.2199", \
+            "0.096, 0.2282, 0.4667, 0.7456, 1.2198", \
+            "0.128, 0.2409, 0.4703, 0.7463, 1.2188" \
           );
         }
       }
@@ -199,11 +199,11 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0287024, 0.0289648, 0.028928, 0.0288743, 0.0291038", \
-            "0.0280665, 0.0282537, 0.0282289, 0.0281795, 0.0284431", \
-            "0.0280086, 0.0280262, 0.027957, 0.02799, 0.028232", \
-            "0.0290493, 0.0289023, 0.0287297, 0.0287618, 0.0290202", \
-            "0.0319466, 0.0314692, 0.0314066, 0.0312654, 0.0312899" \
+            "0.0287024, 0.0290622, 0.0289885, 0.0289645, 0.0291876", \
+            "0.0280665, 0.0283662, 0.0283424, 0.0283209, 0.0285547", \
+            "0.0280086, 0.0281485, 0.028118, 0.0281165, 0.0283542", \
+            "0.0290493, 0.0290367, 0.0288972, 0.0288712, 0.0291543", \
+            "0.0319466, 0.0316015, 0.0315547, 0.0313951, 0.0314196" \
           );
         }
         fall_power (POWER_5x5) {
@@ -227,11 +227,11 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0437213, 0.0439962, 0.0442568, 0.0444326, 0.0446376", \
-            "0.0431437, 0.0433572, 0.0436148, 0.04384, 0.0441447", \
-            "0.0427704, 0.0428337, 0.043039, 0.0432782, 0.0437318", \
-            "0.0431354, 0.0429245, 0.0430559, 0.043215, 0.0436169", \
-            "0.0448151, 0.0441584, 0.0441596, 0.0442186, 0.0444054" \
+            "0.0437213, 0.0439841, 0.0442462, 0.0444195, 0.044626", \
+            "0.0431437, 0.0433524, 0.0436047, 0.0438298, 0.0441364", \
+            "0.0427704, 0.0428295, 0.0430329, 0.0432676, 0.0437241", \
+            "0.0431354, 0.0429226, 0.0430498, 0.0432109, 0.0436101", \
+            "0.0448151, 0.0441567, 0.0441568, 0.0442147, 0.0444027" \
           );
         }
       }
@@ -649,22 +649,22 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.138075, 0.329843, 0.629842, 0.94109, 1.45851", \
-            "0.202743, 0.393504, 0.693604, 1.0052, 1.5231", \
-            "0.3528, 0.55418, 0.85442, 1.16622, 1.68359", \
-            "0.46612, 0.68974, 0.99199, 1.30268, 1.82118", \
-            "0.59781, 0.86875, 1.17074, 1.48261, 2.0013" \
+            "0.138075, 0.33003, 0.63033, 0.9412, 1.4599", \
+            "0.202743, 0.3938, 0.6941, 1.006, 1.5241", \
+            "0.3528, 0.5544, 0.855, 1.16622, 1.6846", \
+            "0.46612, 0.69, 0.9923, 1.3035, 1.8222", \
+            "0.59781, 0.8691, 1.1714, 1.4832, 2.0021" \
           );
         }
         rise_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.044244, 0.271336, 0.694965, 1.14221, 1.88303", \
-            "0.043482, 0.270844, 0.694936, 1.14248, 1.88199", \
-            "0.0611, 0.27536, 0.6931, 1.14233, 1.8827", \
-            "0.08422, 0.28544, 0.69874, 1.14448, 1.88266", \
-            "0.11901, 0.31217, 0.7034, 1.14454, 1.88665" \
+            "0.04426, 0.27188, 0.694965, 1.14221, 1.8831", \
+            "0.043482, 0.27157, 0.694936, 1.14248, 1.88199", \
+            "0.0611, 0.2763, 0.6953, 1.14233, 1.8835", \
+            "0.08422, 0.2856, 0.699, 1.14448, 1.88266", \
+            "0.11901, 0.3131, 0.7057, 1.145, 1.88665" \
           );
         }
       }
@@ -687,11 +687,11 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0489, 0.18495, 0.447, 0.73299, 1.20925", \
-            "0.04898, 0.18492, 0.44712, 0.73307, 1.20996", \
-            "0.06332, 0.1863, 0.44706, 0.73291, 1.2114", \
-            "0.09006, 0.19654, 0.4485, 0.7332, 1.2119", \
-            "0.1309, 0.2124, 0.4529, 0.7351, 1.2093" \
+            "0.0489, 0.18898, 0.4472, 0.73299, 1.20925", \
+            "0.04898, 0.18877, 0.4472, 0.73307, 1.20996", \
+            "0.06332, 0.1917, 0.44706, 0.73291, 1.2114", \
+            "0.09006, 0.2071, 0.4485, 0.7332, 1.2119", \
+            "0.1309, 0.2344, 0.4529, 0.7351, 1.2093" \
           );
         }
       }
@@ -701,11 +701,11 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0207765, 0.0210146, 0.0209893, 0.020907, 0.0211179", \
-            "0.0201892, 0.0203543, 0.0203919, 0.0202983, 0.0205123", \
-            "0.0202852, 0.0202803, 0.0203154, 0.0202475, 0.0204698", \
-            "0.0214051, 0.0212642, 0.0211357, 0.0210757, 0.0213661", \
-            "0.0243588, 0.023885, 0.0239144, 0.0236599, 0.0236976" \
+            "0.0207765, 0.0210254, 0.0210126, 0.0209412, 0.0211587", \
+            "0.0201892, 0.0203886, 0.0204194, 0.0203474, 0.0205455", \
+            "0.0202852, 0.0202965, 0.0203154, 0.0202817, 0.0204917", \
+            "0.0214051, 0.0212709, 0.0211357, 0.0210965, 0.0213661", \
+            "0.0243588, 0.023885, 0.0239144, 0.0236755, 0.0236976" \
           );
         }
         fall_power (scalar) {
@@ -721,11 +721,11 @@ library (kiln_sync_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0385994, 0.0389619, 0.0390835, 0.0391422, 0.0392245", \
-            "0.0378535, 0.0381806, 0.038309, 0.0383785, 0.0384945", \
-            "0.0377764, 0.0379049, 0.0380441, 0.0381143, 0.0382168", \
-            "0.0386083, 0.0384748, 0.0385858, 0.0386517, 0.0387219", \
-            "0.0413259, 0.0407692, 0.0407945, 0.0408405, 0.0408915" \
+            "0.0410716, 0.0413684, 0.0415527, 0.0417014, 0.0418416", \
+            "0.0404146, 0.0406699, 0.0408878, 0.0410752, 0.0413232", \
+            "0.0400865, 0.0401343, 0.0403309, 0.0405542, 0.0409692", \
+            "0.0406574, 0.0404624, 0.0406054, 0.0407641, 0.0411472", \
+            "0.0427803, 0.0422254, 0.0422729, 0.0423413, 0.0425308" \
           );
         }
       }

@@ -125,22 +125,22 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0807, 0.20153, 0.39328, 0.59136, 0.92269", \
-            "0.142041, 0.26196, 0.4535, 0.65279, 0.98337", \
-            "0.2395, 0.37179, 0.5643, 0.763, 1.0943", \
-            "0.30272, 0.45535, 0.6472, 0.846, 1.1769", \
-            "0.36467, 0.55465, 0.7466, 0.9445, 1.2753" \
+            "0.0807, 0.2016, 0.39328, 0.5921, 0.92269", \
+            "0.142041, 0.262, 0.4535, 0.65279, 0.9839", \
+            "0.2395, 0.3719, 0.5643, 0.763, 1.0943", \
+            "0.30272, 0.4555, 0.6472, 0.8466, 1.1769", \
+            "0.36467, 0.5548, 0.7468, 0.9446, 1.2755" \
           );
         }
         rise_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0264, 0.17474, 0.4498, 0.73636, 1.22183", \
-            "0.027914, 0.17479, 0.44817, 0.73957, 1.22099", \
-            "0.0458, 0.18006, 0.4511, 0.7391, 1.2221", \
-            "0.06293, 0.18889, 0.4542, 0.7389, 1.2198", \
-            "0.0883, 0.21553, 0.4563, 0.743, 1.2236" \
+            "0.026412, 0.17485, 0.4498, 0.7394, 1.22183", \
+            "0.027914, 0.17479, 0.4485, 0.73957, 1.2227", \
+            "0.045818, 0.18006, 0.4511, 0.7391, 1.2227", \
+            "0.06293, 0.1897, 0.4542, 0.7398, 1.2236", \
+            "0.0883, 0.2159, 0.4568, 0.74347, 1.226" \
           );
         }
         cell_fall (TIMING_DELAY_5x5) {
@@ -148,21 +148,21 @@ library (kiln_sync_typ_1p20V_25C) {
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
             "0.10967, 0.20114, 0.3265, 0.45432, 0.66649", \
-            "0.18056, 0.2723, 0.39772, 0.52568, 0.73869", \
-            "0.3071, 0.39948, 0.5238, 0.65136, 0.86446", \
-            "0.39928, 0.4944, 0.6195, 0.7468, 0.9587", \
-            "0.5108, 0.611, 0.7369, 0.8646, 1.0768" \
+            "0.18056, 0.2723, 0.3979, 0.526, 0.73869", \
+            "0.3071, 0.3996, 0.5241, 0.6516, 0.8647", \
+            "0.39928, 0.4947, 0.6201, 0.7477, 0.9598", \
+            "0.5108, 0.6119, 0.7385, 0.8655, 1.0785" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.02505, 0.1147, 0.27331, 0.44473, 0.73349", \
-            "0.02501, 0.1149, 0.27349, 0.44549, 0.73366", \
-            "0.02676, 0.11452, 0.27202, 0.44364, 0.73421", \
-            "0.03019, 0.11627, 0.2727, 0.4432, 0.7305", \
-            "0.0361, 0.1192, 0.274, 0.4446, 0.7333" \
+            "0.02505, 0.1154, 0.2742, 0.446, 0.735", \
+            "0.02501, 0.1154, 0.2744, 0.4458, 0.735", \
+            "0.0269, 0.1153, 0.2721, 0.4447, 0.7344", \
+            "0.031, 0.117, 0.273, 0.4438, 0.7305", \
+            "0.037, 0.1206, 0.275, 0.445, 0.7333" \
           );
         }
       }
@@ -174,22 +174,22 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.21088, 0.32839, 0.4538, 0.58043, 0.7901", \
-            "0.27877, 0.39593, 0.52163, 0.649, 0.8594", \
-            "0.47261, 0.5934, 0.7189, 0.8468, 1.0594", \
-            "0.6542, 0.7891, 0.9143, 1.0419, 1.2546", \
-            "0.9162, 1.0679, 1.1925, 1.3198, 1.5327" \
+            "0.21088, 0.3284, 0.4538, 0.5803, 0.7897", \
+            "0.27877, 0.3959, 0.5216, 0.6491, 0.8597", \
+            "0.47261, 0.5934, 0.7189, 0.847, 1.0595", \
+            "0.6542, 0.789, 0.9142, 1.0419, 1.2544", \
+            "0.9162, 1.0679, 1.1925, 1.3199, 1.533" \
           );
         }
         fall_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.04375, 0.12503, 0.27467, 0.44548, 0.7337", \
-            "0.0437, 0.12487, 0.27446, 0.4455, 0.7347", \
-            "0.05242, 0.1256, 0.2745, 0.4457, 0.7344", \
-            "0.0711, 0.1305, 0.2743, 0.4443, 0.7339", \
-            "0.0988, 0.1369, 0.2756, 0.4462, 0.7339" \
+            "0.0478, 0.13619, 0.28335, 0.45172, 0.739", \
+            "0.0476, 0.13628, 0.28297, 0.4519, 0.738", \
+            "0.0558, 0.1387, 0.2837, 0.4514, 0.7382", \
+            "0.0711, 0.1448, 0.2858, 0.4515, 0.7388", \
+            "0.0988, 0.1524, 0.2872, 0.4537, 0.7397" \
           );
         }
       }
@@ -199,11 +199,11 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.035328, 0.0356748, 0.035608, 0.035739, 0.0354399", \
-            "0.0344036, 0.0345658, 0.0345676, 0.0346977, 0.0345325", \
-            "0.0357313, 0.0355341, 0.0354033, 0.0354722, 0.0353013", \
-            "0.0391005, 0.0384993, 0.0383744, 0.0380503, 0.0377162", \
-            "0.0470107, 0.0456799, 0.0453253, 0.0453633, 0.0452354" \
+            "0.035328, 0.0357727, 0.0357486, 0.035778, 0.0356878", \
+            "0.0344036, 0.0346852, 0.034696, 0.0347412, 0.0346504", \
+            "0.0357313, 0.0356657, 0.0355542, 0.0355495, 0.0353649", \
+            "0.0391005, 0.0386366, 0.0385147, 0.038185, 0.0379119", \
+            "0.0470107, 0.0458203, 0.0454753, 0.0454809, 0.0454034" \
           );
         }
         fall_power (POWER_5x5) {
@@ -227,11 +227,11 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0542912, 0.0545109, 0.0548985, 0.0552103, 0.0555325", \
-            "0.0536095, 0.0537, 0.0540956, 0.0545911, 0.0552525", \
-            "0.0538967, 0.0535331, 0.0536975, 0.0540709, 0.0550023", \
-            "0.0559501, 0.055019, 0.0550011, 0.0551103, 0.0556748", \
-            "0.061336, 0.0596495, 0.0594221, 0.0594006, 0.0594979" \
+            "0.0542912, 0.0544965, 0.0548873, 0.0551985, 0.0555043", \
+            "0.0536095, 0.0536978, 0.054088, 0.0545788, 0.0552437", \
+            "0.0538967, 0.0535321, 0.0536936, 0.0540631, 0.0550009", \
+            "0.0559501, 0.0550188, 0.055, 0.0551074, 0.0556717", \
+            "0.061336, 0.0596505, 0.0594212, 0.0594004, 0.0594951" \
           );
         }
       }
@@ -649,22 +649,22 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.085019, 0.207022, 0.398222, 0.597278, 0.92778", \
-            "0.146704, 0.268076, 0.45949, 0.658135, 0.9898", \
-            "0.247501, 0.38293, 0.57548, 0.77464, 1.10564", \
-            "0.31396, 0.47034, 0.66275, 0.862, 1.19248", \
-            "0.3803, 0.57403, 0.76725, 0.96529, 1.2963" \
+            "0.085019, 0.20713, 0.39849, 0.59759, 0.92872", \
+            "0.146704, 0.26825, 0.45973, 0.65892, 0.9901", \
+            "0.247501, 0.3831, 0.5757, 0.77464, 1.1061", \
+            "0.31396, 0.4706, 0.6629, 0.8624, 1.1926", \
+            "0.3803, 0.5743, 0.7676, 0.9657, 1.297" \
           );
         }
         rise_transition (TIMING_DELAY_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.027289, 0.174732, 0.44753, 0.738484, 1.21904", \
-            "0.028597, 0.174702, 0.447394, 0.736132, 1.22169", \
-            "0.046203, 0.180861, 0.4495, 0.7402, 1.22239", \
-            "0.06313, 0.19169, 0.45449, 0.73994, 1.22218", \
-            "0.0887, 0.218, 0.45828, 0.74291, 1.22498" \
+            "0.0273, 0.17494, 0.44808, 0.7388, 1.22253", \
+            "0.028597, 0.174702, 0.44799, 0.73903, 1.22169", \
+            "0.046203, 0.1813, 0.4508, 0.7402, 1.22239", \
+            "0.0633, 0.192, 0.45449, 0.73994, 1.22218", \
+            "0.08871, 0.2182, 0.45828, 0.7431, 1.22498" \
           );
         }
       }
@@ -687,11 +687,11 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.03029, 0.11286, 0.27062, 0.44337, 0.73278", \
-            "0.03038, 0.1128, 0.2709, 0.44365, 0.73217", \
-            "0.04975, 0.11793, 0.27163, 0.44372, 0.73299", \
-            "0.0701, 0.12571, 0.27378, 0.44386, 0.73239", \
-            "0.0987, 0.1355, 0.276, 0.446, 0.7343" \
+            "0.03029, 0.11552, 0.27077, 0.44337, 0.73278", \
+            "0.03038, 0.11534, 0.2709, 0.44365, 0.73217", \
+            "0.04975, 0.1232, 0.27163, 0.44372, 0.73299", \
+            "0.0701, 0.136, 0.27378, 0.44386, 0.73239", \
+            "0.0987, 0.1538, 0.276, 0.446, 0.7343" \
           );
         }
       }
@@ -701,10 +701,10 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0255398, 0.0257825, 0.0258046, 0.0258734, 0.0258317", \
-            "0.0247155, 0.0248316, 0.0249179, 0.0249132, 0.0249483", \
-            "0.0262127, 0.0260114, 0.0258744, 0.0260074, 0.0256439", \
-            "0.0296645, 0.029034, 0.0290458, 0.0286435, 0.0282857", \
+            "0.0255398, 0.0258642, 0.0259147, 0.0259756, 0.0258317", \
+            "0.0247155, 0.0248507, 0.0249567, 0.0250282, 0.0249483", \
+            "0.0262127, 0.0260123, 0.0259137, 0.0260074, 0.0259645", \
+            "0.0296645, 0.029034, 0.0290458, 0.0286561, 0.0283682", \
             "0.0375741, 0.0362015, 0.0359884, 0.0359894, 0.0357977" \
           );
         }
@@ -721,11 +721,11 @@ library (kiln_sync_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.18, 0.3");
           values ( \
-            "0.0476052, 0.0480229, 0.0481599, 0.0482565, 0.0484039", \
-            "0.0468443, 0.0471631, 0.0473221, 0.0474367, 0.0476924", \
-            "0.0480578, 0.047866, 0.0479957, 0.0480679, 0.0481946", \
-            "0.0515679, 0.0508276, 0.0508633, 0.0509127, 0.0509792", \
-            "0.0599183, 0.0583934, 0.0582525, 0.0582568, 0.0582844" \
+            "0.0509799, 0.0513278, 0.0515989, 0.0517978, 0.0519626", \
+            "0.050137, 0.0503529, 0.0507153, 0.0511503, 0.0516842", \
+            "0.0507638, 0.0505064, 0.0506889, 0.051057, 0.051935", \
+            "0.0534111, 0.0527065, 0.0527583, 0.0528656, 0.0534381", \
+            "0.0599183, 0.0585164, 0.0584232, 0.0584383, 0.0585541" \
           );
         }
       }

@@ -78,11 +78,31 @@ def test_recorded_grid_row():
     assert picked["CLK", "rise"][0] == pytest.approx(80.7e-12, abs=0.5e-12)
     assert picked["CLK", "fall"][0] == pytest.approx(109.7e-12, abs=0.5e-12)
     assert picked["RESET_B", "fall"][0] == pytest.approx(210.9e-12, abs=0.5e-12)
-    # RESET_B to Q is slower with CLK high, the side kept at heavier loads
+    # the clear's delay is the one with CLK high, its transition the one with CLK low, 47.8 against 43.7 ps
     assert picked["RESET_B", "fall"][3][2] == 1
+    assert picked["RESET_B", "fall"][1] == pytest.approx(47.8e-12, abs=0.5e-12)
+    assert kept == {SYNC.side(event) for event, _ in figures if event.moves}
     measure.check_sides(SYNC, figures, kept)
     pins = measure.capacitances(SYNC, figures, TYPICAL.vdd)
     assert set(pins) == {(pin, edge) for pin in SYNC.inputs for edge in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("cell, slew, delay, transition", [
+    ("ks_sync2r_1", decks.SLEWS[1], (395.9e-12, 1), (136.3e-12, 0)),
+    ("ks_rstsync2_1", decks.SLEWS[4], (767.3e-12, 0), (153.8e-12, 1))])
+def test_clear_at_a_heavier_load_from_both_clock_levels(cell, slew, delay, transition):
+    """At 0.039 pF the run holds the clear with CLK high and with CLK low; the arc takes its delay from one and its
+    transition from the other, each the slower (the recorded runs at 0.174 ns for ks_sync2r_1 and 2.5074 ns for
+    ks_rstsync2_1)."""
+    profile = SYNC if cell == CELL else RSTSYNC
+    figures = figures_of(recorded("typ/grid1.out"), "g1", slew) if cell == CELL else rstsync_figures("g1", slew)
+    clears = {profile.side(event)[2]: values for event, values in figures if event.pin == "RESET_B" and event.moves}
+    assert set(clears) == {0, 1}
+    picked = measure.arcs(profile, figures, measure.kept_sides(profile, TYPICAL))["RESET_B", "fall"]
+    assert (picked[0], picked[3][2]) == (pytest.approx(delay[0], abs=0.5e-12), delay[1])
+    assert picked[1] == pytest.approx(transition[0], abs=0.5e-12)
+    assert picked[1] == clears[transition[1]]["transition"] > clears[1 - transition[1]]["transition"]
+    assert picked[0] == clears[delay[1]]["delay"] > clears[1 - delay[1]]["delay"]
 
 
 def test_heavier_loads_share_the_rows_energy():
@@ -123,15 +143,18 @@ def _event(pin, q_after, clock=0, data=0, moves_s1=False):
 
 @pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("faster", [100e-12, 102e-12])
-def test_arc_timing_from_the_slower_side_energy_from_the_kept_ones(order, faster):
-    """Whichever of two near-equal sides is slower, the arc's energy is the larger of the kept sides' energies."""
+@pytest.mark.parametrize("edge", [29e-12, 33e-12])
+def test_arc_timing_from_the_slower_side_energy_from_the_kept_ones(order, faster, edge):
+    """Whichever of two near-equal sides is slower, the arc's delay is the slower one's, its transition the slowest
+    of every side, kept or not, and its energy the larger of the kept sides' energies."""
     moving, equal, left = (_event("CLK", 1, data=0, moves_s1=True), _event("CLK", 1, data=1),
                            _event("CLK", 1, clock=1, data=1))
     figures = [(moving, {"delay": faster, "transition": 30e-12, "energy": 3.4e-14}),
                (equal, {"delay": 101e-12, "transition": 31e-12, "energy": 2.2e-14}),
-               (left, {"delay": 90e-12, "transition": 29e-12, "energy": 5e-14})][::order]
-    delay, transition, energy, _ = measure.arcs(SYNC, figures, {SYNC.side(moving), SYNC.side(equal)})["CLK", "rise"]
-    assert (delay, transition) == ((101e-12, 31e-12) if faster < 101e-12 else (faster, 30e-12))
+               (left, {"delay": 90e-12, "transition": edge, "energy": 5e-14})][::order]
+    delay, transition, energy, side = measure.arcs(SYNC, figures, {SYNC.side(moving), SYNC.side(equal)})["CLK", "rise"]
+    assert (delay, side) == ((101e-12, SYNC.side(equal)) if faster < 101e-12 else (faster, SYNC.side(moving)))
+    assert transition == max(31e-12, edge)
     assert energy == 3.4e-14
 
 
@@ -141,16 +164,40 @@ def test_arc_without_a_kept_side():
         measure.arcs(SYNC, figures, {SYNC.side(_event("CLK", 1, data=0, moves_s1=True))})
 
 
+@pytest.mark.parametrize("what, other", [("delay", "transition"), ("transition", "delay")])
 @pytest.mark.parametrize("excess, fails", [(0.0049, False), (0.0051, True)])
-def test_side_left_out_limit(excess, fails):
+def test_side_left_out_limit(what, other, excess, fails):
     kept = _event("RESET_B", 0, clock=1, moves_s1=True)
     left = _event("RESET_B", 0, clock=0, moves_s1=True)
-    figures = [(kept, {"delay": 400e-12}), (left, {"delay": 400e-12 * (1 + excess)})]
+    figures = [(kept, {what: 400e-12, other: 100e-12}), (left, {what: 400e-12 * (1 + excess), other: 90e-12})]
     if fails:
-        with pytest.raises(MeasureError, match="slower"):
+        with pytest.raises(MeasureError, match=f"a {what} of .* slower"):
             measure.check_sides(SYNC, figures, {SYNC.side(kept)})
     else:
         measure.check_sides(SYNC, figures, {SYNC.side(kept)})
+
+
+@pytest.mark.parametrize("what", ["delay", "transition"])
+@pytest.mark.parametrize("seconds, fails", [(0.49e-12, False), (0.51e-12, True)])
+def test_side_left_out_floor(what, seconds, fails):
+    """Below 100 ps the limit is 0.5 ps, over the slowest of two kept sides in either order."""
+    kept = [_event("RESET_B", 0, clock=1, moves_s1=True), _event("RESET_B", 0, clock=1, data=1, moves_s1=True)]
+    left = _event("RESET_B", 0, clock=0, moves_s1=True)
+    for order in (1, -1):
+        figures = [(kept[0], {"delay": 40e-12, "transition": 40e-12}),
+                   (kept[1], {"delay": 50e-12, "transition": 50e-12})][::order]
+        figures.append((left, {"delay": 40e-12, "transition": 40e-12} | {what: 50e-12 + seconds}))
+        if fails:
+            with pytest.raises(MeasureError, match=f"a {what} of"):
+                measure.check_sides(SYNC, figures, {SYNC.side(event) for event in kept})
+        else:
+            measure.check_sides(SYNC, figures, {SYNC.side(event) for event in kept})
+
+
+def test_side_check_without_a_kept_side():
+    figures = [(_event("RESET_B", 0, clock=0, moves_s1=True), {"delay": 40e-12, "transition": 40e-12})]
+    with pytest.raises(MeasureError, match="no side state"):
+        measure.check_sides(SYNC, figures, {SYNC.side(_event("RESET_B", 0, clock=1, moves_s1=True))})
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -648,24 +695,31 @@ def test_recorded_rstsync_grid_row():
     assert set(picked) == {("CLK", "rise"), ("RESET_B", "fall")}
     assert picked["CLK", "rise"][0] == pytest.approx(85.0e-12, abs=0.5e-12)
     assert picked["RESET_B", "fall"][0] == pytest.approx(110.9e-12, abs=0.5e-12)
-    # RESET_B to Q is slower with CLK low, the side kept at heavier loads
+    # the clear is slower with CLK low at the lightest load, in delay and in transition
     assert picked["RESET_B", "fall"][3][2] == 0
+    assert picked["RESET_B", "fall"][1] == pytest.approx(30.3e-12, abs=0.5e-12)
+    assert kept == {RSTSYNC.side(event) for event, _ in figures if event.moves}
     measure.check_sides(RSTSYNC, figures, kept)
     assert set(measure.capacitances(RSTSYNC, figures, TYPICAL.vdd)) == {
         (pin, edge) for pin in ("CLK", "RESET_B") for edge in ("rise", "fall")}
 
 
-@pytest.mark.parametrize("excess, fails", [(0.0049, False), (0.0051, True)])
-def test_rstsync_clear_left_out_no_slower_than_kept(excess, fails):
-    """The clear with CLK high, left out at heavier loads, against the slowest clear with CLK low."""
+@pytest.mark.parametrize("what, excess, fails", [
+    ("delay", lambda value: value * 1.0049, False), ("delay", lambda value: value * 1.0051, True),
+    ("transition", lambda value: value + 0.49e-12, False), ("transition", lambda value: value + 0.51e-12, True)])
+def test_rstsync_clear_left_out_no_slower_than_kept(what, excess, fails):
+    """The recorded clear with CLK high, were it left out at heavier loads, against the clear with CLK low: its
+    delay of about 111 ps by 0.5 %, its transition of about 30 ps by 0.5 ps."""
     figures = rstsync_figures()
-    kept = measure.kept_sides(RSTSYNC, TYPICAL)
-    clears = [(event, values) for event, values in figures if event.pin == "RESET_B" and event.moves]
-    slowest = max(values["delay"] for event, values in clears if RSTSYNC.side(event) in kept)
-    changed = [(event, dict(values, delay=slowest * (1 + excess)) if (event, values) in clears
-                and RSTSYNC.side(event) not in kept else values) for event, values in figures]
+    high = ("RESET_B", 0, 1, True)
+    kept = measure.kept_sides(RSTSYNC, TYPICAL) - {high}
+    clears = [(RSTSYNC.side(event), values) for event, values in figures if event.pin == "RESET_B" and event.moves]
+    assert {side for side, _ in clears} == {high, ("RESET_B", 0, 0, True)}
+    slowest = max(values[what] for side, values in clears if side in kept)
+    changed = [(event, dict(values, **{what: excess(slowest)}) if RSTSYNC.side(event) == high else values)
+               for event, values in figures]
     if fails:
-        with pytest.raises(MeasureError, match=r"side state \('RESET_B', 0, 1, True\)"):
+        with pytest.raises(MeasureError, match=rf"side state \('RESET_B', 0, 1, True\) .* a {what}"):
             measure.check_sides(RSTSYNC, changed, kept)
     else:
         measure.check_sides(RSTSYNC, changed, kept)

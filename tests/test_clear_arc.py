@@ -12,12 +12,12 @@ from kiln_sync.characterise import decks, measure, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = run.corners(ROOT / "signoff" / "kiln_sync.limits.toml")
-POINTS = ((0.0186, 0.001), (0.174, 0.039))
+POINTS = ((0.0186, 0.001), (0.174, 0.039), (2.5074, 0.039))
 CELLS = ("ks_sync2r_1", "ks_rstsync2_1")
 
 # edges, ns: RESET_B released, CLK high, low and high, low again where it is held low, then RESET_B falls
 QUICK = decks.ramp(0.0186)
-RELEASE, RISES, FALL, LOWERED, CLEAR, STOP = 1.0, (2.0, 4.0), 3.0, 5.0, 7.0, 11.0
+RELEASE, RISES, FALL, LOWERED, CLEAR, SETTLE = 1.0, (2.0, 4.0), 3.0, 5.0, 7.0, 4.0
 TOLERANCE = (0.05, 2e-12)
 
 
@@ -40,10 +40,11 @@ def deck(cell, corner, netlist, slew, load):
         nodes = [ports[port] for port in ("Q", "CLK", "D", "RESET_B", "VDD", "VSS") if cell != "ks_rstsync2_1"
                  or port != "D"]
         lines.append(f"x_{side} {' '.join(nodes)} {cell}")
-    control = [".control", "set num_threads=1", f"tran 1p {STOP}n 0 0.01n"]
+    stop = CLEAR + r + SETTLE
+    control = [".control", "set num_threads=1", f"tran 1p {stop:.6f}n 0 0.01n"]
     for side in clocks:
         control.append(f"meas tran {side}_before find v(q_{side}) at={CLEAR - 0.1}n")
-        control.append(f"meas tran {side}_after find v(q_{side}) at={STOP - 0.1}n")
+        control.append(f"meas tran {side}_after find v(q_{side}) at={stop - 0.1:.6f}n")
         for what, share in (("high", 0.8), ("half", 0.5), ("low", 0.2)):
             control.append(f"meas tran {side}_{what} when v(q_{side})={share * vdd:g} fall=1 td={CLEAR}n")
         names += [f"{side}_{what}" for what in ("before", "after", "high", "half", "low")]
@@ -65,15 +66,7 @@ def within(value, simulated):
     return abs(value - simulated) <= max(TOLERANCE[0] * simulated, TOLERANCE[1])
 
 
-# the committed Liberty of ks_sync2r_1 gives the fall_transition of the clear with CLK high, 8 to 11 % faster than
-# with CLK low, at all four points
-MISSES = {"ks_sync2r_1"}
-
-
-@pytest.mark.parametrize("cell", [
-    pytest.param(cell, marks=pytest.mark.xfail(reason="listed miss: fall_transition of the clear with CLK high",
-                                               raises=AssertionError, strict=True)) if cell in MISSES else cell
-    for cell in CELLS])
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("slew, load", POINTS)
 def test_clear_arc_is_the_slower_clock_level(cell, corner, slew, load, tmp_path):

@@ -73,7 +73,7 @@ module ks_rstsync2_1 (Q, CLK, RESET_B);
 
   specify
     // Q never falls on a CLK edge, so the path repeats cell_rise as the clear path repeats cell_fall
-    (posedge CLK => (Q : s1)) = (0.268076, 0.268076);
+    (posedge CLK => (Q : s1)) = (0.26825, 0.26825);
     (negedge RESET_B => (Q : 1'b0)) = (0.27665, 0.27665);
     // the release of RESET_B is asynchronous by design, so a violated recovery or removal makes
     // no unknown: s1 takes 1 or keeps 0 as delayed_CLK finds the delayed clear

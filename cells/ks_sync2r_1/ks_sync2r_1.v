@@ -73,8 +73,8 @@ module ks_sync2r_1 (Q, CLK, D, RESET_B);
   assign Q = s2;
 
   specify
-    (posedge CLK => (Q : s1)) = (0.26196, 0.2723);
-    (negedge RESET_B => (Q : 1'b0)) = (0.39593, 0.39593);
+    (posedge CLK => (Q : s1)) = (0.262, 0.2723);
+    (negedge RESET_B => (Q : 1'b0)) = (0.3959, 0.3959);
     // D is asynchronous by design, so a violated setup or hold makes no unknown:
     // s1 takes delayed_D as it stands when delayed_CLK rises, the old value or the new one
     $setuphold (posedge CLK, posedge D, 0.229196, -0.0959743, , , , delayed_CLK, delayed_D);

@@ -102,8 +102,9 @@ def kept_sides(profile, corner):
 
 
 def arcs(profile, figures, kept):
-    """{(pin, edge of Q): (delay, transition, energy, side)} of each arc in one run: delay, transition and side of
-    the slowest side state, and the largest energy of the side states in kept."""
+    """{(pin, edge of Q): (delay, transition, energy, side)} of each arc in one run: the delay and side of the
+    slowest side state, the slowest transition of any side state apart from the delay, and the largest energy of
+    the side states in kept."""
     grouped = {}
     for event, values in figures:
         if event.moves:
@@ -112,7 +113,8 @@ def arcs(profile, figures, kept):
                                                 profile.side(event)))
     picked = {}
     for key, candidates in grouped.items():
-        delay, transition, _, state = slowest(candidates)
+        delay, _, _, state = slowest(candidates)
+        transition = slowest([(transition,) for _, transition, _, _ in candidates])[0]
         energies = [energy for _, _, energy, other in candidates if other in kept]
         if not energies:
             raise MeasureError(f"no side state of {key} is kept at the heavier loads")
@@ -121,21 +123,22 @@ def arcs(profile, figures, kept):
 
 
 def check_sides(profile, figures, kept):
-    """The run at the lightest load holds every side state; those left out at heavier loads must be no slower."""
+    """The run at the lightest load holds every side state; those left out at heavier loads must be no slower, in
+    delay and in transition, than the slowest kept."""
     grouped = {}
     for event, values in figures:
         if event.moves:
             key = (event.pin, "rise" if event.after["Q"] else "fall")
-            grouped.setdefault(key, []).append((values["delay"], profile.side(event)))
+            grouped.setdefault(key, []).append((values, profile.side(event)))
     for key, candidates in grouped.items():
-        inside = [delay for delay, state in candidates if state in kept]
-        if not inside:
+        if not any(state in kept for _, state in candidates):
             raise MeasureError(f"no side state of {key} is kept at the heavier loads")
-        outside = [(delay, state) for delay, state in candidates if state not in kept]
-        for delay, state in outside:
-            if delay - max(inside) > max(SIDE_SHARE * max(inside), SIDE_SECONDS):
-                raise MeasureError(f"side state {state} of {key} is {delay * 1e12:.2f} ps, slower than the "
-                                   f"{max(inside) * 1e12:.2f} ps kept at heavier loads")
+        for what in ("delay", "transition"):
+            inside = max(values[what] for values, state in candidates if state in kept)
+            for values, state in candidates:
+                if state not in kept and values[what] - inside > max(SIDE_SHARE * inside, SIDE_SECONDS):
+                    raise MeasureError(f"side state {state} of {key} has a {what} of {values[what] * 1e12:.2f} ps, "
+                                       f"slower than the {inside * 1e12:.2f} ps kept at heavier loads")
 
 
 def quiet(figures, pin, level):

@@ -60,9 +60,8 @@ class Sync:
     # slave 1 holds s1 and slave 2 holds Q while CLK is low; both masters follow their inputs
     grid_ic = {"t1": 0, "s1": 1, "t2": 1, "s2": 0}
 
-    # at the lightest load: the short run's windows, then Q falling from CLK with D equal to s1, RESET_B to Q with
-    # CLK low, and a window of every input power state below and edge with s1 low and with s1 high, wherever the
-    # state leaves Q still with either. No shorter run holds them all.
+    # at the lightest load: every side state of the short run, and a window of every input power state below and
+    # edge with s1 low and with s1 high, wherever the state leaves Q still with either. No shorter run holds them all.
     full_run = (("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0),
                 ("RESET_B", 1), ("RESET_B", 0), ("CLK", 0), ("RESET_B", 1), ("RESET_B", 0), ("RESET_B", 1),
                 ("CLK", 1), ("RESET_B", 0), ("CLK", 0), ("RESET_B", 1), ("CLK", 1), ("D", 0), ("RESET_B", 0),
@@ -74,9 +73,12 @@ class Sync:
                 ("CLK", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("RESET_B", 0), ("CLK", 1),
                 ("CLK", 0), ("D", 0), ("CLK", 1))
 
-    # at the other loads: both edges of Q with D moving s1, a rise with D equal to s1, and RESET_B to Q with CLK
-    # high, the slower side; the run at the lightest load holds every side state to these
-    short_run = (("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0))
+    # at the other loads: every side state, each edge of Q from CLK with D moving s1 and with D equal to s1, and
+    # RESET_B to Q with CLK low and with CLK high, at most points the first with the slower transition and the
+    # second with the slower delay. No shorter run holds them all.
+    short_run = (("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("CLK", 0), ("RESET_B", 0),
+                 ("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0), ("CLK", 0), ("RESET_B", 1),
+                 ("CLK", 1), ("CLK", 0), ("D", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1))
 
     # input power states, as the levels of the other pins before the edge, in the order of the kit's sg13g2_dfrbpq_1
     power_states = {
@@ -216,15 +218,18 @@ class Rstsync(Sync):
     levels = {"CLK": 0, "RESET_B": 1}
 
     # a CLK rise moves Q only from s1 high and Q low, the second rise after a release, so Q never falls from CLK.
-    # At the lightest load: the short run's windows, then the clear with CLK high, and a window of every input
-    # power state and edge with each level of s1 that leaves Q still. No shorter run holds them all.
+    # At the lightest load: every side state of the short run, and a window of every input power state and edge
+    # with each level of s1 that leaves Q still. No shorter run holds them all.
     full_run = (("CLK", 1), ("CLK", 0), ("RESET_B", 0), ("CLK", 1), ("CLK", 0), ("RESET_B", 1), ("CLK", 1),
                 ("CLK", 0), ("CLK", 1), ("CLK", 0), ("CLK", 1), ("RESET_B", 0), ("RESET_B", 1), ("CLK", 0),
                 ("CLK", 1), ("CLK", 0), ("RESET_B", 0), ("RESET_B", 1), ("RESET_B", 0), ("RESET_B", 1), ("CLK", 1),
                 ("RESET_B", 0), ("RESET_B", 1), ("RESET_B", 0))
 
-    # at the other loads: Q rising from CLK and the clear with CLK low, the slower side
-    short_run = (("CLK", 1), ("CLK", 0), ("RESET_B", 0))
+    # at the other loads: every side state, Q rising from CLK and RESET_B to Q with CLK low and with CLK high, the
+    # first slower in delay and the second in transition at 0.039 pF and at the fast slews of 0.108 pF. No shorter
+    # run holds them all.
+    short_run = (("CLK", 1), ("CLK", 0), ("RESET_B", 0), ("RESET_B", 1), ("CLK", 1), ("CLK", 0), ("CLK", 1),
+                 ("RESET_B", 0))
 
     # the kit flop's states without D, each once
     power_states = {pin: _unique({name: value for name, value in levels.items() if name != "D"}
