@@ -8,7 +8,7 @@ import pytest
 
 from conftest import built
 from kiln_sync import views
-from kiln_sync.characterise import decks, measure, run
+from kiln_sync.characterise import decks, measure, profiles, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = run.corners(ROOT / "signoff" / "kiln_sync.limits.toml")
@@ -37,9 +37,7 @@ def deck(cell, corner, netlist, slew, load):
     for side, source in clocks.items():
         lines += [f"vclk_{side} clk_{side} 0 {source}", f"cq_{side} q_{side} 0 {load}p"]
         ports = {"Q": f"q_{side}", "CLK": f"clk_{side}", "D": "d", "RESET_B": "rb", "VDD": "vdd", "VSS": "0"}
-        nodes = [ports[port] for port in ("Q", "CLK", "D", "RESET_B", "VDD", "VSS") if cell != "ks_rstsync2_1"
-                 or port != "D"]
-        lines.append(f"x_{side} {' '.join(nodes)} {cell}")
+        lines.append(f"x_{side} {' '.join(ports[port] for port in profiles.of(cell).ports)} {cell}")
     stop = CLEAR + r + SETTLE
     control = [".control", "set num_threads=1", f"tran 1p {stop:.6f}n 0 0.01n"]
     for side in clocks:
