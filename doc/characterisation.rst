@@ -70,7 +70,7 @@ Energy and capacitance
 
 The internal energy of a window is what the VDD supply gives over it, less the leakage of the states before and after (from the leakage run), and less C x VDD x the rise of Q where Q rises, so the load's own share and a tail still to come are both left out.
 
-Q's rise_power and fall_power from CLK, and the fall_power from RESET_B, come from the windows of the delay, but an entry does not follow the delay's side state. It is the largest energy of the side states that the run at every load holds, which for both cells is every side state. The clear with CLK high costs the more in both (typ: 54.3 against 48.0 fJ for ks_sync2r_1 and 51.0 against 47.6 fJ for ks_rstsync2_1 at 0.0186 ns and 0.001 pF). Before this rule each entry took the energy of the slowest side state. Q rising from CLK with D equal to s1 and with D moving s1 lie within 1 ps of each other, but the second also switches the first stage and costs 12.8 fJ more at typ_1p20V_25C (35.3 against 22.5 fJ at 0.0186 ns and 0.001 pF), so the pick changed from point to point. It left lone entries about 0.0125 pJ off their neighbours, such as 0.0344 pJ at 0.174 ns and 0.001 pF in a row of 0.0218 to 0.0220 pJ, and the fall at 2.5074 ns and 0.001 pF 0.0097 pJ under its row (the grid logs in build/char of ``python -m kiln_sync.characterise run ks_sync2r_1 typ_1p20V_25C`` before this change, 2026-12-20).
+Q's rise_power and fall_power from CLK, and the fall_power from RESET_B, come from the windows of the delay, but an entry does not follow the delay's side state. It is the largest energy of the side states that the run at every load holds, which for both cells is every side state. The clear with CLK high costs the more in both (typ: 54.3 against 48.0 fJ for ks_sync2r_1 and 51.0 against 47.6 fJ for ks_rstsync2_1 at 0.0186 ns and 0.001 pF, in ``make views`` on 2026-12-21). Before this rule each entry took the energy of the slowest side state. Q rising from CLK with D equal to s1 and with D moving s1 lie within 1 ps of each other, but the second also switches the first stage and costs 12.8 fJ more at typ_1p20V_25C (35.3 against 22.5 fJ at 0.0186 ns and 0.001 pF), so the pick changed from point to point. It left lone entries about 0.0125 pJ off their neighbours, such as 0.0344 pJ at 0.174 ns and 0.001 pF in a row of 0.0218 to 0.0220 pJ, and the fall at 2.5074 ns and 0.001 pF 0.0097 pJ under its row (the grid logs in build/char of ``python -m kiln_sync.characterise run ks_sync2r_1 typ_1p20V_25C`` before this change, 2026-12-20).
 
 Each input has an energy in every state that the kit's sg13g2_dfrbpq_1 lists, written in the kit's order, and then a default without ``when``.
 

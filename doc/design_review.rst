@@ -350,8 +350,8 @@ Later findings
      - Constraint bench case recovery_clocked.
      - In place.
    * - 38
-     - RESET_B to Q fall_transition followed the clear with the slower delay; the other clock level's clear was up to 13.5 % slower.
+     - RESET_B to Q fall_transition followed the slower-delay clear; the other clock level's clear was up to 13.5 % slower (``make views``, 2026-12-21).
      - medium
-     - Each transition entry is the slowest side state's; every load's run holds every side state.
+     - Transitions taken apart from delays; every load's run holds every side state.
      - tests/test_clear_arc.py.
      - In place.
